@@ -1,0 +1,5 @@
+# Entry point for python -m ifsense
+
+from ifsense.cli import main
+
+raise SystemExit(main())

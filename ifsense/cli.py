@@ -1,0 +1,58 @@
+# Command line
+
+import argparse
+import sys
+
+from ifsense import kit
+
+
+def _devices(args):
+    from ifsense.devices import report, stage
+    from ifsense.spice import pool
+
+    names = args.corner or list(kit.corners())
+    command = "ifsense devices " + " ".join(f"--corner {name}" for name in names)
+    stage.run(names, args.jobs, cells=args.cells or kit.CELLS, command=command)
+    every = list(kit.corners())
+    present = [name for name in every if (pool.BUILD / "devices" / f"{name}.json").is_file()]
+    if present == every:
+        report.write(report.load(pool.BUILD, every), kit.ROOT / "reports" / "devices.md")
+        print("wrote reports/devices.md")
+    else:
+        print(f"reports/devices.md not written: corners {', '.join(set(every) - set(present))} have no results")
+    return 0
+
+
+def _pending(args):
+    from ifsense import pending
+
+    return pending.main((["--check"] if args.check else []) + ([args.file] if args.file else []))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ifsense", description="Characterise the sequential cells of the IHP SG13G2 kit.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    devices = commands.add_parser("devices", help="extract Vth, DIBL, S, Ion and Ioff of every device size")
+    devices.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
+    devices.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    devices.add_argument("--cells", nargs="+", help="cells whose devices are swept (default: the five cells)")
+    devices.set_defaults(handler=_devices)
+
+    listing = commands.add_parser("pending", help="print signoff/pending and check its rows")
+    listing.add_argument("--check", action="store_true", help="fail on a garbled row or a parked accuracy gate")
+    listing.add_argument("file", nargs="?", help="the list (default signoff/pending)")
+    listing.set_defaults(handler=_pending)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except Exception as error:
+        if type(error).__module__.startswith("ifsense"):
+            print(f"ifsense: {error}", file=sys.stderr)
+            return 1
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

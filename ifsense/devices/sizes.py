@@ -1,0 +1,62 @@
+# Device sizes of the cells
+
+from collections import Counter, defaultdict
+from dataclasses import dataclass
+
+from ifsense import kit
+from ifsense.netlist import spice
+
+POLARITY = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Size:
+    polarity: str
+    w_nm: int
+    l_nm: int
+    ng: int
+
+    @property
+    def model(self):
+        return {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[self.polarity]
+
+    @property
+    def key(self):
+        return f"{self.polarity[0]}_w{self.w_nm}_l{self.l_nm}_ng{self.ng}"
+
+
+def resolve_cells(names, subckts):
+    """Map each asked cell to the kit's cell, printing every substitution."""
+    used, notes = [], []
+    for name in names:
+        cell, note = kit.resolve_cell(name, subckts)
+        if note:
+            print(f"note: {note}")
+            notes.append({"asked": name, "used": cell, "note": note})
+        used.append(cell)
+    return used, notes
+
+
+def read_sizes(cells, subckts=None, path=None):
+    """Return {Size: Counter(cell -> devices)} for the low-voltage MOS devices of the cells."""
+    path = path or kit.cell_netlist()
+    if subckts is None:
+        subckts = spice.read(path)
+    found = defaultdict(Counter)
+    for cell in cells:
+        if cell not in subckts:
+            raise SizeError(f"{path}: no subcircuit {cell}")
+        for device in subckts[cell].devices:
+            if device.model not in POLARITY:
+                raise SizeError(f"{path}:{device.line}: {cell} device {device.name} has unknown model {device.model}")
+            try:
+                w, l = device.params["w"], device.params["l"]
+            except KeyError as missing:
+                raise SizeError(f"{path}:{device.line}: device {device.name} has no {missing}") from None
+            size = Size(POLARITY[device.model], round(w * 1e9), round(l * 1e9), int(device.params.get("ng", 1)))
+            found[size][cell] += int(device.params.get("m", 1))
+    return dict(sorted(found.items()))

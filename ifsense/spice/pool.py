@@ -1,0 +1,69 @@
+# Worker pool and result cache
+
+import os
+import shutil
+from functools import lru_cache
+from pathlib import Path
+
+import joblib
+from tqdm import tqdm
+
+from ifsense import kit
+from ifsense.spice import runner
+
+BUILD = kit.ROOT / "build"
+
+
+class DecksFailed(Exception):
+    def __init__(self, failures):
+        self.failures = failures
+        lines = [f"{len(failures)} deck(s) failed:"] + [f"  {label}: {message}" for label, message in failures]
+        super().__init__("\n".join(lines))
+
+
+@lru_cache(maxsize=None)
+def memory(location):
+    return joblib.Memory(location=location, verbose=0)
+
+
+def _cached(location):
+    return memory(location).cache(runner.run, ignore=["folder"])
+
+
+def _task(label, text, build):
+    """Run or recall one deck in this worker's own run folder."""
+    cached = _cached(str(Path(build) / "cache"))
+    hit = cached.check_call_in_cache(text, None)
+    folder = Path(build) / "runs" / f"worker{os.getpid()}"
+    try:
+        result = cached(text, folder)
+    except runner.RunError as error:
+        return label, None, str(error), hit
+    except kit.KitError as error:
+        return label, None, str(error), hit
+    return label, result, None, hit
+
+
+def run_decks(decks, jobs=None, desc="decks", build=BUILD):
+    """Run (label, text) pairs on a pool; raise after all ran if any failed."""
+    decks = list(decks)
+    jobs = jobs or os.cpu_count() or 1
+    runs = Path(build) / "runs"
+    if runs.exists():
+        shutil.rmtree(runs)
+    runs.mkdir(parents=True)
+    results, failures, cached = {}, [], 0
+    calls = (joblib.delayed(_task)(label, text, str(build)) for label, text in decks)
+    outcome = joblib.Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(calls)
+    with tqdm(total=len(decks), desc=desc, unit="deck") as bar:
+        for label, result, error, hit in outcome:
+            cached += bool(hit)
+            if error is None:
+                results[label] = result
+            else:
+                failures.append((label, error))
+            bar.set_postfix(done=len(results), cached=cached, failed=len(failures))
+            bar.update()
+    if failures:
+        raise DecksFailed(sorted(failures))
+    return results

@@ -1,0 +1,151 @@
+# ngspice runner
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ifsense import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+DECLARATION = re.compile(r"^\*@\s*(figures|may_fail|tables)\s*:(.*)$")
+FAILED_MEASURE = [
+    re.compile(r"^\s*meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!", re.IGNORECASE),
+    re.compile(r"^\s*Error:\s*measure\s+(\w+)\b", re.IGNORECASE),
+]
+NO_CONVERGENCE = re.compile(
+    r"timestep too small|iteration limit reached|gmin stepping failed|source stepping failed"
+    r"|singular matrix|transient solution failed|dc solution failed|no convergence|simulation interrupted",
+    re.IGNORECASE,
+)
+ERROR = re.compile(r"\berror\b|\bfatal\b|not available|unknown (?:model|subckt|device)|can't find", re.IGNORECASE)
+
+
+class RunError(Exception):
+    """A deck that ran but whose output cannot be trusted."""
+
+
+class NgspiceMissing(RunError):
+    pass
+
+
+@dataclass(frozen=True)
+class Declared:
+    figures: tuple
+    may_fail: tuple
+    tables: tuple
+
+
+def declarations(text):
+    """Read the `*@ figures:`, `*@ may_fail:` and `*@ tables:` lines of a deck."""
+    found = {"figures": [], "may_fail": [], "tables": []}
+    for line in text.splitlines():
+        match = DECLARATION.match(line.strip())
+        if match:
+            found[match.group(1)].extend(match.group(2).split())
+    overlap = set(found["figures"]) & set(found["may_fail"])
+    if overlap:
+        raise RunError(f"names declared both as figures and as measures that may fail: {sorted(overlap)}")
+    for kind, names in found.items():
+        if len(set(names)) != len(names):
+            raise RunError(f"a {kind} name is declared twice")
+    return Declared(tuple(found["figures"]), tuple(found["may_fail"]), tuple(found["tables"]))
+
+
+def prepare_folder(folder):
+    """Empty the run folder and lay the kit's .spiceinit with one thread beside the deck."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    source = kit.spiceinit()
+    if not source.is_file():
+        raise kit.KitError(f"the kit's .spiceinit is missing at {source}")
+    text = source.read_text().rstrip("\n") + "\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(text)
+
+
+def check_log(log, declared, deck="deck.sp"):
+    """Return the declared figures of an ngspice log, raising on anything untrusted."""
+    values = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        failed = None
+        for pattern in FAILED_MEASURE:
+            match = pattern.match(line)
+            if match:
+                failed = match.group(1)
+        if failed is not None:
+            if failed not in declared.may_fail:
+                raise RunError(f"{deck}: measure {failed} failed and is not declared as one that may fail (log line {number})")
+            continue
+        if "checkvalid" in line and any(name in line.split() for name in declared.may_fail):
+            continue
+        if NO_CONVERGENCE.search(line):
+            raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
+        if ERROR.search(line):
+            raise RunError(f"{deck}: ngspice error: {line.strip()}")
+        match = FIGURE.match(line)
+        if match and match.group(1) in declared.figures:
+            name, text = match.groups()
+            if name in values:
+                raise RunError(f"{deck}: figure {name} is printed twice")
+            try:
+                value = float(text)
+            except ValueError:
+                raise RunError(f"{deck}: figure {name} is garbled: {text!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{deck}: figure {name} is not finite: {text}")
+            values[name] = value
+    missing = [name for name in declared.figures if name not in values]
+    if missing:
+        raise RunError(f"{deck}: figures missing from the log: {', '.join(missing)}")
+    return values
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path.name}: the deck wrote no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RunError(f"{path.name}: the table has no rows")
+    names, rows = lines[0], lines[1:]
+    columns = [[] for _ in names]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise RunError(f"{path.name}:{number}: {len(row)} values for {len(names)} columns")
+        for index, text in enumerate(row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise RunError(f"{path.name}:{number}: garbled value {text!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{path.name}:{number}: value {text} is not finite")
+            columns[index].append(value)
+    return {name: tuple(values) for name, values in zip(names, columns)}
+
+
+def run(text, folder):
+    """Run one deck in a run folder and return its figures and tables."""
+    declared = declarations(text)
+    if shutil.which("ngspice") is None:
+        raise NgspiceMissing("ngspice is not on PATH; install ngspice 45 or put it on PATH")
+    folder = Path(folder)
+    prepare_folder(folder)
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    done = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL
+    )
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    if done.returncode != 0:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        raise RunError(f"{folder / 'deck.sp'}: ngspice exited with {done.returncode}: {tail}")
+    figures = check_log(log, declared, deck=str(folder / "deck.sp"))
+    tables = {name: read_table(folder / name) for name in declared.tables}
+    return {"figures": figures, "tables": tables}

@@ -1,0 +1,19 @@
+* ifsense Ids-Vds family of {{ key }} at {{ corner }}
+*@ tables: {% for level in levels %}family{{ loop.index0 }}.dat {% endfor %}
+
+.lib {{ corner_lib }} {{ section }}
+.temp {{ temp }}
+vd d 0 0
+vg g 0 0
+x1 d g 0 0 {{ model }} w={{ w_nm }}n l={{ l_nm }}n ng={{ ng }}
+.control
+set wr_singlescale
+set wr_vecnames
+{% for level in levels %}
+alter vg dc = {{ sign * level }}
+dc vd 0 {{ sign * vdd }} {{ sign * step }}
+let ids = {{ -sign }} * i(vd)
+wrdata family{{ loop.index0 }}.dat ids
+{% endfor %}
+.endc
+.end
