@@ -77,6 +77,8 @@ def corners(limits=LIMITS):
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except KeyError as missing:
             raise KitError(f"{path}: a corner has no {missing}") from None
+        if corner.name in found:
+            raise KitError(f"{path}: corner {corner.name} is given twice")
         found[corner.name] = corner
     if not found:
         raise KitError(f"{path}: no [[corner]] is given")

@@ -7,6 +7,7 @@ from ifsense import kit
 from ifsense.netlist import spice
 
 POLARITY = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 class SizeError(Exception):
@@ -19,6 +20,7 @@ class Size:
     w_nm: int
     l_nm: int
     ng: int
+    junctions: tuple = ()
 
     @property
     def model(self):
@@ -27,6 +29,13 @@ class Size:
     @property
     def key(self):
         return f"{self.polarity[0]}_w{self.w_nm}_l{self.l_nm}_ng{self.ng}"
+
+    @property
+    def instance(self):
+        """Return the instance parameters as the kit's netlist gives them."""
+        words = [f"w={self.w_nm}n", f"l={self.l_nm}n", f"ng={self.ng}"]
+        words += [f"{name}={value:.6g}" for name, value in self.junctions]
+        return " ".join(words)
 
 
 def resolve_cells(names, subckts):
@@ -46,7 +55,7 @@ def read_sizes(cells, subckts=None, path=None):
     path = path or kit.cell_netlist()
     if subckts is None:
         subckts = spice.read(path)
-    found = defaultdict(Counter)
+    found, keys = defaultdict(Counter), {}
     for cell in cells:
         if cell not in subckts:
             raise SizeError(f"{path}: no subcircuit {cell}")
@@ -57,6 +66,11 @@ def read_sizes(cells, subckts=None, path=None):
                 w, l = device.params["w"], device.params["l"]
             except KeyError as missing:
                 raise SizeError(f"{path}:{device.line}: device {device.name} has no {missing}") from None
-            size = Size(POLARITY[device.model], round(w * 1e9), round(l * 1e9), int(device.params.get("ng", 1)))
+            junctions = tuple((name, device.params[name]) for name in JUNCTIONS if name in device.params)
+            size = Size(POLARITY[device.model], round(w * 1e9), round(l * 1e9), int(device.params.get("ng", 1)), junctions)
+            other = keys.setdefault(size.key, size)
+            if other != size:
+                raise SizeError(f"{path}:{device.line}: device {device.name} of {cell} is {size.key} "
+                                f"with junctions {size.junctions}, where another has {other.junctions}")
             found[size][cell] += int(device.params.get("m", 1))
     return dict(sorted(found.items()))

@@ -28,7 +28,7 @@ def commit():
 
 def _values(size, corner):
     return {
-        "key": size.key, "model": size.model, "w_nm": size.w_nm, "l_nm": size.l_nm, "ng": size.ng,
+        "key": size.key, "model": size.model, "instance": size.instance,
         "sign": 1 if size.polarity == "nmos" else -1,
         "corner": corner.name, "corner_lib": str(kit.corner_lib()), "section": corner.section,
         "temp": corner.temp, "vdd": corner.vdd,
@@ -88,7 +88,7 @@ def run_corner(corner, found, jobs, build, command, substitutions):
         cells = found[size]
         entries[size.key] = {
             "polarity": size.polarity, "model": size.model,
-            "w_um": size.w_nm / 1000, "l_um": size.l_nm / 1000, "ng": size.ng,
+            "w_um": size.w_nm / 1000, "l_um": size.l_nm / 1000, "ng": size.ng, "junctions": dict(size.junctions),
             "count": sum(cells.values()), "cells": dict(cells), **devices[size.key],
         }
 

@@ -104,5 +104,5 @@ def read(path):
         else:
             raise NetlistError(f"{path}:{number}: unexpected element {words[0]!r}")
     if current is not None:
-        raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
+        raise NetlistError(f"{path}:{current.line}: subcircuit {current.name} has no .ends")
     return subckts

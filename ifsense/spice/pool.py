@@ -55,14 +55,14 @@ def run_decks(decks, jobs=None, desc="decks", build=BUILD):
     results, failures, cached = {}, [], 0
     calls = (joblib.delayed(_task)(label, text, str(build)) for label, text in decks)
     outcome = joblib.Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(calls)
-    with tqdm(total=len(decks), desc=desc, unit="deck") as bar:
+    with tqdm(total=len(decks), desc=desc, unit="deck", mininterval=0.5) as bar:
         for label, result, error, hit in outcome:
             cached += bool(hit)
             if error is None:
                 results[label] = result
             else:
                 failures.append((label, error))
-            bar.set_postfix(done=len(results), cached=cached, failed=len(failures))
+            bar.set_postfix(done=len(results), cached=cached, failed=len(failures), refresh=False)
             bar.update()
     if failures:
         raise DecksFailed(sorted(failures))

@@ -5,7 +5,7 @@
 .temp {{ temp }}
 vd d 0 0
 vg g 0 0
-x1 d g 0 0 {{ model }} w={{ w_nm }}n l={{ l_nm }}n ng={{ ng }}
+x1 d g 0 0 {{ model }} {{ instance }}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,213 @@
+Design review table
+===================
+
+The ifsense architecture was examined once for failures in ordinary operation,
+at limits and errors, and in budgets. That pass gave the findings R1 to R12 of
+*Design review of the architecture*, and every fix is already part of the
+architecture. This table repeats each finding in the project's terms and tells
+you which test or run covers it here. Where the part is not built yet, the
+table names the step of the architecture that will add the test, and the part
+stands on the pending list (signoff/pending) until then.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Grouping by channel connection puts the transmission gates of
+       sg13g2_dfrbpq_1 (XN4/XP4, XN9/XP9) inside large stages. No stage is then a
+       transmission gate, only one storage loop is found, and the flip-flop is
+       read as a latch.
+     - high
+     - Pass devices are taken out as transmission gates before grouping. Each
+       stage is evaluated once for every output net, and a net with two clocked
+       drivers is a clocked multiplexer.
+     - Step 2 (netlist reader) will add a unit test that expects the eleven
+       stages and both loops of sg13g2_dfrbpq_1, and the same for the other
+       four cells.
+   * - R2
+     - RESET_B of sg13g2_sdfbbp_1 reaches the loops only through an inverter,
+       so it matches no role and the clear is lost. Every reset pin reaches both
+       supplies, so the supply cannot give the active level. RESET_B of
+       sg13g2_dfrbpq_1 matches both the data and the clear rule, and GATE and SCE
+       of sg13g2_slgcp_1 are symmetric.
+     - high
+     - Inputs are followed through single-input stages with their inversions
+       counted. The active level comes from switch-level forcing of the loop
+       node, the role rules apply in a fixed order, and the GATE and SCE tie is
+       broken by pin name and printed.
+     - Step 2 will add tests/cases for the sdfbbp_1 reset chain, the order of
+       rules on dfrbpq_1 RESET_B and the slgcp_1 tie, and a confirmation run of
+       every role.
+   * - R3
+     - The pushout criterion has no clock-launched edge for sg13g2_dlhrq_1 (Q
+       follows D while the latch is transparent) or for clock-gate arcs that
+       store 0, and a runt GCLK pulse passes a pushout trial on its first
+       crossing.
+     - high
+     - Pushout is defined for each kind of arc (clock-to-output delay, D-to-Q
+       delay while transparent, or peak excursion within p of the swing). A
+       pushout trial must also pass the pass-fail criterion, and its delay is
+       taken at the last crossing.
+     - Step 3 (setup, hold and Liberty) will add tests of the criterion
+       functions with a runt pulse and a negative reference delay, and the
+       dlhrq_1 tables in CI. The slgcp_1 tables are signed off at release.
+   * - R4
+     - A planted hold fault inside the deck's search loop either bisects an
+       interval that fails everywhere, so the build crashes and nothing is
+       caught, or converges to the same hold.
+     - medium
+     - The deck only prints its trial log. Python validates the log and writes
+       the greatest failing offset plus the bracket width. The fault patches
+       that pick, so the build completes and writes a hold far below the true
+       one.
+     - Step 3 will add the [[fault]] entry that must fail signoff arcs on the
+       hold of sg13g2_dfrbpq_1, and unit tests of the pick with unequal offsets
+       in both orders.
+   * - R5
+     - S is taken over the two decades below the current at Vth, partly in
+       moderate inversion, while an n fitted over the whole sub-threshold range
+       follows the deeper slope. ln(10) n kT/q then lies 10 to 16% below S,
+       against a 5% bound.
+     - medium
+     - The sub-threshold segment is fitted over the same two decades as S. The
+       n of a whole-range fit is reported beside it.
+     - The S proof of step 1b for the 11 sizes at three corners, with a hand
+       calculation of ln(10) n kT/q at one point. It is not built yet and stands
+       as unbuilt:1:s-proof.
+   * - R6
+     - Every failing trial of a search deck prints a failed measure, so a
+       runner that raises on any failed measure rejects every setup and hold
+       deck.
+     - high
+     - Each template declares the measures that may fail, and only those are
+       accepted. The outcome of a trial comes from a sentinel that is set before
+       each run, so a value left over from an earlier run is never read.
+     - tests/test_runner.py::test_declared_failed_measure_is_accepted,
+       ::test_undeclared_failed_measure_raises and
+       ::test_stale_vector_is_never_read.
+   * - R7
+     - A 20 mV series source moves a constraint by about 0.1 to 1.6 ps, close
+       to or under the 0.25 ps search resolution. The sensitivities come out
+       quantised and most devices tie at zero.
+     - high
+     - Drift decks search to 0.01 ps with reltol 1e-4, seeded near the nominal
+       result. A device under four resolution steps is listed as below
+       resolution, and the device with the largest difference is run again at
+       half the step.
+     - Step 4 (drift sensitivity) will add the drift run on sg13g2_dfrbpq_1 at
+       tt with the half-step check. S2 below adds a hand check of the sign and
+       scale.
+   * - R8
+     - On a 2-core machine the first CI plan needed about 127 core-minutes
+       against the 120 that fit in 60 minutes.
+     - high
+     - CI characterises only sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 at tt and signs
+       off what it built. A fault rebuilds only the cell, corner and table it
+       touches. .ci/run reports its own core-minutes, held under 100.
+     - .ci/run prints the core-minutes of each run. The characterisation
+       sample is not built yet, so the timed run on 2 cores is not done yet.
+       Step 3 takes it before the sample grows.
+   * - R9
+     - The 4x4 constraint grid misses 5% or 2 ps between points. For
+       sg13g2_dfrbpq_1 setup fall at the smallest data slew, interpolation errs
+       by 7.6 and 10 ps at mid-interval, and about 300 of 768 interval midpoints
+       miss at each corner.
+     - high
+     - The grid is refined where the midpoint check misses, with the original
+       points kept. Every budget is priced with about 55 points per table, and
+       seeded scans cut the trials per point.
+     - Step 3 will add the unseen-point check on every table and the
+       refinement log in the report. S4 below adds the grid-cell centres.
+   * - R10
+     - The drift study had no budget. 156 devices give about 2200 decks per
+       corner, more than the whole library.
+     - medium
+     - Drift runs at tt unless a corner is named, with a budget line of about 8
+       core-hours and corrected device counts.
+     - Step 4 will add the drift report for the five cells at tt, naming the
+       run that made it.
+   * - R11
+     - Trials at the largest slews simulate 6 to 7 ns rather than the 3.2 ns
+       that was timed, so every estimate priced at 0.5 s a trial was 20 to 30%
+       low.
+     - medium
+     - Each trial is priced from its own simulated length (0.225 s plus
+       0.86 ms for every 10 ps).
+     - Step 3 will add the budget table of the release report, with the
+       measured trials per second.
+   * - R12
+     - The kit's constraint tables were read along the wrong axis, which
+       predicted a constraint median far above 25%. At the smallest slews the
+       kit gives 112.5 ps setup and -58.7 ps hold against about 91 and -57 ps
+       from a pass-fail bisection.
+     - medium
+     - A signoff goal bounds kit_median_error_CORNER_constraints_pct of the
+       pushout library at 25%, added with the constraints.
+     - Step 3 will add the goal, run in CI on the sample and on every corner at
+       release.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification raised five more cases. No
+simulation was run for them, because none of the parts they concern is built
+yet. Each case that holds for the plan stands on the pending list under the key
+given, and its reason carries the rule that the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - id
+     - case
+     - state
+   * - S1
+     - A clock gate whose GATE falls just before CLK rises lets GCLK start to
+       rise before the latch settles at 0. The pass-fail criterion only asks that
+       the output settles before the next edge, so a setup or hold can be written
+       at which GCLK still carries a pulse that clocks downstream flip-flops.
+     - Holds for the plan. Not built yet, listed as
+       unbuilt:3:criterion:clock-gate. A gate storing 0 must keep GCLK within
+       10% of ground over the whole CLK-high phase, and a gate storing 1 must
+       rise once and stay high until CLK falls.
+   * - S2
+     - If the central difference is divided by the step instead of twice the
+       step, or the sign of every pMOS sensitivity is swapped, the half-step
+       run repeats the same error and agrees within 10%.
+     - Holds for the plan. Not built yet, listed as unbuilt:4:drift:hand-check.
+       For one nMOS and one pMOS device the reported signed sensitivity must
+       match two separately run bisections divided by the full threshold span
+       between them, in sign and within 10%.
+   * - S3
+     - CI rebuilds and signs off two cells at tt, so a stale or wrong ss or ff
+       Liberty of another cell is never judged there and CI stays green.
+     - Holds for the plan. Not built yet, listed as unbuilt:3:ci:every-liberty.
+       CI must run signoff and the accuracy gates on every committed Liberty
+       file, and rebuild only a fixed subset of table points to stay within
+       100 core-minutes.
+   * - S4
+     - Refinement checks only the midpoint of each axis interval. For a
+       constraint that bends like the square root of slew along both axes, the
+       two errors add at the centre of a grid cell and can reach twice the bound
+       while both midpoints pass.
+     - Holds for the plan. Not built yet, listed as
+       unbuilt:3:grid-refinement:cell-centres. Refinement must also bisect at
+       the centre of every grid cell and add points until the midpoints and the
+       centres all meet 5% or 2 ps.
+   * - S5
+     - A pin capacitance written at twice its value (charge of both edges over
+       one swing) would pass every check.
+     - Wrong. signoff arcs measures the capacitance of every input pin as
+       charge over swing and allows only a factor of 1.35, so a doubled value
+       fails, provided [models] differs never names capacitance. The
+       measurement itself is not built yet and stands as
+       unbuilt:3:pin-capacitance.

@@ -1,0 +1,128 @@
+# Runner, deck and pool tests
+
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from ifsense.spice import deck, pool, runner
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def run_case(name, folder):
+    return runner.run(case(name), folder)
+
+
+def test_declared_failed_measure_is_accepted(tmp_path):
+    result = run_case("declared_failed_measure.sp", tmp_path / "run")
+    assert result["figures"] == {"half": pytest.approx(5e-10, rel=1e-6)}
+
+
+def test_undeclared_failed_measure_raises(tmp_path):
+    with pytest.raises(runner.RunError, match="measure never failed and is not declared"):
+        run_case("undeclared_failed_measure.sp", tmp_path / "run")
+
+
+def test_stale_vector_is_never_read(tmp_path):
+    # leave a table in the run folder
+    folder = tmp_path / "run"
+    written = run_case("table_written.sp", folder)
+    assert written["tables"]["sweep.dat"]["v(out)"] == pytest.approx((0, 0.125, 0.25, 0.375, 0.5))
+    with pytest.raises(runner.RunError, match="sweep.dat: the deck wrote no such table"):
+        run_case("table_not_written.sp", folder)
+
+    # reset the sentinel before each trial
+    figures = run_case("sentinel_before_each_run.sp", folder)["figures"]
+    assert figures == {"first": pytest.approx(5e-10, rel=1e-6), "second": -1.0}
+
+    # show the stale value a single sentinel leaves
+    stale = run_case("sentinel_once.sp", folder)["figures"]
+    assert stale["second"] == stale["first"]
+
+
+def test_missing_figure_raises(tmp_path):
+    with pytest.raises(runner.RunError, match="figures missing from the log: gain"):
+        run_case("missing_figure.sp", tmp_path / "run")
+
+
+def test_garbled_figure_raises(tmp_path):
+    with pytest.raises(runner.RunError, match="figure gain is garbled"):
+        run_case("garbled_figure.sp", tmp_path / "run")
+
+
+def test_repeated_figure_raises(tmp_path):
+    with pytest.raises(runner.RunError, match="figure gain is printed twice"):
+        run_case("repeated_figure.sp", tmp_path / "run")
+
+
+def test_nonfinite_figure_raises(tmp_path):
+    with pytest.raises(runner.RunError, match="figure gain is not finite: -inf"):
+        run_case("nonfinite_figure.sp", tmp_path / "run")
+
+
+def test_ngspice_missing_raises(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(runner.NgspiceMissing, match="ngspice is not on PATH"):
+        run_case("resistor_divider.sp", tmp_path / "run")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_model.sp", "ngspice exited with 1"),
+    ("control_error.sp", "ngspice error"),
+])
+def test_ngspice_error_raises(tmp_path, name, message):
+    with pytest.raises(runner.RunError, match=message):
+        run_case(name, tmp_path / "run")
+
+
+def test_kit_models_load(tmp_path):
+    folder = tmp_path / "run"
+    figures = run_case("kit_nmos_currents.sp", folder)["figures"]
+    print(f"kit nMOS at tt: ion {figures['ion']:.4g} A, ioff {figures['ioff']:.4g} A")
+    assert (folder / ".spiceinit").read_text().endswith("\nset num_threads=1\n")
+    assert 0 < figures["ioff"] < figures["ion"] / 1e3
+
+
+def test_undefined_template_name_raises(tmp_path):
+    (tmp_path / "gain.sp").write_text("* gain of {{ name }}\nr1 in out {{ value }}\n.end\n")
+    text = deck.render("gain.sp", folder=tmp_path, name="divider", value="1k")
+    assert text.splitlines()[0] == "* gain of divider"
+    with pytest.raises(jinja2.UndefinedError, match="value"):
+        deck.render("gain.sp", folder=tmp_path, name="divider")
+
+
+def test_pool_reports_every_failed_deck(tmp_path):
+    good, bad = case("resistor_divider.sp"), case("undeclared_failed_measure.sp")
+    with pytest.raises(pool.DecksFailed) as failed:
+        pool.run_decks([("bad", bad), ("good", good)], jobs=2, build=tmp_path)
+    assert [label for label, _ in failed.value.failures] == ["bad"]
+    assert "measure never failed" in str(failed.value)
+
+    # find the good deck's result in the cache
+    cached = pool._cached(str(tmp_path / "cache"))
+    assert cached.check_call_in_cache(good, None)
+    assert not cached.check_call_in_cache(bad, None)
+
+
+def test_cache_hits_on_same_text(tmp_path, monkeypatch):
+    text = case("resistor_divider.sp")
+    cached = pool._cached(str(tmp_path / "cache"))
+    assert not cached.check_call_in_cache(text, None)
+    first = pool.run_decks([("divider", text)], jobs=1, build=tmp_path)
+    assert first["divider"]["figures"] == {"gain": 0.25}
+    assert cached.check_call_in_cache(text, None)
+
+    # recall without ngspice on PATH
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert pool.run_decks([("divider", text)], jobs=1, build=tmp_path) == first
+    label, result, error, hit = pool._task("divider", text, str(tmp_path))
+    assert (result, error, hit) == (first["divider"], None, True)

@@ -1,0 +1,62 @@
+# ifsense
+
+ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
+
+Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff. The later stages (fit, discovery, setup and hold, Liberty, drift) are listed in signoff/pending until they land.
+
+## Set-up and use
+
+You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and the machine's `signoff` command. Two commands do all the set-up:
+
+| command | what it does |
+| --- | --- |
+| `make run` | makes the venv in .venv, installs ifsense, and extracts the devices at the three corners |
+| `make test` | makes the venv, runs the unit tests, the extraction and `signoff run signoff/ifsense.toml` (what CI runs) |
+
+`make run` writes build/devices/CORNER.json, the sweeps in build/devices/sweeps/, and the committed report reports/devices.md.
+
+## The command
+
+| command | what it does |
+| --- | --- |
+| `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells and extracts its figures |
+| `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row or a parked accuracy gate |
+
+A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
+
+Every simulation is a deck rendered from a Jinja2 template in ifsense/spice/templates. The deck's first lines name the ngspice version and the hash of the model files, and results are cached by the deck text in build/cache, so a kit change misses the cache. Each worker runs one deck at a time in its own folder under build/runs, with the kit's .spiceinit copied beside the deck and one thread. The runner raises on a missing, repeated or non-finite figure, on any ngspice error or non-convergence, and on a failed measure that the deck has not declared as one that may fail.
+
+## Device figures
+
+The figures follow the MOSFET DC Models handout, sections "MOS Threshold Voltage, Vth Extraction", "Drain Induced Barrier Lowering (DIBL)", "Sub-threshold Slope (S)" and "Ion and Ioff". Voltages and currents are magnitudes for both polarities.
+
+| figure | definition |
+| --- | --- |
+| Vth | Vgs at the maximum slope of Ids-Vgs at Vds = 50 mV, extrapolated to Ids = 0, minus Vds/2 |
+| Vth at VDD | Vgs at which Ids at Vds = VDD equals the current of the 50 mV curve at Vth |
+| DIBL | Vth minus Vth at VDD, in mV and in mV per volt of Vds |
+| S | Vgs span from the current at Vth down to one hundredth of it, at Vds = 50 mV, over two decades |
+| Ion | Ids at Vgs = Vds = VDD |
+| Ioff | Ids at Vgs = 0, Vds = VDD |
+
+The gate sweeps run from 0 to VDD in 1 mV steps. The Ids-Vds family is swept at six gate levels from Vth to VDD in 2 mV drain steps and kept for the piecewise fit.
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, which the project needs and never edits. signoff/ifsense.toml configures it and includes the locked limits signoff/ifsense.limits.toml. Only the last line SIGNOFF PASS counts as signed off; SIGNOFF OPEN means that what failed stands on signoff/pending.
+
+Until the first Liberty exists, the device figures are judged by a bench that signoff runs at every corner (benches/devices.sp). It measures Vth, Vth at VDD, DIBL, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each of Vth, DIBL, Ion and Ioff must agree within 5% at every corner.
+
+signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| ifsense/ | the package: kit.py, cli.py, spice/ (templates, runner, pool), devices/, netlist/ |
+| benches/ | the signoff bench deck and its post script |
+| signoff/ | ifsense.toml, the locked ifsense.limits.toml, pending |
+| reports/ | short committed reports, each naming the run that made it |
+| doc/ | design_review.rst |
+| tests/ | unit tests; cases/ holds inputs the project writes, fixtures/ files taken from elsewhere |
+| .ci/run | the CI script; it runs `make test` |
