@@ -119,10 +119,9 @@ def main(argv=None):
     except ValueError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
-    print(_table(rows))
-    print(f"{len(rows)} rows in {args.file}")
-
     if not args.check:
+        print(_table(rows))
+        print(f"{len(rows)} rows in {args.file}")
         return 0
     problems = check_rows(rows)
     for problem in problems:
@@ -130,7 +129,7 @@ def main(argv=None):
     if problems:
         print(f"pending: {len(problems)} problems in {args.file}", file=sys.stderr)
         return 1
-    print(f"pending: {args.file} passes its check")
+    print(f"pending: {len(rows)} rows of {args.file} pass their check")
     return 0
 
 
