@@ -8,6 +8,7 @@ import numpy as np
 
 from ifsense import kit
 from ifsense.devices import extract, sizes
+from ifsense.devices import sweeps as sweep_files
 from ifsense.netlist import spice
 from ifsense.spice import deck, pool
 
@@ -26,9 +27,10 @@ def commit():
     return done.stdout.strip()
 
 
-def _values(size, corner):
+def _values(size, corner, model=None, instance=None, extra=()):
     return {
-        "key": size.key, "model": size.model, "instance": size.instance,
+        "key": size.key, "model": model or size.model, "instance": size.instance if instance is None else instance,
+        "extra": list(extra),
         "sign": 1 if size.polarity == "nmos" else -1,
         "corner": corner.name, "corner_lib": str(kit.corner_lib()), "section": corner.section,
         "temp": corner.temp, "vdd": corner.vdd,
@@ -43,48 +45,69 @@ def _sweep(table, name):
     return np.abs(np.asarray(scale)), np.asarray(current)
 
 
-def run_corner(corner, found, jobs, build, command, substitutions):
-    """Sweep every size at one corner and write build/devices/CORNER.json."""
+def gate_sweeps(found, corner, jobs, build, variants=None, desc="Ids-Vgs"):
+    """Sweep the gate at 50 mV and at VDD; return {key: (lin, sat)} with (vgs, ids) magnitudes."""
+    variants = variants or {}
     decks = []
     for size in found:
-        text = deck.render("idvg.sp", vds_low=extract.VDS_LOW, step=STEP, **_values(size, corner))
-        decks.append((size.key, text))
-    swept = pool.run_decks(decks, jobs=jobs, desc=f"Ids-Vgs {corner.name}", build=build)
+        values = _values(size, corner, **variants.get(size.key, {}))
+        decks.append((size.key, deck.render("idvg.sp", vds_low=extract.VDS_LOW, step=STEP, **values)))
+    swept = pool.run_decks(decks, jobs=jobs, desc=f"{desc} {corner.name}", build=build)
+    return {
+        size.key: (
+            _sweep(swept[size.key]["tables"]["lin.dat"], f"{size.key} linear"),
+            _sweep(swept[size.key]["tables"]["sat.dat"], f"{size.key} saturated"),
+        )
+        for size in found
+    }
 
-    devices, curves = {}, {}
+
+def drain_sweeps(found, corner, levels, jobs, build, variants=None, desc="Ids-Vds"):
+    """Sweep the drain at each gate level; return {key: (vds, ids)} with ids one row a level."""
+    variants = variants or {}
+    decks = []
+    for size in found:
+        values = _values(size, corner, **variants.get(size.key, {}))
+        decks.append((size.key, deck.render("idvd.sp", levels=list(levels[size.key]), step=FAMILY_STEP, **values)))
+    swept = pool.run_decks(decks, jobs=jobs, desc=f"{desc} {corner.name}", build=build)
+    found_curves = {}
     for size in found:
         tables = swept[size.key]["tables"]
-        lin = _sweep(tables["lin.dat"], f"{size.key} linear")
-        sat = _sweep(tables["sat.dat"], f"{size.key} saturated")
+        curves = [_sweep(tables[f"family{index}.dat"], f"{size.key} family") for index in range(len(levels[size.key]))]
+        found_curves[size.key] = (curves[0][0], np.array([ids for _, ids in curves]))
+    return found_curves
+
+
+def family_levels(vth, vdd):
+    """Six gate levels from Vth to VDD, rounded as the deck prints them."""
+    return [round(float(level), 6) for level in np.linspace(vth, vdd, FAMILY_LEVELS)]
+
+
+def run_corner(corner, found, jobs, build, command, substitutions):
+    """Sweep every size at one corner and write build/devices/CORNER.json."""
+    curves = gate_sweeps(found, corner, jobs, build)
+    devices = {}
+    for size in found:
+        lin, sat = curves[size.key]
         try:
-            values = extract.figures(lin, sat, corner.vdd)
+            devices[size.key] = extract.figures(lin, sat, corner.vdd)
         except extract.ExtractionError as error:
             raise extract.ExtractionError(f"{size.key} at {corner.name}: {error}") from None
-        devices[size.key] = values
-        curves[size.key] = {"lin": lin, "sat": sat}
 
-    decks = []
-    for size in found:
-        levels = np.linspace(devices[size.key]["vth"], corner.vdd, FAMILY_LEVELS)
-        text = deck.render("idvd.sp", levels=[round(float(v), 6) for v in levels], step=FAMILY_STEP,
-                           **_values(size, corner))
-        decks.append((size.key, text))
-    families = pool.run_decks(decks, jobs=jobs, desc=f"Ids-Vds {corner.name}", build=build)
+    levels = {size.key: family_levels(devices[size.key]["vth"], corner.vdd) for size in found}
+    families = drain_sweeps(found, corner, levels, jobs, build)
 
     out = build / "devices"
     sweeps = out / "sweeps" / corner.name
     sweeps.mkdir(parents=True, exist_ok=True)
     entries = {}
     for size in found:
-        tables = families[size.key]["tables"]
-        family = [_sweep(tables[f"family{index}.dat"], f"{size.key} family") for index in range(FAMILY_LEVELS)]
-        levels = np.linspace(devices[size.key]["vth"], corner.vdd, FAMILY_LEVELS)
-        np.savez(
-            sweeps / f"{size.key}.npz",
-            lin_vgs=curves[size.key]["lin"][0], lin_ids=curves[size.key]["lin"][1],
-            sat_vgs=curves[size.key]["sat"][0], sat_ids=curves[size.key]["sat"][1],
-            family_vgs=levels, family_vds=family[0][0], family_ids=np.array([ids for _, ids in family]),
-        )
+        (lin_vgs, lin_ids), (sat_vgs, sat_ids) = curves[size.key]
+        family_vds, family_ids = families[size.key]
+        sweep_files.save(sweeps / f"{size.key}.npz", sweep_files.Sweeps(
+            lin_vgs=lin_vgs, lin_ids=lin_ids, sat_vgs=sat_vgs, sat_ids=sat_ids,
+            family_vgs=np.array(levels[size.key]), family_vds=family_vds, family_ids=family_ids,
+        ))
         cells = found[size]
         entries[size.key] = {
             "polarity": size.polarity, "model": size.model,

@@ -2,6 +2,9 @@
 *@ tables: lin.dat sat.dat
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
+{% for line in extra %}
+{{ line }}
+{% endfor %}
 vd d 0 {{ sign * vds_low }}
 vg g 0 0
 x1 d g 0 0 {{ model }} {{ instance }}

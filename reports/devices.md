@@ -8,9 +8,9 @@ Voltages and currents are magnitudes for both polarities, at L = 130 nm.
 
 | corner | command | commit | date | ngspice | VDD (V) | temperature (°C) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 5e43a79b139a | 2026-12-20 16:54 UTC | ngspice-45 | 1.2 | 25 |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 5e43a79b139a | 2026-12-20 16:54 UTC | ngspice-45 | 1.08 | 125 |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 5e43a79b139a | 2026-12-20 16:54 UTC | ngspice-45 | 1.32 | -40 |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.2 | 25 |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.08 | 125 |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.32 | -40 |
 
 Every cell was found in kit ihp-sg13g2 under its own name.
 
