@@ -79,7 +79,7 @@ foreach d n_w420_l130_ng1 n_w550_l130_ng1 n_w640_l130_ng1 n_w740_l130_ng1 n_w148
   * Drop the previous device's vectors first, because a failed let or meas
   * keeps the old value and would print it under this device's name.
   unlet ilin isat imid gm gmax peak vpeak ipeak vgap ratio
-  unlet {$d}_vth {$d}_ith {$d}_vth_vdd {$d}_dibl_mv {$d}_ion {$d}_ioff
+  unlet {$d}_vth {$d}_ith {$d}_vth_vdd {$d}_dibl_mv {$d}_ion {$d}_ioff {$d}_vlow {$d}_s_mv_per_decade low
   let ilin = i(vlin_$d)
   let isat = i(vsat_$d)
 
@@ -98,6 +98,12 @@ foreach d n_w420_l130_ng1 n_w550_l130_ng1 n_w640_l130_ng1 n_w740_l130_ng1 n_w148
   * find the current at vth
   let vgap = vs - {$d}_vth
   meas dc {$d}_ith find ilin when vgap=0
+
+  * find where the 50 mV curve carries a hundredth of it
+  let low = ilin / {$d}_ith * 100
+  meas dc {$d}_vlow when low=1
+  let {$d}_s_mv_per_decade = ({$d}_vth - {$d}_vlow) * 1000 / 2
+  print {$d}_s_mv_per_decade
 
   * find where the VDD curve carries it
   let ratio = isat / {$d}_ith

@@ -12,12 +12,13 @@ FIGURES = {
     "vth": "vth",
     "vth_vdd": "vth_vdd",
     "dibl": "dibl_mv",
+    "s": "s_mv_per_decade",
     "ion": "ion",
     "ioff": "ioff",
 }
 
-# The deck also prints ith on its own, which is read and checked but not compared.
-BENCH_NAMES = set(FIGURES.values()) | {"ith"}
+# The deck also prints ith and vlow on their own, which are read and checked but not compared.
+BENCH_NAMES = set(FIGURES.values()) | {"ith", "vlow"}
 
 # The spec rows gate the figures, and this copy only words the summary lines.
 BOUND_PCT = 5.0
@@ -149,6 +150,31 @@ def compare(bench, package):
     return results
 
 
+def load_fit(path, corner, keys):
+    """Return the worst S proof error and the worst playback deviation of the fit results."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise PostError(f"{path} is missing, so run 'ifsense devices --corner {corner}' first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PostError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or data.get("corner") != corner or not isinstance(data.get("devices"), dict):
+        raise PostError(f"{path} holds no fit results for corner {corner}")
+    if data.get("failed"):
+        raise PostError(f"{path}: fits failed for {', '.join(sorted(data['failed']))}, so the proof is incomplete")
+    if set(data["devices"]) != set(keys):
+        raise PostError(f"{path}: the fitted devices differ from the bench's")
+
+    proofs, deviations = {}, {}
+    for key, entry in data["devices"].items():
+        for name, table in (("s_proof_err_pct", proofs), ("playback_deviation_pct", deviations)):
+            value = entry.get(name) if isinstance(entry, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PostError(f"{path} {key} {name} is missing or not a finite number")
+            table[key] = float(value)
+    return worst(proofs), worst(deviations)
+
+
 def required_env(environ, name):
     value = environ.get(name)
     if not value:
@@ -186,6 +212,13 @@ def run(environ):
         )
     for figure, (key, pct) in results.items():
         print(f"{figure}_err_pct = {pct:.6f}")
+
+    # print the S proof and the playback deviation of the fits
+    fit_path = Path("build") / "devices" / f"{corner}.fit.json"
+    (proof_key, proof), (deviation_key, deviation) = load_fit(fit_path, corner, package)
+    print(f"S proof is worst at {proof_key}, {proof:.6f} %; playback deviates most at {deviation_key}, {deviation:.3g} %")
+    print(f"s_proof_err_pct = {proof:.6f}")
+    print(f"playback_deviation_pct = {deviation:.6g}")
     return results
 
 

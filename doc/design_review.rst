@@ -80,9 +80,11 @@ Findings of the design review
      - medium
      - The sub-threshold segment is fitted over the same two decades as S. The
        n of a whole-range fit is reported beside it.
-     - The S proof of step 1b for the 11 sizes at three corners, with a hand
-       calculation of ln(10) n kT/q at one point. It is not built yet and stands
-       as unbuilt:1:s-proof.
+     - The signoff spec row s_proof (devices.s_proof_err_pct, bound 5%) for
+       the 11 sizes at tt, ss and ff, and the hand calculation in
+       tests/test_model.py::test_slope_at_25_c_rounds_to_76_9. In the run that
+       reports/devices.md names, the worst S proof error is under 2%, while
+       ln(10) n kT/q with the whole-range n lies 7 to 24% below S.
    * - R6
      - Every failing trial of a search deck prints a failed measure, so a
        runner that raises on any failed measure rejects every setup and hold

@@ -7,16 +7,19 @@ from ifsense import kit
 
 
 def _devices(args):
-    from ifsense.devices import report, stage
+    from ifsense.devices import fitting, report, stage
     from ifsense.spice import pool
 
     names = args.corner or list(kit.corners())
     command = "ifsense devices " + " ".join(f"--corner {name}" for name in names)
-    stage.run(names, args.jobs, cells=args.cells or kit.CELLS, command=command)
+    found, _ = stage.run(names, args.jobs, cells=args.cells or kit.CELLS, command=command)
+    for name in names:
+        fitting.run_corner(kit.corner(name), found, args.jobs, command=command)
     every = list(kit.corners())
-    present = [name for name in every if (pool.BUILD / "devices" / f"{name}.json").is_file()]
+    present = [name for name in every if (pool.BUILD / "devices" / f"{name}.fit.json").is_file()]
     if present == every:
-        report.write(report.load(pool.BUILD, every), kit.ROOT / "reports" / "devices.md")
+        results, fits = report.load(pool.BUILD, every), report.load(pool.BUILD, every, ".fit")
+        report.write(results, kit.ROOT / "reports" / "devices.md", fits)
         print("wrote reports/devices.md")
     else:
         print(f"reports/devices.md not written: corners {', '.join(set(every) - set(present))} have no results")

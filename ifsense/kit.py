@@ -134,6 +134,17 @@ def models_hash():
     return digest.hexdigest()
 
 
+def commit():
+    """Name the checked-out commit, marked dirty where the tree differs from it."""
+    done = subprocess.run(
+        ["git", "describe", "--always", "--dirty", "--abbrev=12"],
+        cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    if done.returncode != 0:
+        raise KitError(f"git describe failed in {ROOT}: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def resolve_cell(name, kit_cells):
     """Return (cell, note): the kit's cell of that name, else its nearest sibling."""
     if name in kit_cells:

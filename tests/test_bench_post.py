@@ -19,8 +19,14 @@ def load_post():
 post = load_post()
 
 BENCH = {
-    "n_w420_l130_ng1": {"vth": 0.5611, "vth_vdd": 0.4711, "dibl_mv": 90.0, "ion": 1.605e-4, "ioff": 7.85e-12},
-    "p_w420_l130_ng1": {"vth": 0.4878, "vth_vdd": 0.4153, "dibl_mv": 72.5, "ion": 8.926e-5, "ioff": 2.0e-11},
+    "n_w420_l130_ng1": {"vth": 0.5611, "vth_vdd": 0.4711, "dibl_mv": 90.0, "s_mv_per_decade": 110.2,
+                        "ion": 1.605e-4, "ioff": 7.85e-12},
+    "p_w420_l130_ng1": {"vth": 0.4878, "vth_vdd": 0.4153, "dibl_mv": 72.5, "s_mv_per_decade": 106.8,
+                        "ion": 8.926e-5, "ioff": 2.0e-11},
+}
+FIT = {
+    "n_w420_l130_ng1": {"s_proof_err_pct": 1.3, "playback_deviation_pct": 2e-9},
+    "p_w420_l130_ng1": {"s_proof_err_pct": 1.8, "playback_deviation_pct": 5e-9},
 }
 
 
@@ -32,6 +38,8 @@ def write_log(folder, devices, extra=""):
         lines.append(f"{key}_ith =  {1e-6:.6e}")
         lines.append(f"{key}_vth_vdd=  {figures['vth_vdd']:.6e}")
         lines.append(f"{key}_dibl_mv = {figures['dibl_mv']:.6e}")
+        lines.append(f"{key}_vlow = {0.3:.6e}")
+        lines.append(f"{key}_s_mv_per_decade = {figures['s_mv_per_decade']:.6e}")
         lines.append(f"{key}_ion = {figures['ion']:.6e}")
         lines.append(f"{key}_ioff = {figures['ioff']:.6e}")
     lines.append(extra)
@@ -43,6 +51,8 @@ def write_json(root, devices, corner="tt"):
     folder.mkdir(parents=True, exist_ok=True)
     data = {"corner": corner, "section": f"mos_{corner}", "vdd": 1.2, "temp": 25, "devices": devices}
     (folder / f"{corner}.json").write_text(json.dumps(data))
+    fits = {"corner": corner, "devices": {key: FIT[key] for key in devices if key in FIT}, "failed": {}}
+    (folder / f"{corner}.fit.json").write_text(json.dumps(fits))
 
 
 def environment(root):
@@ -100,8 +110,27 @@ def test_matching_run_prints_errors(project, capsys):
     print(out)
     assert "ion_err_pct = 3.000000" in out
     assert "ion is worst at p_w420_l130_ng1" in out
-    for figure in ("vth", "vth_vdd", "dibl", "ioff"):
+    for figure in ("vth", "vth_vdd", "dibl", "s", "ioff"):
         assert f"{figure}_err_pct = 0.000000" in out
+    assert "s_proof_err_pct = 1.800000" in out
+    assert "playback_deviation_pct = 5e-09" in out
+
+
+def test_failed_fit_fails(project, capsys):
+    write_log(project / "signoff_run", BENCH)
+    write_json(project, BENCH)
+    path = project / "build" / "devices" / "tt.fit.json"
+    data = json.loads(path.read_text())
+    data["failed"] = {"p_w420_l130_ng1": "did not converge"}
+    path.write_text(json.dumps(data))
+    assert "fits failed" in run_failing(project, capsys)
+
+
+def test_missing_fit_file_fails(project, capsys):
+    write_log(project / "signoff_run", BENCH)
+    write_json(project, BENCH)
+    (project / "build" / "devices" / "tt.fit.json").unlink()
+    assert "missing" in run_failing(project, capsys)
 
 
 def test_missing_json_fails(project, capsys):

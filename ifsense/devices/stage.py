@@ -2,7 +2,6 @@
 
 import datetime
 import json
-import subprocess
 
 import numpy as np
 
@@ -15,16 +14,6 @@ from ifsense.spice import deck, pool
 STEP = 0.001
 FAMILY_STEP = 0.002
 FAMILY_LEVELS = 6
-
-
-def commit():
-    done = subprocess.run(
-        ["git", "describe", "--always", "--dirty", "--abbrev=12"],
-        cwd=kit.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-    )
-    if done.returncode != 0:
-        raise kit.KitError(f"git describe failed in {kit.ROOT}: {done.stderr.strip()}")
-    return done.stdout.strip()
 
 
 def _values(size, corner, model=None, instance=None, extra=()):
@@ -117,7 +106,7 @@ def run_corner(corner, found, jobs, build, command, substitutions):
 
     result = {
         "corner": corner.name, "section": corner.section, "vdd": corner.vdd, "temp": corner.temp,
-        "command": command, "commit": commit(),
+        "command": command, "commit": kit.commit(),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "ngspice": kit.ngspice_version(), "models_sha256": kit.models_hash(),
         "substitutions": substitutions, "devices": entries,
@@ -131,4 +120,4 @@ def run(corner_names, jobs, cells=kit.CELLS, build=pool.BUILD, command="ifsense 
     used, substitutions = sizes.resolve_cells(cells, subckts)
     found = sizes.read_sizes(used, subckts)
     print(f"{len(found)} device sizes in {len(used)} cells: {', '.join(size.key for size in found)}")
-    return [run_corner(kit.corner(name), found, jobs, build, command, substitutions) for name in corner_names]
+    return found, [run_corner(kit.corner(name), found, jobs, build, command, substitutions) for name in corner_names]

@@ -1,5 +1,6 @@
 # Sweep files
 
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,7 +33,10 @@ class Sweeps:
 
 def save(path, sweeps):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, **{name: getattr(sweeps, name) for name in FIELDS})
+
+    # Write through a handle, because np.savez adds .npz to a bare path
+    with open(path, "wb") as handle:
+        np.savez(handle, **{name: getattr(sweeps, name) for name in FIELDS})
 
 
 def load(path):
@@ -41,11 +45,16 @@ def load(path):
     if not path.is_file():
         raise SweepError(f"{path}: the sweep file is missing; run ifsense devices")
     try:
-        with np.load(path) as data:
-            arrays = {name: np.asarray(data[name], float) for name in FIELDS}
-    except KeyError as missing:
-        raise SweepError(f"{path}: the sweep file lacks {missing}") from None
-    except (OSError, ValueError) as error:
+        with open(path, "rb") as handle:
+            data = np.load(handle)
+            if not isinstance(data, np.lib.npyio.NpzFile):
+                raise SweepError(f"{path}: the sweep file is garbled: it is not an archive of named sweeps")
+            with data:
+                missing = [name for name in FIELDS if name not in data.files]
+                if missing:
+                    raise SweepError(f"{path}: the sweep file lacks {', '.join(missing)}")
+                arrays = {name: np.asarray(data[name], float) for name in FIELDS}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise SweepError(f"{path}: the sweep file is garbled: {error}") from None
     for name, values in arrays.items():
         if values.size == 0 or not np.all(np.isfinite(values)):

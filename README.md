@@ -2,7 +2,7 @@
 
 ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
 
-Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff. The later stages (fit, discovery, setup and hold, Liberty, drift) are listed in signoff/pending until they land.
+Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, and the fit of the handout's piecewise drain-current model to each size, with its error histograms, the sub-threshold slope proof and the playback of the fitted model in ngspice. The later stages (discovery, setup and hold, Liberty, drift) are listed in signoff/pending until they land.
 
 ## Set-up and use
 
@@ -13,13 +13,13 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `make run` | makes the venv in .venv, installs ifsense, and extracts the devices at the three corners |
 | `make test` | makes the venv, runs the unit tests, the extraction and `signoff run signoff/ifsense.toml` (what CI runs) |
 
-`make run` writes build/devices/CORNER.json, the sweeps in build/devices/sweeps/, and the committed report reports/devices.md.
+`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, and the committed report reports/devices.md.
 
 ## The command
 
 | command | what it does |
 | --- | --- |
-| `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells and extracts its figures |
+| `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row or a parked accuracy gate |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -39,13 +39,27 @@ The figures follow the MOSFET DC Models handout, sections "MOS Threshold Voltage
 | Ion | Ids at Vgs = Vds = VDD |
 | Ioff | Ids at Vgs = 0, Vds = VDD |
 
-The gate sweeps run from 0 to VDD in 1 mV steps. The Ids-Vds family is swept at six gate levels from Vth to VDD in 2 mV drain steps and kept for the piecewise fit.
+The gate sweeps run from 0 to VDD in 1 mV steps. The Ids-Vds family is swept at six gate levels from Vth to VDD, with the drain from 2 mV to VDD in 2 mV steps.
+
+## Piecewise model
+
+The handout's piecewise model (sections "Sub-threshold Region Model" and "IDS Model in Strong Inversion") is fitted with lmfit for both polarities through magnitudes. Vth and DIBL come from the extraction, so the threshold falls linearly with Vds, the gain factor comes from the greatest slope of the 50 mV sweep, and vsat = mu_eff Ec / 2.
+
+| region | condition | current |
+| --- | --- | --- |
+| sub-threshold | Vgs < Vth(Vds) | Ith exp((Vgs - Vth(Vds) - Voff) / (n kT/q)) (1 - exp(-Vds q/kT)) / (1 - exp(-50 mV q/kT)) |
+| linear | Vds < Vdsat | beta (Vgs - Vth(Vds) - alpha Vds / 2) Vds / (1 + Vds / (Ec L)) |
+| saturation | Vds >= Vdsat | beta Ec L / 2 (Vgs - Vth(Vds) - alpha Vdsat) (1 + lambda (Vds - Vdsat)) |
+
+Here Vdsat = Ec L (Vgs - Vth) / (alpha Ec L + Vgs - Vth), and Ith is the current of the 50 mV curve at Vth. n and Voff are fitted over the two decades below Ith, the same window in which S is defined, and the n of a fit over the whole sub-threshold range is reported beside it. alpha, Ec and lambda are fitted where the current is ten times Ith or more. Start values and bounds are fixed, so a rerun gives the same parameters. A fit that does not converge stops the run unless signoff/pending lists it as `miss:fit:DEVICE/CORNER`.
+
+The fit error is the relative error at every swept point above threshold and the error of log10(Ids) below it. It is computed from the fitted model played back in ngspice as a behavioural source with the same decks as the PSP device, after the playback has been compared with the Python model at every point (bound 0.1%). Note that the strong-inversion expression falls to zero at Vth, so the model jumps there and the error close above Vth is large.
 
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which the project needs and never edits. signoff/ifsense.toml configures it and includes the locked limits signoff/ifsense.limits.toml. Only the last line SIGNOFF PASS counts as signed off; SIGNOFF OPEN means that what failed stands on signoff/pending.
 
-Until the first Liberty exists, the device figures are judged by a bench that signoff runs at every corner (benches/devices.sp). It measures Vth, Vth at VDD, DIBL, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each of Vth, DIBL, Ion and Ioff must agree within 5% at every corner.
+Until the first Liberty exists, the device figures are judged by a bench that signoff runs at every corner (benches/devices.sp). It measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
 
 signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is.
 

@@ -8,9 +8,9 @@ Voltages and currents are magnitudes for both polarities, at L = 130 nm.
 
 | corner | command | commit | date | ngspice | VDD (V) | temperature (°C) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.2 | 25 |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.08 | 125 |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 062cc23eb228-dirty | 2026-12-20 16:56 UTC | ngspice-45 | 1.32 | -40 |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.2 | 25 |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.08 | 125 |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.32 | -40 |
 
 Every cell was found in kit ihp-sg13g2 under its own name.
 
@@ -49,3 +49,167 @@ Every cell was found in kit ihp-sg13g2 under its own name.
 | ff | p_w1000_l130_ng1 | 12 | 461.1 | 383.9 | 77.21 | 60.79 | 93.41 | 367.8 | 22.77 |
 | ff | p_w1120_l130_ng1 | 13 | 460 | 382.8 | 77.17 | 60.77 | 92.86 | 411.3 | 24.39 |
 | ff | p_w2240_l130_ng2 | 2 | 460 | 382.8 | 77.17 | 60.77 | 92.86 | 822.5 | 48.77 |
+
+## Piecewise model fit
+
+The piecewise drain-current model of the MOSFET DC Models handout (sections "Sub-threshold Region
+Model" and "IDS Model in Strong Inversion") is fitted with lmfit to every size. Vth and DIBL come
+from the extraction, so the threshold falls linearly with Vds, and the gain factor from the greatest
+slope of the 50 mV sweep. n and Voff are fitted over the two decades below the current at Vth, where
+S is defined, and the n of a fit over the whole sub-threshold range is given beside it. alpha, Ec
+and lambda are fitted where the current is ten times the current at Vth or more. The S proof
+compares ln(10) n kT/q at the corner's temperature with the extracted S (bound 5%). The playback
+deviation is the worst difference between the model played back in ngspice as a behavioural
+source and the Python model, over every swept point (bound 0.1%).
+
+| corner | command | commit | date |
+| --- | --- | --- | --- |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
+
+| corner | device | alpha | Ec (V/um) | lambda (1/V) | n (two decades) | n (whole range) | Voff (mV) | S (mV/dec) | ln(10) n kT/q (mV/dec) | S proof error (%) | playback deviation (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | n_w420_l130_ng1 | 0.964 | 8.173 | 0.04561 | 1.839 | 1.514 | -15.52 | 110.2 | 108.8 | 1.315 | 4.97e-07 |
+| tt | n_w550_l130_ng1 | 0.9782 | 8.44 | 0.01924 | 1.819 | 1.51 | -15.03 | 109.1 | 107.6 | 1.363 | 4.89e-07 |
+| tt | n_w640_l130_ng1 | 0.983 | 8.51 | 0.007313 | 1.805 | 1.506 | -14.9 | 108.4 | 106.8 | 1.505 | 4.83e-07 |
+| tt | n_w740_l130_ng1 | 0.9888 | 8.559 | 5.07e-21 | 1.794 | 1.503 | -14.63 | 107.8 | 106.1 | 1.59 | 4.93e-07 |
+| tt | n_w1480_l130_ng2 | 0.9888 | 8.559 | 5.204e-21 | 1.794 | 1.503 | -14.63 | 107.8 | 106.1 | 1.59 | 4.94e-07 |
+| tt | p_w420_l130_ng1 | 0.9277 | 13.5 | 0.04953 | 1.772 | 1.612 | -10.65 | 106.8 | 104.8 | 1.84 | 4.97e-07 |
+| tt | p_w640_l130_ng1 | 0.9165 | 13.59 | 0.06301 | 1.73 | 1.58 | -10.13 | 104.3 | 102.4 | 1.856 | 4.83e-07 |
+| tt | p_w840_l130_ng1 | 0.9122 | 13.62 | 0.07081 | 1.707 | 1.561 | -9.969 | 102.9 | 101 | 1.906 | 4.89e-07 |
+| tt | p_w1000_l130_ng1 | 0.9101 | 13.61 | 0.07533 | 1.696 | 1.55 | -9.758 | 102.2 | 100.4 | 1.79 | 4.92e-07 |
+| tt | p_w1120_l130_ng1 | 0.909 | 13.6 | 0.07799 | 1.689 | 1.544 | -9.68 | 101.7 | 99.91 | 1.803 | 4.95e-07 |
+| tt | p_w2240_l130_ng2 | 0.909 | 13.6 | 0.07799 | 1.689 | 1.544 | -9.68 | 101.7 | 99.91 | 1.803 | 4.83e-07 |
+| ss | n_w420_l130_ng1 | 0.9256 | 6.508 | 1.876e-16 | 1.53 | 1.358 | -14.48 | 123.2 | 120.9 | 1.862 | 4.94e-07 |
+| ss | n_w550_l130_ng1 | 0.9536 | 6.574 | 1.009e-14 | 1.518 | 1.353 | -13.95 | 122.2 | 120 | 1.805 | 4.99e-07 |
+| ss | n_w640_l130_ng1 | 0.9667 | 6.592 | 1.754e-18 | 1.512 | 1.351 | -13.71 | 121.6 | 119.4 | 1.818 | 4.77e-07 |
+| ss | n_w740_l130_ng1 | 0.9778 | 6.607 | 2.122e-14 | 1.505 | 1.348 | -13.54 | 121.1 | 118.9 | 1.857 | 4.96e-07 |
+| ss | n_w1480_l130_ng2 | 0.9778 | 6.607 | 2.122e-14 | 1.505 | 1.348 | -13.54 | 121.1 | 118.9 | 1.857 | 4.68e-07 |
+| ss | p_w420_l130_ng1 | 1.026 | 16.99 | 0.05624 | 1.558 | 1.465 | -10.87 | 125.3 | 123.1 | 1.778 | 4.91e-07 |
+| ss | p_w640_l130_ng1 | 1.01 | 16.35 | 0.07396 | 1.534 | 1.447 | -10.47 | 123.4 | 121.2 | 1.787 | 4.87e-07 |
+| ss | p_w840_l130_ng1 | 0.9995 | 15.9 | 0.0803 | 1.521 | 1.436 | -10.28 | 122.4 | 120.2 | 1.78 | 4.83e-07 |
+| ss | p_w1000_l130_ng1 | 0.9933 | 15.5 | 0.0831 | 1.514 | 1.43 | -10.27 | 121.8 | 119.6 | 1.818 | 4.77e-07 |
+| ss | p_w1120_l130_ng1 | 0.9897 | 15.24 | 0.08458 | 1.51 | 1.427 | -10.19 | 121.5 | 119.3 | 1.805 | 4.82e-07 |
+| ss | p_w2240_l130_ng2 | 0.9897 | 15.24 | 0.08458 | 1.51 | 1.427 | -10.19 | 121.5 | 119.3 | 1.805 | 4.79e-07 |
+| ff | n_w420_l130_ng1 | 0.9305 | 9.898 | 0.06235 | 2.149 | 1.65 | -16.12 | 100.2 | 99.42 | 0.7575 | 4.84e-07 |
+| ff | n_w550_l130_ng1 | 0.9449 | 10.37 | 0.03402 | 2.121 | 1.644 | -15.69 | 98.99 | 98.1 | 0.8989 | 4.88e-07 |
+| ff | n_w640_l130_ng1 | 0.9503 | 10.55 | 0.02068 | 2.107 | 1.641 | -15.26 | 98.29 | 97.47 | 0.833 | 4.84e-07 |
+| ff | n_w740_l130_ng1 | 0.9549 | 10.68 | 0.009874 | 2.091 | 1.637 | -15.06 | 97.63 | 96.75 | 0.9058 | 4.96e-07 |
+| ff | n_w1480_l130_ng2 | 0.9549 | 10.68 | 0.009874 | 2.091 | 1.637 | -15.06 | 97.63 | 96.75 | 0.9058 | 4.95e-07 |
+| ff | p_w420_l130_ng1 | 0.9419 | 14.76 | 0.05482 | 2.106 | 1.851 | -11.46 | 99.15 | 97.43 | 1.73 | 4.94e-07 |
+| ff | p_w640_l130_ng1 | 0.9356 | 14.94 | 0.0752 | 2.039 | 1.798 | -11.05 | 96.09 | 94.31 | 1.855 | 4.87e-07 |
+| ff | p_w840_l130_ng1 | 0.9323 | 14.99 | 0.08551 | 2.005 | 1.767 | -10.61 | 94.36 | 92.76 | 1.694 | 4.96e-07 |
+| ff | p_w1000_l130_ng1 | 0.9303 | 15 | 0.0909 | 1.985 | 1.749 | -10.48 | 93.41 | 91.83 | 1.696 | 4.89e-07 |
+| ff | p_w1120_l130_ng1 | 0.9292 | 15.01 | 0.09398 | 1.97 | 1.738 | -10.59 | 92.86 | 91.13 | 1.859 | 4.86e-07 |
+| ff | p_w2240_l130_ng2 | 0.9292 | 15.01 | 0.09398 | 1.97 | 1.738 | -10.59 | 92.86 | 91.13 | 1.859 | 4.86e-07 |
+
+## Fit error
+
+The fit error is taken from the ngspice playback against the PSP sweeps at every swept point: the
+relative error above threshold and the error of log10(Ids) below it. The counts fall in bins of
+|error| with edges 0, 1, 2, 5, 10, 20, 50 % above threshold and 0, 0.01, 0.02, 0.05, 0.1, 0.2,
+0.5 decades below it (a value on an edge counts in the upper bin). Histograms are written to
+build/devices/histograms/CORNER/DEVICE.png.
+
+| device | region | points | counts | median | worst |
+| --- | --- | --- | --- | --- | --- |
+| tt n_w420_l130_ng1 | sub-threshold | 1059 | 19 / 19 / 61 / 103 / 142 / 254 / 461 | 0.407 decades | +1.2 decades |
+| tt n_w420_l130_ng1 | linear | 1300 | 435 / 193 / 324 / 202 / 93 / 45 / 8 | 2.12 % | -58.1 % |
+| tt n_w420_l130_ng1 | saturation | 3643 | 471 / 673 / 1117 / 263 / 178 / 347 / 594 | 3 % | -100 % |
+| tt n_w550_l130_ng1 | sub-threshold | 1049 | 19 / 20 / 64 / 99 / 146 / 257 / 444 | 0.394 decades | +1.16 decades |
+| tt n_w550_l130_ng1 | linear | 1306 | 435 / 180 / 340 / 211 / 88 / 45 / 7 | 2.22 % | -57.1 % |
+| tt n_w550_l130_ng1 | saturation | 3647 | 465 / 646 / 1148 / 273 / 180 / 341 / 594 | 2.99 % | -100 % |
+| tt n_w640_l130_ng1 | sub-threshold | 1043 | 20 / 19 / 66 / 98 / 145 / 263 / 432 | 0.386 decades | +1.14 decades |
+| tt n_w640_l130_ng1 | linear | 1308 | 432 / 170 / 356 / 213 / 86 / 45 / 6 | 2.27 % | -56.5 % |
+| tt n_w640_l130_ng1 | saturation | 3651 | 467 / 638 / 1151 / 283 / 183 / 336 / 593 | 2.98 % | -100 % |
+| tt n_w740_l130_ng1 | sub-threshold | 1039 | 19 / 20 / 67 / 97 / 148 / 266 / 422 | 0.379 decades | +1.12 decades |
+| tt n_w740_l130_ng1 | linear | 1311 | 430 / 151 / 382 / 214 / 84 / 44 / 6 | 2.32 % | -56 % |
+| tt n_w740_l130_ng1 | saturation | 3652 | 466 / 625 / 1161 / 293 / 184 / 333 / 590 | 2.98 % | -100 % |
+| tt n_w1480_l130_ng2 | sub-threshold | 1039 | 19 / 20 / 67 / 97 / 148 / 266 / 422 | 0.379 decades | +1.12 decades |
+| tt n_w1480_l130_ng2 | linear | 1311 | 430 / 151 / 382 / 214 / 84 / 44 / 6 | 2.32 % | -56 % |
+| tt n_w1480_l130_ng2 | saturation | 3652 | 466 / 625 / 1161 / 293 / 184 / 333 / 590 | 2.98 % | -100 % |
+| tt p_w420_l130_ng1 | sub-threshold | 928 | 30 / 31 / 123 / 56 / 183 / 402 / 103 | 0.224 decades | +0.613 decades |
+| tt p_w420_l130_ng1 | linear | 1573 | 272 / 147 / 593 / 491 / 31 / 36 / 3 | 4.4 % | -53.2 % |
+| tt p_w420_l130_ng1 | saturation | 3501 | 633 / 335 / 1044 / 539 / 220 / 115 / 615 | 4.05 % | -100 % |
+| tt p_w640_l130_ng1 | sub-threshold | 909 | 31 / 30 / 122 / 57 / 180 / 395 / 94 | 0.22 decades | +0.6 decades |
+| tt p_w640_l130_ng1 | linear | 1603 | 259 / 178 / 468 / 618 / 43 / 34 / 3 | 4.56 % | -52.7 % |
+| tt p_w640_l130_ng1 | saturation | 3490 | 639 / 339 / 1088 / 523 / 176 / 125 / 600 | 3.92 % | -100 % |
+| tt p_w840_l130_ng1 | sub-threshold | 898 | 30 / 32 / 120 / 55 / 178 / 392 / 91 | 0.219 decades | +0.596 decades |
+| tt p_w840_l130_ng1 | linear | 1617 | 277 / 160 / 461 / 631 / 52 / 34 / 2 | 4.62 % | -52.5 % |
+| tt p_w840_l130_ng1 | saturation | 3487 | 652 / 336 / 1111 / 509 / 154 / 129 / 596 | 3.83 % | -100 % |
+| tt p_w1000_l130_ng1 | sub-threshold | 895 | 31 / 31 / 118 / 55 / 178 / 389 / 93 | 0.221 decades | +0.599 decades |
+| tt p_w1000_l130_ng1 | linear | 1623 | 281 / 157 / 457 / 632 / 61 / 33 / 2 | 4.65 % | -51.7 % |
+| tt p_w1000_l130_ng1 | saturation | 3484 | 605 / 391 / 1127 / 496 / 142 / 131 / 592 | 3.79 % | -100 % |
+| tt p_w1120_l130_ng1 | sub-threshold | 892 | 31 / 30 / 119 / 56 / 176 / 387 / 93 | 0.221 decades | +0.598 decades |
+| tt p_w1120_l130_ng1 | linear | 1624 | 267 / 170 / 458 / 628 / 66 / 34 / 1 | 4.67 % | -51.1 % |
+| tt p_w1120_l130_ng1 | saturation | 3486 | 593 / 410 / 1139 / 486 / 135 / 131 / 592 | 3.76 % | -100 % |
+| tt p_w2240_l130_ng2 | sub-threshold | 892 | 31 / 30 / 119 / 56 / 176 / 387 / 93 | 0.221 decades | +0.598 decades |
+| tt p_w2240_l130_ng2 | linear | 1624 | 267 / 170 / 458 / 628 / 66 / 34 / 1 | 4.67 % | -51.1 % |
+| tt p_w2240_l130_ng2 | saturation | 3486 | 593 / 410 / 1139 / 486 / 135 / 131 / 592 | 3.76 % | -100 % |
+| ss n_w420_l130_ng1 | sub-threshold | 1036 | 27 / 29 / 105 / 91 / 95 / 485 / 204 | 0.273 decades | +0.822 decades |
+| ss n_w420_l130_ng1 | linear | 1077 | 462 / 152 / 161 / 165 / 64 / 65 / 8 | 1.4 % | -57.8 % |
+| ss n_w420_l130_ng1 | saturation | 3289 | 456 / 699 / 720 / 349 / 138 / 398 / 529 | 3.55 % | -100 % |
+| ss n_w550_l130_ng1 | sub-threshold | 1024 | 29 / 29 / 111 / 84 / 98 / 479 / 194 | 0.265 decades | +0.802 decades |
+| ss n_w550_l130_ng1 | linear | 1075 | 515 / 118 / 176 / 131 / 65 / 63 / 7 | 1.16 % | -56.8 % |
+| ss n_w550_l130_ng1 | saturation | 3303 | 444 / 555 / 829 / 415 / 133 / 400 / 527 | 3.71 % | -100 % |
+| ss n_w640_l130_ng1 | sub-threshold | 1016 | 29 / 29 / 116 / 80 / 98 / 476 / 188 | 0.261 decades | +0.79 decades |
+| ss n_w640_l130_ng1 | linear | 1076 | 525 / 119 / 188 / 109 / 66 / 62 / 7 | 1.09 % | -57 % |
+| ss n_w640_l130_ng1 | saturation | 3310 | 440 / 512 / 863 / 436 / 133 / 400 / 526 | 3.78 % | -100 % |
+| ss n_w740_l130_ng1 | sub-threshold | 1011 | 28 / 30 / 123 / 74 / 100 / 473 / 183 | 0.257 decades | +0.778 decades |
+| ss n_w740_l130_ng1 | linear | 1075 | 533 / 118 / 213 / 78 / 66 / 61 / 6 | 1.03 % | -56.2 % |
+| ss n_w740_l130_ng1 | saturation | 3316 | 439 / 483 / 885 / 452 / 131 / 401 / 525 | 3.83 % | -100 % |
+| ss n_w1480_l130_ng2 | sub-threshold | 1011 | 28 / 30 / 123 / 74 / 100 / 473 / 183 | 0.257 decades | +0.779 decades |
+| ss n_w1480_l130_ng2 | linear | 1075 | 533 / 118 / 213 / 78 / 66 / 61 / 6 | 1.03 % | -56.2 % |
+| ss n_w1480_l130_ng2 | saturation | 3316 | 439 / 483 / 885 / 452 / 131 / 401 / 525 | 3.83 % | -100 % |
+| ss p_w420_l130_ng1 | sub-threshold | 912 | 41 / 45 / 146 / 80 / 229 / 371 / 0 | 0.188 decades | +0.399 decades |
+| ss p_w420_l130_ng1 | linear | 1314 | 327 / 191 / 554 / 112 / 86 / 40 / 4 | 3.05 % | -53.9 % |
+| ss p_w420_l130_ng1 | saturation | 3176 | 430 / 536 / 983 / 175 / 168 / 288 / 596 | 3.52 % | -100 % |
+| ss p_w640_l130_ng1 | sub-threshold | 889 | 43 / 45 / 143 / 82 / 233 / 343 / 0 | 0.177 decades | +0.39 decades |
+| ss p_w640_l130_ng1 | linear | 1344 | 320 / 173 / 622 / 128 / 60 / 38 / 3 | 3.47 % | -52.8 % |
+| ss p_w640_l130_ng1 | saturation | 3169 | 427 / 526 / 970 / 227 / 179 / 259 / 581 | 3.53 % | -100 % |
+| ss p_w840_l130_ng1 | sub-threshold | 878 | 43 / 46 / 141 / 82 / 229 / 337 / 0 | 0.174 decades | +0.386 decades |
+| ss p_w840_l130_ng1 | linear | 1358 | 316 / 159 / 643 / 148 / 51 / 38 / 3 | 3.63 % | -53.2 % |
+| ss p_w840_l130_ng1 | saturation | 3166 | 435 / 511 / 975 / 241 / 188 / 241 / 575 | 3.38 % | -100 % |
+| ss p_w1000_l130_ng1 | sub-threshold | 873 | 44 / 45 / 141 / 81 / 224 / 338 / 0 | 0.172 decades | +0.384 decades |
+| ss p_w1000_l130_ng1 | linear | 1364 | 315 / 149 / 629 / 184 / 46 / 38 / 3 | 3.68 % | -53.5 % |
+| ss p_w1000_l130_ng1 | saturation | 3165 | 439 / 513 / 970 / 246 / 194 / 232 / 571 | 3.39 % | -100 % |
+| ss p_w1120_l130_ng1 | sub-threshold | 871 | 44 / 45 / 141 / 81 / 225 / 335 / 0 | 0.171 decades | +0.384 decades |
+| ss p_w1120_l130_ng1 | linear | 1367 | 315 / 144 / 626 / 197 / 45 / 37 / 3 | 3.71 % | -52.8 % |
+| ss p_w1120_l130_ng1 | saturation | 3164 | 444 / 511 / 970 / 247 / 199 / 224 / 569 | 3.38 % | -100 % |
+| ss p_w2240_l130_ng2 | sub-threshold | 871 | 44 / 45 / 141 / 81 / 225 / 335 / 0 | 0.171 decades | +0.384 decades |
+| ss p_w2240_l130_ng2 | linear | 1367 | 315 / 144 / 626 / 197 / 45 / 37 / 3 | 3.71 % | -52.8 % |
+| ss p_w2240_l130_ng2 | saturation | 3164 | 444 / 511 / 970 / 247 / 199 / 224 / 569 | 3.38 % | -100 % |
+| ff n_w420_l130_ng1 | sub-threshold | 1011 | 13 / 15 / 45 / 100 / 135 / 178 / 525 | 0.539 decades | +1.45 decades |
+| ff n_w420_l130_ng1 | linear | 1627 | 348 / 137 / 389 / 662 / 39 / 44 / 8 | 4.62 % | -58.9 % |
+| ff n_w420_l130_ng1 | saturation | 3964 | 586 / 495 / 1356 / 465 / 270 / 142 / 650 | 3.68 % | -100 % |
+| ff n_w550_l130_ng1 | sub-threshold | 1005 | 13 / 16 / 46 / 97 / 137 / 181 / 515 | 0.526 decades | +1.39 decades |
+| ff n_w550_l130_ng1 | linear | 1634 | 349 / 131 / 389 / 671 / 43 / 43 / 8 | 4.62 % | -58.1 % |
+| ff n_w550_l130_ng1 | saturation | 3963 | 567 / 523 / 1338 / 477 / 263 / 144 / 651 | 3.84 % | -100 % |
+| ff n_w640_l130_ng1 | sub-threshold | 1003 | 14 / 15 / 46 / 97 / 138 / 183 / 510 | 0.518 decades | +1.37 decades |
+| ff n_w640_l130_ng1 | linear | 1636 | 345 / 132 / 388 / 676 / 45 / 43 / 7 | 4.64 % | -57.3 % |
+| ff n_w640_l130_ng1 | saturation | 3963 | 551 / 536 / 1342 / 482 / 258 / 145 / 649 | 3.92 % | -100 % |
+| ff n_w740_l130_ng1 | sub-threshold | 998 | 15 / 13 / 49 / 94 / 138 / 184 / 505 | 0.511 decades | +1.35 decades |
+| ff n_w740_l130_ng1 | linear | 1639 | 343 / 132 / 389 / 679 / 47 / 43 / 6 | 4.66 % | -56.4 % |
+| ff n_w740_l130_ng1 | saturation | 3965 | 537 / 538 / 1358 / 485 / 250 / 147 / 650 | 3.99 % | -100 % |
+| ff n_w1480_l130_ng2 | sub-threshold | 998 | 15 / 13 / 49 / 94 / 138 / 184 / 505 | 0.511 decades | +1.35 decades |
+| ff n_w1480_l130_ng2 | linear | 1639 | 343 / 132 / 389 / 679 / 47 / 43 / 6 | 4.66 % | -56.4 % |
+| ff n_w1480_l130_ng2 | saturation | 3965 | 537 / 538 / 1358 / 485 / 250 / 147 / 650 | 3.99 % | -100 % |
+| ff p_w420_l130_ng1 | sub-threshold | 896 | 22 / 23 / 84 / 74 / 151 / 328 / 214 | 0.282 decades | +0.768 decades |
+| ff p_w420_l130_ng1 | linear | 1840 | 345 / 152 / 454 / 728 / 120 / 37 / 4 | 4.88 % | -53.8 % |
+| ff p_w420_l130_ng1 | saturation | 3866 | 614 / 506 / 1288 / 565 / 96 / 133 / 664 | 3.71 % | -100 % |
+| ff p_w640_l130_ng1 | sub-threshold | 882 | 22 / 24 / 87 / 66 / 145 / 328 / 210 | 0.285 decades | +0.758 decades |
+| ff p_w640_l130_ng1 | linear | 1864 | 326 / 129 / 513 / 695 / 162 / 36 / 3 | 4.9 % | -53.4 % |
+| ff p_w640_l130_ng1 | saturation | 3856 | 615 / 551 / 1364 / 505 / 28 / 143 / 650 | 3.58 % | -100 % |
+| ff p_w840_l130_ng1 | sub-threshold | 874 | 22 / 22 / 87 / 65 / 141 / 321 / 216 | 0.29 decades | +0.763 decades |
+| ff p_w840_l130_ng1 | linear | 1875 | 315 / 139 / 529 / 670 / 184 / 35 / 3 | 4.89 % | -53.1 % |
+| ff p_w840_l130_ng1 | saturation | 3853 | 621 / 567 / 1348 / 497 / 28 / 148 / 644 | 3.56 % | -100 % |
+| ff p_w1000_l130_ng1 | sub-threshold | 871 | 21 / 22 / 87 / 64 / 140 / 318 / 219 | 0.291 decades | +0.763 decades |
+| ff p_w1000_l130_ng1 | linear | 1881 | 311 / 133 / 559 / 648 / 192 / 35 / 3 | 4.89 % | -52.7 % |
+| ff p_w1000_l130_ng1 | saturation | 3850 | 625 / 577 / 1340 / 490 / 27 / 151 / 640 | 3.54 % | -100 % |
+| ff p_w1120_l130_ng1 | sub-threshold | 867 | 22 / 22 / 89 / 60 / 138 / 319 / 217 | 0.292 decades | +0.759 decades |
+| ff p_w1120_l130_ng1 | linear | 1882 | 307 / 131 / 581 / 627 / 199 / 35 / 2 | 4.88 % | -52.4 % |
+| ff p_w1120_l130_ng1 | saturation | 3853 | 627 / 578 / 1339 / 489 / 28 / 152 / 640 | 3.52 % | -100 % |
+| ff p_w2240_l130_ng2 | sub-threshold | 868 | 22 / 22 / 89 / 60 / 139 / 319 / 217 | 0.292 decades | +0.759 decades |
+| ff p_w2240_l130_ng2 | linear | 1882 | 307 / 131 / 581 / 627 / 199 / 35 / 2 | 4.88 % | -52.4 % |
+| ff p_w2240_l130_ng2 | saturation | 3852 | 627 / 578 / 1339 / 489 / 28 / 152 / 639 | 3.52 % | -100 % |
