@@ -8,9 +8,9 @@ Voltages and currents are magnitudes for both polarities, at L = 130 nm.
 
 | corner | command | commit | date | ngspice | VDD (V) | temperature (°C) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.2 | 25 |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.08 | 125 |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC | ngspice-45 | 1.32 | -40 |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.2 | 25 |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.08 | 125 |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.32 | -40 |
 
 Every cell was found in kit ihp-sg13g2 under its own name.
 
@@ -64,9 +64,9 @@ source and the Python model, over every swept point (bound 0.1%).
 
 | corner | command | commit | date |
 | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 8e3413772bc7-dirty | 2026-12-20 17:20 UTC |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
 
 | corner | device | alpha | Ec (V/um) | lambda (1/V) | n (two decades) | n (whole range) | Voff (mV) | S (mV/dec) | ln(10) n kT/q (mV/dec) | S proof error (%) | playback deviation (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -110,7 +110,9 @@ The fit error is taken from the ngspice playback against the PSP sweeps at every
 relative error above threshold and the error of log10(Ids) below it. The counts fall in bins of
 |error| with edges 0, 1, 2, 5, 10, 20, 50 % above threshold and 0, 0.01, 0.02, 0.05, 0.1, 0.2,
 0.5 decades below it (a value on an edge counts in the upper bin). Histograms are written to
-build/devices/histograms/CORNER/DEVICE.png.
+build/devices/histograms/CORNER/DEVICE.png. The largest errors lie close above Vth, where the
+strong-inversion expression of the piecewise model falls to zero (the first family level sits at
+Vth), and deep below threshold, where the two-decade n is greater than the whole-range n.
 
 | device | region | points | counts | median | worst |
 | --- | --- | --- | --- | --- | --- |
