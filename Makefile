@@ -12,13 +12,15 @@ $(BIN)/ifsense: pyproject.toml
 	$(BIN)/pip install --quiet --editable .
 	touch $@
 
-# Extract the devices at the three corners
+# Extract the devices at the three corners and discover the five cells
 run: $(BIN)/ifsense
 	$(BIN)/ifsense devices
+	$(BIN)/ifsense discover
 
 # Run the unit tests, the extraction and the whole sign-off
 test: $(BIN)/ifsense
 	$(BIN)/python -m pytest -q
 	$(BIN)/ifsense devices
+	$(BIN)/ifsense discover
 	$(BIN)/ifsense pending --check
 	signoff run signoff/ifsense.toml

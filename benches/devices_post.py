@@ -89,13 +89,17 @@ def parse_log(text):
     return devices
 
 
-def load_package(path, corner, vdd, temp):
+def read_json(path, corner):
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise PostError(f"{path} is missing, so run 'ifsense devices --corner {corner}' first") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise PostError(f"{path} is not valid JSON: {error}") from None
+
+
+def load_package(path, corner, vdd, temp):
+    data = read_json(path, corner)
     if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
         raise PostError(f"{path} has no devices table")
 
@@ -152,12 +156,7 @@ def compare(bench, package):
 
 def load_fit(path, corner, keys):
     """Return the worst S proof error and the worst playback deviation of the fit results."""
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise PostError(f"{path} is missing, so run 'ifsense devices --corner {corner}' first") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise PostError(f"{path} is not valid JSON: {error}") from None
+    data = read_json(path, corner)
     if not isinstance(data, dict) or data.get("corner") != corner or not isinstance(data.get("devices"), dict):
         raise PostError(f"{path} holds no fit results for corner {corner}")
     if data.get("failed"):

@@ -30,9 +30,10 @@ Findings of the design review
      - Pass devices are taken out as transmission gates before grouping. Each
        stage is evaluated once for every output net, and a net with two clocked
        drivers is a clocked multiplexer.
-     - Step 2 (netlist reader) will add a unit test that expects the eleven
-       stages and both loops of sg13g2_dfrbpq_1, and the same for the other
-       four cells.
+     - tests/test_stages.py::test_dfrbpq_1_gives_eleven_stages and
+       ::test_dfrbpq_1_gives_two_loops on sg13g2_dfrbpq_1, and
+       ::test_kit_cell_loops on the other four cells, all on copies of the
+       kit's netlists.
    * - R2
      - RESET_B of sg13g2_sdfbbp_1 reaches the loops only through an inverter,
        so it matches no role and the clear is lost. Every reset pin reaches both
@@ -44,9 +45,13 @@ Findings of the design review
        counted. The active level comes from switch-level forcing of the loop
        node, the role rules apply in a fixed order, and the GATE and SCE tie is
        broken by pin name and printed.
-     - Step 2 will add tests/cases for the sdfbbp_1 reset chain, the order of
-       rules on dfrbpq_1 RESET_B and the slgcp_1 tie, and a confirmation run of
-       every role.
+     - tests/test_roles.py::test_sdfbbp_1_reset_acts_through_resetbb,
+       ::test_flip_flop_with_reset (RESET_B of sg13g2_dfrbpq_1 is a clear, not
+       data), ::test_slgcp_1_clock_gate (the printed tie), and the cases
+       ::test_buffered_reset_reaches_the_loops_only_through_rb,
+       ::test_reset_in_data_path_is_not_data and
+       ::test_symmetric_enables_are_split_by_name_order. `ifsense discover`
+       confirms every role of the five cells in ngspice in CI.
    * - R3
      - The pushout criterion has no clock-launched edge for sg13g2_dlhrq_1 (Q
        follows D while the latch is transparent) or for clock-gate arcs that

@@ -26,6 +26,13 @@ def _devices(args):
     return 0
 
 
+def _discover(args):
+    from ifsense.arcs import discover
+
+    discover.run(args.cells or kit.CELLS, args.jobs, netlist=args.netlist)
+    return 0
+
+
 def _pending(args):
     from ifsense import pending
 
@@ -41,6 +48,12 @@ def main(argv=None):
     devices.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     devices.add_argument("--cells", nargs="+", help="cells whose devices are swept (default: the five cells)")
     devices.set_defaults(handler=_devices)
+
+    finding = commands.add_parser("discover", help="find stages, storage loops and pin roles, and confirm them in ngspice")
+    finding.add_argument("cells", nargs="*", help="cells (default: the five cells)")
+    finding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    finding.add_argument("--netlist", help="a SPICE file other than the kit's (its cells are taken by exact name)")
+    finding.set_defaults(handler=_discover)
 
     listing = commands.add_parser("pending", help="print signoff/pending and check its rows")
     listing.add_argument("--check", action="store_true", help="fail on a garbled row or a parked accuracy gate")

@@ -98,17 +98,20 @@ def test_undefined_template_name_raises(tmp_path):
         deck.render("gain.sp", folder=tmp_path, name="divider")
 
 
-def test_pool_reports_every_failed_deck(tmp_path):
+def test_pool_reports_every_failed_deck(tmp_path, monkeypatch):
     good, bad = case("resistor_divider.sp"), case("undeclared_failed_measure.sp")
     with pytest.raises(pool.DecksFailed) as failed:
         pool.run_decks([("bad", bad), ("good", good)], jobs=2, build=tmp_path)
     assert [label for label, _ in failed.value.failures] == ["bad"]
     assert "measure never failed" in str(failed.value)
 
-    # find the good deck's result in the cache
-    cached = pool._cached(str(tmp_path / "cache"))
-    assert cached.check_call_in_cache(good, None)
-    assert not cached.check_call_in_cache(bad, None)
+    # recall in this process without ngspice: the good deck ran to the end and was cached, the bad one was not
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert pool.run_decks([("good", good)], jobs=1, build=tmp_path)["good"]["figures"] == {"gain": 0.25}
+    with pytest.raises(pool.DecksFailed, match="ngspice is not on PATH"):
+        pool.run_decks([("bad", bad)], jobs=1, build=tmp_path)
 
 
 def test_cache_hits_on_same_text(tmp_path, monkeypatch):

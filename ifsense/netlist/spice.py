@@ -106,3 +106,17 @@ def read(path):
     if current is not None:
         raise NetlistError(f"{path}:{current.line}: subcircuit {current.name} has no .ends")
     return subckts
+
+
+def subckt_text(path, name):
+    """Return the lines of one subcircuit as the file gives them."""
+    lines, inside = [], False
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split()
+        if words[:2] and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            lines.append(raw.rstrip())
+            if words and words[0].lower() == ".ends":
+                return lines
+    raise NetlistError(f"{path}: no subcircuit {name}")

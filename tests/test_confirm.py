@@ -1,0 +1,113 @@
+# Confirmation deck and judging tests
+
+import copy
+import json
+
+import pytest
+
+from ifsense import kit
+from ifsense.arcs import confirm, discover
+from ifsense.netlist import spice
+from ifsense.spice import pool
+
+CELL = "sg13g2_dlhrq_1"
+VDD = 1.2
+
+
+# rail levels
+
+@pytest.mark.parametrize("voltage, expected", [
+    (0.1 * VDD, "0"),
+    (0.119, "0"),
+    (0.121, "X"),
+    (1.079, "X"),
+    (1.081, "1"),
+    ((1 - 0.1) * VDD, "1"),
+])
+def test_level_at_and_past_each_rail_share(voltage, expected):
+    assert confirm.level(voltage, VDD) == expected
+
+
+# piecewise-linear sources
+
+def test_waveforms_delay_the_clock_by_a_nanosecond():
+    vectors = [{"CLK": 0, "D": 1, "RESET_B": 1}, {"CLK": 1}, {"D": 0}, {"CLK": 0, "D": 1}]
+    sources = confirm.waveforms(vectors, "CLK", VDD)
+
+    # steps of 2 ns, edges of 50 ps, the clock 1 ns into its step
+    assert sources["CLK"] == "0 0 3e-09 0 3.05e-09 1.2 7e-09 1.2 7.05e-09 0"
+    assert sources["D"] == "0 1.2 4e-09 1.2 4.05e-09 0 6e-09 0 6.05e-09 1.2"
+    assert sources["RESET_B"] == "0 1.2"
+
+
+def test_waveforms_refuse_a_pin_first_set_after_step_0():
+    with pytest.raises(ValueError, match="pin D is first set at step 2, not at step 0"):
+        confirm.waveforms([{"CLK": 0}, {"CLK": 1}, {"D": 1}], "CLK", VDD)
+
+
+# judging sampled figures
+
+def test_judge_names_a_miss():
+    sequence = {"expect": [{"Q": "X"}, {"Q": "0"}, {"Q": "1"}, {"Q": "1"}]}
+    figures = {"s1_q": 0.05, "s2_q": 0.6, "s3_q": 1.19}
+    assert confirm.judge(sequence, figures, VDD) == ["step 2: Q is 0.600 V (X), expected 1"]
+
+
+def test_judge_raises_on_a_missing_figure():
+    sequence = {"expect": [{"Q": "0"}, {"Q": "1"}]}
+    with pytest.raises(KeyError, match="s1_q"):
+        confirm.judge(sequence, {"s0_q": 0.0}, VDD)
+
+
+# ngspice runs of one kit cell
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("confirm")
+
+
+@pytest.fixture(scope="module")
+def confirmed(build):
+    print(f"running the confirmations of {CELL} at tt")
+    return discover.run([CELL], jobs=2, corner_name="tt", build=build)
+
+
+def test_kit_latch_passes_every_confirmation(confirmed, build):
+    entry = confirmed[CELL]
+    for result in entry["confirmations"]:
+        print(f"{result['name']} ({result['pin']}): {'passed' if result['passed'] else result['misses']}")
+    assert entry["corner"] == "tt" and entry["substitution"] is None
+    assert [result["name"] for result in entry["confirmations"]] == [
+        "latch is transparent while enabled", "clear forces the output",
+    ]
+    assert all(result["passed"] and result["misses"] == [] for result in entry["confirmations"])
+    assert entry["confirmed"] is True
+    written = json.loads((build / "arcs" / f"{CELL}.json").read_text())
+    assert written["confirmed"] is True and written["kind"] == "latch"
+
+
+def test_wrong_expectation_is_caught_on_real_figures(confirmed, build):
+    path = kit.cell_netlist()
+    found, sequences, _ = discover.analyse(spice.read(path)[CELL], path)
+    corner = kit.corner("tt")
+    sequence = sequences[0]
+    text = confirm.render(found, sequence, corner, path, "GATE")
+    figures = pool.run_decks([("latch", text)], jobs=1, build=build)["latch"]["figures"]
+    print("sampled Q:", {name: round(value, 4) for name, value in sorted(figures.items())})
+    assert confirm.judge(sequence, figures, corner.vdd) == []
+
+    # flip the expected Q of step 1 in a copy
+    wrong = copy.deepcopy(sequence)
+    assert wrong["expect"][1]["Q"] == "0"
+    wrong["expect"][1]["Q"] = "1"
+    misses = confirm.judge(wrong, figures, corner.vdd)
+    print("misses:", misses)
+    assert len(misses) == 1
+    assert misses[0].startswith("step 1: Q is ") and misses[0].endswith("V (0), expected 1")
+
+
+def test_cell_without_confirmations_is_not_confirmed(tmp_path):
+    path = kit.ROOT / "tests" / "cases" / "no_loop.spice"
+    entry = discover.run(["no_loop"], jobs=1, netlist=path, build=tmp_path)["no_loop"]
+    assert entry["kind"] == "combinational" and entry["confirmations"] == []
+    assert entry["confirmed"] is None

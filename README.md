@@ -2,7 +2,7 @@
 
 ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
 
-Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, and the fit of the handout's piecewise drain-current model to each size, with its error histograms, the sub-threshold slope proof and the playback of the fitted model in ngspice. The later stages (discovery, setup and hold, Liberty, drift) are listed in signoff/pending until they land.
+Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, and the fit of the handout's piecewise drain-current model to each size, with its error histograms, the sub-threshold slope proof and the playback of the fitted model in ngspice. The discovery of each cell's stages, storage loops and pin roles from its transistors is built too, with a confirmation run in ngspice for every role. The later stages (functions and arcs, setup and hold, Liberty, drift) are listed in signoff/pending until they land.
 
 ## Set-up and use
 
@@ -10,8 +10,8 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 
 | command | what it does |
 | --- | --- |
-| `make run` | makes the venv in .venv, installs ifsense, and extracts the devices at the three corners |
-| `make test` | makes the venv, runs the unit tests, the extraction and `signoff run signoff/ifsense.toml` (what CI runs) |
+| `make run` | makes the venv in .venv, installs ifsense, extracts the devices at the three corners and discovers the five cells |
+| `make test` | makes the venv, runs the unit tests, the extraction, the discovery and `signoff run signoff/ifsense.toml` (what CI runs) |
 
 `make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, and the committed report reports/devices.md.
 
@@ -20,6 +20,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | command | what it does |
 | --- | --- |
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
+| `ifsense discover [CELL ...] [--netlist FILE] [--jobs N]` | finds stages, storage loops and pin roles of each cell and confirms them in ngspice |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row or a parked accuracy gate |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -55,6 +56,23 @@ Here Vdsat = Ec L (Vgs - Vth) / (alpha Ec L + Vgs - Vth), and Ith is the current
 
 The fit error is the relative error at every swept point above threshold and the error of log10(Ids) below it. It is computed from the fitted model played back in ngspice as a behavioural source with the same decks as the PSP device, after the playback has been compared with the Python model at every point (bound 0.1%). Note that the strong-inversion expression falls to zero at Vth, so the model jumps there and the error close above Vth is large.
 
+## Cell discovery
+
+`ifsense discover` reads each cell from the kit's SPICE netlist and works from its transistors alone. Supplies are found by name and by bulk connection. Pass devices are taken out first: a device is a pass device when both of its channel nets have their own pull-up and pull-down paths that avoid it, and an nMOS and a pMOS pass device between the same two nets with complementary gates form a transmission gate. The remaining devices are grouped into channel-connected stages, and each stage is evaluated at switch level once for each output net, over every assignment of its gate inputs in which copies of one signal agree.
+
+| class | meaning |
+| --- | --- |
+| static | the output is 0 or 1 for every assignment |
+| clocked | one driver, whose output floats for some assignments |
+| clocked-mux | two or more drivers of one net, each of which can float |
+| transmission-gate | an nMOS and a pMOS pass device between two nets |
+
+A storage loop is a cycle of stages through nets that holds an inverting static stage and a conditional element. Each input is followed through inverters and buffers, with its inversions counted, and the role rules are applied in this order: clock, asynchronous clear and preset, scan select with scan data and data, data, latch or clock-gate enable, output. Where two inputs are symmetric (a scan multiplexer, or the two enables of a clock gate), the tie is broken by pin name and printed as an assumption.
+
+Each role is then checked by a switch-level simulation of the whole cell, which also gives the active edge, the true and inverted outputs and whether an asynchronous pin clears or presets. The same input sequence is run in ngspice at tt, with the clock changing a nanosecond after the other pins and every output sampled at the end of each 2 ns step, and each sample must lie within 10% of the rail that the switch-level simulation expects. A cell whose confirmation fails stops the run unless signoff/pending lists it as `miss:discovery:CELL`. The result is written to build/arcs/CELL.json.
+
+`ifsense discover --netlist FILE CELL` runs the same on a netlist of your own, such as the small cases in tests/cases.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which the project needs and never edits. signoff/ifsense.toml configures it and includes the locked limits signoff/ifsense.limits.toml. Only the last line SIGNOFF PASS counts as signed off; SIGNOFF OPEN means that what failed stands on signoff/pending.
@@ -67,7 +85,7 @@ signoff/pending is the one list of what is not met: every part of the specificat
 
 | path | contents |
 | --- | --- |
-| ifsense/ | the package: kit.py, cli.py, spice/ (templates, runner, pool), devices/, netlist/ |
+| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, confirmation runs) |
 | benches/ | the signoff bench deck and its post script |
 | signoff/ | ifsense.toml, the locked ifsense.limits.toml, pending |
 | reports/ | short committed reports, each naming the run that made it |

@@ -1,0 +1,19 @@
+# Netlists for the discovery tests
+
+The `.spice` files below are small cells written for the tests of the netlist reader and the arc discoverer. Each holds one subcircuit written in the form of the kit's netlists, with the devices sg13_lv_nmos and sg13_lv_pmos, ports ending in VDD and VSS, pMOS bulks on VDD and nMOS bulks on VSS. You find the copies of the five kit cells in tests/fixtures/sg13g2_cells.spice.
+
+Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of cornerMOSlv.lib, 25 °C, VDD = 1.2 V, 5 fF on the output, edges of 100 ps). The decks are not part of the repository, and no test reads their results. In the table, high means within 1 mV of VDD and low means within 1 mV of ground, unless a figure is given.
+
+| file | subcircuit | what it is | what the transient showed |
+| --- | --- | --- | --- |
+| dff_reset_buffered.spice | dff_reset_buffered (Q CLK D RESET_B VDD VSS) | Rising-edge master-slave flip-flop. RESET_B reaches both loops only through two inverters (rb_n, then rb). D enters the master through an inverter. | Q took D at each of five rising edges and held through D changes while CLK was high and while CLK was low. With RESET_B low, Q stayed below 2.1 mV while CLK was high, low and rising. Q stayed low after release with CLK low and with CLK high, until the next rising edge loaded D = 1. The supply drew 8 nA with RESET_B low, D high and CLK low. |
+| dff_reset_in_data.spice | dff_reset_in_data (Q CLK D RESET_B VDD VSS) | Rising-edge flip-flop of the topology of sg13g2_dfrbpq_1. RESET_B clears both loops and gates D through NAND(D, RESET_B). | The same stimulus gave the same sequence of Q. With RESET_B low, Q stayed below 0.8 mV whatever CLK did, and the supply drew 14 nA with D high and CLK low. |
+| latch_high.spice | latch_high (Q D GATE VDD VSS) | Latch transparent while GATE is high, with one loop of two clocked inverters on the storage node and no reset. | With GATE high, Q followed D through three changes, and took D = 0 when GATE rose again. With GATE low, Q held 1 through three changes of D (lowest 1.19996 V) and held 0 through a rise of D (highest 0.05 mV). |
+| clock_gate_symmetric.spice | clock_gate_symmetric (GCLK CLK EN_A EN_B VDD VSS) | Integrated clock gate of the topology of sg13g2_slgcp_1. EN_A and EN_B enter one NOR. | GCLK followed CLK high in the cycles where EN_A alone, EN_B alone or both were high before CLK rose, and stayed high when the enable fell while CLK was high. With both enables low before the rising edge, GCLK stayed below 1 mV for the whole cycle, including two where EN_A or EN_B pulsed high while CLK was high. |
+| no_loop.spice | no_loop (Y A B C VDD VSS) | Combinational Y = (A AND B) OR C as an AOI21 and an inverter, with no storage loop. | Y matched (A AND B) OR C for all eight input vectors. |
+| garbled_device.spice | garbled_device (Y A VDD VSS) | Inverter whose nMOS line has three nets and no model. | Not simulated. The reader must reject it. |
+| unknown_model.spice | unknown_model (Y A VDD VSS) | Inverter whose nMOS is of model sg13_lv_nfet, which the kit does not have. | Not simulated. The reader must reject it. |
+
+## Reset of dff_reset_buffered
+
+The master of dff_reset_buffered is cleared by its clocked NAND feedback, and the rb pull-up of that NAND sits behind the clock device. While CLK is low, the master transmission gate drives the same node from D, and D is not gated by the reset, so an unclocked pull-up would fight the gate whenever D is high. In a copy of the cell with that pull-up moved to VDD, the supply drew 87 µA with RESET_B low, D high and CLK low, against 8 nA in this cell. The slave is cleared at every phase by its static NAND with rb, and Q is driven from that NAND, so Q stays low while RESET_B is low whatever CLK does. The master holds 0 by the time CLK has risen, so Q stays low when RESET_B is released with CLK high.
