@@ -8,9 +8,9 @@ Voltages and currents are magnitudes for both polarities, at L = 130 nm.
 
 | corner | command | commit | date | ngspice | VDD (V) | temperature (°C) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.2 | 25 |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.08 | 125 |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:21 UTC | ngspice-45 | 1.32 | -40 |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC | ngspice-45 | 1.2 | 25 |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC | ngspice-45 | 1.08 | 125 |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC | ngspice-45 | 1.32 | -40 |
 
 Every cell was found in kit ihp-sg13g2 under its own name.
 
@@ -64,9 +64,9 @@ source and the Python model, over every swept point (bound 0.1%).
 
 | corner | command | commit | date |
 | --- | --- | --- | --- |
-| tt | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
-| ss | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
-| ff | `ifsense devices --corner tt --corner ss --corner ff` | 247b8aaceeb4 | 2026-12-20 17:22 UTC |
+| tt | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC |
+| ss | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC |
+| ff | `ifsense devices --corner tt --corner ss --corner ff` | 64de6e4367be | 2026-12-20 17:36 UTC |
 
 | corner | device | alpha | Ec (V/um) | lambda (1/V) | n (two decades) | n (whole range) | Voff (mV) | S (mV/dec) | ln(10) n kT/q (mV/dec) | S proof error (%) | playback deviation (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
