@@ -111,3 +111,11 @@ def test_cell_without_confirmations_is_not_confirmed(tmp_path):
     entry = discover.run(["no_loop"], jobs=1, netlist=path, build=tmp_path)["no_loop"]
     assert entry["kind"] == "combinational" and entry["confirmations"] == []
     assert entry["confirmed"] is None
+
+
+@pytest.mark.parametrize("cell", ["dff_reset_buffered", "dff_reset_in_data", "latch_high", "clock_gate_symmetric"])
+def test_sequential_cases_pass_every_confirmation(tmp_path, cell):
+    path = kit.ROOT / "tests" / "cases" / f"{cell}.spice"
+    entry = discover.run([cell], jobs=2, netlist=path, build=tmp_path)[cell]
+    print(discover.table(entry))
+    assert entry["confirmations"] and entry["confirmed"] is True

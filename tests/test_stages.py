@@ -148,7 +148,7 @@ def test_sdfbbp_1_slave_is_driven_by_a_clocked_multiplexer(kit_cells):
     assert found[("Db",)].kind == stages.MULTIPLEXER
 
 
-# switch-level evaluation by hand
+# switch-level evaluation of known gates
 
 def test_clocked_inverter_floats_while_its_clocks_are_off(kit_cells):
     circuit = built(kit_cells, "sg13g2_dfrbpq_1")

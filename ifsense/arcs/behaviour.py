@@ -8,13 +8,9 @@ def _quiet(found):
     """Levels that leave the asynchronous, scan and test pins inactive."""
     levels = {}
     for pin, entry in found.roles.items():
-        if entry["role"] == "asynchronous":
+        if entry["role"] in ("asynchronous", "scan_select"):
             levels[pin] = 1 - entry["active"]
-        elif entry["role"] == "scan_select":
-            levels[pin] = 1 - entry["active"]
-        elif entry["role"] in ("test_enable", "enable", "scan_data") and found.kind == "clock-gate":
-            levels[pin] = 0
-        elif entry["role"] == "scan_data":
+        elif entry["role"] in ("scan_data", "test_enable") or (entry["role"] == "enable" and found.kind == "clock-gate"):
             levels[pin] = 0
     return levels
 

@@ -33,7 +33,7 @@ class Discovery:
         return [pin for pin, entry in self.roles.items() if entry["role"] == role]
 
 
-def _controlled(stage, pin_copies, outputs_in_loop, origin_stages):
+def _controlled(stage, pin_copies, loop_nets, drivers):
     """A conditional element is controlled by a pin where the pin's level decides which drivers can float."""
     if stage.kind == TRANSMISSION:
         return all(gate in pin_copies for gate in stage.inputs)
@@ -44,9 +44,9 @@ def _controlled(stage, pin_copies, outputs_in_loop, origin_stages):
     for level in (0, 1):
         floating = []
         for output in stage.outputs:
-            if output not in outputs_in_loop:
+            if output not in loop_nets:
                 continue
-            for driver in origin_stages[(stage.index, output)]:
+            for driver in drivers[(stage.index, output)]:
                 floating.append(any(
                     value == "Z"
                     for assignment, value in driver.items()

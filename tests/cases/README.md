@@ -2,7 +2,7 @@
 
 The `.spice` files below are small cells written for the tests of the netlist reader and the arc discoverer. Each holds one subcircuit written in the form of the kit's netlists, with the devices sg13_lv_nmos and sg13_lv_pmos, ports ending in VDD and VSS, pMOS bulks on VDD and nMOS bulks on VSS. You find the copies of the five kit cells in tests/fixtures/sg13g2_cells.spice.
 
-Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of cornerMOSlv.lib, 25 °C, VDD = 1.2 V, 5 fF on the output, edges of 100 ps). The decks are not part of the repository, and no test reads their results. In the table, high means within 1 mV of VDD and low means within 1 mV of ground, unless a figure is given.
+Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of cornerMOSlv.lib, 25 °C, VDD = 1.2 V, 5 fF on the output, edges of 100 ps). The decks are not part of the repository, and no test reads their results. The role confirmations of the four sequential cases are run in ngspice by tests/test_confirm.py::test_sequential_cases_pass_every_confirmation on every test run. In the table, high means within 1 mV of VDD and low means within 1 mV of ground, unless a figure is given.
 
 | file | subcircuit | what it is | what the transient showed |
 | --- | --- | --- | --- |
