@@ -62,7 +62,7 @@ def run_corner(corner, found, jobs, build=pool.BUILD, command="ifsense devices")
     for size in fitted:
         key, params = size.key, fits[size.key].params
         vgs, vds, measured = stored[key].points(corner.vdd, model.VDS_LOW)
-        play_vgs, play_vds, play_ids = played[key].points(corner.vdd, model.VDS_LOW)
+        _, _, play_ids = played[key].points(corner.vdd, model.VDS_LOW)
         region = model.regions(params, vgs, vds)
 
         # compare the playback with the Python model
