@@ -1,14 +1,12 @@
 # Pin roles from topology
 
-import itertools
 import re
 from collections import deque
 from dataclasses import dataclass, field
 
 from ifsense.netlist import loops as loop_search
-from ifsense.netlist import simulate
 from ifsense.netlist.stages import (
-    CONDITIONAL, MULTIPLEXER, STATIC, TRANSMISSION, check_transmission_gates, copies, evaluate, find_stages,
+    CONDITIONAL, MULTIPLEXER, STATIC, TRANSMISSION, check_transmission_gates, copies, find_stages,
 )
 
 TEST_PIN = re.compile(r"^(SCE|SE|TE|SCD|SD|SI|TI)$", re.IGNORECASE)
@@ -33,7 +31,7 @@ class Discovery:
         return [pin for pin, entry in self.roles.items() if entry["role"] == role]
 
 
-def _controlled(stage, pin_copies, loop_nets, drivers):
+def _controlled(stage, pin_copies, loop_nets):
     """A conditional element is controlled by a pin where the pin's level decides which drivers can float."""
     if stage.kind == TRANSMISSION:
         return all(gate in pin_copies for gate in stage.inputs)
@@ -46,7 +44,7 @@ def _controlled(stage, pin_copies, loop_nets, drivers):
         for output in stage.outputs:
             if output not in loop_nets:
                 continue
-            for driver in drivers[(stage.index, output)]:
+            for driver in stage.driver_tables[output]:
                 floating.append(any(
                     value == "Z"
                     for assignment, value in driver.items()
@@ -54,21 +52,6 @@ def _controlled(stage, pin_copies, loop_nets, drivers):
                 ))
         phases.append(tuple(floating))
     return phases[0] != phases[1]
-
-
-def _driver_tables(circuit, stage):
-    by_name = {t.name: t for t in circuit.transistors}
-    found = {}
-    for output in stage.outputs:
-        tables = []
-        for driver in stage.drivers.get(output, []):
-            devices = [by_name[name] for name in driver]
-            tables.append({
-                assignment: evaluate(circuit, devices, output, dict(zip(stage.inputs, assignment)))
-                for assignment in stage.tables[output]
-            })
-        found[(stage.index, output)] = tables
-    return found
 
 
 def _forces(stage, output, pin_copies, level, held):
@@ -141,14 +124,11 @@ def discover(circuit):
     in_loops = {index for loop in loops for index in loop.stages}
     pin_copies = {pin: copies(stages, pin) for pin in circuit.inputs}
     pins_of = {net: pin for pin in circuit.inputs for net in pin_copies[pin]}
-    drivers = {}
-    for stage in stages:
-        drivers.update(_driver_tables(circuit, stage))
 
     # rule 1: the clock controls every conditional element of the loops
     conditional = [by_index[index] for index in sorted(in_loops) if by_index[index].kind in CONDITIONAL]
     clocks = [pin for pin in circuit.inputs
-              if all(_controlled(stage, pin_copies[pin], loop_nets, drivers) for stage in conditional)]
+              if all(_controlled(stage, pin_copies[pin], loop_nets) for stage in conditional)]
     if len(clocks) != 1:
         raise RoleError(f"{circuit.name}: {len(clocks)} inputs ({', '.join(clocks) or 'none'}) control every conditional element of the loops")
     clock = clocks[0]

@@ -29,9 +29,8 @@ def _outcomes(stage, output, values):
     return found
 
 
-def _gate_state(circuit, stage, values):
+def _gate_state(by_name, stage, values):
     """A transmission gate is 'on', 'off' or 'maybe' for the levels of its gates."""
-    by_name = {t.name: t for t in circuit.transistors}
     states = []
     for name in stage.devices:
         transistor = by_name[name]
@@ -52,6 +51,7 @@ def settle(circuit, stages, levels, state=None):
     gates = [stage for stage in stages if stage.kind == TRANSMISSION]
     logic = [stage for stage in stages if stage.kind != TRANSMISSION]
     limit = 4 * len(values) + 10
+    by_name = {transistor.name: transistor for transistor in circuit.transistors}
 
     # update each net in place, stage outputs in the order of their stages
     driver = {output: stage for stage in logic for output in stage.outputs}
@@ -72,7 +72,7 @@ def settle(circuit, stages, levels, state=None):
                 for stage in gates:
                     if net in stage.ends:
                         other = stage.ends[1] if stage.ends[0] == net else stage.ends[0]
-                        gate = _gate_state(circuit, stage, values)
+                        gate = _gate_state(by_name, stage, values)
                         if gate != "off":
                             possible.add(values[other])
                             passed = passed or gate == "on"

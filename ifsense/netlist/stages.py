@@ -20,6 +20,7 @@ class Stage:
     ends: tuple = ()
     drivers: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
+    driver_tables: dict = field(default_factory=dict)
 
     def function(self, output):
         """Return {assignment of inputs: value} of one output."""
@@ -183,11 +184,12 @@ def find_stages(circuit):
         by_name = {device.name: device for device in groups[stage.devices]}
         for output in stage.outputs:
             stage.drivers[output] = _drivers(circuit, groups[stage.devices], stage.inputs, output, origin)
-            three_state = [
-                any(evaluate(circuit, [by_name[name] for name in driver], output, dict(zip(stage.inputs, assignment))) == "Z"
-                    for assignment in stage.tables[output])
+            stage.driver_tables[output] = [
+                {assignment: evaluate(circuit, [by_name[name] for name in driver], output, dict(zip(stage.inputs, assignment)))
+                 for assignment in stage.tables[output]}
                 for driver in stage.drivers[output]
             ]
+            three_state = ["Z" in table.values() for table in stage.driver_tables[output]]
             if len(three_state) > 1 and all(three_state):
                 kinds.append(MULTIPLEXER)
             elif all(value in "01" for value in stage.tables[output].values()):
@@ -279,11 +281,11 @@ def copies(stages, net):
 
 def check_transmission_gates(circuit, stages):
     """Each transmission gate's two gates must carry complementary copies of one net."""
-    nets = set(circuit.gates_of)
+    origin = roots(stages)
     for stage in stages:
         if stage.kind != TRANSMISSION:
             continue
         gate_n, gate_p = stage.inputs
-        if not any(gate_n in found and gate_p in found and found[gate_n] != found[gate_p]
-                   for found in (copies(stages, net) for net in nets)):
+        (root_n, parity_n), (root_p, parity_p) = origin.get(gate_n, (gate_n, 0)), origin.get(gate_p, (gate_p, 0))
+        if root_n != root_p or parity_n == parity_p:
             raise NetlistError(f"{circuit.name}: the gates {gate_n} and {gate_p} of {stage.describe()} are not complementary")
