@@ -12,15 +12,15 @@ $(BIN)/ifsense: pyproject.toml
 	$(BIN)/pip install --quiet --editable .
 	touch $@
 
-# Extract the devices at the three corners and discover the five cells
+# Extract the devices at the three corners, discover the five cells and compare their arcs with the kit's
 run: $(BIN)/ifsense
 	$(BIN)/ifsense devices
-	$(BIN)/ifsense discover
+	$(BIN)/ifsense discover --compare
 
 # Run the unit tests, the extraction and the whole sign-off
 test: $(BIN)/ifsense
 	$(BIN)/python -m pytest -q
 	$(BIN)/ifsense devices
-	$(BIN)/ifsense discover
+	$(BIN)/ifsense discover --compare
 	$(BIN)/ifsense pending --check
 	signoff run signoff/ifsense.toml

@@ -29,7 +29,11 @@ def _devices(args):
 def _discover(args):
     from ifsense.arcs import discover
 
-    discover.run(args.cells or kit.CELLS, args.jobs, netlist=args.netlist)
+    compare_corner = args.corner if args.compare and not args.liberty else None
+    if args.liberty and not args.compare:
+        raise discover.DiscoveryError("--liberty names the file to compare with, so it needs --compare")
+    discover.run(args.cells or kit.CELLS, args.jobs, netlist=args.netlist, compare_corner=compare_corner,
+                 liberty=args.liberty if args.compare else None)
     return 0
 
 
@@ -53,6 +57,9 @@ def main(argv=None):
     finding.add_argument("cells", nargs="*", help="cells (default: the five cells)")
     finding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     finding.add_argument("--netlist", help="a SPICE file other than the kit's (its cells are taken by exact name)")
+    finding.add_argument("--compare", action="store_true", help="print the arcs beside those of the kit's Liberty of the corner")
+    finding.add_argument("--corner", default="tt", choices=sorted(kit.corners()), help="corner of the Liberty compared with (default tt)")
+    finding.add_argument("--liberty", help="with --compare, a Liberty file other than the kit's")
     finding.set_defaults(handler=_discover)
 
     listing = commands.add_parser("pending", help="print signoff/pending and check its rows")
@@ -63,6 +70,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
+    except OSError as error:
+        print(f"ifsense: {error}", file=sys.stderr)
+        return 1
     except Exception as error:
         if type(error).__module__.startswith("ifsense"):
             print(f"ifsense: {error}", file=sys.stderr)

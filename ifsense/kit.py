@@ -59,8 +59,32 @@ def spiceinit():
     return kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def require_kit():
+    """Stop with one line where PDK_ROOT holds no copy of the kit."""
+    if not kit_dir().is_dir():
+        raise KitError(f"kit {KIT} is not under PDK_ROOT={pdk_root()} (no folder {kit_dir()})")
+
+
 def cell_netlist():
-    return kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    require_kit()
+    path = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's cell netlist is missing at {path}")
+    return path
+
+
+def shipped_liberty(corner):
+    """The kit's Liberty of a corner: sg13g2_stdcell_typ_1p20V_25C.lib at tt."""
+    require_kit()
+    process = {"tt": "typ", "ss": "slow", "ff": "fast"}.get(corner.process)
+    if process is None:
+        raise KitError(f"corner {corner.name}: process {corner.process} has no shipped Liberty in kit {KIT}")
+    voltage = f"{corner.vdd:.2f}".replace(".", "p")
+    temperature = f"{corner.temp:g}".replace("-", "m")
+    path = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{process}_{voltage}V_{temperature}C.lib"
+    if not path.is_file():
+        raise KitError(f"the kit's Liberty of corner {corner.name} is missing at {path}")
+    return path
 
 
 @lru_cache(maxsize=None)

@@ -85,6 +85,14 @@ def test_kit_latch_passes_every_confirmation(confirmed, build):
     written = json.loads((build / "arcs" / f"{CELL}.json").read_text())
     assert written["confirmed"] is True and written["kind"] == "latch"
 
+    # every arc is confirmed by its own run
+    for arc in written["arcs"]:
+        print(f"{arc['pin']}/{arc['related_pin']} {arc['timing_type']}: {arc['sequences']} confirmed {arc['confirmed']}")
+    assert written["group"]["functions"] == {"data_in": "D", "enable": "GATE", "clear": "!RESET_B"}
+    assert len(written["arcs"]) == 5 and all(arc["confirmed"] is True and arc["seen"] == [] for arc in written["arcs"])
+    assert len(written["arc_confirmations"]) == 4
+    assert (build / "arcs" / f"{CELL}.lib").read_text().startswith("/* Arc identities of sg13g2_dlhrq_1")
+
 
 def test_wrong_expectation_is_caught_on_real_figures(confirmed, build):
     path = kit.cell_netlist()
@@ -113,9 +121,52 @@ def test_cell_without_confirmations_is_not_confirmed(tmp_path):
     assert entry["confirmed"] is None
 
 
-@pytest.mark.parametrize("cell", ["dff_reset_buffered", "dff_reset_in_data", "latch_high", "clock_gate_symmetric"])
+@pytest.mark.parametrize("cell", ["dff_reset_buffered", "dff_reset_in_data", "latch_high", "clock_gate_symmetric",
+                                  "dff_clear_dominant"])
 def test_sequential_cases_pass_every_confirmation(tmp_path, cell):
     path = kit.ROOT / "tests" / "cases" / f"{cell}.spice"
     entry = discover.run([cell], jobs=2, netlist=path, build=tmp_path)[cell]
     print(discover.table(entry))
-    assert entry["confirmations"] and entry["confirmed"] is True
+    assert entry["confirmations"] and entry["arc_confirmations"] and entry["confirmed"] is True
+    assert all(arc["confirmed"] is True for arc in entry["arcs"])
+
+
+def test_kit_scan_flip_flop_with_clear_and_preset_asserted(build):
+    path = kit.cell_netlist()
+    cell = "sg13g2_sdfbbp_1"
+    found, _, facts = discover.analyse(spice.read(path)[cell], path)
+    _, _, sequences = discover.timing(found, facts)
+    together = next(item for item in sequences if item["name"] == "clear and preset asserted together")
+    corner = kit.corner("tt")
+    text = confirm.render(found, together, corner, path, "CLK")
+    figures = pool.run_decks([("together", text)], jobs=1, build=build)["together"]["figures"]
+
+    # RESET_B and SET_B low from step 2 on, with CLK low at step 3 and high at step 4
+    for step in (2, 3, 4):
+        q, q_n = figures[f"s{step}_q"], figures[f"s{step}_q_n"]
+        print(f"step {step}: Q {q:.4f} V, Q_N {q_n:.4f} V")
+        assert confirm.level(q, corner.vdd) == "1" and confirm.level(q_n, corner.vdd) == "0"
+    assert confirm.judge(together, figures, corner.vdd) == []
+
+
+# a failed arc confirmation stops the run unless its row names the arc
+
+def failed_entry():
+    arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None, "confirmed": False}
+    return {"cell_x": {"confirmed": False, "arcs": [arc, {**arc, "timing_type": "clear", "related_pin": "R", "confirmed": True}]}}
+
+
+@pytest.mark.parametrize("rows, passes", [
+    ("", False),
+    ("miss:discovery:cell_x  Q/CLK rising_edge stayed low at step 3 in ngspice\n", True),
+    ("miss:discovery:cell_x  Q/RESET_B clear stayed high in ngspice\n", False),
+    ("miss:discovery:cell_y  Q/CLK rising_edge stayed low at step 3 in ngspice\n", False),
+])
+def test_failed_arc_needs_its_row(tmp_path, rows, passes):
+    path = tmp_path / "pending"
+    path.write_text(rows)
+    if passes:
+        discover._check_confirmed(failed_entry(), path)
+    else:
+        with pytest.raises(discover.DiscoveryError, match="miss:discovery:cell_x"):
+            discover._check_confirmed(failed_entry(), path)

@@ -2,12 +2,17 @@
 
 import datetime
 import json
+from pathlib import Path
 
 from ifsense import kit, pending
-from ifsense.arcs import behaviour, confirm, roles
+from ifsense.arcs import behaviour, compare, confirm, emit, functions, logic, roles
 from ifsense.netlist import circuit as circuits
+from ifsense.liberty import cell as cell_writer
+from ifsense.liberty import reader
 from ifsense.netlist import spice
 from ifsense.spice import pool
+
+PENDING = kit.ROOT / "signoff" / "pending"
 
 
 class DiscoveryError(Exception):
@@ -21,7 +26,16 @@ def analyse(subckt, path):
     return found, sequences, facts
 
 
-def record(found, facts, results, note, path):
+def timing(found, facts):
+    """Group, functions and arcs of one cell, with the sequences that confirm the arcs."""
+    if found.kind == "combinational":
+        return None, [], []
+    description = functions.describe(found, facts)
+    arcs, sequences = emit.emit(found, facts, description)
+    return description, arcs, sequences
+
+
+def record(found, facts, results, note, path, description=None, arcs=(), arc_results=()):
     stages = [
         {"index": stage.index, "kind": stage.kind, "description": stage.describe(), "devices": list(stage.devices),
          "inputs": list(stage.inputs), "outputs": list(stage.outputs)}
@@ -38,8 +52,23 @@ def record(found, facts, results, note, path):
         "loops": [{"nets": list(loop.nets), "stages": list(loop.stages)} for loop in found.loops],
         "roles": roles_out, "output_sources": found.outputs, "facts": facts,
         "assumptions": found.assumptions, "confirmations": results,
-        "confirmed": all(result["passed"] for result in results) if results else None,
+        "confirmed": all(result["passed"] for result in list(results) + list(arc_results)) if results else None,
+        "group": (description or {}).get("group"),
+        "clock_gating_integrated_cell": (description or {}).get("clock_gating_integrated_cell"),
+        "state_node": (description or {}).get("state_node"),
+        "pins": (description or {}).get("pins", {}),
+        "arcs": [_arc_record(arc, arc_results) for arc in arcs],
+        "arc_confirmations": list(arc_results),
     }
+
+
+def _arc_record(arc, arc_results):
+    by_name = {result["name"]: result for result in arc_results}
+    results = [by_name[name] for name in arc["sequences"] if name in by_name]
+    entry = {key: value for key, value in arc.items()}
+    entry["confirmed"] = all(result["passed"] for result in results) if len(results) == len(arc["sequences"]) else None
+    entry["seen"] = [miss for result in results for miss in result["misses"]]
+    return entry
 
 
 def table(entry):
@@ -61,16 +90,65 @@ def table(entry):
     for result in entry["confirmations"]:
         lines.append(f"  {'confirmed' if result['passed'] else 'NOT CONFIRMED'}: {result['name']} ({result['pin']})")
         lines += [f"    {miss}" for miss in result["misses"]]
+    if entry["group"]:
+        lines += arc_table(entry)
     return "\n".join(lines)
 
 
-def listed_misses(path=kit.ROOT / "signoff" / "pending"):
-    return {key for key, _ in pending.read_rows(path) if key.startswith("miss:discovery:")}
+def arc_table(entry):
+    """The group, the functions and the arcs of a cell as the command prints them."""
+    group = entry["group"]
+    if group is None:
+        return ["  no state group: the cell holds no storage loop"]
+    lines = [f"  group: {group['kind']} ({', '.join(group['variables'])})"
+             + (f", clock_gating_integrated_cell {entry['clock_gating_integrated_cell']}"
+                if entry["clock_gating_integrated_cell"] else "")]
+    lines += [f"    {name:<18} {text}" for name, text in group["functions"].items()]
+    lines += [f"    {pin:<18} function {pin_entry['function']}" for pin, pin_entry in entry["pins"].items()
+              if pin_entry["function"]]
+    lines.append(f"  {'pin':<8} {'related':<8} {'timing_type':<14} {'timing_sense':<15} {'when':<20} {'states':>6}  confirmed")
+    for arc in entry["arcs"]:
+        confirmed = {True: "yes", False: "NO", None: "not run"}[arc["confirmed"]]
+        lines.append(f"  {arc['pin']:<8} {arc['related_pin']:<8} {arc['timing_type']:<14} {arc['timing_sense'] or '-':<15} "
+                     f"{arc['when'] or '-':<20} {len(arc['side_states']):>6}  {confirmed}")
+    for result in entry["arc_confirmations"]:
+        if not result["passed"]:
+            lines.append(f"  NOT CONFIRMED: {result['name']}")
+            lines += [f"    {miss}" for miss in result["misses"]]
+    return lines
 
 
-def run(cells, jobs, netlist=None, corner_name="tt", build=pool.BUILD):
-    """Discover each cell, confirm its roles in ngspice and write build/arcs/CELL.json."""
-    path = netlist or kit.cell_netlist()
+def _netlist(netlist):
+    if netlist is None:
+        return kit.cell_netlist()
+    path = Path(netlist)
+    if not path.is_file():
+        raise DiscoveryError(f"{path}: no such netlist file")
+    return path
+
+
+def _shipped(cells, corner_name, liberty):
+    """Read the shipped identities first, so that a bad Liberty stops the run before any deck."""
+    path = Path(liberty) if liberty else kit.shipped_liberty(kit.corner(corner_name))
+    identities = {cell: reader.identity(path, cell) for cell in cells}
+    for cell, shipped in identities.items():
+        texts = [arc["when"] for arc in shipped["arcs"]]
+        texts += [pin.get("function") or pin.get("state_function") for pin in shipped["pins"].values()]
+        if shipped["group"] and shipped["group"]["kind"] != "statetable":
+            texts += [text for name, text in shipped["group"]["functions"].items() if name in compare.FUNCTIONS]
+        for text in texts:
+            if text is not None:
+                try:
+                    logic.parse(text)
+                except logic.LogicError as error:
+                    raise DiscoveryError(f"{path}: cell {cell}: {error}") from None
+    return path, reader.library_name(path), identities
+
+
+def run(cells, jobs, netlist=None, corner_name="tt", build=pool.BUILD, compare_corner=None, liberty=None,
+        pending_path=PENDING):
+    """Discover each cell, confirm its roles and arcs in ngspice, write build/arcs/CELL.json and compare."""
+    path = _netlist(netlist)
     subckts = spice.read(path)
     analysed = {}
     notes = {}
@@ -81,24 +159,65 @@ def run(cells, jobs, netlist=None, corner_name="tt", build=pool.BUILD):
         if note:
             print(f"note: {note}")
         notes[used] = note
-        found, sequences, facts = analyse(subckts[used], path)
-        analysed[used] = (found, sequences, facts)
+        analysed[used] = analyse(subckts[used], path)
+    shipped = _shipped(list(analysed), compare_corner, liberty) if compare_corner or liberty else None
 
+    # confirm the roles and then the arcs of every cell in one pool
     corner = kit.corner(corner_name)
-    results = confirm.run({cell: (found, sequences, path) for cell, (found, sequences, _) in analysed.items()}, corner, jobs, build)
+    described, runs = {}, {}
+    for cell, (found, sequences, facts) in analysed.items():
+        described[cell] = timing(found, facts)
+        runs[cell] = (found, sequences + described[cell][2], path)
+    results = confirm.run(runs, corner, jobs, build)
+
     out = build / "arcs"
     out.mkdir(parents=True, exist_ok=True)
     entries = {}
-    for cell, (found, _, facts) in analysed.items():
-        entry = record(found, facts, results[cell], notes[cell], path)
+    for cell, (found, sequences, facts) in analysed.items():
+        description, arcs, _ = described[cell]
+        roles_done, arcs_done = results[cell][:len(sequences)], results[cell][len(sequences):]
+        entry = record(found, facts, roles_done, notes[cell], path, description, arcs, arcs_done)
         entry.update(corner=corner.name, commit=kit.commit(),
                      date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"))
         (out / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
+        if entry["group"]:
+            header = cell_writer.minimal_header(corner.vdd, corner.temp)
+            text = cell_writer.library_text(f"ifsense_arcs_{cell}", [cell_writer.cell_text(compare.identity(entry))], header)
+            (out / f"{cell}.lib").write_text(f"/* Arc identities of {cell} without values, written by ifsense discover */\n{text}")
         print(table(entry))
         entries[cell] = entry
+    _check_confirmed(entries, pending_path)
+    if shipped:
+        _compare(entries, shipped, pending_path)
+    return entries
 
-    failed = [f"miss:discovery:{cell}" for cell, entry in entries.items() if entry["confirmed"] is False]
-    unlisted = [key for key in failed if key not in listed_misses()]
+
+def _check_confirmed(entries, pending_path):
+    """Stop on a failed confirmation that signoff/pending does not list with its arc."""
+    rows = pending.read_rows(pending_path)
+    unlisted = []
+    for cell, entry in entries.items():
+        if entry["confirmed"] is not False:
+            continue
+        key = f"miss:discovery:{cell}"
+        if key not in dict(rows):
+            unlisted.append(key)
+            continue
+        for arc in entry["arcs"]:
+            if arc["confirmed"] is False and not compare.listed(cell, emit.label(arc), rows):
+                unlisted.append(f"{key} ({emit.label(arc)})")
     if unlisted:
         raise DiscoveryError(f"confirmations failed and are not on signoff/pending: {', '.join(unlisted)}")
-    return entries
+
+
+def _compare(entries, shipped, pending_path):
+    path, library, identities = shipped
+    rows = pending.read_rows(pending_path)
+    total = 0
+    for cell, entry in entries.items():
+        lines, unlisted = compare.report(cell, library, compare.compare(compare.identity(entry), identities[cell]), rows)
+        print("\n".join(lines))
+        total += unlisted
+    if total:
+        raise DiscoveryError(f"{total} differences from the arcs of {path.name} stand on no row of signoff/pending")
+    print(f"every difference from the arcs of {path.name} stands on signoff/pending")
