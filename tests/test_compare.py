@@ -16,7 +16,7 @@ SENSE = "Q/RESET_B clear"
 HOLD = "D/CLK hold_rising"
 
 
-# identities written by hand
+# identities given in the test
 
 def pin(direction, function=None, clock=False, clock_gate=None, state_function=None):
     entry = {"direction": direction, "function": function, "clock": clock, "clock_gate": clock_gate}

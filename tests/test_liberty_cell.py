@@ -22,7 +22,7 @@ def pin(direction, function=None, clock=False, clock_gate=None):
     return {"direction": direction, "function": function, "clock": clock, "clock_gate": clock_gate}
 
 
-# hand-written identities
+# identities given in the test
 
 FLIP_FLOP = {
     "cell": "dfrbp_x",

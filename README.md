@@ -98,7 +98,32 @@ Each arc lists the side states (levels of the other inputs) in which it exists, 
 
 Every arc is confirmed in ngspice at tt with the same sampling as the roles: the clock edges store 1 and 0 on every output, each clear or preset forces each output from the other level, the latch passes its data while open, the clock gate passes the clock only while enabled, and each constrained pin is captured at both levels in every side state and then held. Where clear and preset can both be asserted, that run is confirmed too. A failed confirmation stops the run unless signoff/pending holds `miss:discovery:CELL` whose reason names the arc (such as `Q/CLK rising_edge`). The result is written to build/arcs/CELL.json, with the arc identities without values as Liberty in build/arcs/CELL.lib.
 
-ARC-TABLE
+This is the part of the output of `ifsense discover` that gives the group, the functions and the arcs of sg13g2_sdfbbp_1, as printed by the CI run of `make test` on a clean clone of commit 4c1fd9e (2026-12-20). The column states counts the side states of each arc.
+
+```
+  group: ff (IQ, IQN)
+    next_state         SCE&SCD | !SCE&D
+    clocked_on         CLK
+    clear              !RESET_B
+    preset             !SET_B
+    clear_preset_var1  H
+    clear_preset_var2  L
+    Q                  function IQ
+    Q_N                function IQN
+  pin      related  timing_type    timing_sense    when                 states  confirmed
+  Q        CLK      rising_edge    non_unate       -                         8  yes
+  Q_N      CLK      rising_edge    non_unate       -                         8  yes
+  Q        SET_B    preset         negative_unate  -                        16  yes
+  Q_N      SET_B    clear          positive_unate  -                        16  yes
+  Q        RESET_B  clear          positive_unate  -                        16  yes
+  Q_N      RESET_B  preset         negative_unate  -                        16  yes
+  SCE      CLK      setup_rising   -               SCD&!D | !SCD&D           2  yes
+  SCE      CLK      hold_rising    -               SCD&!D | !SCD&D           2  yes
+  SCD      CLK      setup_rising   -               SCE                       2  yes
+  SCD      CLK      hold_rising    -               SCE                       2  yes
+  D        CLK      setup_rising   -               !SCE                      2  yes
+  D        CLK      hold_rising    -               !SCE                      2  yes
+```
 
 ### Comparison with the shipped arc list
 
