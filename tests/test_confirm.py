@@ -152,7 +152,7 @@ def test_kit_scan_flip_flop_with_clear_and_preset_asserted(build):
 # a failed arc confirmation stops the run unless its row names the arc
 
 def failed_entry():
-    arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None, "confirmed": False}
+    arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "when": None, "confirmed": False, "sequences": []}
     return {"cell_x": {"confirmed": False, "arcs": [arc, {**arc, "timing_type": "clear", "related_pin": "R", "confirmed": True}]}}
 
 
@@ -170,3 +170,25 @@ def test_failed_arc_needs_its_row(tmp_path, rows, passes):
     else:
         with pytest.raises(discover.DiscoveryError, match="miss:discovery:cell_x"):
             discover._check_confirmed(failed_entry(), path)
+
+
+@pytest.mark.parametrize("rows, passes", [
+    ("miss:discovery:cell_x  Q/CLK rising_edge stayed low at step 3 in ngspice\n", False),
+    ("miss:discovery:cell_x  Q/CLK rising_edge stayed low at step 3, and in the run with clear and preset asserted "
+     "together Q_N was 0.6 V\n", True),
+])
+def test_failed_run_of_no_arc_needs_its_name(tmp_path, rows, passes):
+    entries = failed_entry()
+    entries["cell_x"]["arcs"][0]["sequences"] = ["CLK rising edges store 1 and 0"]
+    entries["cell_x"]["arcs"][1]["sequences"] = []
+    entries["cell_x"]["arc_confirmations"] = [
+        {"name": "CLK rising edges store 1 and 0", "passed": False},
+        {"name": "clear and preset asserted together", "passed": False},
+    ]
+    path = tmp_path / "pending"
+    path.write_text(rows)
+    if passes:
+        discover._check_confirmed(entries, path)
+    else:
+        with pytest.raises(discover.DiscoveryError, match="clear and preset asserted together"):
+            discover._check_confirmed(entries, path)

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from ifsense import kit, pending
 from ifsense.arcs import behaviour, compare, confirm, emit, functions, logic, roles
-from ifsense.netlist import circuit as circuits
 from ifsense.liberty import cell as cell_writer
 from ifsense.liberty import reader
+from ifsense.netlist import circuit as circuits
 from ifsense.netlist import spice
 from ifsense.spice import pool
 
@@ -206,6 +206,12 @@ def _check_confirmed(entries, pending_path):
         for arc in entry["arcs"]:
             if arc["confirmed"] is False and not compare.listed(cell, emit.label(arc), rows):
                 unlisted.append(f"{key} ({emit.label(arc)})")
+
+        # a run of no arc, such as clear and preset asserted together, is named by its own name
+        used = {name for arc in entry["arcs"] for name in arc["sequences"]}
+        for result in entry.get("arc_confirmations", []):
+            if not result["passed"] and result["name"] not in used and not compare.listed(cell, result["name"], rows):
+                unlisted.append(f"{key} ({result['name']})")
     if unlisted:
         raise DiscoveryError(f"confirmations failed and are not on signoff/pending: {', '.join(unlisted)}")
 
