@@ -51,6 +51,9 @@ def _statetable_next(group, levels):
     """Next state of a one-state statetable for input levels and the present state IQ."""
     for inputs, present, following in group["table"]:
         values = list(zip(group["inputs"], inputs)) + [("IQ", present[0])]
+        unknown = [value for _, value in values if value not in ("L", "H", "-")]
+        if unknown:
+            raise logic.LogicError(f"statetable value {unknown[0]!r} is not L, H or -, which the comparison reads")
         if all(value == "-" or levels[name] == {"L": 0, "H": 1}[value] for name, value in values):
             return {"L": 0, "H": 1, "N": levels["IQ"]}.get(following[0])
     return None

@@ -2,7 +2,7 @@
 
 from ifsense.arcs import logic
 from ifsense.arcs.behaviour import _outputs, _quiet
-from ifsense.arcs.functions import assignments, both_asserted, data_pins, inactive, outputs, related
+from ifsense.arcs.functions import active_level, assignments, both_asserted, data_pins, inactive, outputs, related
 from ifsense.arcs.roles import RoleError
 
 EDGE = {1: "rise", 0: "fall"}
@@ -59,14 +59,9 @@ class Cell:
         self.clock = related(found)
         self.names = data_pins(found)
         self.ones = {tuple(key) for key in description["stored"]["ones"]}
-        self.expression = logic.expression(self.names, self.ones)
+        self.expression = description["stored"]["expression"]
         self.ports = outputs(found, facts)
-        if found.kind == "flip-flop":
-            self.active = 1 if facts["edge"] == "rising" else 0
-        elif found.kind == "latch":
-            self.active = facts["transparent"]
-        else:
-            self.active = 1
+        self.active = active_level(found, facts)
         base = {pin: 0 for pin in found.circuit.inputs}
         base.update(_quiet(found))
         base.update(inactive(found))

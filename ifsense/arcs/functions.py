@@ -20,6 +20,13 @@ def related(found):
     return found.pins("enable")[0] if found.kind == "latch" else found.pins("clock")[0]
 
 
+def active_level(found, facts):
+    """The level of the related pin that stores: the active clock edge, the open latch, a clock gate's high phase."""
+    if found.kind == "flip-flop":
+        return 1 if facts["edge"] == "rising" else 0
+    return facts["transparent"] if found.kind == "latch" else 1
+
+
 def data_pins(found):
     """Inputs that feed the stored value, in role order, then port order."""
     order = DATA_ROLES.get(found.kind, ())
@@ -50,7 +57,7 @@ def _captured(found, facts, levels):
     """The value an active edge (or an open latch) stores for the given data levels."""
     true = facts["positive"][0]
     if found.kind == "flip-flop":
-        active = 1 if facts["edge"] == "rising" else 0
+        active = active_level(found, facts)
         clock = related(found)
         vectors = [{**_quiet(found), **inactive(found), clock: 1 - active, **levels}, {clock: active}]
         value = _outputs(found, vectors)[-1][true]
@@ -78,7 +85,7 @@ def stored_function(found, facts):
 def both_asserted(found, facts):
     """Outputs with every clear and preset pin asserted together, at both clock levels."""
     clock = related(found)
-    active = facts["transparent"] if found.kind == "latch" else 1 if facts["edge"] == "rising" else 0
+    active = active_level(found, facts)
     names = data_pins(found)
     load = dict(zip(names, [0] * len(names)))
     asserted = {pin: found.roles[pin]["active"] for pin in found.pins("asynchronous")}
@@ -116,33 +123,35 @@ def _clock_gate_kind(found, names):
     raise RoleError(f"{found.cell}: the test enable does not reach the stored enable, so the cell is no precontrol gate")
 
 
-def _gate_function(found):
-    """GCLK over the clock and the stored enable, from loads of 0 and 1."""
+def _gate_runs(found):
+    """All nets of a clock gate with CLK low and then high, after loading the first enable at 0 and at 1."""
     clock = related(found)
     enables = data_pins(found)
-    port = found.circuit.outputs[0]
-    table = {}
+    runs = {}
     for stored in (0, 1):
         levels = {pin: stored if number == 0 else 0 for number, pin in enumerate(enables)}
-        seen = _outputs(found, [{clock: 0, **levels}, {clock: 1}])
-        for clock_level, step in ((0, 0), (1, 1)):
-            value = seen[step][port]
+        runs[stored] = simulate.run(found.circuit, found.stages, [{clock: 0, **levels}, {clock: 1}])
+    return runs
+
+
+def _gate_function(found, runs):
+    """GCLK over the clock and the stored enable."""
+    clock = related(found)
+    port = found.circuit.outputs[0]
+    table = {}
+    for stored, states in runs.items():
+        for clock_level in (0, 1):
+            value = states[clock_level][port]
             if value not in "01":
                 raise RoleError(f"{found.cell}: {port} is {value} with {clock} {clock_level} and the enable stored {stored}")
             table[(clock_level, stored)] = int(value)
     return logic.expression([clock, "IQ"], {key for key, value in table.items() if value})
 
 
-def state_node(found):
+def state_node(found, runs):
     """The loop net that holds the stored enable of a clock gate (1 when the enable was 1)."""
-    clock = related(found)
-    enables = data_pins(found)
     loop_nets = sorted({net for loop in found.loops for net in loop.nets})
-    held = []
-    for stored in (0, 1):
-        levels = {pin: stored if number == 0 else 0 for number, pin in enumerate(enables)}
-        held.append(simulate.run(found.circuit, found.stages, [{clock: 0, **levels}, {clock: 1}])[-1])
-    nodes = [net for net in loop_nets if held[0][net] == "0" and held[1][net] == "1"]
+    nodes = [net for net in loop_nets if runs[0][-1][net] == "0" and runs[1][-1][net] == "1"]
     if not nodes:
         raise RoleError(f"{found.cell}: no loop net holds the stored enable")
     return nodes[0]
@@ -154,7 +163,7 @@ def describe(found, facts):
     clock = related(found)
     group = {"kind": "ff" if found.kind == "flip-flop" else "latch", "variables": ["IQ", "IQN"], "functions": {}}
     functions = group["functions"]
-    gate_kind = node = None
+    gate_kind = node = gate_function = None
     if found.kind == "flip-flop":
         functions["next_state"] = stored
         functions["clocked_on"] = clock if facts["edge"] == "rising" else f"!{clock}"
@@ -165,7 +174,8 @@ def describe(found, facts):
         functions["data_in"] = stored
         functions["enable"] = f"!{clock}"
         gate_kind = _clock_gate_kind(found, logic.variables(stored))
-        node = state_node(found)
+        runs = _gate_runs(found)
+        node, gate_function = state_node(found, runs), _gate_function(found, runs)
     for kind in ("clear", "preset"):
         expression = _active_expression(found, kind)
         if expression:
@@ -189,8 +199,8 @@ def describe(found, facts):
         pins[pin] = entry
     for port, positive in outputs(found, facts).items():
         if gate_kind:
-            pins[port] = {"direction": "output", "function": _gate_function(found), "clock": False, "clock_gate": "out"}
+            pins[port] = {"direction": "output", "function": gate_function, "clock": False, "clock_gate": "out"}
         else:
             pins[port] = {"direction": "output", "function": "IQ" if positive else "IQN", "clock": False, "clock_gate": None}
     return {"group": group, "clock_gating_integrated_cell": gate_kind, "pins": pins, "state_node": node,
-            "stored": {"names": names, "ones": sorted(key for key, value in table.items() if value)}}
+            "stored": {"names": names, "ones": sorted(key for key, value in table.items() if value), "expression": stored}}
