@@ -4,7 +4,15 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-.PHONY: run test
+CRITERIA := pass-fail pushout
+CORNERS := tt ss ff
+# Fault builds import the package from the folder they run in, which signoff's copy of the project is
+HERE := $(BIN)/python -m ifsense.cli
+# Append each item's CPU and wall seconds to build/ci-cost.txt, for the cost table of reports/liberty.md
+COST := build/ci-cost.txt
+timed = /usr/bin/time -a -o $(COST) -f "$(1)|%U|%S|%e"
+
+.PHONY: run test fault-build
 
 $(BIN)/ifsense: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -12,15 +20,29 @@ $(BIN)/ifsense: pyproject.toml
 	$(BIN)/pip install --quiet --editable .
 	touch $@
 
-# Extract the devices at the three corners, discover the five cells and compare their arcs with the kit's
+# Extract the devices, discover the five cells and write their Liberty at every corner
 run: $(BIN)/ifsense
-	$(BIN)/ifsense devices
-	$(BIN)/ifsense discover --compare
+	$(BIN)/ifsense run
 
 # Run the unit tests, the extraction and the whole sign-off
 test: $(BIN)/ifsense
-	$(BIN)/python -m pytest -q
-	$(BIN)/ifsense devices
-	$(BIN)/ifsense discover --compare
-	$(BIN)/ifsense pending --check
-	signoff run signoff/ifsense.toml
+	mkdir -p build && rm -f $(COST)
+	$(call timed,unit tests) $(BIN)/python -m pytest -q
+	$(call timed,devices) $(BIN)/ifsense devices
+	$(call timed,discovery) $(BIN)/ifsense discover --compare
+	$(call timed,sample) $(BIN)/ifsense sample
+	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
+		$(call timed,timed paths $$criterion $$corner) $(BIN)/ifsense check paths --criterion $$criterion --corner $$corner \
+		|| exit 1; done; done
+	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
+		$(call timed,mapping $$criterion $$corner) $(BIN)/ifsense check mapping --criterion $$criterion --corner $$corner \
+		|| exit 1; done; done
+	$(call timed,pending) $(BIN)/ifsense pending --check
+	for criterion in $(CRITERIA); do \
+		$(call timed,signoff $$criterion) signoff run signoff/ifsense.toml -D criterion=$$criterion || exit 1; done
+
+# Rebuild one cell of the sample at one corner into build/lib, as a planted fault needs
+fault-build:
+	$(HERE) discover $(CELL)
+	$(HERE) characterise $(CELL) --corner $(CORNER) --committed pushout
+	$(HERE) liberty $(CELL) --corner $(CORNER) --criterion pushout

@@ -120,9 +120,12 @@ Findings of the design review
      - CI characterises only sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 at tt and signs
        off what it built. A fault rebuilds only the cell, corner and table it
        touches. .ci/run reports its own core-minutes, held under 100.
-     - .ci/run prints the core-minutes of each run. The characterisation
-       sample is not built yet, so the timed run on 2 cores is not done yet.
-       Step 3 takes it before the sample grows.
+     - The plan changed with S3 and V1 below: CI signs off all 30 committed
+       files and rebuilds the sample of liberty/sample. .ci/run prints the
+       core-minutes of each run, make test appends each item's cost to
+       build/ci-cost.txt, and reports/liberty.md gives the table of a CI run.
+       The timed run on a 2-core machine is not done, because this machine
+       has 8 cores.
    * - R9
      - The 4x4 constraint grid misses 5% or 2 ps between points. For
        sg13g2_dfrbpq_1 setup fall at the smallest data slew, interpolation errs
@@ -149,8 +152,8 @@ Findings of the design review
      - medium
      - Each trial is priced from its own simulated length (0.225 s plus
        0.86 ms for every 10 ps).
-     - Step 3 will add the budget table of the release report, with the
-       measured trials per second.
+     - The delay decks are priced in reports/liberty.md from the CI cost
+       table. The constraint trials come with the setup and hold step.
    * - R12
      - The kit's constraint tables were read along the wrong axis, which
        predicted a constraint median far above 25%. At the smallest slews the
@@ -197,24 +200,82 @@ given, and its reason carries the rule that the part must keep.
    * - S3
      - CI rebuilds and signs off two cells at tt, so a stale or wrong ss or ff
        Liberty of another cell is never judged there and CI stays green.
-     - Holds for the plan. Not built yet, listed as unbuilt:3:ci:every-liberty.
-       CI must run signoff and the accuracy gates on every committed Liberty
-       file, and rebuild only a fixed subset of table points to stay within
-       100 core-minutes.
+     - Fixed. Every corner's lib entry in signoff/ifsense.toml reads
+       build/lib/CRITERION/CORNER/\*.lib, CI copies all 30 committed files there
+       (ifsense sample) and runs the whole sign-off once for each criterion.
+       tests/test_signoff_config.py::test_every_corner_reads_the_five_cells_of_its_criterion
+       checks the lib entries, and the signoff reports of the CI run list the
+       arcs items of every cell at every corner (reports/liberty.md).
    * - S4
      - Refinement checks only the midpoint of each axis interval. For a
        constraint that bends like the square root of slew along both axes, the
        two errors add at the centre of a grid cell and can reach twice the bound
        while both midpoints pass.
-     - Holds for the plan. Not built yet, listed as
-       unbuilt:3:grid-refinement:cell-centres. Refinement must also bisect at
-       the centre of every grid cell and add points until the midpoints and the
-       centres all meet 5% or 2 ps.
+     - Fixed for the delay and slew tables. Their refinement runs every
+       interval midpoint and every cell centre
+       (tests/test_timing.py::test_a_point_is_added_where_a_cell_centre_misses_and_the_midpoints_do_not).
+       The constraint tables are not built yet and stand as
+       unbuilt:3:grid-refinement:cell-centres.
    * - S5
      - A pin capacitance written at twice its value (charge of both edges over
        one swing) would pass every check.
      - Wrong. signoff arcs measures the capacitance of every input pin as
        charge over swing and allows only a factor of 1.35, so a doubled value
-       fails, provided [models] differs never names capacitance. The
-       measurement itself is not built yet and stands as
-       unbuilt:3:pin-capacitance.
+       fails, provided [models] differs never names capacitance, which
+       signoff/ifsense.toml does not. The capacitance is measured as the
+       charge of one edge over VDD (ifsense/timing/capacitance.py), and the
+       capacitance items of signoff arcs pass on every file in CI.
+
+Cases from the review of the revised plan
+-----------------------------------------
+
+The revised plan was read once more for faults at limits, errors and budgets.
+These rows concern the delay part and the sign-off of the written files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - id
+     - case
+     - state
+   * - V1
+     - Signoff on 30 files, a sample for the XN6 fault, that fault's build in
+       both runs and the rest come to about 135 core-minutes against 100, and
+       checking every midpoint and centre of a refined grid costs
+       (2n-1)(2m-1) runs, not 55.
+     - Holds for the plan. The sample is characterised on the committed grid
+       without the refinement checks, the faults run in the pushout run only,
+       and reports/liberty.md prices CI item by item from the CI run's
+       build/ci-cost.txt. The XN6 fault and the constraint tables are not
+       built yet, so their cost is not in the table.
+   * - V2
+     - signoff reads liberty/ while a fault's build rewrites build/lib, so the
+       clock-polarity fault changes nothing that signoff reads and is reported
+       as not caught.
+     - Fixed. The lib entries read build/lib, ifsense sample copies liberty/
+       there first, and signoff rebuilt compares the sample with liberty/.
+       tests/test_signoff_config.py::test_each_fault_build_writes_a_file_that_the_pushout_run_judges
+       reads the fault's build from make's dry run and checks that the file
+       it writes matches the pushout run's lib entries and lies in the
+       sample.
+   * - V3
+     - A fault in the hold pick seeds the neighbouring bisections from a wrong
+       value, so the build stops instead of writing a wrong hold.
+     - Holds for the plan. The constraint search is not built yet
+       (unbuilt:3:fault:hold-least-offset).
+   * - V4
+     - For clock-gate arcs that store 0, pass-fail and pushout test the same
+       GCLK excursion.
+     - Holds for the plan. The clock-gate criteria are not built yet
+       (unbuilt:3:criterion:clock-gate).
+   * - V5
+     - The constraint median goal came a step after the flip-flop constraint
+       tables.
+     - Holds for the plan. The goal lands with those tables
+       (unbuilt:3:constraint-goal).
+   * - names
+     - OpenSTA warns when two single-cell files carry the same library name.
+     - Fixed. Each file is named ifsense_CRITERION_CORNER_CELL
+       (ifsense/liberty/writer.py::library_name), and signoff liberty passes
+       on the 15 files of each run in CI.

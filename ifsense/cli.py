@@ -37,6 +37,61 @@ def _discover(args):
     return 0
 
 
+def _characterise(args):
+    from ifsense.timing import characterise
+
+    committed = kit.ROOT / "liberty" / args.committed if args.committed else None
+    for name in args.corner or list(kit.corners()):
+        characterise.run(args.cells or kit.CELLS, name, args.jobs, refine=committed is None, committed_dir=committed)
+    return 0
+
+
+def _liberty(args):
+    from ifsense.liberty import writer
+
+    command = " ".join(["ifsense", *sys.argv[1:]]) if sys.argv[0].endswith(("ifsense", "cli.py")) else "ifsense liberty"
+    for name in args.corner or list(kit.corners()):
+        writer.run(args.cells or kit.CELLS, name, args.criterion or writer.CRITERIA, command=command)
+    return 0
+
+
+def _sample(args):
+    from ifsense.liberty import sample
+
+    sample.run(args.jobs)
+    return 0
+
+
+def _run(args):
+    from ifsense.arcs import discover
+    from ifsense.liberty import writer
+    from ifsense.timing import characterise
+
+    _devices(argparse.Namespace(corner=None, jobs=args.jobs, cells=None))
+    discover.run(kit.CELLS, args.jobs, compare_corner="tt")
+    for name in kit.corners():
+        characterise.run(kit.CELLS, name, args.jobs)
+        writer.run(kit.CELLS, name, command="ifsense run")
+    return 0
+
+
+def _report(args):
+    from pathlib import Path
+
+    from ifsense.liberty import report
+
+    report.write(cost=Path(args.cost) if args.cost else None, run_name=args.tables_run, signoff_run=args.signoff_run,
+                 cost_run=args.cost_run)
+    return 0
+
+
+def _check(args):
+    from importlib import import_module
+
+    module = import_module(f"ifsense.checks.{args.name}")
+    return module.main(args.options)
+
+
 def _pending(args):
     from ifsense import pending
 
@@ -61,6 +116,40 @@ def main(argv=None):
     finding.add_argument("--corner", default="tt", choices=sorted(kit.corners()), help="corner of the Liberty compared with (default tt)")
     finding.add_argument("--liberty", help="with --compare, a Liberty file other than the kit's")
     finding.set_defaults(handler=_discover)
+
+    measuring = commands.add_parser("characterise", help="measure delay, slew and capacitance tables in ngspice")
+    measuring.add_argument("cells", nargs="*", help="cells (default: the five cells)")
+    measuring.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
+    measuring.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    measuring.add_argument("--committed", metavar="CRITERION",
+                           help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
+    measuring.set_defaults(handler=_characterise)
+
+    writing = commands.add_parser("liberty", help="write build/lib/CRITERION/CORNER/CELL.lib from the measured tables")
+    writing.add_argument("cells", nargs="*", help="cells (default: the five cells)")
+    writing.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
+    writing.add_argument("--criterion", action="append", choices=["pass-fail", "pushout"], help="criterion (repeat; default both)")
+    writing.set_defaults(handler=_liberty)
+
+    sampling = commands.add_parser("sample", help="copy liberty/ into build/lib and rebuild the committed sample over it")
+    sampling.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    sampling.set_defaults(handler=_sample)
+
+    everything = commands.add_parser("run", help="devices, discovery and the Liberty of the five cells at every corner")
+    everything.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    everything.set_defaults(handler=_run)
+
+    checking = commands.add_parser("check", help="run an own check: paths (timed paths, SPEF, SDF) or mapping (Yosys)")
+    checking.add_argument("name", choices=["paths", "mapping"], help="the check")
+    checking.add_argument("options", nargs=argparse.REMAINDER, help="the check's own options (--help lists them)")
+    checking.set_defaults(handler=_check)
+
+    reporting = commands.add_parser("report", help="write reports/liberty.md from build/tables, signoff and the checks")
+    reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
+    reporting.add_argument("--tables-run", required=True, help="the run that made the tables, in words")
+    reporting.add_argument("--signoff-run", required=True, help="the run that made the signoff reports, in words")
+    reporting.add_argument("--cost-run", default="", help="the run that made the cost file, in words")
+    reporting.set_defaults(handler=_report)
 
     listing = commands.add_parser("pending", help="print signoff/pending and check its rows")
     listing.add_argument("--check", action="store_true", help="fail on a garbled row or a parked accuracy gate")

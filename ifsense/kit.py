@@ -186,3 +186,29 @@ def resolve_cell(name, kit_cells):
         raise KitError(f"cell {name!r}: kit {KIT} has no cell of family {family}")
     used = min(siblings)[2]
     return used, f"{name} is not in kit {KIT}; its nearest sibling {used} is used"
+
+
+def cell_lef():
+    require_kit()
+    path = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    if not path.is_file():
+        raise KitError(f"the kit's cell LEF is missing at {path}")
+    return path
+
+
+def cell_area(cell, lef=None):
+    """Width times height of the cell's SIZE statement in the kit's LEF, in square micrometres."""
+    path = Path(lef) if lef else cell_lef()
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
+            if not match:
+                raise KitError(f"{path}: garbled SIZE of {cell}: {line.strip()}")
+            return float(match.group(1)) * float(match.group(2))
+    raise KitError(f"{path}: no SIZE for MACRO {cell}")

@@ -13,6 +13,14 @@ ARC_CHECKS = ("liberty", "arcs")
 STEPS = ("1", "2", "3", "4", "5")
 MISSED_GATES = ("unseen", "timed-path", "kit-median")
 KIT_MEDIAN = "kit_median_error_"
+PACKAGE = Path(__file__).resolve().parent
+
+# An unbuilt row may name an accuracy gate only while the part that the gate guards is missing
+GATE_PARTS = {
+    "timed-paths": PACKAGE / "checks" / "paths.py",
+    "kit-median": PACKAGE / "liberty" / "writer.py",
+    "unseen-points": PACKAGE / "checks" / "unseen.py",
+}
 
 # The key ends at the first run of two or more spaces or a tab.
 ROW = re.compile(r"(?P<key>\S(?:.*?\S)?)(?: {2,}|\t+)(?P<reason>\S.*?)\s*")
@@ -66,6 +74,9 @@ def _project_problem(key, parts):
             return f"{key}: an unbuilt key is unbuilt:STEP:ITEM"
         if parts[1] not in STEPS:
             return f"{key}: step {parts[1]} is not one of 1 to 5"
+        gate = parts[2].split(":")[0]
+        if gate in GATE_PARTS and GATE_PARTS[gate].is_file():
+            return f"{key}: names the {gate} accuracy gate, whose part exists, so the gate must run and fail CI when missed"
         return None
     if family == "miss":
         if len(parts) < 3:

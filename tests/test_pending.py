@@ -97,3 +97,18 @@ def test_committed_list_passes(capsys):
     print(f"{len(rows)} rows in {path}")
     assert check_rows(rows) == []
     assert main(["--check", str(path)]) == 0
+
+
+def test_an_unbuilt_row_fails_once_its_gate_part_exists(monkeypatch, tmp_path):
+    from ifsense import pending
+
+    built, missing = tmp_path / "paths.py", tmp_path / "unseen.py"
+    built.write_text("# a built part\n")
+    monkeypatch.setattr(pending, "GATE_PARTS", {"timed-paths": built, "unseen-points": missing})
+    assert problems_of("unbuilt:3:unseen-points") == []
+    found = problems_of("unbuilt:3:timed-paths", "unbuilt:3:timed-paths:tt")
+    assert len(found) == 2 and all("part exists" in problem for problem in found)
+
+
+def test_the_timed_paths_row_fails_now_that_the_check_is_built():
+    assert any("timed-paths" in problem for problem in problems_of("unbuilt:3:timed-paths"))

@@ -129,3 +129,16 @@ def test_cache_hits_on_same_text(tmp_path, monkeypatch):
     assert pool.run_decks([("divider", text)], jobs=1, build=tmp_path) == first
     label, result, error, hit = pool._task("divider", text, str(tmp_path))
     assert (result, error, hit) == (first["divider"], None, True)
+
+
+def test_a_measure_between_crossings_or_over_an_interval_gives_its_value():
+    declared = runner.Declared(("delay", "charge"), (), ())
+    log = ("delay               =  1.374710e-09 targ=  1.548421e-08 trig=  1.410950e-08\n"
+           "charge              =  -2.1e-15 from=  6.000000e-09 to=  7.500000e-09\n")
+    assert runner.check_log(log, declared) == {"delay": 1.37471e-09, "charge": -2.1e-15}
+
+
+def test_a_figure_followed_by_other_text_is_not_read():
+    declared = runner.Declared(("delay",), (), ())
+    with pytest.raises(runner.RunError, match="missing"):
+        runner.check_log("delay = 1.0e-9 at= 2e-9 extra\n", declared)

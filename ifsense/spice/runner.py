@@ -10,7 +10,8 @@ from pathlib import Path
 
 from ifsense import kit
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+# A measure between two crossings or over an interval prints where it looked after its value
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+(?:targ=\s*\S+\s+trig=|from=\s*\S+\s+to=)\s*\S+)?\s*$")
 DECLARATION = re.compile(r"^\*@\s*(figures|may_fail|tables)\s*:(.*)$")
 FAILED_MEASURE = [
     re.compile(r"^\s*meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!", re.IGNORECASE),

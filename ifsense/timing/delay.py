@@ -1,0 +1,103 @@
+# Delay and slew decks of one arc at one table point
+
+from dataclasses import dataclass
+
+from ifsense import kit
+from ifsense.spice import deck
+
+VECTOR_STEP = 1e-9
+SET_RAMP = 20e-12
+SETTLE = 1e-9
+SETTLE_PER_FARAD = 20e-9 / 1e-12
+MAX_STEP = "50p"
+SETTLED_SHARE = 0.05
+END_MARGIN = 10e-12
+
+
+class DelayError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One measured edge: the related pin's edge and the output's, with the side state that allows it."""
+    pin: str
+    output: str
+    edge: str
+    output_edge: str
+    vectors: tuple
+    state: str
+
+
+def full_ramp(slew, header, edge):
+    """The 0-100% time of a straight ramp whose slew-threshold time is `slew` seconds."""
+    lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
+    upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
+    return slew * header.slew_derate / (upper - lower)
+
+
+def settle(load):
+    return SETTLE + SETTLE_PER_FARAD * load
+
+
+def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
+    """PWL sources: one vector a step with short ramps, then the measured ramp after the output settles."""
+    current = dict(vectors[0])
+    points = {name: [(0.0, value)] for name, value in current.items()}
+    for number, vector in enumerate(vectors[1:], start=1):
+        for name, value in vector.items():
+            if value == current[name]:
+                continue
+            time = number * VECTOR_STEP
+            points[name] += [(time, current[name]), (time + SET_RAMP, value)]
+            current[name] = value
+    start = (len(vectors) - 1) * VECTOR_STEP + SET_RAMP + settle_time
+    final = 1 if edge == "rise" else 0
+    if current[pin] == final:
+        raise DelayError(f"{pin} already sits at {final} before its measured {edge} edge")
+    points[pin] += [(start, current[pin]), (start + ramp, final)]
+    text = {name: " ".join(f"{time:.9g} {value * vdd:.6g}" for time, value in series) for name, series in points.items()}
+    return text, start
+
+
+def render(cell, circuit, netlist, corner, header, measured, slew, loads):
+    """A deck for one edge at one input slew and a list of output loads, in seconds and farads.
+
+    The loads share one circuit and one model load, and the output settles for the largest of them.
+    """
+    ramp = full_ramp(slew, header, measured.edge)
+    load = max(loads)
+    sources, start = waveforms(list(measured.vectors), measured.pin, measured.edge, ramp, corner.vdd, settle(load))
+    missing = [pin for pin in circuit.inputs if pin not in sources]
+    if missing:
+        raise DelayError(f"{cell}: the sequence never sets {', '.join(missing)}")
+    stop = start + ramp + settle(load)
+    vdd = corner.vdd
+    rising = measured.output_edge == "rise"
+    lower = header.fraction(f"slew_lower_threshold_pct_{measured.output_edge}") * vdd
+    upper = header.fraction(f"slew_upper_threshold_pct_{measured.output_edge}") * vdd
+    ports = " ".join("vdd" if port == circuit.power else "0" if port == circuit.ground else port for port in circuit.ports)
+    return deck.render(
+        "delay.sp", cell=cell, name=f"{measured.output} from {measured.pin} {measured.edge} at {measured.state}, "
+        f"slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,
+        temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{vdd:g}",
+        sources=[{"pin": pin, "pwl": sources[pin]} for pin in circuit.inputs], ports=ports, output=measured.output,
+        points=[f"{value:.6g}" for value in loads], step=MAX_STEP, stop=f"{stop:.9g}", pin=measured.pin, edge=measured.edge,
+        trig=f"{header.fraction(f'input_threshold_pct_{measured.edge}') * vdd:.6g}",
+        targ=f"{header.fraction(f'output_threshold_pct_{measured.output_edge}') * vdd:.6g}",
+        output_edge=measured.output_edge, start=f"{start:.9g}", end=f"{stop - END_MARGIN:.9g}",
+        first=f"{(lower if rising else upper):.6g}", second=f"{(upper if rising else lower):.6g}",
+    )
+
+
+def result(figures, number, measured, corner, header, label):
+    """Delay and slew in seconds of the deck's load `number`, after checking the output settled at both rails."""
+    vdd = corner.vdd
+    low, high = SETTLED_SHARE * vdd, (1 - SETTLED_SHARE) * vdd
+    rising = measured.output_edge == "rise"
+    before, after = figures[f"start_level_{number}"], figures[f"end_level_{number}"]
+    if (rising and before > low) or (not rising and before < high):
+        raise DelayError(f"{label}: {measured.output} sits at {before:.3f} V before the edge, not at its start rail")
+    if (rising and after < high) or (not rising and after > low):
+        raise DelayError(f"{label}: {measured.output} ends at {after:.3f} V, not settled at its final rail")
+    return figures[f"delay_{number}"], figures[f"transition_{number}"] / header.slew_derate

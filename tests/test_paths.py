@@ -1,0 +1,96 @@
+# Tests of the timed-path check
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ifsense.checks import paths, spef
+from ifsense.liberty import reader
+from ifsense.timing.tables import interpolate
+
+CASES = Path(__file__).resolve().parent / "cases"
+KEY = ("launch_to_capture", "rise")
+
+
+def report(dropped=()):
+    return "\n".join(f"arrival {name} {edge} 0.200000" for name, edge in paths.keys() if (name, edge) not in dropped)
+
+
+def test_error_just_past_the_bound_fails():
+    past = paths.compare({KEY: 0.2202}, {KEY: 0.2000})
+    print(paths.table(past))
+    assert past.worst == pytest.approx(0.101)
+    assert not past.passed
+
+
+def test_error_inside_the_bound_passes():
+    inside = paths.compare({KEY: 0.1802}, {KEY: 0.2000})
+    print(paths.table(inside))
+    assert inside.worst == pytest.approx(0.099)
+    assert inside.passed
+
+
+def test_missing_sta_line_fails():
+    assert len(paths.read_arrivals(report())) == len(paths.keys())
+    with pytest.raises(paths.CheckError, match="printed no arrival of latch_transparent fall"):
+        paths.read_arrivals(report(dropped=[("latch_transparent", "fall")]))
+
+
+def test_missing_spice_figure_fails():
+    sta = paths.read_arrivals(report())
+    reference = dict(sta)
+    del reference[("clear_to_q", "fall")]
+    with pytest.raises(paths.CheckError, match="no ngspice arrival of clear_to_q fall"):
+        paths.compare(sta, reference, expected=paths.keys())
+
+
+def test_sta_warning_fails():
+    with pytest.raises(paths.CheckError, match="Warning: timed_paths.v line 4"):
+        paths.complaints(report() + "\nWarning: timed_paths.v line 4, module sg13g2_x not found.", "run.tcl")
+
+
+def test_spef_totals_of_the_clock_wire(tmp_path):
+    # The clock port feeds three clock pins (u_launch, u_capture and u_gate), each through its own branch
+    resistance, capacitance = spef.WIRE_TEST_VALUES["clk"]
+    total_resistance = 3 * resistance
+    total_capacitance = 3 * capacitance
+
+    # Read the written net back
+    path = tmp_path / "timed_paths.spef"
+    spef.write(spef.DESIGN, path)
+    text = path.read_text()
+    print(f"wrote {path}")
+    assert "*C_UNIT 1 FF" in text and "*R_UNIT 1 OHM" in text
+    block = text.split("\n*D_NET clk ", 1)[1].split("\n*END", 1)[0]
+    capacitors = block.split("*CAP\n", 1)[1].split("*RES\n", 1)[0].splitlines()
+    resistors = block.split("*RES\n", 1)[1].splitlines()
+
+    assert float(block.split()[0]) == pytest.approx(total_capacitance)
+    assert sum(float(line.split()[2]) for line in capacitors) == pytest.approx(total_capacitance)
+    assert sum(float(line.split()[3]) for line in resistors) == pytest.approx(total_resistance)
+
+
+def test_sdf_iopath_matches_the_liberty_table(tmp_path):
+    library = CASES / "sdf_buffer.lib"
+    slew, load = 0.15, 0.02
+
+    # Write the SDF of one buffer through the check's own script
+    sdf = tmp_path / "sdf_buffer.sdf"
+    values = paths.settings([library], CASES / "sdf_buffer.v", "sdf_buffer", "", sdf, slew=slew, load=load, held={})
+    print(paths.run_sta(values, paths.TIMED_PATHS_TCL, tmp_path / "sdf_buffer.tcl"))
+    match = re.search(r"\(IOPATH A Y \(([^()]*)\) \(([^()]*)\)\)", sdf.read_text())
+    assert match, "the SDF holds no IOPATH A Y"
+
+    # Read the tables at the arc's transition and load
+    parsed = reader.read(library)
+    template = parsed.get_group("lu_table_template", "delay_3x3")
+    index_1 = [float(value) for value in template.get_array("index_1")[0]]
+    index_2 = [float(value) for value in template.get_array("index_2")[0]]
+    timing = parsed.get_group("cell", "sdf_buffer_cell").get_group("pin", "Y").get_groups("timing")[0]
+    for name, written in (("cell_rise", match.group(1)), ("cell_fall", match.group(2))):
+        table = [[float(value) for value in row] for row in timing.get_group(name).get_array("values")]
+        expected = interpolate(index_1, index_2, table, slew, load)
+        found = [float(value) for value in written.split(":") if value]
+        print(f"{name}: SDF {found}, table {expected:.6f} ns")
+        assert found and all(value == pytest.approx(expected, rel=0.01) for value in found)

@@ -2,7 +2,7 @@
 
 ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
 
-Today the first stage is built: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, and the fit of the handout's piecewise drain-current model to each size, with its error histograms, the sub-threshold slope proof and the playback of the fitted model in ngspice. The discovery of each cell's stages, storage loops, pin roles, state group, functions and timing arcs from its transistors is built too, with a confirmation run in ngspice for every role and every arc, and a comparison with the arc list of the kit's shipped Liberty. The later stages (delay and constraint tables, Liberty with values, drift) are listed in signoff/pending until they land.
+Built today: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, with the fit of the handout's piecewise drain-current model; the discovery of each cell's stages, storage loops, pin roles, state group, functions and timing arcs from its transistors, confirmed in ngspice; and the delay, slew and pin capacitance tables of every delay arc, written as Liberty for each cell, corner and criterion and signed off. Setup and hold tables and the drift study are listed in signoff/pending until they land, so the two criteria hold the same tables for now.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 
 | command | what it does |
 | --- | --- |
-| `make run` | makes the venv in .venv, installs ifsense, extracts the devices at the three corners, discovers the five cells and compares their arcs with the kit's |
-| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison and `signoff run signoff/ifsense.toml` (what CI runs) |
+| `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
+| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
-`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, and the committed report reports/devices.md.
+`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The full run takes about an hour on 8 cores. You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
 ## The command
 
@@ -21,7 +21,14 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | --- | --- |
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
-| `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row or a parked accuracy gate |
+| `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
+| `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables |
+| `ifsense sample [--jobs N]` | copies every file of liberty/ into build/lib and rebuilds the cells and corners of liberty/sample over the copies |
+| `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
+| `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
+| `ifsense run [--jobs N]` | devices, discovery, tables and Liberty of the five cells at every corner |
+| `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file |
+| `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
 
@@ -131,22 +138,89 @@ This is the part of the output of `ifsense discover` that gives the group, the f
 
 The comparison at tt shows the discovered arcs of sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 equal to the shipped ones apart from the step-5 arcs. sg13g2_sdfbbp_1 and sg13g2_slgcp_1 differ in the `when` of their constrained pins, which the shipped library leaves out, in the statetable of the clock gate, and in the shipped `when : "SCE"` clock arcs of the scan flip-flop, which the delay stage adds only where side states change a delay by more than the arc bound. signoff/pending gives each difference with its reason.
 
+## Delay tables and Liberty
+
+`ifsense characterise` measures every delay arc of build/arcs/CELL.json (clock to output, clear and preset to output, latch data and enable to output, clock to GCLK) at one corner. One deck covers one side state, one output edge and one input transition, and runs one transient for each output load of that table row in a single model load (ifsense/spice/templates/delay.sp).
+
+| part of the deck | how |
+| --- | --- |
+| cell | the kit's subcircuit from sg13g2_stdcell.spice, supply at the corner's VDD, the load capacitor on the measured output only |
+| stored state | the inputs step through vectors 1 ns apart with 20 ps edges that load a value and apply the side state. Each sequence is run at switch level first and kept only where the output sits at its start level before the measured edge and moves after it |
+| measured edge | after the output has settled (1 ns plus 20 ns per pF of load), a straight ramp whose 20-80% time is the table's input transition, so a full ramp of transition / 0.6 |
+| delay | input at 50% to output at 50% of the swing |
+| transition | output between 20% and 80% of the swing, divided by slew_derate_from_library |
+| settled output | within 5% of its start rail at the edge and of its final rail at the end of the run, or the run stops |
+| simulator | reltol 1e-4, trtol 1 and a 50 ps largest step |
+
+The thresholds, the derate and the first grid are read from the header of the kit's Liberty of the corner. A side state in which the output cannot start at the other level has no edge and is recorded as such (a clear of sg13g2_dlhrq_1 while it is transparent with D low).
+
+Each table is written with the slowest side state at every point, the largest delay and the largest transition. Where a faster side state lies further from that table than the arc bound (5% or 2 ps, whichever is larger), the side states are grouped and each group gets a timing group of its own with a `when` that holds in exactly those states, beside the unconditional one.
+
+The grid starts from TIMING_DELAY_7x7ds1 (input_net_transition by total_output_net_capacitance). The midpoint of every interval on every grid line and the centre of every grid cell is then run directly, at the side states that are slowest at a corner of its grid cell, and compared with bilinear interpolation of the table. Where a delay or a transition misses by more than 5% or 2 ps, the point's coordinate off the grid is added to its axis, the original points are kept, and the check repeats on the new grid. A table that needs more than 8 added points on one axis stops the run with the table named. A table whose grid differs from the header's gets its own lu_table_template.
+
+Input pin capacitance is the charge of one edge over one swing. Each input gets two pulses at the smallest transition of the template, with the other inputs held at each of their assignments in turn, and the charge through the pin's source over 1.5 ns after each edge of the second pulse, divided by VDD, gives rise_capacitance and fall_capacitance. The largest over the assignments is written, and capacitance is the mean of the two.
+
+`ifsense liberty` writes build/lib/CRITERION/CORNER/CELL.lib for the criteria pass-fail and pushout, one cell a file, with the library name ifsense_CRITERION_CORNER_CELL (pass-fail written pass_fail), because OpenSTA warns when a second file brings a library name it has already read.
+
+| part of the file | source |
+| --- | --- |
+| units, thresholds, slew derate, nominal and operating conditions, table templates | the header of the kit's Liberty of the corner, and nothing else of that file |
+| area | width times height of the SIZE of the cell in the kit's LEF (sg13g2_stdcell.lef) |
+| group, functions, pins and arcs | build/arcs/CELL.json |
+| tables and capacitances | build/tables/CORNER/CELL.json, converted to the declared units in one function (ifsense/liberty/header.py) |
+| max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
+| first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
+
+Setup and hold groups are left out of the files until they are measured, and signoff liberty notes them as left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after a full `make run`, and reports/liberty.md names the run that made them.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which the project needs and never edits. signoff/ifsense.toml configures it and includes the locked limits signoff/ifsense.limits.toml. Only the last line SIGNOFF PASS counts as signed off; SIGNOFF OPEN means that what failed stands on signoff/pending.
 
-Until the first Liberty exists, the device figures are judged by a bench that signoff runs at every corner (benches/devices.sp). It measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
+The criterion is a variable of the configuration, and CI runs the whole sign-off once for each:
 
-signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is.
+    signoff run signoff/ifsense.toml -D criterion=pass-fail
+    signoff run signoff/ifsense.toml -D criterion=pushout
+
+Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run judges 15 files and the two runs judge all 30. Before that, `ifsense sample` copies every committed file of liberty/ into build/lib and rebuilds the cells and corners named in liberty/sample from scratch over the copies, on their committed grids and without the refinement checks. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
+
+| check | what it judges here |
+| --- | --- |
+| liberty, logic | OpenSTA and Yosys read each file, and each cell's transistors do what its function says |
+| arcs | each delay and slew table on and between grid points against ngspice (5% or 2 ps), and pin capacitance as charge over swing (factor 1.35) |
+| reference | the median delay and slew error against the kit's tables of the corner, at most 25% |
+| rebuilt | the rebuilt sample against liberty/ |
+| faults | the planted faults of signoff/faults-pushout.toml, in the pushout run only |
+| spec | the device figures of step 1 against the devices bench, at every corner |
+
+The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
+
+| planted fault | patch | must fail |
+| --- | --- | --- |
+| the clock edge of the CLK-to-Q arc of sg13g2_dfrbpq_1 inverted after confirmation | tests/faults/clock_polarity.patch | signoff arcs on that cell, by value |
+
+A fault's build (`make fault-build CELL=sg13g2_dfrbpq_1 CORNER=tt`) rediscovers the cell and rebuilds its pushout Liberty at that corner into build/lib, and tests/test_signoff_config.py checks that the file it writes is one the pushout run reads and lies in the sample.
+
+The project's own checks run in CI beside signoff:
+
+| check | bound |
+| --- | --- |
+| timed paths of tests/cases/timed_paths.v: OpenSTA arrival with the written Liberty and the project's SPEF against an ngspice transient of the same transistor path, at each corner | worst error 10% |
+| OpenSTA reads the SPEF and the SDF that it wrote for that design | no error or warning |
+| Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner | no flip-flop, latch or enable left unmapped |
+
+signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is, or if an unbuilt row names a gate whose part exists.
 
 ## Layout
 
 | path | contents |
 | --- | --- |
-| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), liberty/ (Liberty reader and cell writer) |
+| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), timing/ (stimulus, delay and capacitance decks, tables, refinement), liberty/ (header, reader, writer, committed sample), checks/ (timed paths, SPEF, Yosys mapping) |
+| tcl/ | the OpenSTA scripts of the timed paths and the SDF read-back |
+| liberty/ | the committed Liberty, liberty/CRITERION/CORNER/CELL.lib (generated, with the command that made them), and the sample list |
 | benches/ | the signoff bench deck and its post script |
-| signoff/ | ifsense.toml, the locked ifsense.limits.toml, pending |
+| signoff/ | ifsense.toml, the locked ifsense.limits.toml, the fault includes of each criterion, pending |
 | reports/ | short committed reports, each naming the run that made it |
 | doc/ | design_review.rst |
-| tests/ | unit tests; cases/ holds inputs the project writes, fixtures/ files taken from elsewhere |
+| tests/ | unit tests; cases/ holds inputs the project writes, fixtures/ files taken from elsewhere, faults/ the planted-fault patches |
 | .ci/run | the CI script; it runs `make test` |

@@ -24,6 +24,24 @@ The `.lib` files hold arc identities (groups, functions, pins and timing groups)
 | identities.lib | ifsense_identities | A flip-flop with clear, preset and clear_preset_var1/var2 (one quoted, one bare), a latch, and a clock gate in the kit's statetable form with an internal pin and a state_function. One timing group names two related pins and some lack timing_type or timing_sense, to cover the Liberty defaults. |
 | dff_reset_in_data.lib | dff_reset_in_data_arcs | The arc list of dff_reset_in_data with two planted differences: the clear arc of Q from RESET_B is negative_unate where the cell is positive_unate, and the hold_rising arc of D is missing. `ifsense discover --compare` must print both and exit non-zero. |
 
+## Designs
+
+mapping.v is the small Verilog design of the Yosys mapping check in ifsense/checks/mapping.py, which reads it unless you name another design with `--design` and `--top`. The last column gives what Yosys 0.69 made of the design with the five cells in the form that `ifsense discover` writes to build/arcs, as tests/test_mapping.py runs it.
+
+| file | top | what it holds | what Yosys made of it |
+| --- | --- | --- | --- |
+| mapping.v | mapping | Two flip-flops with an asynchronous active-low reset (q), a flip-flop with an asynchronous active-low reset and set (qs), a latch open while gate is high with an asynchronous active-low reset (ql), and a 4-bit register bank loaded while en is high (r). | clockgate placed one sg13g2_slgcp_1 in front of the four registers of r. dfflibmap mapped q and r to sg13g2_dfrbpq_1 (RESET_B tied high for r) and ql to sg13g2_dlhrq_1. dfflibmap takes no flip-flop whose next_state is a scan multiplexer, so sg13g2_sdfbbp_1 served nothing and qs was built from two sg13g2_dfrbpq_1, one sg13g2_dlhrq_1 and a multiplexer. dfflibmap prefers the cell with fewer pins, so sg13g2_dfrbp_2 served nothing either. Yosys warns of the inferred latch and of the complex asynchronous reset of qs. |
+
+## Timed paths
+
+These files are read by the timed-path check in ifsense/checks/paths.py and by tests/test_paths.py. The check writes the SPEF of timed_paths.v to build/checks, with R and C per wire taken from the test values in ifsense/checks/spef.py.
+
+| file | top or library | what it holds |
+| --- | --- | --- |
+| timed_paths.v | timed_paths | The five kit cells with their paths: sg13g2_dfrbpq_1 CLK to Q into D of sg13g2_dfrbp_2, D to Q of sg13g2_dlhrq_1 with GATE held high by a port, clear from the clear_b port to Q of sg13g2_dfrbp_2, and sg13g2_slgcp_1 CLK to GCLK clocking sg13g2_sdfbbp_1 with the enable held high. The paths are listed in PATHS of ifsense/checks/paths.py. |
+| sdf_buffer.v | sdf_buffer | One instance of sdf_buffer_cell between the ports a and y. |
+| sdf_buffer.lib | ifsense_sdf_buffer | The buffer sdf_buffer_cell with 3 by 3 delay and transition tables of made-up values, in which every cell_rise value is 37% to 47% above the cell_fall value beside it. The SDF test compares the IOPATH that OpenSTA writes with these tables at 0.15 ns and 0.02 pF. |
+
 ## Reset of dff_reset_buffered
 
 The master of dff_reset_buffered is cleared by its clocked NAND feedback, and the rb pull-up of that NAND sits behind the clock device. While CLK is low, the master transmission gate drives the same node from D, and D is not gated by the reset, so an unclocked pull-up would fight the gate whenever D is high. In a copy of the cell with that pull-up moved to VDD, the supply drew 87 µA with RESET_B low, D high and CLK low, against 8 nA in this cell. The slave is cleared at every phase by its static NAND with rb, and Q is driven from that NAND, so Q stays low while RESET_B is low whatever CLK does. The master holds 0 by the time CLK has risen, so Q stays low when RESET_B is released with CLK high.
