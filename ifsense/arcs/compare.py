@@ -11,6 +11,9 @@ VARIABLES = ("clear_preset_var1", "clear_preset_var2")
 LATER = {"min_pulse_width", "minimum_period"}
 
 
+ARC_KEYS = ("pin", "related_pin", "timing_type", "timing_sense", "when")
+
+
 def identity(entry):
     """The comparable part of a discovery record (build/arcs/CELL.json)."""
     return {
@@ -18,7 +21,7 @@ def identity(entry):
         "clock_gating_integrated_cell": entry["clock_gating_integrated_cell"],
         "group": entry["group"],
         "pins": entry["pins"],
-        "arcs": [{key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense", "when")} for arc in entry["arcs"]],
+        "arcs": [{key: arc[key] for key in ARC_KEYS} for arc in entry["arcs"]],
     }
 
 

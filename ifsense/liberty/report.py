@@ -80,7 +80,7 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
                for criterion in writer.CRITERIA}
     lines = ["# Liberty of the five cells", "",
              "This report is written by `ifsense report` from build/tables, the signoff reports of both criteria, "
-             "the timed-path results and the CI cost file. Do not edit it by hand.", "",
+             "the timed-path results and the CI cost file. Rerun that command to renew it.", "",
              f"The tables come from {run_name}. The signoff figures come from {signoff_run}.", ""]
     for corner in kit.corners():
         paths_file = build / "checks" / f"timed_paths_pushout_{corner}.json"

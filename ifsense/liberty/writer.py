@@ -130,18 +130,24 @@ def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comm
         if number not in by_arc:
             continue
         directions = by_arc[number]
-        plain = dict(compare.identity({**arcs_entry, "arcs": [arc]})["arcs"][0])
+        plain = {key: arc[key] for key in compare.ARC_KEYS}
         arcs.append(plain)
         bodies[id(plain)] = [line for direction, table in directions.items()
                              for line in _tables(direction, table, templates, header)]
+
+        # one timing group for each when, holding the tables of each direction split by it
+        conditional = {}
         for direction, table in directions.items():
             groups = split_states(table["per_state"])
             if len(groups) < 2:
                 continue
             for group in groups:
-                conditional = {**plain, "when": _when(table["states"], group)}
-                arcs.append(conditional)
-                bodies[id(conditional)] = _tables(direction, table, templates, header, group)
+                when = _when(table["states"], group)
+                if when not in conditional:
+                    conditional[when] = {**plain, "when": when}
+                    arcs.append(conditional[when])
+                    bodies[id(conditional[when])] = []
+                bodies[id(conditional[when])] += _tables(direction, table, templates, header, group)
     identity["arcs"] = arcs
 
     # add capacitance to inputs and the characterised ranges
