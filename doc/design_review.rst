@@ -124,8 +124,8 @@ Findings of the design review
        files and rebuilds the sample of liberty/sample. .ci/run prints the
        core-minutes of each run, make test appends each item's cost to
        build/ci-cost.txt, and reports/liberty.md gives the table of a CI run.
-       The timed run on a 2-core machine is not done, because this machine
-       has 8 cores.
+       The CI run of commit ca8afa2 counted 37.5 core-minutes on 8 cores.
+       No run on a 2-core machine was made, because this machine has 8 cores.
    * - R9
      - The 4x4 constraint grid misses 5% or 2 ps between points. For
        sg13g2_dfrbpq_1 setup fall at the smallest data slew, interpolation errs
@@ -247,7 +247,9 @@ These rows concern the delay part and the sign-off of the written files.
      - Holds for the plan. The sample is characterised on the committed grid
        without the refinement checks, the faults run in the pushout run only,
        and reports/liberty.md prices CI item by item from the CI run's
-       build/ci-cost.txt. The XN6 fault and the constraint tables are not
+       build/ci-cost.txt. In the CI run of commit ca8afa2 the two signoff
+       runs took 11.3 and 12.5 CPU minutes, the sample 7.2 and the whole run
+       37.5 core-minutes. The XN6 fault and the constraint tables are not
        built yet, so their cost is not in the table.
    * - V2
      - signoff reads liberty/ while a fault's build rewrites build/lib, so the

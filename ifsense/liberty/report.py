@@ -93,6 +93,12 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
                   "| item | CPU minutes | wall minutes |", "| --- | --- | --- |"]
         lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
         lines.append(f"| all items | {sum(row[1] for row in rows):.1f} | {sum(row[2] for row in rows):.1f} |")
+        lines += ["", "Wall seconds of each check inside the two signoff runs, as their reports give them (the faults "
+                  "run in the pushout run only):", "", "| check | pass-fail | pushout |", "| --- | --- | --- |"]
+        names = list(dict.fromkeys(name for criterion in writer.CRITERIA for name in reports[criterion]["checks"]))
+        for name in names:
+            seconds = [reports[criterion]["checks"].get(name, {}).get("seconds") for criterion in writer.CRITERIA]
+            lines.append(f"| {name} | " + " | ".join("-" if value is None else f"{value:.0f}" for value in seconds) + " |")
         lines.append("")
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")

@@ -13,7 +13,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
 | `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
-`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The full run takes about an hour on 8 cores. You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
+`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run that made the committed files (reports/liberty.md names it). You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
 ## The command
 
@@ -171,7 +171,7 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-Setup and hold groups are left out of the files until they are measured, and signoff liberty notes them as left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after a full `make run`, and reports/liberty.md names the run that made them.
+Setup and hold groups are left out of the files until they are measured, and signoff liberty notes them as left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md names the run that made them.
 
 ## Sign-off
 
@@ -195,9 +195,12 @@ Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run jud
 
 The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
 
-| planted fault | patch | must fail |
+| planted fault | patch | fails |
 | --- | --- | --- |
-| the clock edge of the CLK-to-Q arc of sg13g2_dfrbpq_1 inverted after confirmation | tests/faults/clock_polarity.patch | signoff arcs on that cell, by value |
+| clock_polarity: the clock edge of the CLK-to-Q arc of sg13g2_dfrbpq_1 inverted after confirmation | tests/faults/clock_polarity.patch | signoff liberty, item sg13g2_dfrbpq_1/tt/senses |
+| clock_polarity_timed_paths: the same patch and build | tests/faults/clock_polarity.patch | the timed-path check on the pushout files at tt |
+
+signoff arcs does not fail the inverted arc by value: it notes the falling-edge arc as one that no input sequence shows and passes. That limit of the tool stands on signoff/pending as miss:fault:clock-polarity. The timed-path check stands in, and it fails because OpenSTA finds no path launched by the rising clock edge of sg13g2_dfrbpq_1.
 
 A fault's build (`make fault-build CELL=sg13g2_dfrbpq_1 CORNER=tt`) rediscovers the cell and rebuilds its pushout Liberty at that corner into build/lib, and tests/test_signoff_config.py checks that the file it writes is one the pushout run reads and lies in the sample.
 
