@@ -37,6 +37,10 @@ test: $(BIN)/ifsense
 	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
 		$(call timed,mapping $$criterion $$corner) $(BIN)/ifsense check mapping --criterion $$criterion --corner $$corner \
 		|| exit 1; done; done
+	# Map once more without sg13g2_dfrbpq_1, which dfflibmap prefers, so that sg13g2_dfrbp_2 is placed too
+	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
+		$(call timed,mapping $$criterion $$corner without sg13g2_dfrbpq_1) $(BIN)/ifsense check mapping \
+		$$(ls build/lib/$$criterion/$$corner/*.lib | grep -v sg13g2_dfrbpq_1) || exit 1; done; done
 	$(call timed,pending) $(BIN)/ifsense pending --check
 	for criterion in $(CRITERIA); do \
 		$(call timed,signoff $$criterion) signoff run signoff/ifsense.toml -D criterion=$$criterion || exit 1; done

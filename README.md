@@ -210,7 +210,7 @@ The project's own checks run in CI beside signoff:
 | --- | --- |
 | timed paths of tests/cases/timed_paths.v: OpenSTA arrival with the written Liberty and the project's SPEF against an ngspice transient of the same transistor path, at each corner | worst error 10% |
 | OpenSTA reads the SPEF and the SDF that it wrote for that design | no error or warning |
-| Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner | no flip-flop, latch or enable left unmapped |
+| Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped |
 
 signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is, or if an unbuilt row names a gate whose part exists.
 
