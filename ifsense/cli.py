@@ -46,6 +46,14 @@ def _characterise(args):
     return 0
 
 
+def _constraints(args):
+    from ifsense.timing import constraints
+
+    for name in args.corner or ["tt"]:
+        constraints.run(args.cells or ["sg13g2_dfrbpq_1"], name, args.jobs)
+    return 0
+
+
 def _liberty(args):
     from ifsense.liberty import writer
 
@@ -124,6 +132,12 @@ def main(argv=None):
     measuring.add_argument("--committed", metavar="CRITERION",
                            help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
     measuring.set_defaults(handler=_characterise)
+
+    bounding = commands.add_parser("constraints", help="search setup and hold of flip-flops on the constraint grid")
+    bounding.add_argument("cells", nargs="*", help="flip-flops (default: sg13g2_dfrbpq_1)")
+    bounding.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default tt)")
+    bounding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    bounding.set_defaults(handler=_constraints)
 
     writing = commands.add_parser("liberty", help="write build/lib/CRITERION/CORNER/CELL.lib from the measured tables")
     writing.add_argument("cells", nargs="*", help="cells (default: the five cells)")

@@ -1,0 +1,99 @@
+# Setup and hold tables of the flip-flops at one corner
+
+import datetime
+import json
+
+from ifsense import kit
+from ifsense.arcs import discover, functions
+from ifsense.liberty import header as headers
+from ifsense.netlist import spice
+from ifsense.spice import pool
+from ifsense.timing import constraint, search
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+class ConstraintsError(Exception):
+    pass
+
+
+def points(cell, corner, header, arcs_dir=None):
+    """The searches of every setup and hold arc of a flip-flop, with the cell's netlist lines."""
+    arcs_dir = arcs_dir or pool.BUILD / "arcs"
+    path = arcs_dir / f"{cell}.json"
+    if not path.is_file():
+        raise ConstraintsError(f"{path}: no discovered arcs; run ifsense discover first")
+    entry = json.loads(path.read_text())
+    if entry["kind"] != "flip-flop":
+        raise ConstraintsError(f"{cell} is a {entry['kind']}; the search covers flip-flops only")
+    netlist_path = kit.cell_netlist()
+    found, _, facts = discover.analyse(spice.read(netlist_path)[cell], netlist_path)
+    description = functions.describe(found, facts)
+    port = next(name for name, pin in entry["pins"].items() if pin.get("function") == description["group"]["variables"][0])
+    out = []
+    for arc in entry["arcs"]:
+        if arc["timing_type"] in CONSTRAINT_TYPES:
+            out += [(arc, point) for point in constraint.searches(found, facts, description, arc, port)]
+    return found, out
+
+
+def run(cells, corner_name, jobs=None, build=pool.BUILD):
+    """Search setup and hold on the header's constraint grid and write build/constraints/CORNER/CELL.json."""
+    corner = kit.corner(corner_name)
+    header = headers.read(kit.shipped_liberty(corner))
+    template = header.template(headers.CONSTRAINT_TEMPLATE)
+    time_scale = header.scale("time")
+    load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
+    decks, where, found_cells = [], {}, {}
+    for cell in cells:
+        found, searches = points(cell, corner, header)
+        found_cells[cell] = (found, searches)
+        netlist = spice.subckt_text(kit.cell_netlist(), cell)
+        for arc, point in searches:
+            for x in template["index_1"]:
+                for y in template["index_2"]:
+                    state = "&".join(f"{name}={level}" for name, level in point.levels)
+                    label = f"{cell} {point.pin} {point.kind} {point.edge} at {state} ({x:g}, {y:g}) {corner.name}"
+                    text, _ = constraint.render(found, netlist, corner, header, point, x * time_scale, y * time_scale,
+                                                load)
+                    decks.append((label, text))
+                    where[label] = (cell, arc, point, x, y)
+    results = pool.run_decks(decks, jobs=jobs, desc=f"constraints {corner.name}", build=build)
+
+    # pick each point under both criteria and keep the largest over the side states
+    tables = {}
+    for label, (cell, arc, point, x, y) in where.items():
+        trials = search.trial_log(results[label]["figures"], label)
+        key = (cell, point.pin, arc["timing_type"], point.edge)
+        table = tables.setdefault(key, {"cell": cell, "pin": point.pin, "related_pin": point.clock,
+                                        "timing_type": arc["timing_type"], "when": arc["when"],
+                                        "table": EDGES[point.edge], "index_1": list(template["index_1"]),
+                                        "index_2": list(template["index_2"]), "points": {}})
+        entry = table["points"].setdefault(f"{x:g},{y:g}", {"x": x, "y": y, "states": []})
+        state = {"levels": dict(point.levels), "trials": len(trials)}
+        for criterion in search.CRITERIA:
+            greatest, least = search.boundary(trials, criterion, label)
+            state[criterion] = search.pick(trials, criterion, label)
+            state[f"{criterion}_bracket"] = least - greatest
+        entry["states"].append(state)
+    out = build / "constraints" / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    for cell in cells:
+        mine = [table for key, table in tables.items() if key[0] == cell]
+        for table in mine:
+            for criterion in search.CRITERIA:
+                table[criterion] = [[max(state[criterion] for state in table["points"][f"{x:g},{y:g}"]["states"])
+                                     for y in table["index_2"]] for x in table["index_1"]]
+        record = {"cell": cell, "corner": corner.name, "pushout": constraint.PUSHOUT, "units": {"time": "s"},
+                  "tables": mine, "commit": kit.commit(), "date": date}
+        (out / f"{cell}.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(f"{cell} at {corner.name}: setup and hold in ps (rows: constrained-pin transition, "
+              "columns: clock transition)")
+        for table in mine:
+            for criterion in search.CRITERIA:
+                print(f"  {table['pin']} {table['timing_type']} {table['table']} {criterion}")
+                for x, row in zip(table["index_1"], table[criterion]):
+                    print(f"    {x:8.4g}  " + "  ".join(f"{value * 1e12:8.1f}" for value in row))
+    return tables

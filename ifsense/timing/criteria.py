@@ -1,0 +1,45 @@
+# Pass-fail and pushout criteria on an output waveform
+
+RAIL_SHARE = 0.1
+
+
+def _value_at(times, values, time):
+    for number in range(1, len(times)):
+        if times[number] >= time:
+            earlier, later = times[number - 1], times[number]
+            share = 0.0 if later == earlier else (time - earlier) / (later - earlier)
+            return values[number - 1] + share * (values[number] - values[number - 1])
+    raise ValueError(f"the waveform ends at {times[-1]:.4g} s, before {time:.4g} s")
+
+
+def last_crossing(times, values, level, after):
+    """The last time after `after` at which the waveform crosses `level`, or None."""
+    found = None
+    for number in range(1, len(times)):
+        if times[number] <= after:
+            continue
+        low, high = values[number - 1], values[number]
+        if (low - level) * (high - level) < 0 or (high == level and low != level):
+            share = (level - low) / (high - low)
+            found = times[number - 1] + share * (times[number] - times[number - 1])
+    return found
+
+
+def pass_fail(times, values, expected, vdd, end):
+    """The output sits within 10% of the expected rail at the end of the window (the next active edge)."""
+    value = _value_at(times, values, end)
+    return value >= (1 - RAIL_SHARE) * vdd if expected else value <= RAIL_SHARE * vdd
+
+
+def clock_to_output(times, values, vdd, clock):
+    """Delay from the clock's 50% crossing to the output's last 50% crossing, or None."""
+    crossing = last_crossing(times, values, vdd / 2, clock)
+    return None if crossing is None else crossing - clock
+
+
+def pushout(times, values, expected, vdd, clock, end, reference, share):
+    """Pass-fail holds and the clock-to-output delay is at most (1 + share) times the reference."""
+    if not pass_fail(times, values, expected, vdd, end):
+        return False
+    delay = clock_to_output(times, values, vdd, clock)
+    return delay is not None and delay <= (1 + share) * reference

@@ -22,6 +22,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
+| `ifsense constraints [CELL ...] [--corner C] [--jobs N]` | searches setup and hold of flip-flops on the constraint grid under both criteria and writes build/constraints/CORNER/CELL.json |
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables |
 | `ifsense sample [--jobs N]` | copies every file of liberty/ into build/lib and rebuilds the cells and corners of liberty/sample over the copies |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
@@ -172,6 +173,27 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
 Setup and hold groups are left out of the files until they are measured, and signoff liberty notes them as left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md names the run that made them.
+
+## Setup and hold search
+
+`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of a flip-flop on the header's CONSTRAINT_4x4 grid (constrained-pin transition by clock transition) and writes build/constraints/CORNER/CELL.json. It covers flip-flops only, and its tables are not written into the Liberty yet.
+
+Each point is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings, and the deck's control loop runs these trials:
+
+| trial | offsets |
+| --- | --- |
+| reference | the data edge far from the clock edge, which gives the reference clock-to-output delay |
+| scan | 16 offsets evenly over plus and minus (0.3 ns plus both full ramps) |
+| bisection | for each criterion, a fixed count of halvings between the greatest failing scan offset and the next one above it, until the bracket is 0.25 ps or less |
+
+| criterion | a trial passes when |
+| --- | --- |
+| pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window (the next active edge), 2 ns after the latest data edge |
+| pushout | pass-fail holds and the delay from the clock's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference |
+
+The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is closed (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. Refinement of the grid, seeding from a neighbouring point and the latch and clock-gate criteria are not built yet and stand on signoff/pending.
+
+A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py).
 
 ## Sign-off
 
