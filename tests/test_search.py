@@ -2,7 +2,7 @@
 
 import pytest
 
-from ifsense.timing import criteria, search
+from ifsense.timing import constraint, criteria, search
 
 WHERE = "test point"
 
@@ -98,3 +98,30 @@ def test_a_delay_just_inside_the_pushout_bound_passes_and_one_just_past_fails():
 
 def test_an_output_at_the_wrong_rail_fails_pass_fail():
     assert not criteria.pass_fail(*rising(1.2e-9), 0, VDD, END)
+
+
+# seeds
+
+def test_a_seeded_scan_covers_both_boundaries_with_the_margin():
+    bounds = {"passfail": (91.4e-12, 91.6e-12), "pushout": (123.3e-12, 123.5e-12)}
+    scan = constraint.seeded_scan([bounds], 0.0)
+    assert len(scan) == constraint.SEEDED_SCAN
+    assert scan[0] == pytest.approx(91.4e-12 - constraint.SEED_MARGIN)
+    assert scan[-1] == pytest.approx(123.5e-12 + constraint.SEED_MARGIN)
+
+
+def test_a_seeded_scan_follows_the_trend_of_the_row():
+    first = {"passfail": (100e-12, 100.2e-12), "pushout": (120e-12, 120.2e-12)}
+    second = {"passfail": (40e-12, 40.2e-12), "pushout": (60e-12, 60.2e-12)}
+    scan = constraint.seeded_scan([first, second], 0.0)
+    assert scan[0] == pytest.approx(40e-12 - 60e-12 - constraint.SEED_MARGIN - 30e-12)
+    assert scan[-1] == pytest.approx(60.2e-12 + constraint.SEED_MARGIN + 30e-12)
+
+
+def test_seeds_read_the_boundary_and_never_the_written_pick(monkeypatch):
+    trials = search.trial_log(figures(LOG), WHERE)
+    bounds = {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
+    before = constraint.seeded_scan([bounds], 0.2e-9)
+    monkeypatch.setattr(search, "pick", lambda *arguments: -1.0)
+    bounds = {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
+    assert constraint.seeded_scan([bounds], 0.2e-9) == before

@@ -9,6 +9,9 @@ from ifsense.spice import deck
 from ifsense.timing import delay, search
 
 SCAN = 16
+SEEDED_SCAN = 6
+SEED_MARGIN = 40e-12
+SEED_RAMP_SHARE = 0.3
 WINDOW = 0.3e-9
 SETTLE = 2e-9
 PUSHOUT = 0.10
@@ -72,8 +75,8 @@ def searches(found, facts, description, arc, port):
     return out
 
 
-def trial_names(steps):
-    return ["r", *[f"s{number}" for number in range(SCAN)],
+def trial_names(steps, scan=SCAN):
+    return ["r", *[f"s{number}" for number in range(scan)],
             *[f"{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA for step in range(steps)]]
 
 
@@ -84,16 +87,41 @@ class Timing:
     end: float
     scan: list
     steps: int
+    width: float
 
 
-def stimulus(found, corner, header, point, constrained_slew, related_slew):
+def seeded_scan(boundaries, clock_ramp_change):
+    """A short scan around a neighbouring point's validated boundaries (greatest failing, least passing).
+
+    boundaries holds the boundaries of both criteria at the neighbour, and at the point before it
+    where one is done, whose trend moves the scan. The scan reaches SEED_MARGIN plus a share of the
+    change of the clock's full ramp beyond them on either side.
+    """
+    latest = boundaries[-1]
+    low = min(edge for pair in latest.values() for edge in pair)
+    high = max(edge for pair in latest.values() for edge in pair)
+    margin = SEED_MARGIN + SEED_RAMP_SHARE * abs(clock_ramp_change)
+    if len(boundaries) > 1:
+        trend = [latest[name][0] - boundaries[-2][name][0] for name in latest]
+        low += min(0.0, *trend)
+        high += max(0.0, *trend)
+        margin = SEED_MARGIN + max(abs(value) for value in trend) / 2
+    low, high = low - margin, high + margin
+    return [low + (high - low) * number / (SEEDED_SCAN - 1) for number in range(SEEDED_SCAN)]
+
+
+def stimulus(found, corner, header, point, constrained_slew, related_slew, scan=None):
     """Sources of a trial: the preload, then the pin's edge at the offset parameter and the clock edge."""
     circuit = found.circuit
     vdd = corner.vdd
     pin_ramp = delay.full_ramp(constrained_slew, header, point.edge)
     clock_ramp = delay.full_ramp(related_slew, header, "rise")
     width = WINDOW + pin_ramp + clock_ramp
-    scan = [-width + 2 * width * number / (SCAN - 1) for number in range(SCAN)]
+    full = [-width + 2 * width * number / (SCAN - 1) for number in range(SCAN)]
+    if scan is None:
+        scan = full
+    elif min(scan) < full[0] or max(scan) > full[-1]:
+        scan = [min(max(offset, full[0]), full[-1]) for offset in scan]
     steps = 0
     while (scan[1] - scan[0]) / 2 ** steps > search.RESOLUTION:
         steps += 1
@@ -122,7 +150,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew):
             raise ConstraintError(f"{found.cell}: the sequence never sets {name}")
         text = " ".join(f"{time if isinstance(time, str) else f'{time:.9g}'} {value}" for time, value in points[name])
         sources.append({"pin": name, "pwl": text})
-    return Timing(sources, clock, clock + width + pin_ramp + SETTLE, scan, steps)
+    return Timing(sources, clock, clock + width + pin_ramp + SETTLE, scan, steps, width)
 
 
 def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing):
@@ -139,14 +167,14 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
     )
 
 
-def render(found, netlist, corner, header, point, constrained_slew, related_slew, load):
+def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, scan=None):
     """A search deck: a reference trial, a fixed scan and a fixed-count bisection for each criterion."""
-    timing = stimulus(found, corner, header, point, constrained_slew, related_slew)
+    timing = stimulus(found, corner, header, point, constrained_slew, related_slew, scan)
     vdd = corner.vdd
     settled = (f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}")
     text = deck.render(
         "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
-        trials=trial_names(timing.steps), far=f"{timing.scan[-1]:.9g}", settled=settled, limit=f"{1 + PUSHOUT:g}",
+        trials=trial_names(timing.steps, len(timing.scan)), far=f"{timing.width:.9g}", settled=settled, limit=f"{1 + PUSHOUT:g}",
         unset=UNSET, scan=[f"{offset:.9g}" for offset in timing.scan], steps=timing.steps, prefixes=search.PREFIXES,
     )
     return text, timing.steps

@@ -8,7 +8,7 @@ from ifsense.arcs import discover, functions
 from ifsense.liberty import header as headers
 from ifsense.netlist import spice
 from ifsense.spice import pool
-from ifsense.timing import constraint, search
+from ifsense.timing import constraint, delay, search
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
@@ -38,44 +38,81 @@ def points(cell, corner, header, arcs_dir=None):
     return found, out
 
 
+def _label(cell, point, x, y, corner, attempt):
+    state = "&".join(f"{name}={level}" for name, level in point.levels)
+    suffix = " full scan" if attempt else ""
+    return f"{cell} {point.pin} {point.kind} {point.edge} at {state} ({x:g}, {y:g}) {corner.name}{suffix}"
+
+
 def run(cells, corner_name, jobs=None, build=pool.BUILD):
-    """Search setup and hold on the header's constraint grid and write build/constraints/CORNER/CELL.json."""
+    """Search setup and hold on the header's constraint grid and write build/constraints/CORNER/CELL.json.
+
+    The first column of clock transitions is searched with the full scan. Each later point of a row
+    is seeded from the validated boundaries of the points before it, and a seeded search whose bracket
+    does not close is run once more with the full scan.
+    """
     corner = kit.corner(corner_name)
     header = headers.read(kit.shipped_liberty(corner))
     template = header.template(headers.CONSTRAINT_TEMPLATE)
     time_scale = header.scale("time")
     load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
-    decks, where, found_cells = [], {}, {}
+    index_1, index_2 = list(template["index_1"]), list(template["index_2"])
+    rows = []
     for cell in cells:
         found, searches = points(cell, corner, header)
-        found_cells[cell] = (found, searches)
         netlist = spice.subckt_text(kit.cell_netlist(), cell)
-        for arc, point in searches:
-            for x in template["index_1"]:
-                for y in template["index_2"]:
-                    state = "&".join(f"{name}={level}" for name, level in point.levels)
-                    label = f"{cell} {point.pin} {point.kind} {point.edge} at {state} ({x:g}, {y:g}) {corner.name}"
-                    text, _ = constraint.render(found, netlist, corner, header, point, x * time_scale, y * time_scale,
-                                                load)
-                    decks.append((label, text))
-                    where[label] = (cell, arc, point, x, y)
-    results = pool.run_decks(decks, jobs=jobs, desc=f"constraints {corner.name}", build=build)
+        rows += [(cell, found, netlist, arc, point, x) for arc, point in searches for x in index_1]
+
+    # walk every row along the clock transitions, one column a round
+    done = {}
+    for column, y in enumerate(index_2):
+        pending = {}
+        for number, (cell, found, netlist, arc, point, x) in enumerate(rows):
+            scan = None
+            if column:
+                before = [done[(number, earlier)][1] for earlier in index_2[max(0, column - 2):column]]
+                change = (delay.full_ramp(y * time_scale, header, "rise")
+                          - delay.full_ramp(index_2[column - 1] * time_scale, header, "rise"))
+                scan = constraint.seeded_scan(before, change)
+            pending[(number, y)] = (cell, found, netlist, arc, point, x, scan)
+        for attempt in range(2):
+            decks, where = [], {}
+            for key, (cell, found, netlist, arc, point, x, scan) in pending.items():
+                label = _label(cell, point, x, y, corner, attempt)
+                text, _ = constraint.render(found, netlist, corner, header, point, x * time_scale, y * time_scale,
+                                            load, None if attempt else scan)
+                decks.append((label, text))
+                where[label] = key
+            if not decks:
+                break
+            results = pool.run_decks(decks, jobs=jobs, desc=f"constraints {corner.name} column {column + 1}"
+                                     + (" again" if attempt else ""), build=build)
+            for label, key in where.items():
+                trials = search.trial_log(results[label]["figures"], label)
+                try:
+                    bounds = {criterion: search.boundary(trials, criterion, label) for criterion in search.CRITERIA}
+                except search.SearchError:
+                    if attempt or pending[key][6] is None:
+                        raise
+                    print(f"note: {label}: the seeded bracket did not close, so the full scan runs")
+                    continue
+                done[key] = (label, bounds, trials, pending[key][3], pending[key][4], pending[key][5])
+                del pending[key]
 
     # pick each point under both criteria and keep the largest over the side states
     tables = {}
-    for label, (cell, arc, point, x, y) in where.items():
-        trials = search.trial_log(results[label]["figures"], label)
+    for (_, y), (label, bounds, trials, arc, point, x) in done.items():
+        cell = point.cell
         key = (cell, point.pin, arc["timing_type"], point.edge)
         table = tables.setdefault(key, {"cell": cell, "pin": point.pin, "related_pin": point.clock,
                                         "timing_type": arc["timing_type"], "when": arc["when"],
-                                        "table": EDGES[point.edge], "index_1": list(template["index_1"]),
-                                        "index_2": list(template["index_2"]), "points": {}})
+                                        "table": EDGES[point.edge], "index_1": index_1, "index_2": index_2,
+                                        "points": {}})
         entry = table["points"].setdefault(f"{x:g},{y:g}", {"x": x, "y": y, "states": []})
         state = {"levels": dict(point.levels), "trials": len(trials)}
         for criterion in search.CRITERIA:
-            greatest, least = search.boundary(trials, criterion, label)
             state[criterion] = search.pick(trials, criterion, label)
-            state[f"{criterion}_bracket"] = least - greatest
+            state[f"{criterion}_bracket"] = bounds[criterion][1] - bounds[criterion][0]
         entry["states"].append(state)
     out = build / "constraints" / corner.name
     out.mkdir(parents=True, exist_ok=True)

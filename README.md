@@ -183,7 +183,7 @@ Each point is one deck and one model load (ifsense/spice/templates/constraint.sp
 | trial | offsets |
 | --- | --- |
 | reference | the data edge far from the clock edge, which gives the reference clock-to-output delay |
-| scan | 16 offsets evenly over plus and minus (0.3 ns plus both full ramps) |
+| scan | 16 offsets evenly over plus and minus (0.3 ns plus both full ramps) at the first clock transition of each row; at the later ones, 6 offsets around the validated boundaries of the points before, 40 ps beyond them plus 0.3 times the change of the clock's full ramp (or half the row's last change of the boundary) |
 | bisection | for each criterion, a fixed count of halvings between the greatest failing scan offset and the next one above it, until the bracket is 0.25 ps or less |
 
 | criterion | a trial passes when |
@@ -191,7 +191,9 @@ Each point is one deck and one model load (ifsense/spice/templates/constraint.sp
 | pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window (the next active edge), 2 ns after the latest data edge |
 | pushout | pass-fail holds and the delay from the clock's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference |
 
-The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is closed (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. Refinement of the grid, seeding from a neighbouring point and the latch and clock-gate criteria are not built yet and stand on signoff/pending.
+The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is closed (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A seeded search whose bracket does not close runs once more with the full scan. Seeds read the validated boundaries of the log (greatest failing and least passing trial) and never the written value. Refinement of the grid and the latch and clock-gate criteria are not built yet and stand on signoff/pending.
+
+In a run of `ifsense constraints sg13g2_dfrbpq_1 --corner tt` in a working tree based on commit adb132b, the seeded points took 23 to 27 trials and the full scans 33 to 41, and the printed values were within 1.2 ps of those of an earlier run with full scans at every point (commit adb132b).
 
 A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py).
 
