@@ -43,7 +43,7 @@ def render(found, sequence, corner, netlist_path, clock):
     missing = [pin for pin in circuit.inputs if pin not in sources]
     if missing:
         raise ValueError(f"{found.cell}: the sequence {sequence['name']!r} never sets {', '.join(missing)}")
-    ports = " ".join("vdd" if port == circuit.power else "0" if port == circuit.ground else port for port in circuit.ports)
+    ports = circuit.instance_ports()
     samples = []
     for step, expected in enumerate(sequence["expect"]):
         for port, value in expected.items():

@@ -46,6 +46,10 @@ class Circuit:
     def supply(self, net):
         return 1 if net == self.power else 0 if net == self.ground else None
 
+    def instance_ports(self):
+        """The ports of an instance in a deck, with the supplies on the nodes vdd and 0."""
+        return " ".join("vdd" if port == self.power else "0" if port == self.ground else port for port in self.ports)
+
 
 def _supply(name, ports, by_name, by_bulk, what):
     named = [port for port in ports if port.upper() in by_name]

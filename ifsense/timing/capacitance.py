@@ -27,7 +27,7 @@ def render(cell, circuit, netlist, corner, header, pin, levels, slew):
     for name in circuit.inputs:
         value = pwl if name == pin else f"{levels[name] * vdd:g}"
         sources.append({"pin": name, "value": value})
-    ports = " ".join("vdd" if port == circuit.power else "0" if port == circuit.ground else port for port in circuit.ports)
+    ports = circuit.instance_ports()
     state = "&".join(f"{name}={level}" for name, level in sorted(levels.items())) or "no other input"
     return deck.render(
         "capacitance.sp", cell=cell, name=f"{pin} at {state}, slew {slew:.6g} s", corner_lib=str(kit.corner_lib()),

@@ -118,17 +118,21 @@ def _edges(found, facts, description, arc, direction):
     return edges, still
 
 
-def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None):
-    """The delay tables of one cell, with the decks' shared parts."""
+def discovered(cell, arcs_dir=None):
+    """The discovery record of a cell (build/arcs/CELL.json) and its switch-level analysis of the kit's netlist."""
     arcs_dir = arcs_dir or pool.BUILD / "arcs"
     path = arcs_dir / f"{cell}.json"
     if not path.is_file():
         raise CharacteriseError(f"{path}: no discovered arcs; run ifsense discover first")
     entry = json.loads(path.read_text())
     netlist_path = kit.cell_netlist()
-    subckts = spice.read(netlist_path)
-    found, _, facts = discover.analyse(subckts[cell], netlist_path)
-    description = functions.describe(found, facts)
+    found, _, facts = discover.analyse(spice.read(netlist_path)[cell], netlist_path)
+    return entry, found, facts, functions.describe(found, facts)
+
+
+def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None):
+    """The delay tables of one cell, with the decks' shared parts."""
+    entry, found, facts, description = discovered(cell, arcs_dir)
     template = header.template(headers.DELAY_TEMPLATE)
     jobs = []
     for number, arc in enumerate(entry["arcs"]):

@@ -7,6 +7,7 @@ from ifsense.arcs.behaviour import _outputs
 from ifsense.arcs.emit import Cell
 from ifsense.spice import deck
 from ifsense.timing import delay, search
+from ifsense.timing.stimulus import walk
 
 SCAN = 16
 SEEDED_SCAN = 6
@@ -37,13 +38,6 @@ class Search:
     output: str
 
 
-def _walk(vectors):
-    levels = {}
-    for vector in vectors:
-        levels.update(vector)
-    return levels
-
-
 def searches(found, facts, description, arc, port):
     """The searches of a setup or hold arc: both edges of the pin at every side state."""
     cell = Cell(found, facts, description)
@@ -58,7 +52,7 @@ def searches(found, facts, description, arc, port):
             chosen = None
             for preload in (cell.load(value) for value in (0, 1)):
                 vectors = preload + [{**side, pin: old, clock: 1 - cell.active}]
-                if _walk(vectors).get(pin) != old:
+                if walk(vectors).get(pin) != old:
                     continue
                 seen = _outputs(found, vectors)
                 if seen[-1][port] != str(cell.shown(port, other)):
@@ -128,14 +122,8 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, scan=
 
     # preload with one vector a step, then the pin's edge at the offset and the clock edge
     vectors = list(point.vectors)
-    current = dict(vectors[0])
-    points = {name: [(0.0, f"{value * vdd:g}")] for name, value in current.items()}
-    for number, vector in enumerate(vectors[1:], start=1):
-        for name, value in vector.items():
-            if value != current[name]:
-                time = number * delay.VECTOR_STEP
-                points[name] += [(time, f"{current[name] * vdd:g}"), (time + delay.SET_RAMP, f"{value * vdd:g}")]
-                current[name] = value
+    corners, current = delay.preload(vectors)
+    points = {name: [(time, f"{level * vdd:g}") for time, level in series] for name, series in corners.items()}
     loaded = (len(vectors) - 1) * delay.VECTOR_STEP + delay.SET_RAMP
     clock = loaded + 0.5e-9 + width + pin_ramp / 2 + clock_ramp / 2
     old = current[point.pin]
@@ -154,8 +142,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, scan=
 
 
 def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing):
-    circuit = found.circuit
-    ports = " ".join("vdd" if port == circuit.power else "0" if port == circuit.ground else port for port in circuit.ports)
+    ports = found.circuit.instance_ports()
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     return dict(
         kind=point.kind, cell=found.cell, corner_lib=str(kit.corner_lib()), section=corner.section,

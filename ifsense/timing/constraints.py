@@ -4,11 +4,10 @@ import datetime
 import json
 
 from ifsense import kit
-from ifsense.arcs import discover, functions
 from ifsense.liberty import header as headers
 from ifsense.netlist import spice
 from ifsense.spice import pool
-from ifsense.timing import constraint, delay, search
+from ifsense.timing import characterise, constraint, delay, search
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
@@ -20,16 +19,9 @@ class ConstraintsError(Exception):
 
 def points(cell, corner, header, arcs_dir=None):
     """The searches of every setup and hold arc of a flip-flop, with the cell's netlist lines."""
-    arcs_dir = arcs_dir or pool.BUILD / "arcs"
-    path = arcs_dir / f"{cell}.json"
-    if not path.is_file():
-        raise ConstraintsError(f"{path}: no discovered arcs; run ifsense discover first")
-    entry = json.loads(path.read_text())
+    entry, found, facts, description = characterise.discovered(cell, arcs_dir)
     if entry["kind"] != "flip-flop":
         raise ConstraintsError(f"{cell} is a {entry['kind']}; the search covers flip-flops only")
-    netlist_path = kit.cell_netlist()
-    found, _, facts = discover.analyse(spice.read(netlist_path)[cell], netlist_path)
-    description = functions.describe(found, facts)
     port = next(name for name, pin in entry["pins"].items() if pin.get("function") == description["group"]["variables"][0])
     out = []
     for arc in entry["arcs"]:

@@ -40,8 +40,8 @@ def settle(load):
     return SETTLE + SETTLE_PER_FARAD * load
 
 
-def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
-    """PWL sources: one vector a step with short ramps, then the measured ramp after the output settles."""
+def preload(vectors):
+    """PWL corners (time, level) of each input for one vector a step with short ramps, and the final levels."""
     current = dict(vectors[0])
     points = {name: [(0.0, value)] for name, value in current.items()}
     for number, vector in enumerate(vectors[1:], start=1):
@@ -51,6 +51,12 @@ def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
             time = number * VECTOR_STEP
             points[name] += [(time, current[name]), (time + SET_RAMP, value)]
             current[name] = value
+    return points, current
+
+
+def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
+    """PWL sources: one vector a step with short ramps, then the measured ramp after the output settles."""
+    points, current = preload(vectors)
     start = (len(vectors) - 1) * VECTOR_STEP + SET_RAMP + settle_time
     final = 1 if edge == "rise" else 0
     if current[pin] == final:
@@ -76,7 +82,7 @@ def render(cell, circuit, netlist, corner, header, measured, slew, loads):
     rising = measured.output_edge == "rise"
     lower = header.fraction(f"slew_lower_threshold_pct_{measured.output_edge}") * vdd
     upper = header.fraction(f"slew_upper_threshold_pct_{measured.output_edge}") * vdd
-    ports = " ".join("vdd" if port == circuit.power else "0" if port == circuit.ground else port for port in circuit.ports)
+    ports = circuit.instance_ports()
     return deck.render(
         "delay.sp", cell=cell, name=f"{measured.output} from {measured.pin} {measured.edge} at {measured.state}, "
         f"slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,

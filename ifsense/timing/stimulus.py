@@ -2,11 +2,18 @@
 
 from ifsense.arcs.behaviour import _outputs
 from ifsense.arcs.emit import Cell
-from ifsense.arcs.functions import related
 
 
 class StimulusError(Exception):
     pass
+
+
+def walk(vectors):
+    """The input levels that a sequence of vectors leaves."""
+    levels = {}
+    for vector in vectors:
+        levels.update(vector)
+    return levels
 
 
 def _orders(cell, target, related_pin):
@@ -44,16 +51,10 @@ def sequence(found, facts, description, arc, levels, move):
     for preload in preloads:
         for order in _orders(cell, target, related_pin):
             vectors = preload + [step for step in order if step]
-            levels_now = {}
-            for vector in vectors:
-                levels_now.update(vector)
+            levels_now = walk(vectors)
             if any(levels_now.get(pin) != level for pin, level in target.items()):
                 continue
             seen = _outputs(found, vectors + [{related_pin: 1 - before}])
             if seen[-2][port] == str(start) and seen[-1][port] == str(1 - start):
                 return vectors
     return None
-
-
-def clock_pin(found):
-    return related(found) if found.kind != "combinational" else None
