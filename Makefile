@@ -12,7 +12,7 @@ HERE := $(BIN)/python -m ifsense.cli
 COST := build/ci-cost.txt
 timed = /usr/bin/time -a -o $(COST) -f "$(1)|%U|%S|%e"
 
-.PHONY: run test fault-build
+.PHONY: run test fault-build fault-constraints fault-liberty
 
 $(BIN)/ifsense: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,7 +30,10 @@ test: $(BIN)/ifsense
 	$(call timed,unit tests) $(BIN)/python -m pytest -q
 	$(call timed,devices) $(BIN)/ifsense devices
 	$(call timed,discovery) $(BIN)/ifsense discover --compare
-	$(call timed,sample) $(BIN)/ifsense sample
+	$(call timed,sample tables) $(BIN)/ifsense sample --part tables
+	$(call timed,sample constraints) $(BIN)/ifsense sample --part constraints
+	$(call timed,sample liberty) $(BIN)/ifsense sample --part liberty
+	$(call timed,unseen points) $(BIN)/ifsense check unseen
 	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
 		$(call timed,timed paths $$criterion $$corner) $(BIN)/ifsense check paths --criterion $$criterion --corner $$corner \
 		|| exit 1; done; done
@@ -50,3 +53,12 @@ fault-build:
 	$(HERE) discover $(CELL)
 	$(HERE) characterise $(CELL) --corner $(CORNER) --committed pushout
 	$(HERE) liberty $(CELL) --corner $(CORNER) --criterion pushout
+
+# Search one table of a flip-flop of the sample again and write both of its Liberty variants
+fault-constraints:
+	$(HERE) constraints $(CELL) --corner $(CORNER) --committed pushout --only $(TYPE) --edge $(EDGE)
+	$(HERE) liberty $(CELL) --corner $(CORNER)
+
+# Write both Liberty variants of a cell of the sample again from its tables in build
+fault-liberty:
+	$(HERE) liberty $(CELL) --corner $(CORNER)

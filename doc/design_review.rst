@@ -74,9 +74,12 @@ Findings of the design review
        the greatest failing offset plus the bracket width. The fault patches
        that pick, so the build completes and writes a hold far below the true
        one.
-     - Step 3 will add the [[fault]] entry that must fail signoff arcs on the
-       hold of sg13g2_dfrbpq_1, and unit tests of the pick with unequal offsets
-       in both orders.
+     - The [[fault]] hold_least_offset of signoff/ifsense-pushout.toml fails
+       signoff arcs on sg13g2_dfrbpq_1/tt/hold/CLK-D/fall in the pushout run of
+       CI. A seeded search has no scan, so its log also holds an anchor trial
+       0.3 ns below its windows, which must fail, and the least failing offset
+       lies that far below the boundary. tests/test_search.py tests the pick
+       with unequal offsets in both orders.
    * - R5
      - S is taken over the two decades below the current at Vth, partly in
        moderate inversion, while an n fitted over the whole sub-threshold range
@@ -135,8 +138,11 @@ Findings of the design review
      - The grid is refined where the midpoint check misses, with the original
        points kept. Every budget is priced with about 55 points per table, and
        seeded scans cut the trials per point.
-     - Step 3 will add the unseen-point check on every table and the
-       refinement log in the report. S4 below adds the grid-cell centres.
+     - The constraint grids are refined at every interval midpoint and cell
+       centre (ifsense/timing/constraints.py), and `ifsense check unseen` runs
+       in CI. The refined grids of sg13g2_dfrbpq_1 hold 6 to 14 points an axis,
+       63 to 182 points a table rather than 55, and reports/constraints.md gives
+       the grid, the added points and the searches of every table.
    * - R10
      - The drift study had no budget. 156 devices give about 2200 decks per
        corner, more than the whole library.
@@ -153,7 +159,9 @@ Findings of the design review
      - Each trial is priced from its own simulated length (0.225 s plus
        0.86 ms for every 10 ps).
      - The delay decks are priced in reports/liberty.md from the CI cost
-       table. The constraint trials come with the setup and hold step.
+       table. reports/constraints.md gives the simulated time and the CPU
+       time of every constraint trial measured on the ngspice processes, table
+       by table.
    * - R12
      - The kit's constraint tables were read along the wrong axis, which
        predicted a constraint median far above 25%. At the smallest slews the
@@ -162,8 +170,9 @@ Findings of the design review
      - medium
      - A signoff goal bounds kit_median_error_CORNER_constraints_pct of the
        pushout library at 25%, added with the constraints.
-     - Step 3 will add the goal, run in CI on the sample and on every corner at
-       release.
+     - signoff/ifsense-pushout.toml bounds the figure at 25% at tt, ss and
+       ff, and the pushout run of CI judges it. reports/constraints.md gives the
+       figures of that run.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -211,11 +220,12 @@ given, and its reason carries the rule that the part must keep.
        constraint that bends like the square root of slew along both axes, the
        two errors add at the centre of a grid cell and can reach twice the bound
        while both midpoints pass.
-     - Fixed for the delay and slew tables. Their refinement runs every
-       interval midpoint and every cell centre
-       (tests/test_timing.py::test_a_point_is_added_where_a_cell_centre_misses_and_the_midpoints_do_not).
-       The constraint tables are not built yet and stand as
-       unbuilt:3:grid-refinement:cell-centres.
+     - Fixed. The delay and slew tables and the constraint tables are refined
+       at every interval midpoint and every cell centre
+       (tests/test_timing.py::test_a_point_is_added_where_a_cell_centre_misses_and_the_midpoints_do_not
+       for the shared candidates and additions, and the constraint run of
+       sg13g2_dfrbpq_1 that reports/constraints.md names, whose check rounds
+       searched the centres beside the midpoints).
    * - S5
      - A pin capacitance written at twice its value (charge of both edges over
        one swing) would pass every check.
@@ -244,13 +254,19 @@ These rows concern the delay part and the sign-off of the written files.
        both runs and the rest come to about 135 core-minutes against 100, and
        checking every midpoint and centre of a refined grid costs
        (2n-1)(2m-1) runs, not 55.
-     - Holds for the plan. The sample is characterised on the committed grid
-       without the refinement checks, the faults run in the pushout run only,
-       and reports/liberty.md prices CI item by item from the CI run's
-       build/ci-cost.txt. In the CI run of commit ca8afa2 the two signoff
-       runs took 11.3 and 12.5 CPU minutes, the sample 7.2 and the whole run
-       37.5 core-minutes. The XN6 fault and the constraint tables are not
-       built yet, so their cost is not in the table.
+     - Holds, and the budget is not met. The sample is characterised on the
+       committed grid without the refinement checks, the faults run in the
+       pushout run only, and make test times each item into
+       build/ci-cost.txt, from which reports/liberty.md and
+       reports/constraints.md price CI. In the characterisation run that
+       reports/constraints.md names, a seeded search took 4.2 to 5.3
+       bisection trials a criterion on average and 10.5 to 12.5 trials in all
+       with its reference and anchor, and a refined table of sg13g2_dfrbpq_1
+       cost 23 to 71 CPU minutes. The refined grids hold 6 to 14 points an
+       axis, far denser than 7 by 8, so the sample's constraint part (427
+       searches) and the XN6 fault (121) bring CI to about 115 core-minutes.
+       That stands on signoff/pending as miss:ci-budget:core-minutes, and
+       .ci/run fails a run of 100 core-minutes or more without that row.
    * - V2
      - signoff reads liberty/ while a fault's build rewrites build/lib, so the
        clock-polarity fault changes nothing that signoff reads and is reported
@@ -264,8 +280,12 @@ These rows concern the delay part and the sign-off of the written files.
    * - V3
      - A fault in the hold pick seeds the neighbouring bisections from a wrong
        value, so the build stops instead of writing a wrong hold.
-     - Holds for the plan. The constraint search is not built yet
-       (unbuilt:3:fault:hold-least-offset).
+     - Fixed. Seeds, windows and refinement read search.boundary and never
+       search.pick. tests/test_pick_apart.py runs the whole characterisation of
+       sg13g2_dfrbpq_1 at tt on an emulated simulator with the real and with
+       the faulty pick and finds every deck text equal and the hold tables
+       lower. An earlier form of the refinement compared the picks, and that
+       test found the faulty pick adding grid points.
    * - V4
      - For clock-gate arcs that store 0, pass-fail and pushout test the same
        GCLK excursion.
@@ -274,8 +294,8 @@ These rows concern the delay part and the sign-off of the written files.
    * - V5
      - The constraint median goal came a step after the flip-flop constraint
        tables.
-     - Holds for the plan. The goal lands with those tables
-       (unbuilt:3:constraint-goal).
+     - Fixed. The goal lands with the tables of sg13g2_dfrbpq_1 at every
+       corner (signoff/ifsense-pushout.toml).
    * - names
      - OpenSTA warns when two single-cell files carry the same library name.
      - Fixed. Each file is named ifsense_CRITERION_CORNER_CELL

@@ -49,8 +49,10 @@ def _characterise(args):
 def _constraints(args):
     from ifsense.timing import constraints
 
-    for name in args.corner or ["tt"]:
-        constraints.run(args.cells or ["sg13g2_dfrbpq_1"], name, args.jobs)
+    committed = kit.ROOT / "liberty" / args.committed if args.committed else None
+    for name in args.corner or list(kit.corners()):
+        constraints.run(args.cells or list(constraints.FLIP_FLOPS), name, args.jobs, committed_dir=committed,
+                        only=args.only, edge=args.edge)
     return 0
 
 
@@ -66,19 +68,20 @@ def _liberty(args):
 def _sample(args):
     from ifsense.liberty import sample
 
-    sample.run(args.jobs)
+    sample.run(args.jobs, parts=args.part or sample.PARTS)
     return 0
 
 
 def _run(args):
     from ifsense.arcs import discover
     from ifsense.liberty import writer
-    from ifsense.timing import characterise
+    from ifsense.timing import characterise, constraints
 
     _devices(argparse.Namespace(corner=None, jobs=args.jobs, cells=None))
     discover.run(kit.CELLS, args.jobs, compare_corner="tt")
     for name in kit.corners():
         characterise.run(kit.CELLS, name, args.jobs)
+        constraints.run(list(constraints.FLIP_FLOPS), name, args.jobs)
         writer.run(kit.CELLS, name, command="ifsense run")
     return 0
 
@@ -87,9 +90,15 @@ def _report(args):
     from pathlib import Path
 
     from ifsense.liberty import report
+    from ifsense.timing import report as constraint_report
 
-    report.write(cost=Path(args.cost) if args.cost else None, run_name=args.tables_run, signoff_run=args.signoff_run,
-                 cost_run=args.cost_run)
+    cost = Path(args.cost) if args.cost else None
+    if args.constraints:
+        out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
+                                      cost_run=args.cost_run, bench=Path(args.bench) if args.bench else None)
+        print(f"wrote {out.relative_to(kit.ROOT)}")
+        return 0
+    report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run)
     return 0
 
 
@@ -133,10 +142,15 @@ def main(argv=None):
                            help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
     measuring.set_defaults(handler=_characterise)
 
-    bounding = commands.add_parser("constraints", help="search setup and hold of flip-flops on the constraint grid")
-    bounding.add_argument("cells", nargs="*", help="flip-flops (default: sg13g2_dfrbpq_1)")
-    bounding.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default tt)")
+    bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops and refine their grids")
+    bounding.add_argument("cells", nargs="*", help="flip-flops (default: the three flip-flops)")
+    bounding.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
     bounding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    bounding.add_argument("--committed", metavar="CRITERION",
+                          help="search the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
+    bounding.add_argument("--only", choices=["setup_rising", "hold_rising"],
+                          help="search this timing type again and keep the other tables of build/constraints")
+    bounding.add_argument("--edge", choices=["rise", "fall"], help="with --only, search the tables of this edge only")
     bounding.set_defaults(handler=_constraints)
 
     writing = commands.add_parser("liberty", help="write build/lib/CRITERION/CORNER/CELL.lib from the measured tables")
@@ -147,18 +161,25 @@ def main(argv=None):
 
     sampling = commands.add_parser("sample", help="copy liberty/ into build/lib and rebuild the committed sample over it")
     sampling.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    sampling.add_argument("--part", action="append", choices=["tables", "constraints", "liberty"],
+                          help="run only this part, in the order tables, constraints, liberty (repeat; default all)")
     sampling.set_defaults(handler=_sample)
 
-    everything = commands.add_parser("run", help="devices, discovery and the Liberty of the five cells at every corner")
+    everything = commands.add_parser("run", help="devices, discovery, tables, setup and hold, and the Liberty of the five cells at every corner")
     everything.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     everything.set_defaults(handler=_run)
 
-    checking = commands.add_parser("check", help="run an own check: paths (timed paths, SPEF, SDF) or mapping (Yosys)")
-    checking.add_argument("name", choices=["paths", "mapping"], help="the check")
+    checking = commands.add_parser("check", help="run an own check: paths (timed paths, SPEF, SDF), mapping (Yosys) "
+                                   "or unseen (setup and hold tables at unseen slew pairs)")
+    checking.add_argument("name", choices=["paths", "mapping", "unseen"], help="the check")
     checking.add_argument("options", nargs=argparse.REMAINDER, help="the check's own options (--help lists them)")
     checking.set_defaults(handler=_check)
 
-    reporting = commands.add_parser("report", help="write reports/liberty.md from build/tables, signoff and the checks")
+    reporting = commands.add_parser("report", help="write reports/liberty.md (or reports/constraints.md) from build, "
+                                    "signoff and the checks")
+    reporting.add_argument("--constraints", action="store_true",
+                           help="write reports/constraints.md from build/constraints and the unseen points instead")
+    reporting.add_argument("--bench", help="with --constraints, the result of benches/constraint_search.py")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
     reporting.add_argument("--tables-run", required=True, help="the run that made the tables, in words")
     reporting.add_argument("--signoff-run", required=True, help="the run that made the signoff reports, in words")

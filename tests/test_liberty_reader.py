@@ -6,9 +6,11 @@ import pytest
 
 from ifsense.kit import kit_dir
 from ifsense.liberty.reader import LibertyError, identity, library_name, read
+from ifsense.liberty.tables import constraint_table, table
 
 CASES = Path(__file__).resolve().parent / "cases"
 IDENTITIES = CASES / "identities.lib"
+CONSTRAINTS = CASES / "constraint_tables.lib"
 KIT_LIBRARY = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
@@ -249,3 +251,56 @@ def test_missing_cell_is_refused():
         identity(IDENTITIES, "sg13g2_inv_1")
     print(f"  refused: {caught.value}")
     assert str(caught.value) == f"{IDENTITIES}: no cell sg13g2_inv_1"
+
+
+# constraint tables
+
+def test_constraint_table_takes_the_template_index():
+    print(f"reading the setup of D from {CONSTRAINTS.name}")
+    index_1, index_2, rows = constraint_table(CONSTRAINTS, "D", "CLK", "setup_rising", "rise_constraint")
+    assert (index_1, index_2) == ((0.02, 0.5), (0.02, 0.8))
+    assert rows == [[0.11, 0.12], [0.13, 0.14]]
+    assert constraint_table(CONSTRAINTS, "D", "CLK", "setup_rising", "fall_constraint")[2] == [[0.21, 0.22], [0.23, 0.24]]
+
+
+def test_constraint_table_takes_the_group_of_its_when_and_its_own_index():
+    print("reading the setup of D when !SE & SI, written without spaces")
+    index_1, index_2, rows = constraint_table(CONSTRAINTS, "D", "CLK", "setup_rising", "rise_constraint", "!SE&SI")
+    assert (index_1, index_2) == ((0.02, 0.5, 1.25), (0.02, 0.8))
+    assert rows == [[0.31, 0.32], [0.33, 0.34], [0.35, 0.36]]
+
+
+def test_the_delay_reader_passes_over_the_constraint_groups():
+    print("reading cell_rise of Q from CLK beside the constraint groups")
+    assert table(CONSTRAINTS, {"pin": "Q", "related_pin": "CLK"}, "cell_rise")[2] == [[0.05, 0.06], [0.07, 0.08]]
+
+
+CONSTRAINT_FAULTS = {
+    "two groups": (("D", "CLK", "hold_rising", "rise_constraint"), "2 timing groups, not one"),
+    "no group": (("D", "CLK", "setup_falling", "rise_constraint"), "0 timing groups, not one"),
+    "no group of that when": (("D", "CLK", "setup_rising", "rise_constraint", "SE"), "0 timing groups, not one"),
+    "no table": (("D", "CLK", "setup_rising", "fall_constraint", "!SE & SI"), "holds 0 fall_constraint tables"),
+    "garbled values": (("SE", "CLK", "setup_rising", "rise_constraint"), "garbled values"),
+    "nan": (("SE", "CLK", "setup_rising", "fall_constraint"), "not finite"),
+    "extra row": (("SE", "CLK", "hold_rising", "rise_constraint"), "3 rows of 2 values do not fit the 2 by 2 grid"),
+    "extra column": (("SI", "CLK", "setup_rising", "fall_constraint"), "2 rows of 3 values do not fit the 2 by 2 grid"),
+    "no values": (("SE", "CLK", "hold_rising", "fall_constraint"), "no values"),
+    "unknown template": (("SI", "CLK", "setup_rising", "rise_constraint"), "no index_1"),
+    "delay group": (("Q", "CLK", "rising_edge", "rise_constraint"), "holds 0 rise_constraint tables"),
+}
+
+
+@pytest.mark.parametrize("case", CONSTRAINT_FAULTS)
+def test_a_constraint_table_that_cannot_be_read_fails(case):
+    arguments, fragment = CONSTRAINT_FAULTS[case]
+    print(f"reading {' '.join(str(item) for item in arguments)} ({case})")
+    with pytest.raises(LibertyError) as caught:
+        constraint_table(CONSTRAINTS, *arguments)
+    print(f"  refused: {caught.value}")
+    assert str(caught.value).startswith(f"{CONSTRAINTS}: {arguments[0]} {arguments[2]} from CLK")
+    assert fragment in str(caught.value)
+
+
+def test_a_delay_table_is_no_constraint_table():
+    with pytest.raises(LibertyError, match="not a constraint table"):
+        constraint_table(CONSTRAINTS, "D", "CLK", "setup_rising", "cell_rise")

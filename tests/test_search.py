@@ -14,23 +14,25 @@ def trial(name, offset, passfail, pushout=None):
 
 
 def figures(trials):
+    """Printed figures of a log, offsets as counts of lattice steps as the deck prints them."""
     out = {}
     for item in trials:
         for field in search.FIELDS:
-            out[f"{item['name']}_{field}"] = item[field]
+            value = item[field]
+            out[f"{item['name']}_{field}"] = round(value / search.RESOLUTION) if field == "offset" else value
     return out
 
 
-# a closed bracket at 91.4 to 91.6 ps, with scan failures well below it
-LOG = [trial("s0", -100e-12, 0), trial("s1", 50e-12, 0), trial("s2", 100e-12, 1), trial("f0", 91.4e-12, 0),
-       trial("f1", 91.6e-12, 1), trial("r", 300e-12, 1)]
+# a closed bracket at 91.5 to 91.75 ps, with scan failures well below it
+LOG = [trial("s0", -100e-12, 0), trial("s1", 50e-12, 0), trial("s2", 100e-12, 1), trial("f0", 91.5e-12, 0),
+       trial("f1", 91.75e-12, 1), trial("r", 300e-12, 1)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_pick_is_the_greatest_failing_offset_plus_the_bracket_in_either_order(order):
     trials = search.trial_log(figures(LOG[::order]), WHERE)
-    assert search.boundary(trials, "passfail", WHERE) == (91.4e-12, 91.6e-12)
-    assert search.pick(trials, "passfail", WHERE) == pytest.approx(91.6e-12, abs=1e-18)
+    assert search.boundary(trials, "passfail", WHERE) == pytest.approx((91.5e-12, 91.75e-12), abs=1e-18)
+    assert search.pick(trials, "passfail", WHERE) == pytest.approx(91.75e-12, abs=1e-18)
 
 
 def test_the_least_failing_offset_is_not_picked():
@@ -100,28 +102,89 @@ def test_an_output_at_the_wrong_rail_fails_pass_fail():
     assert not criteria.pass_fail(*rising(1.2e-9), 0, VDD, END)
 
 
-# seeds
-
-def test_a_seeded_scan_covers_both_boundaries_with_the_margin():
-    bounds = {"passfail": (91.4e-12, 91.6e-12), "pushout": (123.3e-12, 123.5e-12)}
-    scan = constraint.seeded_scan([bounds], 0.0)
-    assert len(scan) == constraint.SEEDED_SCAN
-    assert scan[0] == pytest.approx(91.4e-12 - constraint.SEED_MARGIN)
-    assert scan[-1] == pytest.approx(123.5e-12 + constraint.SEED_MARGIN)
+def test_an_offset_off_the_lattice_fails():
+    values = figures(LOG)
+    values["f0_offset"] = 366.5
+    with pytest.raises(search.SearchError, match="lattice"):
+        search.trial_log(values, WHERE)
 
 
-def test_a_seeded_scan_follows_the_trend_of_the_row():
-    first = {"passfail": (100e-12, 100.2e-12), "pushout": (120e-12, 120.2e-12)}
-    second = {"passfail": (40e-12, 40.2e-12), "pushout": (60e-12, 60.2e-12)}
-    scan = constraint.seeded_scan([first, second], 0.0)
-    assert scan[0] == pytest.approx(40e-12 - 60e-12 - constraint.SEED_MARGIN - 30e-12)
-    assert scan[-1] == pytest.approx(60.2e-12 + constraint.SEED_MARGIN + 30e-12)
+# scan, windows and seeds
+
+@pytest.mark.parametrize("width", [0.36e-9, 4.93e-9, 8.66e-9])
+def test_the_full_scan_lies_on_the_lattice_and_inside_the_offset_range(width):
+    scan, steps = constraint.full_scan(width)
+    spacing = scan[1] - scan[0]
+    assert len(scan) <= constraint.SCAN and spacing == 2 ** steps
+    assert all(isinstance(offset, int) for offset in scan)
+    assert -width <= scan[0] * search.RESOLUTION < -width + spacing * search.RESOLUTION
+    assert width - spacing * search.RESOLUTION < scan[-1] * search.RESOLUTION <= width
+    assert scan[0] % spacing == 0 and all(later - earlier == spacing for earlier, later in zip(scan, scan[1:]))
+
+
+@pytest.mark.parametrize("uncertainty, span", [(0.0, 16), (1.9e-12, 16), (2.1e-12, 32), (20e-12, 256)])
+def test_a_window_is_a_power_of_two_of_lattice_steps_around_the_prediction(uncertainty, span):
+    (low, high), steps = constraint.window(91.6e-12, uncertainty)
+    assert high - low == span == 2 ** steps
+    assert low * search.RESOLUTION < 91.6e-12 - uncertainty + 1e-18
+    assert high * search.RESOLUTION > 91.6e-12 + uncertainty - 1e-18
+
+
+def _done(values):
+    return {key: {criterion: (value, value + search.RESOLUTION) for criterion in search.CRITERIA}
+            for key, value in values.items()}
+
+
+def test_an_inner_point_takes_the_bilinear_extension_of_its_three_neighbours():
+    done = _done({(0, 0): 90e-12, (1, 0): 250e-12, (0, 1): 30e-12})
+    seeds = constraint.predict(done, 1, 1, [0, 1], [0, 1])
+    guess, uncertainty = seeds["passfail"]
+    assert guess == pytest.approx(190e-12)
+    assert uncertainty == pytest.approx(40e-12)
+
+
+def test_a_first_row_point_extends_the_two_before_it_by_their_spacing():
+    done = _done({(0, 0): 90e-12, (0, 1): 30e-12})
+    guess, uncertainty = constraint.predict(done, 0, 2, [0.0, 1.0], [0.0, 0.5, 2.0])["pushout"]
+    assert guess == pytest.approx(30e-12 - 180e-12)
+    assert uncertainty == pytest.approx(90e-12)
+
+
+def test_a_point_without_neighbours_has_no_prediction():
+    assert constraint.predict(_done({(0, 0): 90e-12}), 1, 0, [0, 1], [0, 1]) is None
 
 
 def test_seeds_read_the_boundary_and_never_the_written_pick(monkeypatch):
     trials = search.trial_log(figures(LOG), WHERE)
-    bounds = {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
-    before = constraint.seeded_scan([bounds], 0.2e-9)
+    done = {(0, 0): {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}}
+    done[(1, 0)] = done[(0, 0)]
+    done[(0, 1)] = done[(0, 0)]
+    before = constraint.predict(done, 1, 1, [0, 1], [0, 1])
     monkeypatch.setattr(search, "pick", lambda *arguments: -1.0)
-    bounds = {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
-    assert constraint.seeded_scan([bounds], 0.2e-9) == before
+    done = {key: {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
+            for key in done}
+    assert constraint.predict(done, 1, 1, [0, 1], [0, 1]) == before
+
+
+def test_a_seeded_deck_has_an_anchor_trial_and_a_scanned_one_has_none():
+    steps = {"passfail": 2, "pushout": 1}
+    assert constraint.trial_names(0, steps) == ["r", "a", "f0", "f1", "o0"]
+    assert constraint.trial_names(3, steps) == ["r", "s0", "s1", "s2", "f0", "f1", "o0"]
+    assert search.TRIAL.match("a") and not search.TRIAL.match("a0")
+
+
+def test_a_plane_is_extended_with_the_floor_as_its_uncertainty():
+    index = [0.0, 1.0, 3.0]
+    surface = {(i, j): (90 + 60 * index[i] - 30 * index[j]) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
+    guess, uncertainty = constraint.predict(_done(surface), 2, 2, index, index)["passfail"]
+    assert guess == pytest.approx((90 + 180 - 90) * 1e-12)
+    assert uncertainty == pytest.approx(constraint.PLANE_FLOOR)
+
+
+def test_a_bend_along_a_row_widens_the_uncertainty_by_twice_its_gap():
+    index = [0.0, 1.0, 2.0]
+    # the step from column 1 to 2 grows by 4 ps a row, so the bent extensions reach the true 76 ps, 4 ps above
+    surface = {(i, j): (10 * i + 20 * j + 4 * i * j) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
+    guess, uncertainty = constraint.predict(_done(surface), 2, 2, index, index)["pushout"]
+    assert guess == pytest.approx(72e-12)
+    assert uncertainty == pytest.approx(2 * 4e-12 + constraint.PLANE_FLOOR)

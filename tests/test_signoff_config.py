@@ -9,6 +9,7 @@ from ifsense import kit
 from ifsense.liberty import sample, writer
 
 CONFIG = kit.ROOT / "signoff" / "ifsense.toml"
+FAULT_TARGETS = ("fault-build", "fault-constraints", "fault-liberty")
 
 
 def config(criterion):
@@ -29,7 +30,7 @@ def libs(criterion, corner):
 def fault_outputs(fault):
     """The Liberty files that a fault's build writes, read from make's dry run of it."""
     words = shlex.split(fault["build"])
-    assert words[:2] == ["make", "fault-build"], f"unexpected fault build {fault['build']!r}"
+    assert words[:2] in (["make", target] for target in FAULT_TARGETS), f"unexpected fault build {fault['build']!r}"
     done = subprocess.run(["make", "-n", *words[1:]], cwd=kit.ROOT, capture_output=True, text=True, check=True)
     outputs = []
     for line in done.stdout.splitlines():
@@ -40,9 +41,9 @@ def fault_outputs(fault):
         options = command[position + 1:]
         cells = [word for word in options if not word.startswith("-") and word in kit.CELLS]
         corner = options[options.index("--corner") + 1]
-        criterion = options[options.index("--criterion") + 1]
+        criteria = [options[options.index("--criterion") + 1]] if "--criterion" in options else writer.CRITERIA
         outputs += [(criterion, corner, cell, writer.output(kit.ROOT / "build", criterion, corner, cell))
-                    for cell in cells]
+                    for cell in cells for criterion in criteria]
     return outputs
 
 
@@ -53,10 +54,10 @@ def test_each_fault_build_writes_a_file_that_the_pushout_run_judges():
     for fault in faults:
         outputs = fault_outputs(fault)
         assert outputs, f"the build of {fault.get('patch')} writes no Liberty file"
+        assert any(criterion == "pushout" for criterion, *_ in outputs), f"{fault['name']} writes no pushout file"
         for criterion, corner, cell, path in outputs:
             relative = str(path.relative_to(kit.ROOT))
-            assert any(fnmatch.fnmatch(relative, pattern) for pattern in libs("pushout", corner)), relative
-            assert criterion == "pushout"
+            assert any(fnmatch.fnmatch(relative, pattern) for pattern in libs(criterion, corner)), relative
             assert (cell, corner) in sampled, f"{cell} at {corner} is not in the rebuilt sample"
 
 

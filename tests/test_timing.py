@@ -1,6 +1,7 @@
 # Tests of the units, tables, refinement and side-state choices
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -8,40 +9,8 @@ from ifsense.liberty import header as headers
 from ifsense.liberty import reader, writer
 from ifsense.timing import characterise, delay, tables
 
-HEADER_TEXT = """library (unit_test) {
-  delay_model : table_lookup;
-  time_unit : "%s";
-  voltage_unit : "1V";
-  current_unit : "1uA";
-  pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1pW";
-  capacitive_load_unit (1, pf);
-  nom_process : 1;
-  nom_voltage : 1.2;
-  nom_temperature : 25;
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  operating_conditions (typical) {
-    process : 1;
-    voltage : 1.2;
-    temperature : 25;
-  }
-  default_operating_conditions : typical;
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.1");
-    index_2 ("0.001, 0.1");
-  }
-}
-"""
+# a library header with the time unit left open and the library left open for its cells
+HEADER_TEXT = (Path(__file__).parent / "cases" / "liberty_header.txt").read_text() + "}\n"
 
 
 def header_file(tmp_path, unit="1ns"):

@@ -5,7 +5,7 @@ import shutil
 from ifsense import kit
 from ifsense.liberty import writer
 from ifsense.spice import pool
-from ifsense.timing import characterise
+from ifsense.timing import characterise, constraints
 
 COMMITTED = kit.ROOT / "liberty"
 SAMPLE = COMMITTED / "sample"
@@ -49,13 +49,29 @@ def copy_committed(source=COMMITTED, build=pool.BUILD):
     return files
 
 
-def run(jobs=None, path=SAMPLE, build=pool.BUILD):
-    """Rebuild each sampled cell on its committed grid over the copies."""
+PARTS = ("tables", "constraints", "liberty")
+
+
+def run(jobs=None, path=SAMPLE, build=pool.BUILD, parts=PARTS):
+    """Rebuild each sampled cell on its committed grids over the copies.
+
+    The parts run in order: the copies and the delay, slew and capacitance tables, the setup and hold
+    of each sampled flip-flop, and the Liberty files. CI times each part on its own.
+    """
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown:
+        raise SampleError(f"unknown part {unknown[0]!r}; the parts are {', '.join(PARTS)}")
     pairs = read(path)
-    copy_committed(build=build)
+    if "tables" in parts:
+        copy_committed(build=build)
     corners = {}
     for cell, corner in pairs:
         corners.setdefault(corner, []).append(cell)
     for corner, names in corners.items():
-        characterise.run(names, corner, jobs, build=build, refine=False, committed_dir=COMMITTED / GRID_FROM)
-        writer.run(names, corner, build=build, command="ifsense sample")
+        if "tables" in parts:
+            characterise.run(names, corner, jobs, build=build, refine=False, committed_dir=COMMITTED / GRID_FROM)
+        flip_flops = [name for name in names if name in constraints.FLIP_FLOPS]
+        if "constraints" in parts and flip_flops:
+            constraints.run(flip_flops, corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM)
+        if "liberty" in parts:
+            writer.run(names, corner, build=build, command="ifsense sample")

@@ -1,11 +1,32 @@
 # Table grids and values of a written Liberty file
 
+import math
+
 from ifsense.liberty import reader
 from ifsense.liberty.header import _index, _templates
 
 DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
                     "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
+
+
+def _timings(path, pin):
+    """The library and every timing group of a pin of the file's one cell, each with its
+    related_pin, timing_type and when."""
+    library = reader.read(path)
+    cells = library.get_groups("cell")
+    if len(cells) != 1:
+        raise reader.LibertyError(f"{path}: holds {len(cells)} cells, not one")
+    found = []
+    for group in cells[0].get_groups("pin"):
+        if reader.text(group.args[0]) != pin:
+            continue
+        for timing in group.get_groups("timing"):
+            fields = {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
+                      for name in ("related_pin", "timing_type", "when")}
+            found.append((timing, fields))
+    return library, found
 
 
 def _timing(path, arc):
@@ -14,34 +35,23 @@ def _timing(path, arc):
     The timing type is not matched, so a grid is found for a record whose arc was renamed after
     the committed file was written. A delay arc has one such group for each pair of pins.
     """
-    library = reader.read(path)
-    cells = library.get_groups("cell")
-    if len(cells) != 1:
-        raise reader.LibertyError(f"{path}: holds {len(cells)} cells, not one")
-    found = []
-    for pin in cells[0].get_groups("pin"):
-        if reader.text(pin.args[0]) != arc["pin"]:
-            continue
-        for timing in pin.get_groups("timing"):
-            fields = {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
-                      for name in ("related_pin", "timing_type", "when")}
-            if fields["related_pin"] == arc["related_pin"] and fields["when"] is None and \
-                    fields["timing_type"] not in CONSTRAINT_TYPES:
-                found.append(timing)
+    library, timings = _timings(path, arc["pin"])
+    found = [timing for timing, fields in timings if fields["related_pin"] == arc["related_pin"] and
+             fields["when"] is None and fields["timing_type"] not in CONSTRAINT_TYPES]
     if len(found) != 1:
         raise reader.LibertyError(f"{path}: {len(found)} unconditional delay groups of {arc['pin']} from "
                                   f"{arc['related_pin']}, not one")
     return library, found[0]
 
 
-def table(path, arc, kind):
-    """index_1, index_2 and value rows of one table of an arc's unconditional timing group."""
-    library, timing = _timing(path, arc)
+def _grid(library, timing, kind, path, where):
+    """index_1, index_2 and value rows of one table of a timing group, with the template's index
+    where the table has none of its own."""
     found = timing.get_groups(kind)
     if len(found) != 1:
-        raise reader.LibertyError(f"{path}: {arc['pin']} from {arc['related_pin']} holds {len(found)} {kind} tables")
+        raise reader.LibertyError(f"{where} holds {len(found)} {kind} tables")
     group = found[0]
-    where = f"{path}: {arc['pin']} from {arc['related_pin']} {kind}"
+    where = f"{where} {kind}"
     template = _templates(library, str(path)).get(reader.text(group.args[0]), {})
     axes = []
     for axis in (1, 2):
@@ -61,11 +71,41 @@ def table(path, arc, kind):
             rows.append([float(value) for value in reader.text(item).replace('"', "").split(",")])
         except ValueError:
             raise reader.LibertyError(f"{where}: garbled values") from None
+        if not all(math.isfinite(value) for value in rows[-1]):
+            raise reader.LibertyError(f"{where}: a value is not finite")
     if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
-        raise reader.LibertyError(f"{where}: {len(rows)} rows do not fit the {len(axes[0])} by {len(axes[1])} grid")
+        lengths = ", ".join(str(length) for length in sorted({len(row) for row in rows}))
+        raise reader.LibertyError(f"{where}: {len(rows)} rows of {lengths} values do not fit the "
+                                  f"{len(axes[0])} by {len(axes[1])} grid")
     return axes[0], axes[1], rows
+
+
+def table(path, arc, kind):
+    """index_1, index_2 and value rows of one table of an arc's unconditional timing group."""
+    library, timing = _timing(path, arc)
+    return _grid(library, timing, kind, path, f"{path}: {arc['pin']} from {arc['related_pin']}")
 
 
 def grid(path, arc, direction):
     index_1, index_2, _ = table(path, arc, DELAY_TABLES[direction])
     return index_1, index_2
+
+
+def _bare(when):
+    """A when condition without its spaces, so "!SCE & D" matches "!SCE&D"."""
+    return None if when is None else "".join(when.split())
+
+
+def constraint_table(path, pin, related_pin, timing_type, kind, when=None):
+    """index_1, index_2 and value rows of the rise_constraint or fall_constraint table of the one
+    timing group of a pin with this related pin, timing type and when (None for a group without one)."""
+    if kind not in CONSTRAINT_TABLES:
+        raise reader.LibertyError(f"{kind!r} is not a constraint table; the tables are {', '.join(CONSTRAINT_TABLES)}")
+    library, timings = _timings(path, pin)
+    found = [timing for timing, fields in timings if fields["related_pin"] == related_pin and
+             fields["timing_type"] == timing_type and _bare(fields["when"]) == _bare(when)]
+    condition = f" when {when}" if when is not None else " without when"
+    where = f"{path}: {pin} {timing_type} from {related_pin}{condition}"
+    if len(found) != 1:
+        raise reader.LibertyError(f"{where}: {len(found)} timing groups, not one")
+    return _grid(library, found[0], kind, path, where)

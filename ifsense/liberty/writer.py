@@ -2,9 +2,11 @@
 
 import datetime
 import json
+import math
 from pathlib import Path
 
 from ifsense import kit
+from ifsense.pending import read_rows
 from ifsense.arcs import compare, logic
 from ifsense.liberty import cell as cells
 from ifsense.liberty import header as headers
@@ -14,6 +16,11 @@ from ifsense.timing import tables
 CRITERIA = ("pass-fail", "pushout")
 PUSHOUT = 0.10
 DIRECTIONS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+FIGURES = {"pass-fail": "passfail", "pushout": "pushout"}
+PENDING = kit.ROOT / "signoff" / "pending"
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+RECORD_FIELDS = ("pin", "related_pin", "timing_type", "when", "edge", "table", "index_1", "index_2", *FIGURES.values())
 
 
 class WriterError(Exception):
@@ -71,25 +78,36 @@ def _when(states, numbers):
 
 
 class Templates:
-    """Table templates: the header's delay template, and one of each other grid in use."""
+    """Table templates: the header's delay and constraint templates, and one of each other grid in use."""
+
+    BASES = {"delay": headers.DELAY_TEMPLATE, "constraint": headers.CONSTRAINT_TEMPLATE}
+    VARIABLES = {"delay": ("input_net_transition", "total_output_net_capacitance"),
+                 "constraint": ("constrained_pin_transition", "related_pin_transition")}
 
     def __init__(self, header):
         self.header = header
-        self.base = header.template(headers.DELAY_TEMPLATE)
         self.used = {}
 
-    def name(self, index_1, index_2):
+    def name(self, index_1, index_2, kind="delay"):
+        # look the header's template up at first use, so a cell without constraint tables needs none
+        base_name = self.BASES[kind]
+        base = self.header.template(base_name)
+        variables = {"variable_1": self.VARIABLES[kind][0], "variable_2": self.VARIABLES[kind][1]}
+        if any(base.get(key) != value for key, value in variables.items()):
+            raise WriterError(f"{self.header.name}: template {base_name} has the variables "
+                              f"{base.get('variable_1')}, {base.get('variable_2')}, not {', '.join(variables.values())}")
+
         index_1 = tuple(round(value, 10) for value in index_1)
         index_2 = tuple(round(value, 10) for value in index_2)
-        if index_1 == tuple(self.base["index_1"]) and index_2 == tuple(self.base["index_2"]):
-            self.used[headers.DELAY_TEMPLATE] = self.base
-            return headers.DELAY_TEMPLATE
+        if index_1 == tuple(base["index_1"]) and index_2 == tuple(base["index_2"]):
+            self.used[base_name] = base
+            return base_name
         for name, template in self.used.items():
-            if template["index_1"] == index_1 and template["index_2"] == index_2:
+            if template["index_1"] == index_1 and template["index_2"] == index_2 and \
+                    all(template.get(key) == value for key, value in variables.items()):
                 return name
-        name = f"ifsense_delay_{len(index_1)}x{len(index_2)}_{len(self.used)}"
-        self.used[name] = {**{key: self.base[key] for key in ("variable_1", "variable_2")},
-                           "index_1": index_1, "index_2": index_2}
+        name = f"ifsense_{kind}_{len(index_1)}x{len(index_2)}_{len(self.used)}"
+        self.used[name] = {**variables, "index_1": index_1, "index_2": index_2}
         return name
 
 
@@ -114,7 +132,110 @@ def _tables(direction, table, templates, header, numbers=None):
     return table_lines(delay_kind, template, rows["delay"], header) + table_lines(slew_kind, template, rows["transition"], header)
 
 
-def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comment):
+def _constraint_rows(cell, table, figure):
+    """The index and the rows in seconds of one figure of a constraint table of a record.
+
+    The rows of both figures are checked, so a broken record fails under either criterion.
+    """
+    name = f"{cell}: {table['pin']} {table['timing_type']} {table['table']}"
+    index = []
+    for axis in ("index_1", "index_2"):
+        points = table[axis]
+        if not isinstance(points, list) or len(points) < 2 or not all(_finite(value) for value in points) or \
+                any(later <= earlier for earlier, later in zip(points, points[1:])):
+            raise WriterError(f"{name}: {axis} {points!r} is not an ascending list of at least two numbers")
+        index.append(points)
+    for other in FIGURES.values():
+        rows = table[other]
+        if not isinstance(rows, list) or len(rows) != len(index[0]) or \
+                any(not isinstance(row, list) or len(row) != len(index[1]) for row in rows):
+            raise WriterError(f"{name}: the {other} rows do not fit the {len(index[0])} by {len(index[1])} grid")
+        for row in rows:
+            for value in row:
+                if not _finite(value):
+                    raise WriterError(f"{name}: the {other} value {value!r} is not a finite number")
+    return index[0], index[1], table[figure]
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_record(cell, corner, record):
+    """Fail unless a constraint record is this cell's at this corner, in seconds, at the writer's p,
+    with its provenance and a list of tables."""
+    where = f"{cell}: constraint record"
+    for key, wanted in (("cell", cell), ("corner", corner), ("units", {"time": "s"})):
+        if record.get(key) != wanted:
+            raise WriterError(f"{where}: {key} is {record.get(key)!r}, not {wanted!r}")
+    if not _finite(record.get("pushout")) or abs(record["pushout"] - PUSHOUT) > 1e-12:
+        raise WriterError(f"{where}: pushout p is {record.get('pushout')!r}, not {PUSHOUT:g}")
+    missing = [key for key in ("commit", "date", "ngspice", "models", "grid") if not record.get(key)]
+    if missing:
+        raise WriterError(f"{where}: no {', '.join(missing)}")
+    if not isinstance(record.get("tables"), list):
+        raise WriterError(f"{where}: no list of tables")
+
+
+def constraint_groups(criterion, corner, arcs_entry, record, templates, header, unbuilt=None):
+    """The setup_rising and hold_rising timing groups of a flip-flop, one for each discovered arc,
+    with the record's rise and fall tables of the criterion's figure. A flip-flop whose setup and hold
+    are not measured yet has none, and unbuilt names its row of signoff/pending."""
+    cell = arcs_entry["cell"]
+    kind = arcs_entry.get("kind")
+    if kind is None:
+        raise WriterError(f"{cell}: the discovery record names no kind of cell")
+    if kind != "flip-flop":
+        if record is not None:
+            raise WriterError(f"{cell}: a constraint record is given for a {kind}, and only flip-flops are measured")
+        return []
+    if record is None and unbuilt:
+        return []
+    if record is None:
+        raise WriterError(f"{cell}: no constraint record; run ifsense constraints first")
+    check_record(cell, corner, record)
+
+    # file the tables by timing group and edge, each once
+    where = f"{cell}: constraint record"
+    found = {}
+    for table in record["tables"]:
+        missing = [name for name in RECORD_FIELDS if name not in table]
+        if missing:
+            raise WriterError(f"{where}: a table of {table.get('pin')} {table.get('timing_type')} lacks {', '.join(missing)}")
+        if CONSTRAINT_TABLES.get(table["edge"]) != table["table"]:
+            raise WriterError(f"{where}: {table['pin']} {table['timing_type']} names edge {table['edge']!r} "
+                              f"with table {table['table']!r}")
+        key = (table["pin"], table["related_pin"], table["timing_type"], table["when"])
+        if table["table"] in found.setdefault(key, {}):
+            raise WriterError(f"{where}: {table['pin']} {table['timing_type']} {table['table']} is given twice")
+        found[key][table["table"]] = table
+
+    # write one group for each discovered setup and hold arc, in discovery order
+    groups = []
+    wanted = {}
+    for arc in arcs_entry["arcs"]:
+        if arc["timing_type"] in CONSTRAINT_TYPES:
+            wanted[(arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"])] = arc
+    for key, arc in wanted.items():
+        body = []
+        for name in CONSTRAINT_TABLES.values():
+            table = found.get(key, {}).get(name)
+            if table is None:
+                condition = f" when {arc['when']}" if arc["when"] is not None else ""
+                raise WriterError(f"{where}: no {name} of {arc['pin']} {arc['timing_type']} from "
+                                  f"{arc['related_pin']}{condition}")
+            index_1, index_2, rows = _constraint_rows(cell, table, FIGURES[criterion])
+            body += table_lines(name, templates.name(index_1, index_2, "constraint"), rows, header)
+        groups.append(({key: arc[key] for key in compare.ARC_KEYS}, body))
+    stray = [key for key in found if key not in wanted]
+    if stray:
+        pin, related_pin, timing_type, when = stray[0]
+        raise WriterError(f"{where}: {pin} {timing_type} from {related_pin} when {when} is no discovered arc")
+    return groups
+
+
+def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comment, constraints_entry=None,
+                 unbuilt=None):
     """The text of one cell's Liberty file at one corner under one criterion."""
     cell = arcs_entry["cell"]
     identity = compare.identity(arcs_entry)
@@ -148,6 +269,11 @@ def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comm
                     arcs.append(conditional[when])
                     bodies[id(conditional[when])] = []
                 bodies[id(conditional[when])] += _tables(direction, table, templates, header, group)
+
+    # add the setup and hold groups of a flip-flop
+    for arc, body in constraint_groups(criterion, corner, arcs_entry, constraints_entry, templates, header, unbuilt):
+        arcs.append(arc)
+        bodies[id(arc)] = body
     identity["arcs"] = arcs
 
     # add capacitance to inputs and the characterised ranges
@@ -172,16 +298,55 @@ def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comm
     return f"/* {comment} */\n" + cells.library_text(library_name(criterion, corner, cell), [body], header_lines)
 
 
-def comment(command, criterion, tables_entry, header_path):
+def comment(command, criterion, tables_entry, header_path, constraints_entry=None):
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return (f"Generated by ifsense ({command}) at commit {kit.commit()} on {date}. Tables from ngspice runs at commit "
-            f"{tables_entry['commit']} ({tables_entry['date']}) with {tables_entry['ngspice']}, models sha256 "
-            f"{tables_entry['models']}. Criterion {criterion}, pushout p = {PUSHOUT:.0%} (setup and hold not written "
-            f"yet, so both criteria hold the same tables). Units, thresholds, conditions and templates from "
-            f"{Path(header_path).name}. Area from the SIZE of the cell in the kit's LEF.")
+    if constraints_entry is None:
+        constraints = ("This cell has no setup or hold tables, so its setup and hold arcs are not written and "
+                       "both criteria hold the same tables.")
+    else:
+        constraints = (f"Setup and hold are the {criterion} boundaries of ngspice searches at commit "
+                       f"{constraints_entry['commit']} ({constraints_entry['date']}) with {constraints_entry['ngspice']}, "
+                       f"models sha256 {constraints_entry['models']}, on the {constraints_entry['grid']} grid.")
+    return (f"Generated by ifsense ({command}) at commit {kit.commit()} on {date}. Delay, slew and capacitance from "
+            f"ngspice runs at commit {tables_entry['commit']} ({tables_entry['date']}) with {tables_entry['ngspice']}, "
+            f"models sha256 {tables_entry['models']}. Criterion {criterion}, pushout p = {PUSHOUT:.0%}. {constraints} "
+            f"Units, thresholds, conditions and templates from {Path(header_path).name}. Area from the SIZE of the "
+            f"cell in the kit's LEF.")
 
 
-def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsense liberty"):
+def unbuilt_row(cell, corner, pending=PENDING):
+    """The row of signoff/pending that lists a flip-flop's setup and hold at a corner as not built, or None."""
+    if not Path(pending).is_file():
+        return None
+    keys = {key for key, _ in read_rows(pending)}
+    return next((key for key in (f"unbuilt:3:constraints:{cell}", f"unbuilt:3:constraints:{cell}/{corner}")
+                 if key in keys), None)
+
+
+def _constraint_record(build, corner, cell, arcs_entry, pending=PENDING):
+    """build/constraints/CORNER/CELL.json of a flip-flop, and None for a cell of another kind, which has
+    none yet. A missing record of a flip-flop is allowed only where signoff/pending lists it as unbuilt,
+    and the file is then written without setup and hold."""
+    if arcs_entry.get("kind") != "flip-flop":
+        return None, None
+    path = build / "constraints" / corner / f"{cell}.json"
+    if not path.is_file():
+        row = unbuilt_row(cell, corner, pending)
+        if row is None:
+            raise WriterError(f"{path}: missing; run ifsense constraints first")
+        print(f"note: {cell} at {corner} is written without setup and hold, as {row} of signoff/pending lists")
+        return None, row
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WriterError(f"{path}: not JSON ({error})") from None
+    if not isinstance(record, dict):
+        raise WriterError(f"{path}: not a constraint record")
+    check_record(cell, corner, record)
+    return record, None
+
+
+def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsense liberty", pending=PENDING):
     """Write build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables."""
     corner = kit.corner(corner_name)
     header_path = kit.shipped_liberty(corner)
@@ -195,12 +360,14 @@ def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsen
                 raise WriterError(f"{path}: missing; run ifsense discover and ifsense characterise first")
         arcs_entry = json.loads(arcs_path.read_text())
         tables_entry = json.loads(tables_path.read_text())
+        constraints_entry, unbuilt = _constraint_record(build, corner.name, cell, arcs_entry, pending)
         area = kit.cell_area(cell)
         for criterion in criteria:
             if criterion not in CRITERIA:
                 raise WriterError(f"unknown criterion {criterion!r}; the criteria are {', '.join(CRITERIA)}")
             text = cell_library(criterion, corner.name, header, arcs_entry, tables_entry, area,
-                                comment(command, criterion, tables_entry, header_path))
+                                comment(command, criterion, tables_entry, header_path, constraints_entry),
+                                constraints_entry, unbuilt)
             out = output(build, criterion, corner.name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)

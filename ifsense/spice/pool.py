@@ -44,8 +44,12 @@ def _task(label, text, build):
     return label, result, None, hit
 
 
-def run_decks(decks, jobs=None, desc="decks", build=BUILD):
-    """Run (label, text) pairs on a pool; raise after all ran if any failed."""
+def run_decks(decks, jobs=None, desc="decks", build=BUILD, keep_going=False):
+    """Run (label, text) pairs on a pool; raise after all ran if any failed.
+
+    With keep_going the failures are returned beside the results, as (label, message) pairs, for a
+    caller that runs a failed deck again in another form.
+    """
     decks = list(decks)
     jobs = jobs or os.cpu_count() or 1
     runs = Path(build) / "runs"
@@ -64,6 +68,8 @@ def run_decks(decks, jobs=None, desc="decks", build=BUILD):
                 failures.append((label, error))
             bar.set_postfix(done=len(results), cached=cached, failed=len(failures), refresh=False)
             bar.update()
+    if keep_going:
+        return results, sorted(failures)
     if failures:
         raise DecksFailed(sorted(failures))
     return results

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -131,7 +132,7 @@ def read_table(path):
 
 
 def run(text, folder):
-    """Run one deck in a run folder and return its figures and tables."""
+    """Run one deck in a run folder and return its figures, its tables and ngspice's CPU seconds."""
     declared = declarations(text)
     if shutil.which("ngspice") is None:
         raise NgspiceMissing("ngspice is not on PATH; install ngspice 45 or put it on PATH")
@@ -139,9 +140,12 @@ def run(text, folder):
     prepare_folder(folder)
     (folder / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     if done.returncode != 0:
@@ -149,4 +153,4 @@ def run(text, folder):
         raise RunError(f"{folder / 'deck.sp'}: ngspice exited with {done.returncode}: {tail}")
     figures = check_log(log, declared, deck=str(folder / "deck.sp"))
     tables = {name: read_table(folder / name) for name in declared.tables}
-    return {"figures": figures, "tables": tables}
+    return {"figures": figures, "tables": tables, "cpu": cpu}

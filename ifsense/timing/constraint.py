@@ -1,5 +1,6 @@
 # Setup and hold search decks of the flip-flops
 
+import math
 from dataclasses import dataclass
 
 from ifsense import kit
@@ -10,11 +11,11 @@ from ifsense.timing import delay, search
 from ifsense.timing.stimulus import walk
 
 SCAN = 16
-SEEDED_SCAN = 6
-SEED_MARGIN = 40e-12
-SEED_RAMP_SHARE = 0.3
+SEED_WINDOW = 4e-12
+PLANE_FLOOR = 1e-12
 WINDOW = 0.3e-9
 SETTLE = 2e-9
+LEAD = 0.5e-9
 PUSHOUT = 0.10
 RAIL_SHARE = 0.1
 UNSET = -1
@@ -69,9 +70,11 @@ def searches(found, facts, description, arc, port):
     return out
 
 
-def trial_names(steps, scan=SCAN):
-    return ["r", *[f"s{number}" for number in range(scan)],
-            *[f"{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA for step in range(steps)]]
+def trial_names(scan, steps):
+    """Trial names of a deck: the reference, the scan or else the anchor, and the bisection steps of each
+    criterion."""
+    return ["r", *([f"s{number}" for number in range(scan)] if scan else ["a"]),
+            *[f"{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA for step in range(steps[criterion])]]
 
 
 @dataclass(frozen=True)
@@ -79,53 +82,112 @@ class Timing:
     sources: list
     clock: float
     end: float
-    scan: list
-    steps: int
     width: float
 
 
-def seeded_scan(boundaries, clock_ramp_change):
-    """A short scan around a neighbouring point's validated boundaries (greatest failing, least passing).
+def _steps(span):
+    """Bisection steps that narrow a span of lattice steps (a power of two) to one step."""
+    return max(0, math.ceil(math.log2(span))) if span > 1 else 0
 
-    boundaries holds the boundaries of both criteria at the neighbour, and at the point before it
-    where one is done, whose trend moves the scan. The scan reaches SEED_MARGIN plus a share of the
-    change of the clock's full ramp beyond them on either side.
+
+def full_scan(width):
+    """Every multiple of the scan spacing between -width and width, at most SCAN of them.
+
+    The spacing is the least power of two of lattice steps that keeps the count within SCAN. An
+    offset past width would move the pin's edge into the preload, so the scan stays inside.
     """
-    latest = boundaries[-1]
-    low = min(edge for pair in latest.values() for edge in pair)
-    high = max(edge for pair in latest.values() for edge in pair)
-    margin = SEED_MARGIN + SEED_RAMP_SHARE * abs(clock_ramp_change)
-    if len(boundaries) > 1:
-        trend = [latest[name][0] - boundaries[-2][name][0] for name in latest]
-        low += min(0.0, *trend)
-        high += max(0.0, *trend)
-        margin = SEED_MARGIN + max(abs(value) for value in trend) / 2
-    low, high = low - margin, high + margin
-    return [low + (high - low) * number / (SEEDED_SCAN - 1) for number in range(SEEDED_SCAN)]
+    span = 2 * width / search.RESOLUTION
+    spacing = 2 ** _steps(span / (SCAN - 1))
+    first = math.ceil(-width / search.RESOLUTION / spacing)
+    last = math.floor(width / search.RESOLUTION / spacing)
+    return [spacing * number for number in range(first, last + 1)], _steps(spacing)
 
 
-def stimulus(found, corner, header, point, constrained_slew, related_slew, scan=None):
-    """Sources of a trial: the preload, then the pin's edge at the offset parameter and the clock edge."""
+def window(predicted, uncertainty):
+    """A seeded window on the lattice: a power of two of lattice steps, at least SEED_WINDOW wide,
+    that holds the predicted boundary with the uncertainty on either side."""
+    low = math.floor((predicted - uncertainty) / search.RESOLUTION)
+    high = math.ceil((predicted + uncertainty) / search.RESOLUTION)
+    span = 2 ** _steps(max(SEED_WINDOW / search.RESOLUTION, high - low))
+    low -= (span - (high - low)) // 2
+    return (low, low + span), _steps(span)
+
+
+def predict(done, i, j, index_1, index_2):
+    """Predicted boundaries of grid point (i, j) from the validated boundaries of points done before it.
+
+    done maps (i, j) to {criterion: (greatest failing, least passing)}. A point with its three
+    neighbours (i-1, j), (i, j-1) and (i-1, j-1) done takes the bilinear extension of them. Its
+    uncertainty is twice the largest gap to the extensions that also follow the change of the step
+    along a row or a column from the row or column before, plus PLANE_FLOOR, or a quarter of the
+    larger step between the neighbours where neither can be made. A point on the first row or column
+    takes the straight-line extension of the two before it on its axis, with half the change that the
+    extension added as the uncertainty. Returns None where no prediction can be made, and the point
+    is then searched with the full scan.
+    """
+    out = {}
+    for criterion in search.CRITERIA:
+        value = {key: bounds[criterion][0] for key, bounds in done.items()}
+        if (i - 1, j) in value and (i, j - 1) in value and (i - 1, j - 1) in value:
+            row = value[(i, j - 1)] - value[(i - 1, j - 1)]
+            guess = value[(i - 1, j)] + row
+            bent = []
+            if all(key in value for key in ((i - 2, j), (i - 2, j - 1))):
+                steps = [value[(i - 1, j)] - value[(i - 1, j - 1)], value[(i - 2, j)] - value[(i - 2, j - 1)]]
+                bent.append(value[(i, j - 1)] + _line([index_1[i - 1], index_1[i - 2]], steps, index_1[i]))
+            if all(key in value for key in ((i, j - 2), (i - 1, j - 2))):
+                steps = [row, value[(i, j - 2)] - value[(i - 1, j - 2)]]
+                bent.append(value[(i - 1, j)] + _line([index_2[j - 1], index_2[j - 2]], steps, index_2[j]))
+            if bent:
+                uncertainty = 2 * max(abs(guess - other) for other in bent) + PLANE_FLOOR
+            else:
+                uncertainty = max(abs(row), abs(value[(i - 1, j)] - value[(i - 1, j - 1)])) / 4
+        elif i >= 2 and all((i - back, j) in value for back in (1, 2)):
+            slope = (value[(i - 1, j)] - value[(i - 2, j)]) / (index_1[i - 1] - index_1[i - 2])
+            change = slope * (index_1[i] - index_1[i - 1])
+            guess, uncertainty = value[(i - 1, j)] + change, abs(change) / 2
+        elif j >= 2 and all((i, j - back) in value for back in (1, 2)):
+            slope = (value[(i, j - 1)] - value[(i, j - 2)]) / (index_2[j - 1] - index_2[j - 2])
+            change = slope * (index_2[j] - index_2[j - 1])
+            guess, uncertainty = value[(i, j - 1)] + change, abs(change) / 2
+        else:
+            return None
+        out[criterion] = (guess, uncertainty)
+    return out
+
+
+def _line(points, values, value):
+    """The straight line through two points, at value."""
+    (first, second), (low, high) = points, values
+    return low + (high - low) * (value - first) / (second - first)
+
+
+def stimulus(found, corner, header, point, constrained_slew, related_slew, least=None):
+    """Sources of a trial: the preload, then the pin's edge at the offset parameter and the clock edge.
+
+    The reference trial sits at an offset of width, WINDOW plus half of both full ramps, where the two
+    edges lie WINDOW apart. The other
+    trials reach down to the offset least (-width where it is not given). A setup deck ends SETTLE
+    after its last edge. Every other time is the same in every deck of a point, because a hold
+    boundary moved by up to 2.5 ps when the clock edge was placed earlier in the transient.
+    """
     circuit = found.circuit
     vdd = corner.vdd
     pin_ramp = delay.full_ramp(constrained_slew, header, point.edge)
     clock_ramp = delay.full_ramp(related_slew, header, "rise")
-    width = WINDOW + pin_ramp + clock_ramp
-    full = [-width + 2 * width * number / (SCAN - 1) for number in range(SCAN)]
-    if scan is None:
-        scan = full
-    elif min(scan) < full[0] or max(scan) > full[-1]:
-        scan = [min(max(offset, full[0]), full[-1]) for offset in scan]
-    steps = 0
-    while (scan[1] - scan[0]) / 2 ** steps > search.RESOLUTION:
-        steps += 1
+    width = WINDOW + pin_ramp / 2 + clock_ramp / 2
+    least = -width if least is None else max(-width, least)
 
     # preload with one vector a step, then the pin's edge at the offset and the clock edge
     vectors = list(point.vectors)
     corners, current = delay.preload(vectors)
     points = {name: [(time, f"{level * vdd:g}") for time, level in series] for name, series in corners.items()}
     loaded = (len(vectors) - 1) * delay.VECTOR_STEP + delay.SET_RAMP
-    clock = loaded + 0.5e-9 + width + pin_ramp / 2 + clock_ramp / 2
+    clock = loaded + LEAD + width + pin_ramp / 2 + clock_ramp / 2
+    if point.kind == "setup":
+        end = clock + max(clock_ramp / 2, -least + pin_ramp / 2) + SETTLE
+    else:
+        end = clock + width + pin_ramp + SETTLE
     old = current[point.pin]
     sign = "-" if point.kind == "setup" else "+"
     points[point.pin] += [(f"{{{clock:.9g} {sign} offset - {pin_ramp / 2:.9g}}}", f"{old * vdd:g}"),
@@ -138,7 +200,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, scan=
             raise ConstraintError(f"{found.cell}: the sequence never sets {name}")
         text = " ".join(f"{time if isinstance(time, str) else f'{time:.9g}'} {value}" for time, value in points[name])
         sources.append({"pin": name, "pwl": text})
-    return Timing(sources, clock, clock + width + pin_ramp + SETTLE, scan, steps, width)
+    return Timing(sources, clock, end, width)
 
 
 def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing):
@@ -154,17 +216,52 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
     )
 
 
-def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, scan=None):
-    """A search deck: a reference trial, a fixed scan and a fixed-count bisection for each criterion."""
-    timing = stimulus(found, corner, header, point, constrained_slew, related_slew, scan)
+@dataclass(frozen=True)
+class Plan:
+    timing: Timing
+    scan: list
+    windows: dict
+    steps: dict
+    anchor: int = None
+
+
+def plan(found, corner, header, point, constrained_slew, related_slew, seeds=None):
+    """The trials of a search: without seeds a fixed scan, with seeds (a mapping of each criterion to
+    its predicted boundary and uncertainty in seconds) a window for each criterion and an anchor
+    trial WINDOW below the lowest window, and the transient that they need. The anchor must fail, so
+    the log of a seeded search is checked for monotone outcomes from there to the reference trial."""
+    width = stimulus(found, corner, header, point, constrained_slew, related_slew).width
+    if seeds is None:
+        scan, step = full_scan(width)
+        return Plan(stimulus(found, corner, header, point, constrained_slew, related_slew), scan, {},
+                    {criterion: step for criterion in search.CRITERIA})
+    windows, steps = {}, {}
+    for criterion in search.CRITERIA:
+        windows[criterion], steps[criterion] = window(*seeds[criterion])
+    anchor = max(min(low for low, _ in windows.values()) - round(WINDOW / search.RESOLUTION),
+                 math.ceil(-width / search.RESOLUTION))
+    timing = stimulus(found, corner, header, point, constrained_slew, related_slew, anchor * search.RESOLUTION)
+    return Plan(timing, [], windows, steps, anchor)
+
+
+def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None):
+    """A search deck: a reference trial, then a fixed-count bisection for each criterion.
+
+    Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
+    from its window. Returns the deck and the bisection steps of each criterion.
+    """
+    planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds)
+    timing = planned.timing
     vdd = corner.vdd
     settled = (f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}")
     text = deck.render(
         "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
-        trials=trial_names(timing.steps, len(timing.scan)), far=f"{timing.width:.9g}", settled=settled, limit=f"{1 + PUSHOUT:g}",
-        unset=UNSET, scan=[f"{offset:.9g}" for offset in timing.scan], steps=timing.steps, prefixes=search.PREFIXES,
+        trials=trial_names(len(planned.scan), planned.steps), far=round(timing.width / search.RESOLUTION),
+        quantum=f"{search.RESOLUTION:.9g}", settled=settled, limit=f"{1 + PUSHOUT:g}", unset=UNSET,
+        scan=planned.scan, windows=planned.windows, anchor=planned.anchor, steps=planned.steps,
+        criteria=search.CRITERIA, prefixes=search.PREFIXES,
     )
-    return text, timing.steps
+    return text, planned.steps
 
 
 def render_trial(found, netlist, corner, header, point, constrained_slew, related_slew, load, offset):

@@ -5,9 +5,10 @@ import re
 
 CRITERIA = ("passfail", "pushout")
 PREFIXES = {"passfail": "f", "pushout": "o"}
+# Offsets are printed as counts of this lattice step, which is also the final bracket width
 RESOLUTION = 0.25e-12
 FIELDS = ("offset", "passfail", "pushout", "delay", "low", "high")
-TRIAL = re.compile(r"^(r|s\d+|[fo]\d+)$")
+TRIAL = re.compile(r"^(r|a|s\d+|[fo]\d+)$")
 
 
 class SearchError(Exception):
@@ -30,6 +31,9 @@ def trial_log(figures, where):
                 raise SearchError(f"{where}: trial {name} has outcome {trial[criterion]} under {criterion}")
         if not all(math.isfinite(value) for value in trial.values()):
             raise SearchError(f"{where}: trial {name} holds a value that is not finite")
+        if trial["offset"] != round(trial["offset"]):
+            raise SearchError(f"{where}: trial {name} has offset {trial['offset']}, not a whole count of lattice steps")
+        trial["offset"] = round(trial["offset"]) * RESOLUTION
         trials.append({"name": name, **trial})
     if not trials:
         raise SearchError(f"{where}: the log holds no trial")

@@ -1,0 +1,244 @@
+# Tests of the constraint search bench's own decisions
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from ifsense.timing import constraint, search
+
+BENCH_PATH = Path(__file__).resolve().parents[1] / "benches" / "constraint_search.py"
+WIDTH = 0.362e-9
+REFERENCE = "1.46559E-10"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("constraint_search", BENCH_PATH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+class Synthetic:
+    """Outcomes that pass from a lattice count on, one count for each criterion."""
+
+    def __init__(self, boundaries):
+        self.boundaries = boundaries
+        self.log = []
+
+    def __call__(self, batch, reference):
+        out = []
+        for name, count in batch:
+            trial = {"name": name, "offset": round(count) * search.RESOLUTION, "delay": 1e-10, "low": 0.0,
+                     "high": 1.2, "printed": REFERENCE}
+            for criterion, boundary in self.boundaries.items():
+                trial[criterion] = 1.0 if count >= boundary else 0.0
+            self.log.append((name, count, reference))
+            out.append(trial)
+        return out
+
+
+def run(boundaries):
+    scan, step = constraint.full_scan(WIDTH)
+    steps = {criterion: step for criterion in search.CRITERIA}
+    judge = Synthetic(boundaries)
+    found = bench.decide(round(WIDTH / search.RESOLUTION), scan, steps, judge)
+    return scan, steps, judge, found
+
+
+def trials_of(judge):
+    return [{"name": name, "offset": round(count) * search.RESOLUTION,
+             **{criterion: 1.0 if count >= boundary else 0.0 for criterion, boundary in judge.boundaries.items()}}
+            for name, count, _ in judge.log]
+
+
+def test_the_scan_spans_the_window_in_a_power_of_two_spacing():
+    scan, step = constraint.full_scan(WIDTH)
+    print(f"scan {scan[0]} to {scan[-1]} steps, {step} bisection steps")
+    spacing = scan[1] - scan[0]
+    assert spacing == 2 ** step
+    assert -WIDTH <= scan[0] * search.RESOLUTION < -WIDTH + spacing * search.RESOLUTION
+    assert WIDTH - spacing * search.RESOLUTION < scan[-1] * search.RESOLUTION <= WIDTH
+
+
+@pytest.mark.parametrize("place", ["above the first", "on a scan offset", "just below a scan offset",
+                                   "on the last", "one above the last but one"])
+def test_the_trials_one_by_one_close_on_the_boundary_of_both_criteria(place):
+    scan, _ = constraint.full_scan(WIDTH)
+    passfail = {"above the first": scan[0] + 1, "on a scan offset": scan[5], "just below a scan offset": scan[7] - 1,
+                "on the last": scan[-1], "one above the last but one": scan[-2] + 1}[place]
+    boundaries = {"passfail": passfail, "pushout": passfail + 131}
+    if boundaries["pushout"] > scan[-1]:
+        boundaries["pushout"] = scan[-1]
+    scan, steps, judge, found = run(boundaries)
+    print(f"{place}: boundaries {boundaries}, brackets {found}")
+
+    # same trials as the search deck, each on the lattice and judged against the printed reference
+    names = [name for name, _, _ in judge.log]
+    assert sorted(names) == sorted(constraint.trial_names(len(scan), steps))
+    assert [reference for _, _, reference in judge.log] == ["1"] + [REFERENCE] * (len(names) - 1)
+    assert all(count == round(count) for _, count, _ in judge.log)
+
+    # closed on the boundary, and the log agrees
+    trials = trials_of(judge)
+    for criterion, boundary in boundaries.items():
+        assert found[criterion] == (boundary - 1, boundary)
+        greatest, least = search.boundary(trials, criterion, place)
+        assert (greatest, least) == ((boundary - 1) * search.RESOLUTION, boundary * search.RESOLUTION)
+
+
+def test_a_boundary_past_the_scan_leaves_the_bracket_open():
+    scan, _ = constraint.full_scan(WIDTH)
+    _, _, judge, found = run({"passfail": scan[-1] + 1, "pushout": scan[-1] + 1})
+    print(f"brackets {found}")
+    assert found["passfail"] == (scan[-1] - 1, scan[-1])
+    with pytest.raises(search.SearchError, match="not closed"):
+        search.boundary(trials_of(judge), "passfail", "past the scan")
+
+
+def test_a_boundary_below_the_scan_leaves_the_brackets_unset():
+    scan, _ = constraint.full_scan(WIDTH)
+    _, _, judge, found = run({"passfail": scan[0], "pushout": scan[0]})
+    print(f"brackets {found}")
+    assert found == {criterion: (constraint.UNSET, constraint.UNSET) for criterion in search.CRITERIA}
+    with pytest.raises(search.SearchError, match="not closed"):
+        search.boundary(trials_of(judge), "pushout", "below the scan")
+
+
+def log(passfail, pushout):
+    """A closed log with the given boundaries in lattice counts."""
+    counts = sorted({passfail - 1, passfail, pushout - 1, pushout, passfail - 40, pushout + 40})
+    return [{"name": f"s{number}", "offset": count * search.RESOLUTION, "passfail": float(count >= passfail),
+             "pushout": float(count >= pushout)} for number, count in enumerate(counts)]
+
+
+def test_equal_brackets_pass_and_name_no_difference():
+    brackets, differ = bench.compare(log(300, 400), log(300, 400))
+    print(brackets)
+    assert brackets["passfail"] == (299 * search.RESOLUTION, 300 * search.RESOLUTION)
+    assert differ == []
+
+
+@pytest.mark.parametrize("one, other", [((300, 400), (301, 400)), ((301, 400), (300, 400)),
+                                        ((300, 400), (300, 399)), ((300, 399), (300, 400))])
+def test_brackets_one_lattice_step_apart_stop_the_bench(one, other):
+    with pytest.raises(bench.BenchError, match="brackets differ"):
+        bench.compare(log(*one), log(*other))
+
+
+def test_a_trial_at_another_offset_or_under_another_name_is_named():
+    one, other = log(300, 400), log(300, 400)
+    other[0] = {**other[0], "offset": other[0]["offset"] - 10 * search.RESOLUTION}
+    other[-1] = {**other[-1], "name": "s99"}
+    _, differ = bench.compare(one, other)
+    assert differ == [one[0]["name"], one[-1]["name"], "s99"]
+
+
+def test_an_open_bracket_in_either_way_fails():
+    closed, open_ = log(300, 400), [trial for trial in log(300, 400) if trial["passfail"] == 0.0]
+    for first, second in ((closed, open_), (open_, closed)):
+        with pytest.raises(search.SearchError, match="not closed"):
+            bench.compare(first, second)
+
+
+def test_a_figure_printed_twice_or_never_fails():
+    text = f"r_offset = 1448\nr_delay = {REFERENCE}\n"
+    assert bench.printed(text, "r_delay") == REFERENCE
+    with pytest.raises(bench.BenchError, match="2 times"):
+        bench.printed(text + f"r_delay = {REFERENCE}\n", "r_delay")
+    with pytest.raises(bench.BenchError, match="0 times"):
+        bench.printed(text, "s0_delay")
+
+
+class Recorded:
+    """Stands in for the runner, whose deck text is the trial name here, and logs the given figures."""
+
+    def __init__(self, figures):
+        self.figures = figures
+
+    def __call__(self, text, folder):
+        figures = self.figures[text]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+        return {"figures": {key: float(value) for key, value in figures.items()}, "tables": {}, "cpu": 0.5}
+
+
+def trial_figures(name, count, passfail=1, pushout=1):
+    return {f"{name}_offset": str(count), f"{name}_passfail": str(passfail), f"{name}_pushout": str(pushout),
+            f"{name}_delay": REFERENCE, f"{name}_low": "0", f"{name}_high": "1.2"}
+
+
+@pytest.fixture
+def recorded(monkeypatch, tmp_path):
+    def make(figures):
+        monkeypatch.setattr(bench.deck, "render", lambda template, **values: values["label"])
+        monkeypatch.setattr(bench.runner, "run", Recorded(figures))
+        return bench.Trials({}, tmp_path)
+    return make
+
+
+def test_the_trials_keep_figures_cpu_and_the_printed_delay(recorded):
+    trials = recorded({"r": trial_figures("r", 1448), "s0": trial_figures("s0", -1536, 0, 0)})
+    (first,) = trials([("r", 1448)], "1")
+    (second,) = trials([("s0", -1536)], first["printed"])
+    assert first["printed"] == REFERENCE and second["passfail"] == 0.0
+    assert trials.starts == 2 and trials.cpu == 1.0 and len(trials.figures) == 12
+
+
+def test_a_trial_printed_at_another_offset_fails(recorded):
+    trials = recorded({"s0": trial_figures("s0", -1535)})
+    with pytest.raises(bench.BenchError, match="printed itself"):
+        trials([("s0", -1536)], "1")
+
+
+def test_a_trial_with_a_missing_or_garbled_figure_fails(recorded):
+    missing = trial_figures("s0", -1536)
+    del missing["s0_pushout"]
+    garbled = trial_figures("s1", -1280, passfail=0.5)
+    trials = recorded({"s0": missing, "s1": garbled})
+    with pytest.raises(search.SearchError, match="has no s0_pushout"):
+        trials([("s0", -1536)], "1")
+    with pytest.raises(search.SearchError, match="outcome 0.5"):
+        trials([("s1", -1280)], "1")
+
+
+def test_a_trial_run_twice_fails(recorded):
+    trials = recorded({"s0": trial_figures("s0", -1536)})
+    trials([("s0", -1536)], "1")
+    with pytest.raises(bench.BenchError, match="ran twice"):
+        trials([("s0", -1536)], "1")
+
+
+def test_a_single_trial_deck_holds_the_search_decks_own_trial_text():
+    from ifsense import kit
+    from ifsense.arcs import discover
+    from ifsense.liberty import header as headers
+    from ifsense.netlist import spice
+    from ifsense.spice import deck
+
+    # set up the setup search of the kit's flip-flop
+    cell = "sg13g2_dfrbpq_1"
+    corner = kit.corner("tt")
+    header = headers.read(kit.shipped_liberty(corner))
+    path = kit.cell_netlist()
+    found, _, facts = discover.analyse(spice.read(path)[cell], path)
+    description, arcs, _ = discover.timing(found, facts)
+    setup = next(arc for arc in arcs if arc["timing_type"] == "setup_rising")
+    point = constraint.searches(found, facts, description, setup, "Q")[0]
+    netlist = spice.subckt_text(path, cell)
+    text, steps = constraint.render(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
+    values = bench.search_values(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
+    assert deck.render("constraint.sp", **values) == text and values["steps"] == steps
+
+    # the circuit and the trial are the search deck's, word for word
+    single = deck.render(bench.SINGLE, **values, label="f3", lattice="368", reference=REFERENCE)
+    circuit, _, control = single.partition(".control\n")
+    body = control.split("set n_now = 368\n", 1)[1].removesuffix(".endc\n.end\n").strip("\n")
+    print(f"{len(body.splitlines())} trial lines")
+    assert body.startswith("alterparam lattice = $n_now") and 'echo "f3_high = $&q_high"' in body
+    assert body in text
+    assert circuit.split("*@ may_fail: t_last\n", 1)[1].split(".lib ", 1)[1] in text
+    assert f'set reference = "{REFERENCE}"' in control

@@ -2,7 +2,7 @@
 
 ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
 
-Built today: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, with the fit of the handout's piecewise drain-current model; the discovery of each cell's stages, storage loops, pin roles, state group, functions and timing arcs from its transistors, confirmed in ngspice; and the delay, slew and pin capacitance tables of every delay arc, written as Liberty for each cell, corner and criterion and signed off. Setup and hold tables and the drift study are listed in signoff/pending until they land, so the two criteria hold the same tables for now.
+Built today: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, with the fit of the handout's piecewise drain-current model; the discovery of each cell's stages, storage loops, pin roles, state group, functions and timing arcs from its transistors, confirmed in ngspice; the delay, slew and pin capacitance tables of every delay arc, written as Liberty for each cell, corner and criterion and signed off; and the refined setup and hold tables of sg13g2_dfrbpq_1 under both criteria at every corner and of sg13g2_dfrbp_2 at tt, with the unseen-point gate. The other setup and hold tables and the drift study are listed in signoff/pending until they land, and where a file has no setup and hold its two Liberty variants hold the same tables.
 
 ## Set-up and use
 
@@ -22,13 +22,15 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
-| `ifsense constraints [CELL ...] [--corner C] [--jobs N]` | searches setup and hold of flip-flops on the constraint grid under both criteria and writes build/constraints/CORNER/CELL.json |
-| `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables |
-| `ifsense sample [--jobs N]` | copies every file of liberty/ into build/lib and rebuilds the cells and corners of liberty/sample over the copies |
+| `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
+| `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints |
+| `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the cells and corners of liberty/sample over the copies: tables, then the setup and hold of a sampled flip-flop, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
 | `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
-| `ifsense run [--jobs N]` | devices, discovery, tables and Liberty of the five cells at every corner |
+| `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, or with --draw a score at fresh points |
+| `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file |
+| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmark and the CI cost file |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -172,30 +174,39 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-Setup and hold groups are left out of the files until they are measured, and signoff liberty notes them as left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md names the run that made them.
+The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json. A flip-flop without that record is written without them only while signoff/pending lists it as `unbuilt:3:constraints:CELL` (or CELL/CORNER), and the latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them.
 
 ## Setup and hold search
 
-`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of a flip-flop on the header's CONSTRAINT_4x4 grid (constrained-pin transition by clock transition) and writes build/constraints/CORNER/CELL.json. It covers flip-flops only, and its tables are not written into the Liberty yet.
+`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The latch and the clock gate are not searched yet.
 
-Each point is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings, and the deck's control loop runs these trials:
+Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started. The deck's control loop runs these trials:
 
 | trial | offsets |
 | --- | --- |
-| reference | the data edge far from the clock edge, which gives the reference clock-to-output delay |
-| scan | 16 offsets evenly over plus and minus (0.3 ns plus both full ramps) at the first clock transition of each row; at the later ones, 6 offsets around the validated boundaries of the points before, 40 ps beyond them plus 0.3 times the change of the clock's full ramp (or half the row's last change of the boundary) |
-| bisection | for each criterion, a fixed count of halvings between the greatest failing scan offset and the next one above it, until the bracket is 0.25 ps or less |
+| reference | the data edge far from the clock edge (0.3 ns plus both full ramps), which gives the reference clock-to-output delay |
+| scan | the first three points of a table, and a search that missed twice: up to 16 offsets a power of two of lattice steps apart, over plus and minus that far offset |
+| anchor | a seeded search: one offset 0.3 ns below its windows, which must fail under both criteria |
+| bisection | for each criterion, a fixed count of halvings of the bracket from the scan, or of a window around the predicted boundary, down to one lattice step |
 
 | criterion | a trial passes when |
 | --- | --- |
-| pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window (the next active edge), 2 ns after the latest data edge |
+| pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window, 2 ns after the latest edge |
 | pushout | pass-fail holds and the delay from the clock's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference |
 
-The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is closed (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A seeded search whose bracket does not close runs once more with the full scan. Seeds read the validated boundaries of the log (greatest failing and least passing trial) and never the written value. Refinement of the grid and the latch and clock-gate criteria are not built yet and stand on signoff/pending.
+The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept.
 
-In a run of `ifsense constraints sg13g2_dfrbpq_1 --corner tt` in a working tree based on commit adb132b, the seeded points took 23 to 27 trials and the full scans 33 to 41, and the printed values were within 1.2 ps of those of an earlier run with full scans at every point (commit adb132b).
+Seeds, windows and refinement read the validated boundaries of the log (greatest failing and least passing trial) and never the written value, so a fault in the pick changes no deck (tests/test_pick_apart.py). A grid point is seeded from the points searched before it: the bilinear extension of its three neighbours, or the straight extension of the two before it on the first row or column. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty. A window is a power of two of lattice steps, 4 ps wide at least. A seeded search whose bracket does not close runs again in a window eight times as wide, and then with the full scan.
 
-A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py).
+The grid starts from the header's CONSTRAINT_4x4 (constrained-pin transition by clock transition). Every interval midpoint on every grid line and the centre of every grid cell is then searched, and where bilinear interpolation of the table misses the direct value of either criterion by more than 5% or 2 ps, whichever is larger, the point's coordinate off the grid is added to its axis. The original points are kept and the check repeats on the new grid. A table that needs more than 16 added points on one axis stops the run. Setup and hold bend like the square root of slew near the smallest slews and cross zero, where the bound is 2 ps, so the refined grids are far denser than the delay grids (reports/constraints.md).
+
+A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps.
+
+A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck and with one ngspice process a trial, and prints the ratio of CPU time and of simulator starts.
+
+### Unseen points
+
+`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables at a corner is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL`. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
 
 ## Sign-off
 
@@ -206,15 +217,16 @@ The criterion is a variable of the configuration, and CI runs the whole sign-off
     signoff run signoff/ifsense.toml -D criterion=pass-fail
     signoff run signoff/ifsense.toml -D criterion=pushout
 
-Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run judges 15 files and the two runs judge all 30. Before that, `ifsense sample` copies every committed file of liberty/ into build/lib and rebuilds the cells and corners named in liberty/sample from scratch over the copies, on their committed grids and without the refinement checks. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
+Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run judges 15 files and the two runs judge all 30. Before that, `ifsense sample` copies every committed file of liberty/ into build/lib and rebuilds the cells and corners named in liberty/sample from scratch over the copies, on their committed grids and without the refinement checks. The setup and hold of a sampled flip-flop are searched level by level of the committed grid's refinement, each point seeded as the refinement that added it was, so each deck is the one that the characterisation ran. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
 
 | check | what it judges here |
 | --- | --- |
 | liberty, logic | OpenSTA and Yosys read each file, and each cell's transistors do what its function says |
-| arcs | each delay and slew table on and between grid points against ngspice (5% or 2 ps), and pin capacitance as charge over swing (factor 1.35) |
+| arcs | each delay and slew table on and between grid points against ngspice (5% or 2 ps), pin capacitance as charge over swing (factor 1.35), and at one grid point of each setup and hold table that the cell works at the written value and is disturbed 30% short of it |
 | reference | the median delay and slew error against the kit's tables of the corner, at most 25% |
+| goals | the median constraint error of the pushout library against the kit's tables of each corner, at most 25% (signoff/ifsense-pushout.toml) |
 | rebuilt | the rebuilt sample against liberty/ |
-| faults | the planted faults of signoff/faults-pushout.toml, in the pushout run only |
+| faults | the planted faults of signoff/ifsense-pushout.toml, in the pushout run only |
 | spec | the device figures of step 1 against the devices bench, at every corner |
 
 The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
@@ -223,10 +235,13 @@ The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion an
 | --- | --- | --- |
 | clock_polarity: the clock edge of the CLK-to-Q arc of sg13g2_dfrbpq_1 inverted after confirmation | tests/faults/clock_polarity.patch | signoff liberty, item sg13g2_dfrbpq_1/tt/senses |
 | clock_polarity_timed_paths: the same patch and build | tests/faults/clock_polarity.patch | the timed-path check on the pushout files at tt |
+| hold_least_offset: the hold pick takes the least failing offset of each log | tests/faults/hold_least_offset.patch | signoff arcs, item sg13g2_dfrbpq_1/tt/hold/CLK-D/fall |
+| constraint_unit_setup and constraint_unit_hold: setup and hold written in ps under the 1 ns unit | tests/faults/constraint_unit.patch | signoff arcs, items sg13g2_dfrbpq_1/tt/setup/CLK-D/rise and sg13g2_dfrbpq_1/tt/hold/CLK-D/rise |
+| xn6_length: L of XN6 of sg13g2_dfrbpq_1 doubled in the characteriser's netlist copy | tests/faults/xn6_length.patch | the unseen-point gate at tt, and signoff rebuilt |
 
 signoff arcs does not fail the inverted arc by value: it notes the falling-edge arc as one that no input sequence shows and passes. That limit of the tool stands on signoff/pending as miss:fault:clock-polarity. The timed-path check stands in, and it fails because OpenSTA finds no path launched by the rising clock edge of sg13g2_dfrbpq_1.
 
-A fault's build (`make fault-build CELL=sg13g2_dfrbpq_1 CORNER=tt`) rediscovers the cell and rebuilds its pushout Liberty at that corner into build/lib, and tests/test_signoff_config.py checks that the file it writes is one the pushout run reads and lies in the sample.
+A fault's build rebuilds only what its patch touches, into build/lib: `make fault-build` rediscovers the cell and rebuilds its pushout Liberty, `make fault-constraints` searches one setup or hold table again on its committed grid (the hold pick finds every deck in the sample's cache), and `make fault-liberty` writes the cell's files again from build. tests/test_signoff_config.py checks that each file a fault's build writes is one the run reads and lies in the sample.
 
 The project's own checks run in CI beside signoff:
 
@@ -235,6 +250,7 @@ The project's own checks run in CI beside signoff:
 | timed paths of tests/cases/timed_paths.v: OpenSTA arrival with the written Liberty and the project's SPEF against an ngspice transient of the same transistor path, at each corner | worst error 10% |
 | OpenSTA reads the SPEF and the SDF that it wrote for that design | no error or warning |
 | Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped |
+| unseen points: the written setup and hold tables against direct searches on the kit's netlist at the slew pairs of tests/cases/unseen_points.toml | worst error 5% or 2 ps, whichever is larger, for every arc class |
 
 signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is, or if an unbuilt row names a gate whose part exists.
 

@@ -17,11 +17,14 @@ Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of corner
 
 ## Liberty files
 
-The `.lib` files hold arc identities (groups, functions, pins and timing groups) and no table values. They are read by the tests of the Liberty reader and of the comparison with a shipped arc list.
+liberty_header.txt is the header of a one-cell library (units, thresholds, operating conditions and one delay template) with the time unit left as %s and the library group left open, which tests/test_timing.py and tests/test_unseen.py complete with their own cells.
+
+The `.lib` files hold arc identities (groups, functions, pins and timing groups), and only constraint_tables.lib holds table values. They are read by the tests of the Liberty reader and of the comparison with a shipped arc list.
 
 | file | library | what it holds |
 | --- | --- | --- |
 | identities.lib | ifsense_identities | A flip-flop with clear, preset and clear_preset_var1/var2 (one quoted, one bare), a latch, and a clock gate in the kit's statetable form with an internal pin and a state_function. One timing group names two related pins and some lack timing_type or timing_sense, to cover the Liberty defaults. |
+| constraint_tables.lib | ifsense_constraint_tables | Setup and hold groups of made-up values for the constraint table reader. D has a setup group on the template grid, a setup group when "!SE & SI" with its own 3 by 2 index and no fall_constraint, and two identical hold groups. SE and SI hold the broken tables: garbled values, a nan, an extra row, an extra column, no values and an unknown template. |
 | dff_reset_in_data.lib | dff_reset_in_data_arcs | The arc list of dff_reset_in_data with two planted differences: the clear arc of Q from RESET_B is negative_unate where the cell is positive_unate, and the hold_rising arc of D is missing. `ifsense discover --compare` must print both and exit non-zero. |
 
 ## Designs
@@ -41,6 +44,14 @@ These files are read by the timed-path check in ifsense/checks/paths.py and by t
 | timed_paths.v | timed_paths | The five kit cells with their paths: sg13g2_dfrbpq_1 CLK to Q into D of sg13g2_dfrbp_2, D to Q of sg13g2_dlhrq_1 with GATE held high by a port, clear from the clear_b port to Q of sg13g2_dfrbp_2, and sg13g2_slgcp_1 CLK to GCLK clocking sg13g2_sdfbbp_1 with the enable held high. The paths are listed in PATHS of ifsense/checks/paths.py. |
 | sdf_buffer.v | sdf_buffer | One instance of sdf_buffer_cell between the ports a and y. |
 | sdf_buffer.lib | ifsense_sdf_buffer | The buffer sdf_buffer_cell with 3 by 3 delay and transition tables of made-up values, in which every cell_rise value is 37% to 47% above the cell_fall value beside it. The SDF test compares the IOPATH that OpenSTA writes with these tables at 0.15 ns and 0.02 pF. |
+
+## Unseen points
+
+unseen_points.toml is read by the unseen-point check in ifsense/checks/unseen.py and by tests/test_unseen.py. It is written by unseen_points.py from build/arcs and the CONSTRAINT_4x4 grid of the kit's Liberty at each corner, so you run the script again instead of editing the list. Every point lies off the midpoints, quarters and eighths of every grid interval, which are the lines that the refinement of the written tables adds.
+
+| file | what it holds |
+| --- | --- |
+| unseen_points.toml | The 20 setup and hold arc classes of the three flip-flops (cell, constrained pin, timing type, when and edge), each with two slew pairs (ns) at every corner: one between 0.8 and 0.95 of the last interval of both axes, and one between 0.3 and 0.7 of the first interval of both axes, where setup and hold bend most. |
 
 ## Reset of dff_reset_buffered
 
