@@ -121,10 +121,11 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
     lines.append("")
 
     lines += ["## Cost of the search", "",
-              "A search is one deck: a reference trial with the data far from the clock edge, then for each criterion "
-              "either a fixed scan and a bisection (the first three points of a table and any search whose window "
-              "missed twice) or a bisection of a window around the boundary predicted from the points already "
-              "searched. Trials per CPU second and CPU minutes are measured on the ngspice processes of the run.", ""]
+              "A search is one deck: a reference trial with the data far from the clock edge, then either a fixed "
+              "scan and a bisection for each criterion (the first three points of a table and any search whose "
+              "window missed twice), or an anchor trial 0.3 ns below the windows and a bisection of a window around "
+              "the boundary predicted from the points already searched for each criterion. Trials per CPU second "
+              "and CPU minutes are measured on the ngspice processes of the run.", ""]
     lines += cost_lines(records)
     if bench:
         data = _load(bench, "benchmark result")

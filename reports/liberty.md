@@ -2,14 +2,14 @@
 
 This report is written by `ifsense report` from build/tables, the signoff reports of both criteria, the timed-path results and the CI cost file. Rerun that command to renew it.
 
-The tables come from the runs of ifsense characterise and ifsense liberty at tt, ff and ss on 2026-12-20 (19:38 to 21:07 UTC, 8 cores) on a working tree based on commit 1acb3ad, which the files name 1acb3adcff1d-dirty; commit ca8afa2 holds them as liberty/. The signoff figures come from the CI run of make test on a clean clone of commit ca8afa2 with an empty HOME (.ci/run, 2026-12-20), which ended SIGNOFF PASS for both criteria.
+The tables come from the runs of ifsense characterise and ifsense liberty at tt, ff and ss on 2026-12-20 (19:38 to 21:07 UTC, 8 cores) on a working tree based on commit 1acb3ad, which the files name 1acb3adcff1d-dirty, with the setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 added at commit ecfe79a (reports/constraints.md). The signoff figures come from the CI run of make test on a clean clone of commit ecfe79a with an empty HOME (.ci/run, 2026-12-21), whose pass-fail run ended SIGNOFF PASS and whose pushout run failed only its faults check (the XN6 entry named two checks and one constraint-unit entry named the setup storing 1, both mended in the next commit).
 
 ### tt
 
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 | 8 (4) | 6 | 332 | 3, 2 | 43 of 43, 43 of 43 |
-| sg13g2_dfrbpq_1 | 4 (2) | 3 | 147 | 0, 0 | 23 of 23, 23 of 23 |
+| sg13g2_dfrbp_2 | 10 (4) | 6 | 332 | 3, 2 | 47 of 47, 47 of 47 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
 | sg13g2_dlhrq_1 | 5 (2) | 5 | 277 | 2, 2 | 31 of 31, 31 of 31 |
 | sg13g2_sdfbbp_1 | 12 (6) | 8 | 465 | 5, 4 | 62 of 62, 62 of 62 |
 | sg13g2_slgcp_1 | 1 (0) | 2 | 98 | 0, 0 | 11 of 11, 11 of 11 |
@@ -37,7 +37,7 @@ Worst timed-path error at tt: 1.70% (bound 10%).
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
 | sg13g2_dfrbp_2 | 8 (4) | 6 | 317 | 2, 1 | 43 of 43, 43 of 43 |
-| sg13g2_dfrbpq_1 | 4 (2) | 3 | 147 | 0, 0 | 23 of 23, 23 of 23 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
 | sg13g2_dlhrq_1 | 5 (2) | 5 | 252 | 0, 1 | 31 of 31, 31 of 31 |
 | sg13g2_sdfbbp_1 | 13 (7) | 8 | 457 | 5, 3 | 66 of 66, 66 of 66 |
 | sg13g2_slgcp_1 | 1 (0) | 2 | 98 | 0, 0 | 11 of 11, 11 of 11 |
@@ -65,7 +65,7 @@ Worst timed-path error at ss: 2.01% (bound 10%).
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
 | sg13g2_dfrbp_2 | 8 (4) | 6 | 301 | 0, 1 | 43 of 43, 43 of 43 |
-| sg13g2_dfrbpq_1 | 4 (2) | 3 | 147 | 0, 0 | 23 of 23, 23 of 23 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
 | sg13g2_dlhrq_1 | 5 (2) | 5 | 295 | 4, 2 | 31 of 31, 31 of 31 |
 | sg13g2_sdfbbp_1 | 10 (4) | 8 | 491 | 9, 3 | 54 of 54, 54 of 54 |
 | sg13g2_slgcp_1 | 1 (0) | 2 | 113 | 1, 1 | 11 of 11, 11 of 11 |
@@ -90,14 +90,17 @@ Worst timed-path error at ff: 2.05% (bound 10%).
 
 ## Cost of CI
 
-Measured in that CI run (.ci/run counted 37.5 core-minutes in all, on 8 cores; no run on a 2-core machine was made), as CPU minutes (user and system time of each item and its children) and wall minutes.
+Measured in the CI run of commit ecfe79a (110.5 core-minutes in all by .ci/run, on 8 cores), as CPU minutes (user and system time of each item and its children) and wall minutes.
 
 | item | CPU minutes | wall minutes |
 | --- | --- | --- |
-| unit tests | 1.2 | 0.8 |
-| devices | 1.8 | 0.7 |
+| unit tests | 2.1 | 1.7 |
+| devices | 1.9 | 0.9 |
 | discovery | 1.1 | 0.2 |
-| sample | 7.2 | 1.1 |
+| sample tables | 7.4 | 1.3 |
+| sample constraints | 61.8 | 9.1 |
+| sample liberty | 0.1 | 0.1 |
+| unseen points | 4.9 | 0.9 |
 | timed paths pass-fail tt | 0.4 | 0.4 |
 | timed paths pass-fail ss | 0.4 | 0.4 |
 | timed paths pass-fail ff | 0.4 | 0.4 |
@@ -110,21 +113,27 @@ Measured in that CI run (.ci/run counted 37.5 core-minutes in all, on 8 cores; n
 | mapping pushout tt | 0.0 | 0.0 |
 | mapping pushout ss | 0.0 | 0.0 |
 | mapping pushout ff | 0.0 | 0.0 |
+| mapping pass-fail tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
+| mapping pass-fail ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
+| mapping pass-fail ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
+| mapping pushout tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
+| mapping pushout ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
+| mapping pushout ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
 | pending | 0.0 | 0.0 |
-| signoff pass-fail | 11.3 | 1.7 |
-| signoff pushout | 12.5 | 2.0 |
-| all items | 36.4 | 8.0 |
+| signoff pass-fail | 10.7 | 1.5 |
+| signoff pushout | 18.0 | 3.6 |
+| all items | 109.4 | 20.7 |
 
 Wall seconds of each check inside the two signoff runs, as their reports give them (the faults run in the pushout run only):
 
 | check | pass-fail | pushout |
 | --- | --- | --- |
 | lock | 0 | 0 |
-| logic | 61 | 66 |
-| liberty | 2 | 1 |
-| arcs | 103 | 90 |
-| reference | 6 | 5 |
-| spec | 6 | 29 |
-| rebuilt | 1 | 0 |
+| logic | 70 | 58 |
+| liberty | 1 | 1 |
+| arcs | 90 | 100 |
+| reference | 5 | 5 |
+| spec | 40 | 24 |
+| rebuilt | 0 | 0 |
 | goals | 0 | 0 |
-| faults | 0 | 31 |
+| faults | 0 | 112 |
