@@ -236,8 +236,10 @@ The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion an
 | clock_polarity: the clock edge of the CLK-to-Q arc of sg13g2_dfrbpq_1 inverted after confirmation | tests/faults/clock_polarity.patch | signoff liberty, item sg13g2_dfrbpq_1/tt/senses |
 | clock_polarity_timed_paths: the same patch and build | tests/faults/clock_polarity.patch | the timed-path check on the pushout files at tt |
 | hold_least_offset: the hold pick takes the least failing offset of each log | tests/faults/hold_least_offset.patch | signoff arcs, item sg13g2_dfrbpq_1/tt/hold/CLK-D/fall |
-| constraint_unit_setup and constraint_unit_hold: setup and hold written in ps under the 1 ns unit | tests/faults/constraint_unit.patch | signoff arcs, items sg13g2_dfrbpq_1/tt/setup/CLK-D/rise and sg13g2_dfrbpq_1/tt/hold/CLK-D/rise |
-| xn6_length: L of XN6 of sg13g2_dfrbpq_1 doubled in the characteriser's netlist copy | tests/faults/xn6_length.patch | the unseen-point gate at tt, and signoff rebuilt |
+| constraint_unit_setup and constraint_unit_hold: setup and hold written in ps under the 1 ns unit | tests/faults/constraint_unit.patch | signoff arcs, items sg13g2_dfrbpq_1/tt/setup/CLK-D/fall and sg13g2_dfrbpq_1/tt/hold/CLK-D/rise |
+| xn6_length and xn6_length_rebuilt: L of XN6 of sg13g2_dfrbpq_1 doubled in the characteriser's netlist copy | tests/faults/xn6_length.patch | the unseen-point gate at tt, and signoff rebuilt |
+
+With the constraint-unit patch, signoff arcs also fails the hold storing 0, and it passes the setup storing 1 at 191 ns, which it finds disturbed 30% short of that value. The XN6 patch has two entries because a fault names one check, so its build runs twice.
 
 signoff arcs does not fail the inverted arc by value: it notes the falling-edge arc as one that no input sequence shows and passes. That limit of the tool stands on signoff/pending as miss:fault:clock-polarity. The timed-path check stands in, and it fails because OpenSTA finds no path launched by the rising clock edge of sg13g2_dfrbpq_1.
 
