@@ -12,7 +12,7 @@ from pathlib import Path
 from ifsense import kit
 from ifsense.liberty import header as headers
 from ifsense.spice import deck, runner
-from ifsense.timing import constraint, constraints, search
+from ifsense.timing import constraint_tables, search, search_deck
 
 SINGLE = "constraint_single.sp"
 OUT = kit.ROOT / "build" / "bench" / "constraint_search.json"
@@ -23,18 +23,18 @@ class BenchError(Exception):
 
 
 def search_values(found, netlist, corner, header, point, constrained_slew, related_slew, load):
-    """Template values of the full-scan search deck, built as constraint.render builds them."""
-    timing = constraint.stimulus(found, corner, header, point, constrained_slew, related_slew)
+    """Template values of the full-scan search deck, built as search_deck.render builds them."""
+    timing = search_deck.stimulus(found, corner, header, point, constrained_slew, related_slew)
     vdd = corner.vdd
-    settled = (f"q_end >= {(1 - constraint.RAIL_SHARE) * vdd:.6g}" if point.expected
-               else f"q_end <= {constraint.RAIL_SHARE * vdd:.6g}")
-    scan, step = constraint.full_scan(timing.width)
+    settled = (f"q_end >= {(1 - search_deck.RAIL_SHARE) * vdd:.6g}" if point.expected
+               else f"q_end <= {search_deck.RAIL_SHARE * vdd:.6g}")
+    scan, step = search_deck.full_scan(timing.width)
     steps = {criterion: step for criterion in search.CRITERIA}
     return dict(
-        **constraint._common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
-        trials=constraint.trial_names(len(scan), steps), far=round(timing.width / search.RESOLUTION),
-        quantum=f"{search.RESOLUTION:.9g}", settled=settled, limit=f"{1 + constraint.PUSHOUT:g}",
-        unset=constraint.UNSET, scan=scan, windows={}, steps=steps, criteria=search.CRITERIA,
+        **search_deck._common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
+        trials=search_deck.trial_names(len(scan), steps), far=round(timing.width / search.RESOLUTION),
+        quantum=f"{search.RESOLUTION:.9g}", settled=settled, limit=f"{1 + search_deck.PUSHOUT:g}",
+        unset=search_deck.UNSET, scan=scan, windows={}, steps=steps, criteria=search.CRITERIA,
         prefixes=search.PREFIXES,
     )
 
@@ -54,7 +54,7 @@ def decide(far, scan, steps, judge):
     reference = first["printed"]
 
     # scan, keeping the greatest failing offset below the last and the offset above it
-    brackets = {criterion: (constraint.UNSET, constraint.UNSET) for criterion in search.CRITERIA}
+    brackets = {criterion: (search_deck.UNSET, search_deck.UNSET) for criterion in search.CRITERIA}
     outcomes = judge([(f"s{number}", offset) for number, offset in enumerate(scan)], reference)
     for number, outcome in enumerate(outcomes[:-1]):
         for criterion in search.CRITERIA:
@@ -149,7 +149,7 @@ def table(one_deck, per_trial):
 
 
 def choose(cell, corner, header, kind, edge):
-    found, points = constraints.points(cell, corner, header)
+    found, points = constraint_tables.points(cell, corner, header)
     chosen = [point for _, point in points if point.kind == kind and point.edge == edge]
     if not chosen:
         raise BenchError(f"{cell} has no {kind} search of a {edge} edge")
@@ -181,16 +181,16 @@ def main(argv=None):
     scale = header.scale("time")
     load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
     found, point = choose(args.cell, corner, header, args.kind, args.edge)
-    netlist = constraints.netlist_copy(args.cell)
+    netlist = constraint_tables.netlist_copy(args.cell)
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     print(f"{args.cell} {point.pin} {args.kind} {args.edge} at {state}, {args.corner}, slews {x:g} ns and {y:g} ns, "
           f"load {load:.3g} F")
 
     # render the search deck, and check that the bench's values still render it
-    text, steps = constraint.render(found, netlist, corner, header, point, x * scale, y * scale, load, seeds=None)
+    text, steps = search_deck.render(found, netlist, corner, header, point, x * scale, y * scale, load, seeds=None)
     values = search_values(found, netlist, corner, header, point, x * scale, y * scale, load)
     if deck.render("constraint.sp", **values) != text or values["steps"] != steps:
-        raise BenchError("the bench's copy of the search deck's values no longer renders constraint.render's deck")
+        raise BenchError("the bench's copy of the search deck's values no longer renders search_deck.render's deck")
     folder = args.build / "bench"
 
     # run the search in one deck

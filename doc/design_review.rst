@@ -139,7 +139,7 @@ Findings of the design review
        points kept. Every budget is priced with about 55 points per table, and
        seeded scans cut the trials per point.
      - The constraint grids are refined at every interval midpoint and cell
-       centre (ifsense/timing/constraints.py), and `ifsense check unseen` runs
+       centre (ifsense/timing/constraint_tables.py), and `ifsense check unseen` runs
        in CI. The refined grids of sg13g2_dfrbpq_1 hold 6 to 14 points an axis,
        63 to 182 points a table rather than 55, and reports/constraints.md gives
        the grid, the added points and the searches of every table.

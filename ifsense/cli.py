@@ -47,11 +47,11 @@ def _characterise(args):
 
 
 def _constraints(args):
-    from ifsense.timing import constraints
+    from ifsense.timing import constraint_tables
 
     committed = kit.ROOT / "liberty" / args.committed if args.committed else None
     for name in args.corner or list(kit.corners()):
-        constraints.run(args.cells or list(constraints.FLIP_FLOPS), name, args.jobs, committed_dir=committed,
+        constraint_tables.run(args.cells or list(constraint_tables.FLIP_FLOPS), name, args.jobs, committed_dir=committed,
                         only=args.only, edge=args.edge)
     return 0
 
@@ -66,7 +66,7 @@ def _liberty(args):
 
 
 def _sample(args):
-    from ifsense.liberty import sample
+    from ifsense import sample
 
     sample.run(args.jobs, parts=args.part or sample.PARTS)
     return 0
@@ -75,13 +75,13 @@ def _sample(args):
 def _run(args):
     from ifsense.arcs import discover
     from ifsense.liberty import writer
-    from ifsense.timing import characterise, constraints
+    from ifsense.timing import characterise, constraint_tables
 
     _devices(argparse.Namespace(corner=None, jobs=args.jobs, cells=None))
     discover.run(kit.CELLS, args.jobs, compare_corner="tt")
     for name in kit.corners():
         characterise.run(kit.CELLS, name, args.jobs)
-        constraints.run(list(constraints.FLIP_FLOPS), name, args.jobs)
+        constraint_tables.run(list(constraint_tables.FLIP_FLOPS), name, args.jobs)
         writer.run(kit.CELLS, name, command="ifsense run")
     return 0
 

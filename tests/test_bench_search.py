@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ifsense.timing import constraint, search
+from ifsense.timing import search, search_deck
 
 BENCH_PATH = Path(__file__).resolve().parents[1] / "benches" / "constraint_search.py"
 WIDTH = 0.362e-9
@@ -42,7 +42,7 @@ class Synthetic:
 
 
 def run(boundaries):
-    scan, step = constraint.full_scan(WIDTH)
+    scan, step = search_deck.full_scan(WIDTH)
     steps = {criterion: step for criterion in search.CRITERIA}
     judge = Synthetic(boundaries)
     found = bench.decide(round(WIDTH / search.RESOLUTION), scan, steps, judge)
@@ -56,7 +56,7 @@ def trials_of(judge):
 
 
 def test_the_scan_spans_the_window_in_a_power_of_two_spacing():
-    scan, step = constraint.full_scan(WIDTH)
+    scan, step = search_deck.full_scan(WIDTH)
     print(f"scan {scan[0]} to {scan[-1]} steps, {step} bisection steps")
     spacing = scan[1] - scan[0]
     assert spacing == 2 ** step
@@ -67,7 +67,7 @@ def test_the_scan_spans_the_window_in_a_power_of_two_spacing():
 @pytest.mark.parametrize("place", ["above the first", "on a scan offset", "just below a scan offset",
                                    "on the last", "one above the last but one"])
 def test_the_trials_one_by_one_close_on_the_boundary_of_both_criteria(place):
-    scan, _ = constraint.full_scan(WIDTH)
+    scan, _ = search_deck.full_scan(WIDTH)
     passfail = {"above the first": scan[0] + 1, "on a scan offset": scan[5], "just below a scan offset": scan[7] - 1,
                 "on the last": scan[-1], "one above the last but one": scan[-2] + 1}[place]
     boundaries = {"passfail": passfail, "pushout": passfail + 131}
@@ -78,7 +78,7 @@ def test_the_trials_one_by_one_close_on_the_boundary_of_both_criteria(place):
 
     # same trials as the search deck, each on the lattice and judged against the printed reference
     names = [name for name, _, _ in judge.log]
-    assert sorted(names) == sorted(constraint.trial_names(len(scan), steps))
+    assert sorted(names) == sorted(search_deck.trial_names(len(scan), steps))
     assert [reference for _, _, reference in judge.log] == ["1"] + [REFERENCE] * (len(names) - 1)
     assert all(count == round(count) for _, count, _ in judge.log)
 
@@ -91,7 +91,7 @@ def test_the_trials_one_by_one_close_on_the_boundary_of_both_criteria(place):
 
 
 def test_a_boundary_past_the_scan_leaves_the_bracket_open():
-    scan, _ = constraint.full_scan(WIDTH)
+    scan, _ = search_deck.full_scan(WIDTH)
     _, _, judge, found = run({"passfail": scan[-1] + 1, "pushout": scan[-1] + 1})
     print(f"brackets {found}")
     assert found["passfail"] == (scan[-1] - 1, scan[-1])
@@ -100,10 +100,10 @@ def test_a_boundary_past_the_scan_leaves_the_bracket_open():
 
 
 def test_a_boundary_below_the_scan_leaves_the_brackets_unset():
-    scan, _ = constraint.full_scan(WIDTH)
+    scan, _ = search_deck.full_scan(WIDTH)
     _, _, judge, found = run({"passfail": scan[0], "pushout": scan[0]})
     print(f"brackets {found}")
-    assert found == {criterion: (constraint.UNSET, constraint.UNSET) for criterion in search.CRITERIA}
+    assert found == {criterion: (search_deck.UNSET, search_deck.UNSET) for criterion in search.CRITERIA}
     with pytest.raises(search.SearchError, match="not closed"):
         search.boundary(trials_of(judge), "pushout", "below the scan")
 
@@ -227,9 +227,9 @@ def test_a_single_trial_deck_holds_the_search_decks_own_trial_text():
     found, _, facts = discover.analyse(spice.read(path)[cell], path)
     description, arcs, _ = discover.timing(found, facts)
     setup = next(arc for arc in arcs if arc["timing_type"] == "setup_rising")
-    point = constraint.searches(found, facts, description, setup, "Q")[0]
+    point = search_deck.searches(found, facts, description, setup, "Q")[0]
     netlist = spice.subckt_text(path, cell)
-    text, steps = constraint.render(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
+    text, steps = search_deck.render(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
     values = bench.search_values(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
     assert deck.render("constraint.sp", **values) == text and values["steps"] == steps
 

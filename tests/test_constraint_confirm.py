@@ -9,7 +9,7 @@ from ifsense.arcs import discover
 from ifsense.liberty import header as headers
 from ifsense.netlist import spice
 from ifsense.spice import runner
-from ifsense.timing import constraint, criteria, search
+from ifsense.timing import criteria, search, search_deck
 
 CELL = "sg13g2_dfrbpq_1"
 SLEW = 0.0186e-9
@@ -24,14 +24,14 @@ def setting():
     found, _, facts = discover.analyse(spice.read(path)[CELL], path)
     description, arcs, _ = discover.timing(found, facts)
     setup = next(arc for arc in arcs if arc["timing_type"] == "setup_rising")
-    return corner, header, found, spice.subckt_text(path, CELL), constraint.searches(found, facts, description, setup, "Q")
+    return corner, header, found, spice.subckt_text(path, CELL), search_deck.searches(found, facts, description, setup, "Q")
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_a_plain_transient_passes_at_the_written_setup_and_fails_two_brackets_short(setting, tmp_path, edge):
     corner, header, found, netlist, points = setting
     point = next(item for item in points if item.edge == edge)
-    text, _ = constraint.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD)
+    text, _ = search_deck.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD)
     figures = runner.run(text, tmp_path / "search")["figures"]
     trials = search.trial_log(figures, f"{CELL} setup {edge}")
     written = search.pick(trials, "passfail", f"{CELL} setup {edge}")
@@ -40,7 +40,7 @@ def test_a_plain_transient_passes_at_the_written_setup_and_fails_two_brackets_sh
 
     outcomes = []
     for offset in (written, written - 2 * (least - greatest)):
-        text, timing = constraint.render_trial(found, netlist, corner, header, point, SLEW, SLEW, LOAD, offset)
+        text, timing = search_deck.render_trial(found, netlist, corner, header, point, SLEW, SLEW, LOAD, offset)
         table = runner.run(text, tmp_path / f"trial{len(outcomes)}")["tables"]["trial.txt"]
         times, values = table["time"], table[f"v({point.output})"]
         outcomes.append(criteria.pass_fail(times, values, point.expected, corner.vdd, timing.end))

@@ -14,7 +14,7 @@ from ifsense.arcs import discover
 from ifsense.liberty import header as headers
 from ifsense.netlist import spice
 from ifsense.spice import pool, runner
-from ifsense.timing import constraint, constraints, search
+from ifsense.timing import constraint_tables, search, search_deck
 
 CELL = "sg13g2_dfrbpq_1"
 CORNER = "tt"
@@ -299,8 +299,8 @@ def constraint_run(build, monkeypatch, pick, expected=None):
     monkeypatch.setattr(search, "pick", pick)
     error = None
     try:
-        constraints.run([CELL], CORNER, build=build)
-    except (constraints.ConstraintsError, DecksDiffer) as raised:
+        constraint_tables.run([CELL], CORNER, build=build)
+    except (constraint_tables.ConstraintsError, DecksDiffer) as raised:
         error = raised
     record = None
     path = build / "constraints" / CORNER / f"{CELL}.json"
@@ -322,7 +322,7 @@ def least_failing_distance(emulator, table, point, criterion):
     """Lattice steps from the least failing trial of a hold point's last log to its greatest failing one."""
     state = "&".join(f"{name}={level}" for name, level in table["states"][0]["levels"].items())
     label = (f"{CELL} {table['pin']} hold {table['edge']} at {state} ({point['x']:g}, {point['y']:g}) {CORNER}"
-             f"{constraints.ATTEMPTS[point['attempt']]}")
+             f"{constraint_tables.ATTEMPTS[point['attempt']]}")
     failing = [trial["offset"] for trial in emulator.logs[label] if trial[criterion] == 0.0]
     return lattice_steps(max(failing) - min(failing))
 
@@ -332,12 +332,12 @@ def search_decks(arcs, x, y):
     corner = kit.corner(CORNER)
     header = headers.read(kit.shipped_liberty(corner))
     load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
-    found, points = constraints.points(CELL, corner, header, arcs)
-    netlist = constraints.netlist_copy(CELL)
+    found, points = constraint_tables.points(CELL, corner, header, arcs)
+    netlist = constraint_tables.netlist_copy(CELL)
 
     def render(arc, point, seeds=None):
-        label = constraints.Series(found, netlist, arc, point).label(x, y, CORNER)
-        text, bisection = constraint.render(found, netlist, corner, header, point, x * 1e-9, y * 1e-9, load, seeds)
+        label = constraint_tables.Series(found, netlist, arc, point).label(x, y, CORNER)
+        text, bisection = search_deck.render(found, netlist, corner, header, point, x * 1e-9, y * 1e-9, load, seeds)
         return label, text, bisection
 
     return render, points

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ifsense.timing import constraint, criteria, search
+from ifsense.timing import criteria, search, search_deck
 
 WHERE = "test point"
 
@@ -113,9 +113,9 @@ def test_an_offset_off_the_lattice_fails():
 
 @pytest.mark.parametrize("width", [0.36e-9, 4.93e-9, 8.66e-9])
 def test_the_full_scan_lies_on_the_lattice_and_inside_the_offset_range(width):
-    scan, steps = constraint.full_scan(width)
+    scan, steps = search_deck.full_scan(width)
     spacing = scan[1] - scan[0]
-    assert len(scan) <= constraint.SCAN and spacing == 2 ** steps
+    assert len(scan) <= search_deck.SCAN and spacing == 2 ** steps
     assert all(isinstance(offset, int) for offset in scan)
     assert -width <= scan[0] * search.RESOLUTION < -width + spacing * search.RESOLUTION
     assert width - spacing * search.RESOLUTION < scan[-1] * search.RESOLUTION <= width
@@ -124,7 +124,7 @@ def test_the_full_scan_lies_on_the_lattice_and_inside_the_offset_range(width):
 
 @pytest.mark.parametrize("uncertainty, span", [(0.0, 16), (1.9e-12, 16), (2.1e-12, 32), (20e-12, 256)])
 def test_a_window_is_a_power_of_two_of_lattice_steps_around_the_prediction(uncertainty, span):
-    (low, high), steps = constraint.window(91.6e-12, uncertainty)
+    (low, high), steps = search_deck.window(91.6e-12, uncertainty)
     assert high - low == span == 2 ** steps
     assert low * search.RESOLUTION < 91.6e-12 - uncertainty + 1e-18
     assert high * search.RESOLUTION > 91.6e-12 + uncertainty - 1e-18
@@ -137,7 +137,7 @@ def _done(values):
 
 def test_an_inner_point_takes_the_bilinear_extension_of_its_three_neighbours():
     done = _done({(0, 0): 90e-12, (1, 0): 250e-12, (0, 1): 30e-12})
-    seeds = constraint.predict(done, 1, 1, [0, 1], [0, 1])
+    seeds = search_deck.predict(done, 1, 1, [0, 1], [0, 1])
     guess, uncertainty = seeds["passfail"]
     assert guess == pytest.approx(190e-12)
     assert uncertainty == pytest.approx(40e-12)
@@ -145,13 +145,13 @@ def test_an_inner_point_takes_the_bilinear_extension_of_its_three_neighbours():
 
 def test_a_first_row_point_extends_the_two_before_it_by_their_spacing():
     done = _done({(0, 0): 90e-12, (0, 1): 30e-12})
-    guess, uncertainty = constraint.predict(done, 0, 2, [0.0, 1.0], [0.0, 0.5, 2.0])["pushout"]
+    guess, uncertainty = search_deck.predict(done, 0, 2, [0.0, 1.0], [0.0, 0.5, 2.0])["pushout"]
     assert guess == pytest.approx(30e-12 - 180e-12)
     assert uncertainty == pytest.approx(90e-12)
 
 
 def test_a_point_without_neighbours_has_no_prediction():
-    assert constraint.predict(_done({(0, 0): 90e-12}), 1, 0, [0, 1], [0, 1]) is None
+    assert search_deck.predict(_done({(0, 0): 90e-12}), 1, 0, [0, 1], [0, 1]) is None
 
 
 def test_seeds_read_the_boundary_and_never_the_written_pick(monkeypatch):
@@ -159,32 +159,32 @@ def test_seeds_read_the_boundary_and_never_the_written_pick(monkeypatch):
     done = {(0, 0): {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}}
     done[(1, 0)] = done[(0, 0)]
     done[(0, 1)] = done[(0, 0)]
-    before = constraint.predict(done, 1, 1, [0, 1], [0, 1])
+    before = search_deck.predict(done, 1, 1, [0, 1], [0, 1])
     monkeypatch.setattr(search, "pick", lambda *arguments: -1.0)
     done = {key: {criterion: search.boundary(trials, criterion, WHERE) for criterion in search.CRITERIA}
             for key in done}
-    assert constraint.predict(done, 1, 1, [0, 1], [0, 1]) == before
+    assert search_deck.predict(done, 1, 1, [0, 1], [0, 1]) == before
 
 
 def test_a_seeded_deck_has_an_anchor_trial_and_a_scanned_one_has_none():
     steps = {"passfail": 2, "pushout": 1}
-    assert constraint.trial_names(0, steps) == ["r", "a", "f0", "f1", "o0"]
-    assert constraint.trial_names(3, steps) == ["r", "s0", "s1", "s2", "f0", "f1", "o0"]
+    assert search_deck.trial_names(0, steps) == ["r", "a", "f0", "f1", "o0"]
+    assert search_deck.trial_names(3, steps) == ["r", "s0", "s1", "s2", "f0", "f1", "o0"]
     assert search.TRIAL.match("a") and not search.TRIAL.match("a0")
 
 
 def test_a_plane_is_extended_with_the_floor_as_its_uncertainty():
     index = [0.0, 1.0, 3.0]
     surface = {(i, j): (90 + 60 * index[i] - 30 * index[j]) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
-    guess, uncertainty = constraint.predict(_done(surface), 2, 2, index, index)["passfail"]
+    guess, uncertainty = search_deck.predict(_done(surface), 2, 2, index, index)["passfail"]
     assert guess == pytest.approx((90 + 180 - 90) * 1e-12)
-    assert uncertainty == pytest.approx(constraint.PLANE_FLOOR)
+    assert uncertainty == pytest.approx(search_deck.PLANE_FLOOR)
 
 
 def test_a_bend_along_a_row_widens_the_uncertainty_by_twice_its_gap():
     index = [0.0, 1.0, 2.0]
     # the step from column 1 to 2 grows by 4 ps a row, so the bent extensions reach the true 76 ps, 4 ps above
     surface = {(i, j): (10 * i + 20 * j + 4 * i * j) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
-    guess, uncertainty = constraint.predict(_done(surface), 2, 2, index, index)["pushout"]
+    guess, uncertainty = search_deck.predict(_done(surface), 2, 2, index, index)["pushout"]
     assert guess == pytest.approx(72e-12)
-    assert uncertainty == pytest.approx(2 * 4e-12 + constraint.PLANE_FLOOR)
+    assert uncertainty == pytest.approx(2 * 4e-12 + search_deck.PLANE_FLOOR)

@@ -6,7 +6,8 @@ import subprocess
 import tomllib
 
 from ifsense import kit
-from ifsense.liberty import sample, writer
+from ifsense import sample
+from ifsense.liberty import writer
 
 CONFIG = kit.ROOT / "signoff" / "ifsense.toml"
 FAULT_TARGETS = ("fault-build", "fault-constraints", "fault-liberty")

@@ -14,7 +14,7 @@ from ifsense.liberty import header as headers
 from ifsense.liberty import reader
 from ifsense.netlist import spice
 from ifsense.spice import pool
-from ifsense.timing import constraints, tables
+from ifsense.timing import constraint_tables, tables
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sg13g2_dfrbpq_1"
@@ -74,12 +74,12 @@ def netlist_classes():
     path = kit.cell_netlist()
     subckts = spice.read(path)
     found = []
-    for cell in constraints.FLIP_FLOPS:
+    for cell in constraint_tables.FLIP_FLOPS:
         circuit, _, facts = discover.analyse(subckts[cell], path)
         _, arcs, _ = discover.timing(circuit, facts)
         found += [{"cell": cell, "pin": arc["pin"], "related_pin": arc["related_pin"],
                    "timing_type": arc["timing_type"], "when": arc.get("when") or "", "edge": edge}
-                  for arc in arcs if arc["timing_type"] in constraints.CONSTRAINT_TYPES for edge in ("rise", "fall")]
+                  for arc in arcs if arc["timing_type"] in constraint_tables.CONSTRAINT_TYPES for edge in ("rise", "fall")]
     print(f"{len(found)} arc classes in the kit's netlist")
     return found
 
@@ -365,8 +365,8 @@ def test_each_point_is_searched_on_the_kit_netlist_at_every_side_state(tmp_path,
     def copy(cell):
         raise AssertionError("the characteriser's copy of the netlist was read")
 
-    monkeypatch.setattr(constraints, "measure", measure)
-    monkeypatch.setattr(constraints, "netlist_copy", copy)
+    monkeypatch.setattr(constraint_tables, "measure", measure)
+    monkeypatch.setattr(constraint_tables, "netlist_copy", copy)
     corner = kit.corner("tt")
     header = headers.read(setup_liberty(tmp_path / "header.lib"))
     point = unseen.Point(SETUP_RISE, "tt", 2.3, 2.4)

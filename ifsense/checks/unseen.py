@@ -16,7 +16,7 @@ from ifsense.liberty import reader
 from ifsense.liberty import tables as liberty_tables
 from ifsense.netlist import spice
 from ifsense.spice import pool, runner
-from ifsense.timing import characterise, constraint, constraints, search, tables
+from ifsense.timing import characterise, constraint_tables, search, search_deck, tables
 
 CASES = kit.ROOT / "tests" / "cases" / "unseen_points.toml"
 PENDING = kit.ROOT / "signoff" / "pending"
@@ -59,7 +59,7 @@ class ArcClass:
 
     @property
     def table(self):
-        return constraints.EDGES[self.edge]
+        return constraint_tables.EDGES[self.edge]
 
 
 @dataclass(frozen=True)
@@ -91,10 +91,10 @@ def read_list(path=CASES):
             raise CheckError(f"{where}: the keys must be exactly {', '.join(CLASS_KEYS)} and points")
         if not all(isinstance(entry[key], str) for key in CLASS_KEYS):
             raise CheckError(f"{where}: {', '.join(CLASS_KEYS)} must be strings")
-        if entry["timing_type"] not in constraints.CONSTRAINT_TYPES:
+        if entry["timing_type"] not in constraint_tables.CONSTRAINT_TYPES:
             raise CheckError(f"{where}: timing_type {entry['timing_type']!r} is not one of "
-                             f"{', '.join(constraints.CONSTRAINT_TYPES)}")
-        if entry["edge"] not in constraints.EDGES:
+                             f"{', '.join(constraint_tables.CONSTRAINT_TYPES)}")
+        if entry["edge"] not in constraint_tables.EDGES:
             raise CheckError(f"{where}: edge {entry['edge']!r} is not rise or fall")
         arc_class = ArcClass(*(entry[key] for key in CLASS_KEYS))
         if arc_class.key in seen:
@@ -163,7 +163,7 @@ def written_classes(path):
                           for name in ("related_pin", "timing_type", "when")}
                 if not fields["timing_type"].startswith(("setup_", "hold_")):
                     continue
-                for edge, kind in constraints.EDGES.items():
+                for edge, kind in constraint_tables.EDGES.items():
                     if timing.get_groups(kind):
                         found.append(ArcClass(reader.text(cell.args[0]), reader.text(pin.args[0]),
                                               fields["related_pin"], fields["timing_type"], fields["when"], edge))
@@ -255,7 +255,7 @@ def discovered(cells, corner, header, arcs_dir):
     """The searches of every setup and hold class of the cells, by class key, with the class and its cell's analysis."""
     found_classes = {}
     for cell in cells:
-        found, searches = constraints.points(cell, corner, header, arcs_dir)
+        found, searches = constraint_tables.points(cell, corner, header, arcs_dir)
         for arc, item in searches:
             arc_class = ArcClass(cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when") or "",
                                  item.edge)
@@ -292,13 +292,13 @@ def evaluate(points, corner, header, found_classes, criteria, lib_dir, runs, job
         owners[point] = []
         for item in items:
             name = label(point, item)
-            requests[name] = constraints.Request(name, found, netlists[point.arc_class.cell], item,
+            requests[name] = constraint_tables.Request(name, found, netlists[point.arc_class.cell], item,
                                                  point.index_1 * 1e-9 / scale, point.index_2 * 1e-9 / scale, seeds)
             owners[point].append(name)
         written.append((point, values))
 
     # run the searches
-    results = constraints.measure(list(requests.values()), corner, header, load, jobs, runs,
+    results = constraint_tables.measure(list(requests.values()), corner, header, load, jobs, runs,
                                   desc=f"unseen points {corner.name}")
 
     # compare with the largest pick over the side states
@@ -480,7 +480,7 @@ def draw(corners, cells, criteria, count, seed, jobs=None, build=pool.BUILD, cas
 
 
 ERRORS = (CheckError, kit.KitError, reader.LibertyError, tables.TableError, spice.NetlistError, pool.DecksFailed,
-          runner.RunError, search.SearchError, constraint.ConstraintError, constraints.ConstraintsError,
+          runner.RunError, search.SearchError, search_deck.ConstraintError, constraint_tables.ConstraintsError,
           characterise.CharacteriseError)
 
 
@@ -489,7 +489,7 @@ def main(argv=None):
                                      description="Compare the written setup and hold tables with direct searches at "
                                                  "the listed slew pairs off every grid line.")
     parser.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
-    parser.add_argument("--cell", action="append", choices=constraints.FLIP_FLOPS,
+    parser.add_argument("--cell", action="append", choices=constraint_tables.FLIP_FLOPS,
                         help="flip-flop (repeat; default all three)")
     parser.add_argument("--criterion", action="append", choices=list(CRITERIA),
                         help="criterion of the written Liberty (repeat; default both)")
@@ -501,7 +501,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="seed of the drawn points (default 1)")
     args = parser.parse_args(argv)
     corners = list(dict.fromkeys(args.corner or kit.corners()))
-    cells = list(dict.fromkeys(args.cell or constraints.FLIP_FLOPS))
+    cells = list(dict.fromkeys(args.cell or constraint_tables.FLIP_FLOPS))
     criteria = list(dict.fromkeys(args.criterion or CRITERIA))
 
     # score freshly drawn points

@@ -7,7 +7,7 @@ from ifsense import kit
 from ifsense.liberty import report as liberty_report
 from ifsense.liberty.report import ReportError, _load
 from ifsense.spice import pool
-from ifsense.timing import constraints, search
+from ifsense.timing import constraint_tables, search
 
 REPORT = kit.ROOT / "reports" / "constraints.md"
 COST_ITEMS = ("sample constraints", "unseen points")
@@ -89,7 +89,7 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
         raise ReportError("name the run that made the tables and the run that made the signoff report")
     records = {}
     for corner in kit.corners():
-        for cell in constraints.FLIP_FLOPS:
+        for cell in constraint_tables.FLIP_FLOPS:
             path = build / "constraints" / corner / f"{cell}.json"
             if path.is_file():
                 records[(cell, corner)] = _load(path, "constraint record")
@@ -103,7 +103,7 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
              f"The tables come from {run_name}. The signoff figures come from {signoff_run}.", "",
              "Each table is searched on the header's CONSTRAINT_4x4 grid and refined until bilinear interpolation "
              "lies within 5% or 2 ps of a direct search at every interval midpoint and grid-cell centre. Every "
-             f"search writes the pass-fail and the pushout value (p = {constraints.constraint.PUSHOUT:.0%}) from the "
+             f"search writes the pass-fail and the pushout value (p = {constraint_tables.search_deck.PUSHOUT:.0%}) from the "
              "same trials, each the passing end of a 0.25 ps bracket, the largest over the side states.", "",
              "## Tables", ""]
     for corner in kit.corners():

@@ -7,7 +7,7 @@ from pathlib import Path
 from ifsense import kit
 from ifsense.liberty import header as headers
 from ifsense.spice import pool
-from ifsense.timing import constraints
+from ifsense.timing import constraint_tables
 
 OUTPUT = Path(__file__).resolve().with_suffix(".toml")
 EDGES = ("rise", "fall")
@@ -23,12 +23,12 @@ FIRST = (0.3, 0.4, 0.6, 0.7)
 def arc_classes(arcs_dir):
     """Setup and hold classes of the flip-flops' discovered arcs, one for each edge of the pin."""
     found = []
-    for cell in constraints.FLIP_FLOPS:
+    for cell in constraint_tables.FLIP_FLOPS:
         path = Path(arcs_dir) / f"{cell}.json"
         if not path.is_file():
             raise SystemExit(f"{path}: no discovered arcs; run ifsense discover first")
         for arc in json.loads(path.read_text())["arcs"]:
-            if arc["timing_type"] in constraints.CONSTRAINT_TYPES:
+            if arc["timing_type"] in constraint_tables.CONSTRAINT_TYPES:
                 found += [{"cell": cell, "pin": arc["pin"], "related_pin": arc["related_pin"],
                            "timing_type": arc["timing_type"], "when": arc.get("when") or "", "edge": edge}
                           for edge in EDGES]

@@ -9,7 +9,7 @@ from ifsense.liberty import header as headers
 from ifsense.liberty import tables as liberty_tables
 from ifsense.netlist import spice
 from ifsense.spice import pool
-from ifsense.timing import characterise, constraint, search, tables
+from ifsense.timing import characterise, search, search_deck, tables
 
 FLIP_FLOPS = ("sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
@@ -42,7 +42,7 @@ def points(cell, corner, header, arcs_dir=None):
     out = []
     for arc in entry["arcs"]:
         if arc["timing_type"] in CONSTRAINT_TYPES:
-            out += [(arc, point) for point in constraint.searches(found, facts, description, arc, port)]
+            out += [(arc, point) for point in search_deck.searches(found, facts, description, arc, port)]
     return found, out
 
 
@@ -51,7 +51,7 @@ class Request:
     label: str
     found: object
     netlist: list
-    point: constraint.Search
+    point: search_deck.Search
     x: float
     y: float
     seeds: dict = None
@@ -66,7 +66,7 @@ def _seeds(seeds, attempt):
     if seeds is None or attempt == 2:
         return None
     if attempt == 1:
-        return {criterion: (guess, WIDER * max(uncertainty, constraint.SEED_WINDOW / 2))
+        return {criterion: (guess, WIDER * max(uncertainty, search_deck.SEED_WINDOW / 2))
                 for criterion, (guess, uncertainty) in seeds.items()}
     return seeds
 
@@ -86,7 +86,7 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
             if attempt and request.seeds is None:
                 continue
             seeds = _seeds(request.seeds, attempt)
-            text, steps[label] = constraint.render(request.found, request.netlist, corner, header, request.point,
+            text, steps[label] = search_deck.render(request.found, request.netlist, corner, header, request.point,
                                                    request.x * scale, request.y * scale, load, seeds)
             decks.append((label + suffix, text))
         if not decks:
@@ -106,7 +106,7 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
                 continue
             result = ran[label + suffix]
             trials = search.trial_log(result["figures"], label)
-            timing = constraint.plan(request.found, corner, header, request.point, request.x * scale,
+            timing = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
                                      request.y * scale, _seeds(request.seeds, attempt)).timing
             cost = spent[label]
             cost["trials"] += len(trials)
@@ -135,7 +135,7 @@ class Series:
     found: object
     netlist: list
     arc: dict
-    point: constraint.Search
+    point: search_deck.Search
     results: dict = field(default_factory=dict)
 
     def label(self, x, y, corner):
@@ -174,7 +174,7 @@ class Table:
 def _grid_seeds(item, table, i, j):
     done = {(a, b): item.results[(x, y)]["bounds"] for a, x in enumerate(table.index_1)
             for b, y in enumerate(table.index_2) if (x, y) in item.results}
-    return constraint.predict(done, i, j, table.index_1, table.index_2)
+    return search_deck.predict(done, i, j, table.index_1, table.index_2)
 
 
 def _nodes(index, value, count):
@@ -419,7 +419,7 @@ def write(tables_, cells, corner, build, committed_dir, only=None, edge=None):
             kept = [table for table in json.loads(path.read_text())["tables"]
                     if table["timing_type"] != only or edge and table["edge"] != edge]
             mine = kept + mine
-        record = {"cell": cell, "corner": corner.name, "pushout": constraint.PUSHOUT, "units": {"time": "s"},
+        record = {"cell": cell, "corner": corner.name, "pushout": search_deck.PUSHOUT, "units": {"time": "s"},
                   "grid": "committed" if committed_dir else "refined", "tables": mine, "commit": kit.commit(),
                   "date": date, "ngspice": kit.ngspice_version(), "models": kit.models_hash()}
         path.write_text(json.dumps(record, indent=1) + "\n")

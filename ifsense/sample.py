@@ -5,7 +5,7 @@ import shutil
 from ifsense import kit
 from ifsense.liberty import writer
 from ifsense.spice import pool
-from ifsense.timing import characterise, constraints
+from ifsense.timing import characterise, constraint_tables
 
 COMMITTED = kit.ROOT / "liberty"
 SAMPLE = COMMITTED / "sample"
@@ -70,8 +70,8 @@ def run(jobs=None, path=SAMPLE, build=pool.BUILD, parts=PARTS):
     for corner, names in corners.items():
         if "tables" in parts:
             characterise.run(names, corner, jobs, build=build, refine=False, committed_dir=COMMITTED / GRID_FROM)
-        flip_flops = [name for name in names if name in constraints.FLIP_FLOPS]
+        flip_flops = [name for name in names if name in constraint_tables.FLIP_FLOPS]
         if "constraints" in parts and flip_flops:
-            constraints.run(flip_flops, corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM)
+            constraint_tables.run(flip_flops, corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM)
         if "liberty" in parts:
             writer.run(names, corner, build=build, command="ifsense sample")
