@@ -79,16 +79,18 @@ class Deck:
             raise EmulatorError(f"{label}: no .control block")
         self.lines = control.splitlines()
 
-        # read the lattice, the supply, the clock edge and the captured level
-        self.lattice = float(self._find(r"^\.param lattice=(\S+)$", circuit))
-        quantum = float(self._find(r"^\.param offset=\{lattice \* (\S+)\}$", circuit))
-        if quantum != search.RESOLUTION:
-            raise EmulatorError(f"{label}: lattice step {quantum} s, not {search.RESOLUTION} s")
+        # read the supply, the clock edge, the lattice step and the captured level
         self.vdd = float(self._find(r"^vsupply vdd 0 (\S+)$", circuit))
         sign = "-" if self.kind == "setup" else r"\+"
-        self.clock = float(self._find(rf"\{{(\S+) {sign} offset - ", circuit))
+        clock, quantum = self._find(rf"^let pwl_edge\[\d+\] = (\S+) {sign} \(\$n_now\) \* (\S+) - \S+$", control)
+        self.clock = float(clock)
+        if float(quantum) != search.RESOLUTION:
+            raise EmulatorError(f"{label}: lattice step {quantum} s, not {search.RESOLUTION} s")
+        self.pin = self._find(r"^alter @v(\w+)\[pwl\] = pwl_edge$", control)
         captured = 1 if self._find(r"^if q_end (>=|<=) \S+$", control) == ">=" else 0
         self.captured, self.old = captured * self.vdd, (1 - captured) * self.vdd
+        self.lattice = None
+        self.pwl = None
 
         self.variables, self.vectors, self.figures = {}, {}, {}
         self.switch = None
@@ -132,10 +134,20 @@ class Deck:
 
     def transient(self):
         """A new plot, and the output of a trial at the current lattice count."""
+        if self.lattice is None:
+            raise EmulatorError(f"{self.label}: a transient runs before the pin's edge is placed")
         self.vectors = {}
         passes = self.lattice >= self.first["passfail"]
         pushed = self.lattice < self.first["pushout"]
         self.switch = self.clock + (PUSHED_DELAY if pushed else BASE_DELAY) if passes else None
+
+    def placed(self):
+        """The lattice count at which the altered PWL puts the pin's edge, from the middle of its last ramp."""
+        middle = (self.pwl[-4] + self.pwl[-2]) / 2
+        steps = (middle - self.clock) / search.RESOLUTION * (-1 if self.kind == "setup" else 1)
+        if abs(steps - round(steps)) > 1e-6:
+            raise EmulatorError(f"{self.label}: the PWL puts the edge {steps} lattice steps from the clock edge")
+        return round(steps)
 
     def level(self, time):
         return self.captured if self.switch is not None and time >= self.switch else self.old
@@ -197,10 +209,14 @@ class Deck:
                 self.variables[match.group(1)] = self.substitute(match.group(2))
             elif match := re.fullmatch(r"let (\w+) = (.+)", words):
                 self.vectors[match.group(1)] = self.evaluate(match.group(2))
-            elif match := re.fullmatch(r"alterparam lattice = (\S+)", words):
-                self.lattice = float(self.substitute(match.group(1)))
-            elif words == "reset":
-                continue
+            elif match := re.fullmatch(r"compose pwl_edge values (.+)", words):
+                self.pwl = [float(value) for value in match.group(1).split()]
+            elif match := re.fullmatch(r"let pwl_edge\[(\d+)\] = (.+)", words):
+                if self.pwl is None:
+                    raise EmulatorError(f"{self.label}: vector pwl_edge is set before it is composed")
+                self.pwl[int(match.group(1))] = self.evaluate(match.group(2))
+            elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = pwl_edge", words):
+                self.lattice = self.placed()
             elif re.fullmatch(r"tran \S+ \S+", words):
                 self.transient()
             elif words.startswith("meas tran "):
@@ -372,10 +388,11 @@ def test_the_emulated_deck_closes_on_the_synthetic_boundary(setting):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("reset\n", "reset all\n"), "not emulated"),
+    (("alter @vD[pwl] = pwl_edge\n", "alterparam lattice = 0\n"), "not emulated"),
     (('echo "r_high = $&q_high"\n', ""), "never printed"),
     (("set reference = 1\n", ""), "variable reference is never set"),
-    ((".param lattice=", ".param far="), "no line matches"),
+    (("compose pwl_edge values", "compose pwl_other values"), "not emulated"),
+    (("vsupply vdd 0 ", "vsupply vdd 1 "), "no line matches"),
 ])
 def test_a_garbled_deck_is_not_emulated(setting, change, message):
     render, points = search_decks(setting / "arcs", 0.0186, 0.0186)

@@ -17,6 +17,7 @@ WINDOW = 0.3e-9
 SETTLE = 2e-9
 LEAD = 0.5e-9
 PUSHOUT = 0.10
+MAX_STEP = "50p"
 RAIL_SHARE = 0.1
 UNSET = -1
 
@@ -78,11 +79,32 @@ def trial_names(scan, steps):
 
 
 @dataclass(frozen=True)
+class Edge:
+    """The constrained pin's PWL as numbers, of which the entries at times move with the offset."""
+    pin: str
+    values: list
+    times: dict
+
+
+@dataclass(frozen=True)
 class Timing:
     sources: list
     clock: float
     end: float
     width: float
+    edge: Edge
+
+    def pwl_at(self, offset):
+        """The constrained pin's PWL with its edge at an offset in seconds."""
+        values = list(self.edge.values)
+        for index, (base, sign, half) in self.edge.times.items():
+            values[index] = f"{base + sign * offset + half:.9g}"
+        return " ".join(values)
+
+    def moves(self, quantum):
+        """Each moving entry of the PWL vector as an expression of the trial's lattice count, the variable n_now."""
+        return [(index, f"{base:.9g} {'-' if sign < 0 else '+'} ($n_now) * {quantum} {'-' if half < 0 else '+'} "
+                         f"{abs(half):.9g}") for index, (base, sign, half) in self.edge.times.items()]
 
 
 def _steps(span):
@@ -163,7 +185,10 @@ def _line(points, values, value):
 
 
 def stimulus(found, corner, header, point, constrained_slew, related_slew, least=None):
-    """Sources of a trial: the preload, then the pin's edge at the offset parameter and the clock edge.
+    """Sources of a trial: the preload, then the pin's edge at the offset and the clock edge.
+
+    The constrained pin's source is written at the reference offset, and its Edge gives the entries of
+    its PWL vector that a trial moves.
 
     The reference trial sits at an offset of width, WINDOW plus half of both full ramps, where the two
     edges lie WINDOW apart. The other
@@ -189,30 +214,40 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     else:
         end = clock + width + pin_ramp + SETTLE
     old = current[point.pin]
-    sign = "-" if point.kind == "setup" else "+"
-    points[point.pin] += [(f"{{{clock:.9g} {sign} offset - {pin_ramp / 2:.9g}}}", f"{old * vdd:g}"),
-                          (f"{{{clock:.9g} {sign} offset + {pin_ramp / 2:.9g}}}", f"{(1 - old) * vdd:g}")]
+    sign = -1 if point.kind == "setup" else 1
     points[point.clock] += [(clock - clock_ramp / 2, f"{current[point.clock] * vdd:g}"),
                             (clock + clock_ramp / 2, f"{(1 - current[point.clock]) * vdd:g}")]
     sources = []
     for name in circuit.inputs:
         if name not in points:
             raise ConstraintError(f"{found.cell}: the sequence never sets {name}")
-        text = " ".join(f"{time if isinstance(time, str) else f'{time:.9g}'} {value}" for time, value in points[name])
-        sources.append({"pin": name, "pwl": text})
-    return Timing(sources, clock, end, width)
+        sources.append({"pin": name, "pwl": " ".join(f"{time:.9g} {value}" for time, value in points[name])})
+
+    # the pin's edge as two entries of its PWL vector that each trial sets from the offset
+    values = [item for time, value in points[point.pin] for item in (f"{time:.9g}", value)]
+    times = {len(values): (clock, sign, -pin_ramp / 2), len(values) + 2: (clock, sign, pin_ramp / 2)}
+    values += ["0", f"{old * vdd:g}", "0", f"{(1 - old) * vdd:g}"]
+    timing = Timing(sources, clock, end, width, Edge(point.pin, values, times))
+    far = round(width / search.RESOLUTION)
+    for source in sources:
+        if source["pin"] == point.pin:
+            source["pwl"] = timing.pwl_at(far * search.RESOLUTION)
+    return timing
 
 
-def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing):
+def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step=MAX_STEP):
     ports = found.circuit.instance_ports()
+    vdd = corner.vdd
+    settled = f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}"
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     return dict(
         kind=point.kind, cell=found.cell, corner_lib=str(kit.corner_lib()), section=corner.section,
         name=f"{point.pin} {point.edge} against {point.clock} at {state}, slews {constrained_slew:.6g} s and "
         f"{related_slew:.6g} s", temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{corner.vdd:g}",
-        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=delay.MAX_STEP,
+        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step,
         stop=f"{timing.end + 0.1e-9:.9g}", half=f"{corner.vdd / 2:.6g}", end=f"{timing.end:.9g}",
-        clock=f"{timing.clock:.9g}",
+        clock=f"{timing.clock:.9g}", quantum=f"{search.RESOLUTION:.9g}", edge=timing.edge,
+        moves=timing.moves(f"{search.RESOLUTION:.9g}"), settled=settled, limit=f"{1 + PUSHOUT:g}",
     )
 
 
@@ -244,30 +279,44 @@ def plan(found, corner, header, point, constrained_slew, related_slew, seeds=Non
     return Plan(timing, [], windows, steps, anchor)
 
 
-def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None):
+def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=MAX_STEP):
     """A search deck: a reference trial, then a fixed-count bisection for each criterion.
 
     Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
-    from its window. Returns the deck and the bisection steps of each criterion.
+    from its window. step is the transient's largest time step. Returns the deck and the bisection
+    steps of each criterion.
     """
     planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds)
     timing = planned.timing
-    vdd = corner.vdd
-    settled = (f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}")
     text = deck.render(
-        "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
+        "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step),
         trials=trial_names(len(planned.scan), planned.steps), far=round(timing.width / search.RESOLUTION),
-        quantum=f"{search.RESOLUTION:.9g}", settled=settled, limit=f"{1 + PUSHOUT:g}", unset=UNSET,
-        scan=planned.scan, windows=planned.windows, anchor=planned.anchor, steps=planned.steps,
+        unset=UNSET, scan=planned.scan, windows=planned.windows, anchor=planned.anchor, steps=planned.steps,
         criteria=search.CRITERIA, prefixes=search.PREFIXES,
     )
     return text, planned.steps
 
 
+def render_single(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds, label, count,
+                  reference, step=MAX_STEP):
+    """One trial of a search in a deck of its own: the pin's edge written in the netlist at count
+    lattice steps, on the timing of the search planned with seeds, judged by the search deck's own
+    text against the reference delay as ngspice printed it."""
+    timing = plan(found, corner, header, point, constrained_slew, related_slew, seeds).timing
+    values = _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step)
+    values["sources"] = sources_at(timing, count * search.RESOLUTION)
+    return deck.render("constraint_single.sp", **values, label=label, lattice=f"{count:.12g}", reference=reference)
+
+
+def sources_at(timing, offset):
+    """The sources of a deck with the constrained pin's edge written at an offset in seconds."""
+    return [{**source, "pwl": timing.pwl_at(offset)} if source["pin"] == timing.edge.pin else source
+            for source in timing.sources]
+
+
 def render_trial(found, netlist, corner, header, point, constrained_slew, related_slew, load, offset):
     """A plain transient at one offset that writes the output waveform, for a second look at a search."""
     timing = stimulus(found, corner, header, point, constrained_slew, related_slew)
-    return deck.render(
-        "constraint_trial.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
-        offset=f"{offset:.9g}",
-    ), timing
+    values = _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing)
+    values["sources"] = sources_at(timing, offset)
+    return deck.render("constraint_trial.sp", **values), timing

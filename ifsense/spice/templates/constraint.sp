@@ -3,50 +3,33 @@
 
 *@ may_fail: t_last
 * Offsets are counted in steps of {{ quantum }} s, so every trial lies on one lattice and the final
-* bracket of a bisection does not depend on where the search started.
+* bracket of a bisection does not depend on where the search started. Each trial moves the edge of
+* v{{ edge.pin }} by altering its PWL vector, so the models are loaded once for the whole search. The
+* counts are kept as variables, because a vector set after a transient belongs to that transient's
+* plot and is gone once the next one runs.
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
 .option reltol=1e-4 trtol=1
 {% for line in netlist %}
 {{ line }}
 {% endfor %}
-.param lattice={{ far }}
-.param offset={lattice * {{ quantum }}}
 vsupply vdd 0 {{ vdd }}
 {% for source in sources %}
 v{{ source.pin }} {{ source.pin }} 0 pwl({{ source.pwl }})
 {% endfor %}
 x1 {{ ports }} {{ cell }}
 c{{ output }} {{ output }} 0 {{ load }}
+{% from "constraint_judge.sp" import judge with context %}
 {% macro trial(prefix) %}
-alterparam lattice = $n_now
-reset
-tran {{ step }} {{ stop }}
-let q_end = {{ half }}
-let t_last = 1
-meas tran q_end find v({{ output }}) at={{ end }}
-meas tran t_last when v({{ output }})={{ half }} cross=LAST td={{ clock }}
-meas tran q_low min v({{ output }}) from={{ clock }} to={{ end }}
-meas tran q_high max v({{ output }}) from={{ clock }} to={{ end }}
-let delay = t_last - {{ clock }}
-let passfail = 0
-if {{ settled }}
-  let passfail = 1
-end
-let pushout = 0
-if passfail > 0.5
-  if delay <= {{ limit }} * $reference
-    let pushout = 1
-  end
-end
-echo "{{ prefix }}_offset = $n_now"
-echo "{{ prefix }}_passfail = $&passfail"
-echo "{{ prefix }}_pushout = $&pushout"
-echo "{{ prefix }}_delay = $&delay"
-echo "{{ prefix }}_low = $&q_low"
-echo "{{ prefix }}_high = $&q_high"
+{% for index, time in moves %}
+let pwl_edge[{{ index }}] = {{ time }}
+{% endfor %}
+alter @v{{ edge.pin }}[pwl] = pwl_edge
+{{ judge(prefix) }}
 {% endmacro %}
 .control
+compose pwl_edge values {{ edge.values | join(" ") }}
+
 * reference trial with the data edge far from the clock edge
 set reference = 1
 set n_now = {{ far }}

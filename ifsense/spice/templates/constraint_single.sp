@@ -2,17 +2,16 @@
 *@ figures: {{ label }}_offset {{ label }}_passfail {{ label }}_pushout {{ label }}_delay {{ label }}_low {{ label }}_high
 
 *@ may_fail: t_last
-{% from "constraint.sp" import trial with context %}
-* The trial text is the search deck's own macro, so a trial is judged as it is there. The reference
-* delay is passed in as ngspice printed it in the reference trial.
+{% from "constraint_judge.sp" import judge with context %}
+* The edge of v{{ edge.pin }} is placed in the netlist at the trial's offset, and the trial is judged by the
+* search deck's own macro. The reference delay is passed in as ngspice printed it in the reference
+* trial.
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
 .option reltol=1e-4 trtol=1
 {% for line in netlist %}
 {{ line }}
 {% endfor %}
-.param lattice={{ far }}
-.param offset={lattice * {{ quantum }}}
 vsupply vdd 0 {{ vdd }}
 {% for source in sources %}
 v{{ source.pin }} {{ source.pin }} 0 pwl({{ source.pwl }})
@@ -22,6 +21,6 @@ c{{ output }} {{ output }} 0 {{ load }}
 .control
 set reference = "{{ reference }}"
 set n_now = {{ lattice }}
-{{ trial(label) }}
+{{ judge(label) }}
 .endc
 .end

@@ -7,7 +7,6 @@
 {% for line in netlist %}
 {{ line }}
 {% endfor %}
-.param offset={{ offset }}
 vsupply vdd 0 {{ vdd }}
 {% for source in sources %}
 v{{ source.pin }} {{ source.pin }} 0 pwl({{ source.pwl }})
