@@ -1,6 +1,7 @@
 # Tests of the unseen-point gate of the setup and hold tables
 
 import importlib.util
+import json
 import random
 from fractions import Fraction
 from pathlib import Path
@@ -462,3 +463,110 @@ def test_tables_in_one_variant_only_fail(tmp_path, held):
     lib_dir = _variants(tmp_path, held)
     with pytest.raises(unseen.CheckError, match="only"):
         unseen.written_cells([CELL], list(unseen.CRITERIA), lib_dir, "tt", _pending(tmp_path, f"unbuilt:3:constraints:{CELL}"))
+
+
+# runs that judge some points or none
+
+UNBUILT = "sg13g2_sdfbbp_1"
+UNBUILT_RISE = unseen.ArcClass(UNBUILT, "D", "CLK", "setup_rising", "!SCE", "rise")
+
+
+def listed(arc_class, corners):
+    points = ", ".join(f'{{ corner = "{corner}", index_1 = 2.3, index_2 = 2.4 }}' for corner in corners)
+    fields = "\n".join(f'{key} = "{getattr(arc_class, key)}"' for key in unseen.CLASS_KEYS)
+    return f"[[class]]\n{fields}\npoints = [{points}]\n"
+
+
+def small_run(tmp_path, monkeypatch, built, rows, corners=("tt",), miss=0.0):
+    """A build folder, list and pending list for the gate, with searches that return the written value,
+    plus miss (s) at the setup fall of CELL. built maps each corner to the cells with tables there."""
+    cases = tmp_path / "points.toml"
+    cases.write_text("".join(listed(arc_class, corners) for arc_class in (SETUP_RISE, SETUP_FALL, UNBUILT_RISE)))
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{row}  setup and hold are not measured yet\n" for row in rows))
+    for corner in corners:
+        for criterion in unseen.CRITERIA:
+            for cell in (CELL, UNBUILT):
+                path = tmp_path / "lib" / criterion / corner / f"{cell}.lib"
+                if cell in built[corner]:
+                    setup_liberty(path)
+                else:
+                    liberty(path, {})
+
+    # take the discovered arcs from the list, and search by seeding back the written value
+    def discovered(cells, corner, header, arcs_dir):
+        classes = [arc_class for arc_class in (SETUP_RISE, SETUP_FALL, UNBUILT_RISE) if arc_class.cell in cells]
+        return {arc_class.key: (arc_class, "analysis", [State(())]) for arc_class in classes}
+
+    def measure(requests, corner, header, load, jobs=None, build=None, desc=""):
+        print(f"{desc}: {len(requests)} searches")
+        found = {}
+        for request in requests:
+            offset = miss if request.label.startswith(SETUP_FALL.name) else 0.0
+            found[request.label] = {"picks": {name: seed[0] + offset for name, seed in request.seeds.items()},
+                                    "trials": 5, "seeded": True}
+        return found
+
+    monkeypatch.setattr(unseen, "discovered", discovered)
+    monkeypatch.setattr(constraint_tables, "measure", measure)
+    gate = unseen.gate
+    monkeypatch.setattr(unseen, "gate", lambda *args, **options: gate(*args, cases=cases, pending=pending, **options))
+    arguments = ["--build", str(tmp_path)]
+    for corner in corners:
+        arguments += ["--corner", corner]
+    return arguments
+
+
+def records(tmp_path, corners):
+    return {corner: json.loads((tmp_path / "checks" / f"unseen_{corner}.json").read_text()) for corner in corners}
+
+
+def test_a_run_over_an_unbuilt_cell_only_fails(tmp_path, monkeypatch, capsys):
+    arguments = small_run(tmp_path, monkeypatch, {"tt": []}, [f"unbuilt:3:constraints:{UNBUILT}"])
+    assert unseen.main(arguments + ["--cell", UNBUILT]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"{UNBUILT} is passed over" in printed and f"lists unbuilt:3:constraints:{UNBUILT}" in printed
+    assert "nothing judged, as every selected cell is passed over" in printed
+    assert "searches" not in printed
+    assert printed.splitlines()[-1] == "unseen points: FAIL"
+
+    record = records(tmp_path, ["tt"])["tt"]
+    assert record["pass"] is False and record["judged"] == 0 and record["points"] == []
+    assert record["passed_over"][0]["cell"] == UNBUILT and record["nothing_judged"]
+
+
+@pytest.mark.parametrize("miss, status, line", [(0.0, 0, "unseen points: PASS"),
+                                                 (50e-12, 1, "unseen points: FAIL")])
+def test_a_run_over_an_unbuilt_and_a_built_cell_judges_the_built_one(tmp_path, monkeypatch, capsys,
+                                                                      miss, status, line):
+    arguments = small_run(tmp_path, monkeypatch, {"tt": [CELL]}, [f"unbuilt:3:constraints:{UNBUILT}/tt"], miss=miss)
+    assert unseen.main(arguments + ["--cell", CELL, "--cell", UNBUILT]) == status
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"{UNBUILT} is passed over" in printed and "nothing judged" not in printed
+    assert "unseen points at tt: 2 points of 2 arc classes" in printed
+    assert printed.splitlines()[-1] == line
+
+    record = records(tmp_path, ["tt"])["tt"]
+    assert record["judged"] == 2 and len(record["points"]) == 4 and record["pass"] is (status == 0)
+    assert [item["cell"] for item in record["passed_over"]] == [UNBUILT]
+    assert {entry["class"] for entry in record["classes"] if not entry["pass"]} == \
+        (set() if status == 0 else {SETUP_FALL.name})
+
+
+def test_a_corner_that_judges_nothing_fails_the_run(tmp_path, monkeypatch, capsys):
+    rows = [f"unbuilt:3:constraints:{UNBUILT}", f"unbuilt:3:constraints:{CELL}/tt"]
+    arguments = small_run(tmp_path, monkeypatch, {"tt": [], "ss": [CELL]}, rows, corners=("tt", "ss"))
+    assert unseen.main(arguments + ["--cell", CELL, "--cell", UNBUILT]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "unseen points at tt: nothing judged" in printed
+    assert "unseen points at ss: 2 points of 2 arc classes" in printed
+    assert printed.splitlines()[-2:] == ["unseen points: nothing judged at tt", "unseen points: FAIL"]
+
+    found = records(tmp_path, ["tt", "ss"])
+    assert found["tt"]["pass"] is False and found["tt"]["judged"] == 0
+    assert {item["cell"] for item in found["tt"]["passed_over"]} == {CELL, UNBUILT}
+    assert found["ss"]["pass"] is True and found["ss"]["judged"] == 2
+

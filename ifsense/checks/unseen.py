@@ -337,6 +337,12 @@ def seeds_of(point, values, lib_dir, corner):
 
 # Gate
 
+def unbuilt_rows(cell, corner, pending=PENDING):
+    """The rows of the pending list that let a cell go without setup and hold tables at a corner."""
+    keys = {key for key, _ in read_rows(pending)} if Path(pending).is_file() else set()
+    return [row for row in (f"unbuilt:3:constraints:{cell}", f"unbuilt:3:constraints:{cell}/{corner}") if row in keys]
+
+
 def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
     """The cells whose written Liberty at this corner holds setup and hold tables.
 
@@ -344,7 +350,6 @@ def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
     variant, and must stand on the pending list as unbuilt:3:constraints:CELL or CELL/CORNER.
     Tables in one variant and not in the other fail.
     """
-    keys = {key for key, _ in read_rows(pending)} if Path(pending).is_file() else set()
     measured = []
     for cell in cells:
         holding = [bool(written_classes(liberty_path(lib_dir, criterion, corner, cell))) for criterion in criteria]
@@ -354,17 +359,22 @@ def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
         if any(holding):
             raise CheckError(f"{cell} at {corner}: setup and hold are written under "
                              f"{', '.join(c for c, held in zip(criteria, holding) if held)} only")
-        rows = [f"unbuilt:3:constraints:{cell}", f"unbuilt:3:constraints:{cell}/{corner}"]
-        if not keys & set(rows):
+        if not unbuilt_rows(cell, corner, pending):
             raise CheckError(f"{cell} at {corner}: no setup or hold table is written, and {pending} holds no row "
-                             f"{rows[0]} or {rows[1]}")
-        print(f"note: {cell} at {corner} has no setup or hold table yet, as signoff/pending lists; its points are "
-              f"not searched")
+                             f"unbuilt:3:constraints:{cell} or unbuilt:3:constraints:{cell}/{corner}")
     return measured
 
 
+def passed_over(cells, measured, corner, pending=PENDING):
+    """Why each cell that is not measured at this corner is passed over, by cell."""
+    return {cell: f"no setup or hold table is written yet, and {pending} lists "
+                  f"{' and '.join(unbuilt_rows(cell, corner, pending))}"
+            for cell in cells if cell not in measured}
+
+
 def gate(corners, cells, criteria, jobs=None, build=pool.BUILD, cases=CASES, runs=None, pending=PENDING):
-    """Run the listed points at each corner; returns True when every arc class is within the bound."""
+    """Run the listed points at each corner; returns True when every arc class is within the bound and
+    every corner judged at least one point. Cells without setup and hold tables are passed over."""
     build = Path(build)
     lib_dir, arcs_dir, out = build / "lib", build / "arcs", build / "checks"
     runs = Path(runs) if runs else out / "unseen"
@@ -374,7 +384,7 @@ def gate(corners, cells, criteria, jobs=None, build=pool.BUILD, cases=CASES, run
     if strange:
         raise CheckError(f"{cases}: points at unknown corners {', '.join(strange)}")
     classes = [arc_class for arc_class in classes if arc_class.cell in cells]
-    passed = True
+    passed, empty = True, []
     for corner_name in corners:
         corner = kit.corner(corner_name)
         result_path = out / f"unseen_{corner.name}.json"
@@ -395,23 +405,49 @@ def gate(corners, cells, criteria, jobs=None, build=pool.BUILD, cases=CASES, run
                 path = liberty_path(lib_dir, criterion, corner.name, cell)
                 check_classes([item for item in classes if item.cell == cell], written_classes(path), str(path))
 
+        # name the cells passed over
+        skipped = passed_over(cells, measured, corner.name, pending)
+        for cell, reason in skipped.items():
+            print(f"unseen points at {corner.name}: {cell} is passed over, as {reason}")
+
+        # judge nothing where no point is left, and fail the corner
+        judged = [arc_class for arc_class in classes if arc_class.cell in measured]
+        mine = [point for point in points if point.corner == corner.name and point.arc_class in judged]
+        record = {"corner": corner.name, "list": str(cases), "cells": list(cells), "criteria": list(criteria),
+                  "bound": {"relative": tables.RELATIVE_BOUND, "absolute_s": tables.ABSOLUTE_BOUND},
+                  "passed_over": [{"cell": cell, "reason": reason} for cell, reason in skipped.items()],
+                  "judged": len(mine)}
+        if not mine:
+            reason = ("every selected cell is passed over" if not measured
+                      else f"no listed point at {corner.name} belongs to {', '.join(measured)}")
+            print(f"unseen points at {corner.name}: nothing judged, as {reason}")
+            empty.append(corner.name)
+            passed = False
+            record.update({"nothing_judged": reason, "classes": [], "points": [], "pass": False})
+            write_record(result_path, record)
+            continue
+
         # search, compare and record
-        mine = [point for point in points if point.corner == corner.name and point.arc_class in classes
-                and point.arc_class.cell in measured]
-        print(f"unseen points at {corner.name}: {len(mine)} points of {len(classes)} arc classes, "
+        print(f"unseen points at {corner.name}: {len(mine)} points of {len(judged)} arc classes, "
               f"{', '.join(criteria)} against direct searches on {kit.cell_netlist()}")
         rows = evaluate(mine, corner, header, found_classes, criteria, lib_dir, runs, jobs)
         entries = summary(rows)
         print(table_text(entries))
         verdict = all(entry["pass"] for entry in entries)
         passed &= verdict
-        record = {"corner": corner.name, "list": str(cases), "cells": list(cells), "criteria": list(criteria),
-                  "bound": {"relative": tables.RELATIVE_BOUND, "absolute_s": tables.ABSOLUTE_BOUND},
-                  "classes": entries, "points": rows, "pass": verdict}
-        out.mkdir(parents=True, exist_ok=True)
-        result_path.write_text(json.dumps(record, indent=1) + "\n")
-        print(f"wrote {result_path}")
+        record.update({"classes": entries, "points": rows, "pass": verdict})
+        write_record(result_path, record)
+
+    # fail the run on any corner that judged nothing, whatever the others found
+    if empty:
+        print(f"unseen points: nothing judged at {', '.join(empty)}")
     return passed
+
+
+def write_record(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {path}")
 
 
 # Scoring
