@@ -1,9 +1,13 @@
-# Constraint search bench: one deck against one ngspice process a trial
+# Constraint search bench
 
 import argparse
 import contextlib
 import datetime
+import functools
 import json
+import os
+import re
+import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -11,32 +15,25 @@ from pathlib import Path
 
 from ifsense import kit
 from ifsense.liberty import header as headers
-from ifsense.spice import deck, runner
-from ifsense.timing import constraint_tables, search, search_deck
+from ifsense.spice import pool, runner
+from ifsense.timing import characterise, constraint_tables, report, search, search_deck
 
-SINGLE = "constraint_single.sp"
-OUT = kit.ROOT / "build" / "bench" / "constraint_search.json"
+OUT = kit.ROOT / "build" / "bench"
+GOAL = 3.0
+BUILD = {"point": Path("/tmp/ifsense-bench"), "max-step": Path("/tmp/ifsense-bench"),
+         "table": Path("/tmp/ifsense-bench-table")}
+DEFAULT_EDGE = {"point": "rise", "max-step": None, "table": "fall"}
+# The deck pool takes its cache from this variable where it is set, instead of BUILD/cache
+CACHE_VARIABLE = "IFSENSE_CACHE"
+STEP = re.compile(r"^\d+(\.\d*)?(e[-+]?\d+)?[fpnu]?$", re.IGNORECASE)
+# Figures of tables built by the refinement rule of ecfe79a, as reports/constraints.md gave them
+OLD_TABLES = {("sg13g2_dfrbpq_1", "tt", "D", "hold_rising", "fall"):
+              {"commit": "ecfe79a", "grid": [11, 11], "searches": 441, "trials": None, "seeded_trials": 10.9,
+               "cpu_min": 48.9}}
 
 
 class BenchError(Exception):
     pass
-
-
-def search_values(found, netlist, corner, header, point, constrained_slew, related_slew, load):
-    """Template values of the full-scan search deck, built as search_deck.render builds them."""
-    timing = search_deck.stimulus(found, corner, header, point, constrained_slew, related_slew)
-    vdd = corner.vdd
-    settled = (f"q_end >= {(1 - search_deck.RAIL_SHARE) * vdd:.6g}" if point.expected
-               else f"q_end <= {search_deck.RAIL_SHARE * vdd:.6g}")
-    scan, step = search_deck.full_scan(timing.width)
-    steps = {criterion: step for criterion in search.CRITERIA}
-    return dict(
-        **search_deck._common(found, netlist, corner, point, constrained_slew, related_slew, load, timing),
-        trials=search_deck.trial_names(len(scan), steps), far=round(timing.width / search.RESOLUTION),
-        quantum=f"{search.RESOLUTION:.9g}", settled=settled, limit=f"{1 + search_deck.PUSHOUT:g}",
-        unset=search_deck.UNSET, scan=scan, windows={}, steps=steps, criteria=search.CRITERIA,
-        prefixes=search.PREFIXES,
-    )
 
 
 def lattice_text(count):
@@ -82,16 +79,21 @@ def printed(log, name):
     return found[0]
 
 
+def single_render(found, netlist, corner, header, point, constrained_slew, related_slew, load):
+    """render(label, count, reference): one trial of the full-scan search in a deck of its own."""
+    return functools.partial(search_deck.render_single, found, netlist, corner, header, point, constrained_slew,
+                             related_slew, load, None)
+
+
 class Trials:
     """Runs each trial as its own deck and keeps every figure and the CPU time."""
 
-    def __init__(self, values, folder, pool=None):
-        self.values, self.folder, self.pool = values, folder, pool
+    def __init__(self, render, folder, pool=None):
+        self.render, self.folder, self.pool = render, folder, pool
         self.figures, self.cpu, self.starts = {}, 0.0, 0
 
     def __call__(self, batch, reference):
-        texts = [deck.render(SINGLE, **self.values, label=name, lattice=lattice_text(count), reference=reference)
-                 for name, count in batch]
+        texts = [self.render(name, count, reference) for name, count in batch]
         folders = [self.folder / name for name, _ in batch]
         if self.pool is None:
             results = [runner.run(text, folder) for text, folder in zip(texts, folders)]
@@ -148,53 +150,54 @@ def table(one_deck, per_trial):
     return lines, ratios
 
 
-def choose(cell, corner, header, kind, edge):
-    found, points = constraint_tables.points(cell, corner, header)
-    chosen = [point for _, point in points if point.kind == kind and point.edge == edge]
+def choose(searches, cell, kind, edge):
+    chosen = [point for _, point in searches if point.kind == kind and point.edge == edge]
     if not chosen:
         raise BenchError(f"{cell} has no {kind} search of a {edge} edge")
-    return found, chosen[0]
+    return chosen[0]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time one constraint search as one deck and as one ngspice "
-                                                 "process a trial.")
-    parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--kind", choices=("setup", "hold"), default="setup")
-    parser.add_argument("--edge", choices=("rise", "fall"), default="rise")
-    parser.add_argument("--constrained-slew", type=float, help="ns, the template's smallest index_1 if not given")
-    parser.add_argument("--related-slew", type=float, help="ns, the template's smallest index_2 if not given")
-    parser.add_argument("--build", type=Path, default=Path("/tmp/ifsense-bench"))
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--out", type=Path, default=OUT)
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-
-    # set up the point
-    corner = kit.corner(args.corner)
+def setting(corner_name):
+    corner = kit.corner(corner_name)
     header = headers.read(kit.shipped_liberty(corner))
-    template = header.template(headers.CONSTRAINT_TEMPLATE)
+    load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
+    return corner, header, header.template(headers.CONSTRAINT_TEMPLATE), load
+
+
+def stamp():
+    return {"commit": kit.commit(), "ngspice": kit.ngspice_version(), "models": kit.models_hash(),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+def write(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {path}")
+
+
+def point_bench(args):
+    # set up the point
+    corner, header, template, load = setting(args.corner)
     x = args.constrained_slew if args.constrained_slew is not None else min(template["index_1"])
     y = args.related_slew if args.related_slew is not None else min(template["index_2"])
     scale = header.scale("time")
-    load = header.template(headers.DELAY_TEMPLATE)["index_2"][0] * header.scale("capacitance")
-    found, point = choose(args.cell, corner, header, args.kind, args.edge)
+    found, searches = constraint_tables.points(args.cell, corner, header)
+    point = choose(searches, args.cell, args.kind, args.edge)
     netlist = constraint_tables.netlist_copy(args.cell)
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     print(f"{args.cell} {point.pin} {args.kind} {args.edge} at {state}, {args.corner}, slews {x:g} ns and {y:g} ns, "
           f"load {load:.3g} F")
 
-    # render the search deck, and check that the bench's values still render it
+    # render the search deck and plan its trials
     text, steps = search_deck.render(found, netlist, corner, header, point, x * scale, y * scale, load, seeds=None)
-    values = search_values(found, netlist, corner, header, point, x * scale, y * scale, load)
-    if deck.render("constraint.sp", **values) != text or values["steps"] != steps:
-        raise BenchError("the bench's copy of the search deck's values no longer renders search_deck.render's deck")
+    planned = search_deck.plan(found, corner, header, point, x * scale, y * scale)
+    if planned.steps != steps:
+        raise BenchError(f"the plan bisects {planned.steps} steps and the deck {steps}")
+    far = round(planned.timing.width / search.RESOLUTION)
     folder = args.build / "bench"
 
     # run the search in one deck
-    print(f"one deck: 1 + {len(values['scan'])} + {' + '.join(str(steps[name]) for name in search.CRITERIA)} trials",
+    print(f"one deck: 1 + {len(planned.scan)} + {' + '.join(str(steps[name]) for name in search.CRITERIA)} trials",
           flush=True)
     start = time.perf_counter()
     ran = runner.run(text, folder / "one-deck")
@@ -205,10 +208,11 @@ def main(argv=None):
 
     # run the search one trial a process
     print(f"per trial, {args.jobs} job(s):", flush=True)
+    render = single_render(found, netlist, corner, header, point, x * scale, y * scale, load)
     start = time.perf_counter()
-    with ProcessPoolExecutor(args.jobs) if args.jobs > 1 else contextlib.nullcontext() as pool:
-        trials = Trials(values, folder / "trials", pool)
-        decide(values["far"], values["scan"], steps, trials)
+    with ProcessPoolExecutor(args.jobs) if args.jobs > 1 else contextlib.nullcontext() as executor:
+        trials = Trials(render, folder / "trials", executor)
+        decide(far, planned.scan, steps, trials)
     wall = time.perf_counter() - start
     per_log = search.trial_log(trials.figures, "per trial")
     per_trial = {"trials": len(per_log), "starts": trials.starts, "cpu": trials.cpu, "wall": wall}
@@ -221,20 +225,253 @@ def main(argv=None):
         print(f"note: trials {', '.join(differ)} differ in offset or outcome between the ways")
     lines, ratios = table(one_deck, per_trial)
     print("\n".join(lines))
+    print(f"one process a trial takes {ratios['cpu']:.2f} times the CPU time of one deck (goal: {GOAL:g} or more)")
     record = {"cell": args.cell, "corner": args.corner, "kind": args.kind, "edge": args.edge, "pin": point.pin,
               "levels": dict(point.levels), "slews_ns": {"constrained": x, "related": y}, "load_F": load,
-              "jobs": args.jobs, "one_deck": one_deck, "per_trial": per_trial, "ratios": ratios,
+              "jobs": args.jobs, "one_deck": one_deck, "per_trial": per_trial, "ratios": ratios, "goal": GOAL,
               "brackets_s": {criterion: list(pair) for criterion, pair in brackets.items()}, "differ": differ,
-              "commit": kit.commit(), "ngspice": kit.ngspice_version(), "models": kit.models_hash(),
-              "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(json.dumps(record, indent=1) + "\n")
-    print(f"wrote {args.out}")
+              **stamp()}
+    write(args.out or OUT / "constraint_search.json", record)
+
+
+def compare_steps(base, other, where):
+    """Compare the trial logs of one point searched at two largest steps.
+
+    Returns the trials whose offset or outcome differs, the largest delay gap (s) of the trials at
+    one offset that pass in both, the gap of the reference delay (s) and the largest shift of the
+    greatest failing offset of a criterion (s), which moves the written value as much. A trial in one
+    log only stops the bench.
+    """
+    first = {trial["name"]: trial for trial in base}
+    second = {trial["name"]: trial for trial in other}
+    alone = sorted(set(first) ^ set(second))
+    if alone:
+        raise BenchError(f"{where}: trial {alone[0]} is in one log only")
+    if "r" not in first:
+        raise BenchError(f"{where}: the logs hold no reference trial")
+    differ = sorted((name for name, trial in first.items()
+                     if any(trial[field] != second[name][field] for field in ("offset", *search.CRITERIA))),
+                    key=trial_order)
+    gaps = [abs(trial["delay"] - second[name]["delay"]) for name, trial in first.items()
+            if trial["offset"] == second[name]["offset"] and trial["passfail"] == second[name]["passfail"] == 1.0]
+    shifts = []
+    for criterion in search.CRITERIA:
+        failing = [[trial["offset"] for trial in log if trial[criterion] == 0.0] for log in (base, other)]
+        if all(failing):
+            shifts.append(abs(max(failing[0]) - max(failing[1])))
+    return {"differ": differ, "delay": max(gaps, default=0.0),
+            "reference": abs(first["r"]["delay"] - second["r"]["delay"]), "shift": max(shifts, default=0.0)}
+
+
+def trial_order(name):
+    prefix = name.rstrip("0123456789")
+    return prefix, int(name[len(prefix):] or -1)
+
+
+def summarise_steps(steps, runs):
+    """One row a largest step from runs[step][label] = {"cpu", "trials"}, each against the first step."""
+    first = steps[0]
+    base_cpu = sum(run["cpu"] for run in runs[first].values())
+    rows = []
+    for step in steps:
+        found = {label: compare_steps(runs[first][label]["trials"], run["trials"], f"{label} at {step}")
+                 for label, run in runs[step].items()}
+        if set(found) != set(runs[first]):
+            raise BenchError(f"the points searched at {step} are not those searched at {first}")
+        cpu = sum(run["cpu"] for run in runs[step].values())
+        rows.append({"step": step, "cpu": cpu, "ratio": cpu / base_cpu,
+                     "same": not any(item["differ"] for item in found.values()),
+                     "delay_ps": max(item["delay"] for item in found.values()) * 1e12,
+                     "reference_ps": max(item["reference"] for item in found.values()) * 1e12,
+                     "shift_ps": max(item["shift"] for item in found.values()) * 1e12,
+                     "differ": {label: item["differ"] for label, item in found.items() if item["differ"]}})
+    return rows
+
+
+def step_lines(rows):
+    lines = [f"{'largest step':>12}{'CPU s':>10}{'ratio':>8}{'same outcomes':>15}{'delay gap ps':>14}"
+             f"{'reference gap ps':>18}{'bracket shift ps':>18}"]
+    for row in rows:
+        lines.append(f"{row['step']:>12}{row['cpu']:10.2f}{row['ratio']:8.2f}{'yes' if row['same'] else 'no':>15}"
+                     f"{row['delay_ps']:14.3f}{row['reference_ps']:18.3f}{row['shift_ps']:18.2f}")
+    return lines
+
+
+def max_step_bench(args):
+    # set up the points: both kinds and edges, at the smallest and the largest slews of the grid
+    corner, header, template, load = setting(args.corner)
+    scale = header.scale("time")
+    found, searches = constraint_tables.points(args.cell, corner, header)
+    netlist = constraint_tables.netlist_copy(args.cell)
+    slews = [(min(template["index_1"]), min(template["index_2"])), (max(template["index_1"]), max(template["index_2"]))]
+    points = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            point = choose(searches, args.cell, kind, edge)
+            for x, y in slews:
+                points[f"{point.pin} {kind} {edge} ({x:g}, {y:g})"] = (point, x, y)
+    print(f"{args.cell} at {args.corner}: {len(points)} full-scan searches at each of {', '.join(args.max_step)}, "
+          f"{args.jobs} job(s)", flush=True)
+
+    # run every deck, each in its own run folder
+    futures, runs, failed = {}, {step: {} for step in args.max_step}, []
+    with ProcessPoolExecutor(args.jobs) as executor:
+        for step in args.max_step:
+            for label, (point, x, y) in points.items():
+                text, _ = search_deck.render(found, netlist, corner, header, point, x * scale, y * scale, load,
+                                             seeds=None, step=step)
+                folder = args.build / "max-step" / step / re.sub(r"[^\w.]+", "-", label).strip("-")
+                futures[(step, label)] = executor.submit(runner.run, text, folder)
+        for (step, label), future in futures.items():
+            try:
+                ran = future.result()
+            except runner.RunError as error:
+                failed.append(f"{label} at {step}: {error}")
+                print(f"  {step:>5} {label}: failed", flush=True)
+                continue
+            trials = search.trial_log(ran["figures"], f"{label} at {step}")
+            runs[step][label] = {"cpu": ran["cpu"], "trials": trials}
+            print(f"  {step:>5} {label}: {len(trials)} trials, {ran['cpu']:.2f} s CPU", flush=True)
+    if failed:
+        raise BenchError(f"{len(failed)} deck(s) failed, first {failed[0]}")
+
+    # compare each step with the first and report
+    rows = summarise_steps(args.max_step, runs)
+    print("\n".join(step_lines(rows)))
+    for row in rows:
+        for label, names in row["differ"].items():
+            print(f"note: at {row['step']} {label} differs from {args.max_step[0]} in {', '.join(names)}")
+    record = {"cell": args.cell, "corner": args.corner, "load_F": load, "jobs": args.jobs,
+              "points": [{"label": label, "kind": point.kind, "edge": point.edge, "pin": point.pin,
+                          "levels": dict(point.levels), "slews_ns": {"constrained": x, "related": y},
+                          "cpu": {step: runs[step][label]["cpu"] for step in args.max_step},
+                          "trials": len(runs[args.max_step[0]][label]["trials"])}
+                         for label, (point, x, y) in points.items()],
+              "steps": rows, "current": search_deck.MAX_STEP, **stamp()}
+    write(args.out or OUT / "constraint_max_step.json", record)
+
+
+def table_figures(record, pin, kind, edge):
+    """Grid, searches, trials, mean trials of a seeded search and CPU minutes of one table of a record."""
+    chosen = [item for item in record["tables"]
+              if item["pin"] == pin and item["timing_type"] == kind and item["edge"] == edge]
+    if len(chosen) != 1:
+        raise BenchError(f"the record holds {len(chosen)} {pin} {kind} {edge} tables, not one")
+    (item,) = chosen
+    cost = item["cost"]
+    return {"grid": [len(item["index_1"]), len(item["index_2"])], "searches": cost["searches"],
+            "trials": cost["trials"], "seeded_trials": report.table_cost(item)["seeded_trials"],
+            "cpu_min": cost["cpu"] / 60}
+
+
+def figure_lines(new, old):
+    def shown(figures, key):
+        if figures is None or figures[key] is None:
+            return "-"
+        if key == "grid":
+            return " x ".join(str(size) for size in figures[key])
+        return f"{figures[key]:.1f}" if isinstance(figures[key], float) else str(figures[key])
+
+    rows = [("grid", "grid"), ("searches", "searches"), ("trials", "trials"),
+            ("mean trials of a seeded search", "seeded_trials"), ("CPU minutes", "cpu_min")]
+    lines = [f"{'':32}{'this run':>10}{(old or {}).get('commit', 'old rule'):>10}"]
+    lines += [f"{title:32}{shown(new, key):>10}{shown(old, key):>10}" for title, key in rows]
+    return lines
+
+
+def table_bench(args):
+    corner, header, _, _ = setting(args.corner)
+    _, searches = constraint_tables.points(args.cell, corner, header)
+    if not any(arc["timing_type"] == args.type and point.pin == args.pin and point.edge == args.edge
+               for arc, point in searches):
+        raise BenchError(f"{args.cell} has no {args.pin} {args.type} table of a {args.edge} edge")
+
+    # clear the folder's cache, so every deck of the table runs
+    if os.environ.pop(CACHE_VARIABLE, None) is not None:
+        print(f"note: {CACHE_VARIABLE} is ignored, so the table's decks are cached in {args.build / 'cache'}")
+    shutil.rmtree(args.build / "cache", ignore_errors=True)
+
+    # give run() a record to merge into; it reads the arcs from the project's build/arcs, not from here
+    path = args.build / "constraints" / corner.name / f"{args.cell}.json"
+    if not path.is_file():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"tables": []}) + "\n")
+
+    # build the table from scratch
+    print(f"{args.cell} {args.pin} {args.type} {args.edge} at {args.corner} in {args.build}, {args.jobs} job(s)",
+          flush=True)
+    start = time.perf_counter()
+    constraint_tables.run([args.cell], args.corner, args.jobs, build=args.build, only=args.type, edge=args.edge)
+    wall = time.perf_counter() - start
+
+    # read the table's record and report
+    figures = table_figures(json.loads(path.read_text()), args.pin, args.type, args.edge)
+    figures["wall_min"] = wall / 60
+    old = OLD_TABLES.get((args.cell, args.corner, args.pin, args.type, args.edge))
+    print("\n".join(figure_lines(figures, old)))
+    print(f"wall minutes {wall / 60:.1f}")
+    record = {"cell": args.cell, "corner": args.corner, "pin": args.pin, "timing_type": args.type,
+              "edge": args.edge, "jobs": args.jobs, "build": str(args.build), "figures": figures, "old": old,
+              **stamp()}
+    write(args.out or OUT / "constraint_table.json", record)
+
+
+def parse(argv=None):
+    parser = argparse.ArgumentParser(description="Time the constraint search: one point as one deck against one "
+                                                 "ngspice process a trial, the search at several largest time steps "
+                                                 "(--max-step), or one whole refined table (--table).")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--max-step", nargs="+", metavar="STEP", help="largest time steps, first the one compared with")
+    mode.add_argument("--table", action="store_true", help="build one refined table from scratch")
+    parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--kind", choices=("setup", "hold"), default="setup", help="the point's kind")
+    parser.add_argument("--edge", help="rise or fall; rise for the point and fall for the table if not given")
+    parser.add_argument("--type", default="hold_rising", help="the table's timing type")
+    parser.add_argument("--pin", default="D", help="the table's constrained pin")
+    parser.add_argument("--constrained-slew", type=float, help="ns, the template's smallest index_1 if not given")
+    parser.add_argument("--related-slew", type=float, help="ns, the template's smallest index_2 if not given")
+    parser.add_argument("--build", type=Path, help="run folder, /tmp/ifsense-bench or for the table "
+                                                   "/tmp/ifsense-bench-table if not given")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", type=Path, help="result file, one of build/bench if not given")
+    args = parser.parse_args(argv)
+    args.mode = "table" if args.table else "max-step" if args.max_step else "point"
+
+    # check the arguments, each with one line
+    if args.jobs < 1:
+        raise BenchError("--jobs must be at least 1")
+    args.edge = args.edge or DEFAULT_EDGE[args.mode]
+    args.build = args.build or BUILD[args.mode]
+    if args.mode != "max-step" and args.edge not in constraint_tables.EDGES:
+        raise BenchError(f"edge {args.edge!r} is neither rise nor fall")
+    if args.mode == "max-step":
+        bad = [step for step in args.max_step if not STEP.match(step)]
+        if bad:
+            raise BenchError(f"largest step {bad[0]!r} is no SPICE time (such as 50p)")
+        if len(set(args.max_step)) != len(args.max_step):
+            raise BenchError("a largest step is given twice")
+    if args.mode == "table":
+        if args.cell not in constraint_tables.FLIP_FLOPS:
+            raise BenchError(f"{args.cell} is no flip-flop with constraint tables "
+                             f"({', '.join(constraint_tables.FLIP_FLOPS)})")
+        if args.type not in constraint_tables.CONSTRAINT_TYPES:
+            raise BenchError(f"{args.type} is no constraint timing type "
+                             f"({', '.join(constraint_tables.CONSTRAINT_TYPES)})")
+        if args.build.resolve() == pool.BUILD.resolve():
+            raise BenchError(f"the table must be built in a folder of its own, not in {pool.BUILD}")
+    return args
+
+
+def main(argv=None):
+    args = parse(argv)
+    {"point": point_bench, "max-step": max_step_bench, "table": table_bench}[args.mode](args)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, search.SearchError, runner.RunError, kit.KitError) as error:
+    except (BenchError, search.SearchError, runner.RunError, kit.KitError, characterise.CharacteriseError,
+            constraint_tables.ConstraintsError, search_deck.ConstraintError, pool.DecksFailed) as error:
         sys.exit(f"error: {error}")

@@ -1,6 +1,8 @@
-# Tests of the constraint search bench's own decisions
+# Tests of the constraint search bench
 
 import importlib.util
+import json
+import os
 from pathlib import Path
 
 import pytest
@@ -171,12 +173,12 @@ def trial_figures(name, count, passfail=1, pushout=1):
             f"{name}_delay": REFERENCE, f"{name}_low": "0", f"{name}_high": "1.2"}
 
 
+
 @pytest.fixture
 def recorded(monkeypatch, tmp_path):
     def make(figures):
-        monkeypatch.setattr(bench.deck, "render", lambda template, **values: values["label"])
         monkeypatch.setattr(bench.runner, "run", Recorded(figures))
-        return bench.Trials({}, tmp_path)
+        return bench.Trials(lambda label, count, reference: label, tmp_path)
     return make
 
 
@@ -217,10 +219,9 @@ def test_a_single_trial_deck_holds_the_search_decks_own_trial_text():
     from ifsense.arcs import discover
     from ifsense.liberty import header as headers
     from ifsense.netlist import spice
-    from ifsense.spice import deck
 
     # set up the setup search of the kit's flip-flop
-    cell = "sg13g2_dfrbpq_1"
+    cell, slew, load = "sg13g2_dfrbpq_1", 0.0186e-9, 1e-15
     corner = kit.corner("tt")
     header = headers.read(kit.shipped_liberty(corner))
     path = kit.cell_netlist()
@@ -229,16 +230,163 @@ def test_a_single_trial_deck_holds_the_search_decks_own_trial_text():
     setup = next(arc for arc in arcs if arc["timing_type"] == "setup_rising")
     point = search_deck.searches(found, facts, description, setup, "Q")[0]
     netlist = spice.subckt_text(path, cell)
-    text, steps = search_deck.render(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
-    values = bench.search_values(found, netlist, corner, header, point, 0.0186e-9, 0.0186e-9, 1e-15)
-    assert deck.render("constraint.sp", **values) == text and values["steps"] == steps
+    text, _ = search_deck.render(found, netlist, corner, header, point, slew, slew, load)
+    render = bench.single_render(found, netlist, corner, header, point, slew, slew, load)
+    single = render("f3", 368, REFERENCE)
 
-    # the circuit and the trial are the search deck's, word for word
-    single = deck.render(bench.SINGLE, **values, label="f3", lattice="368", reference=REFERENCE)
+    # the trial is the search deck's, word for word
     circuit, _, control = single.partition(".control\n")
     body = control.split("set n_now = 368\n", 1)[1].removesuffix(".endc\n.end\n").strip("\n")
     print(f"{len(body.splitlines())} trial lines")
-    assert body.startswith("alterparam lattice = $n_now") and 'echo "f3_high = $&q_high"' in body
+    assert body.startswith("tran ") and 'echo "f3_high = $&q_high"' in body
     assert body in text
-    assert circuit.split("*@ may_fail: t_last\n", 1)[1].split(".lib ", 1)[1] in text
     assert f'set reference = "{REFERENCE}"' in control
+
+    # the circuit too, but the constrained pin's edge, which is written at the trial's offset
+    timing = search_deck.plan(found, corner, header, point, slew, slew).timing
+    source = f"v{point.pin} {point.pin} 0 pwl({timing.pwl_at(368 * search.RESOLUTION)})"
+    mine = circuit.split(".lib ", 1)[1].splitlines()
+    theirs = text.split(".lib ", 1)[1].split(".control\n", 1)[0].splitlines()
+    assert source in mine
+    differ = [(one, other) for one, other in zip(mine, theirs) if one != other]
+    assert len(mine) == len(theirs) and differ == [(source, differ[0][1])]
+    assert differ[0][1].startswith(f"v{point.pin} {point.pin} 0 pwl(")
+
+
+def trials_at(outcomes, delay=150e-12):
+    """A log of trials named by outcomes: name to (count, passfail, pushout)."""
+    return [{"name": name, "offset": count * search.RESOLUTION, "passfail": float(passfail),
+             "pushout": float(pushout), "delay": delay, "low": 0.0, "high": 1.2}
+            for name, (count, passfail, pushout) in outcomes.items()]
+
+
+OUTCOMES = {"r": (1448, 1, 1), "s0": (-1536, 0, 0), "s1": (-1280, 1, 0), "f0": (-1408, 0, 0), "o0": (-1152, 1, 1)}
+
+
+def test_equal_step_logs_agree_with_no_gap():
+    found = bench.compare_steps(trials_at(OUTCOMES), trials_at(OUTCOMES), "D setup rise")
+    print(found)
+    assert found == {"differ": [], "delay": 0.0, "reference": 0.0, "shift": 0.0}
+
+
+def test_a_differing_outcome_is_named_and_a_delay_gap_measured_where_both_pass():
+    other = trials_at({**OUTCOMES, "f0": (-1408, 1, 0)}, delay=151e-12)
+    found = bench.compare_steps(trials_at(OUTCOMES), other, "D setup rise")
+    print(found)
+    assert found["differ"] == ["f0"]
+    assert found["delay"] == pytest.approx(1e-12) and found["reference"] == pytest.approx(1e-12)
+    assert found["shift"] == pytest.approx(128 * search.RESOLUTION)
+
+    # a failing trial's delay is no figure
+    other = trials_at(OUTCOMES)
+    other[1] = {**other[1], "delay": 900e-12}
+    assert bench.compare_steps(trials_at(OUTCOMES), other, "D setup rise")["delay"] == 0.0
+
+
+def test_a_trial_missing_at_one_step_fails():
+    fewer = {name: value for name, value in OUTCOMES.items() if name != "o0"}
+    for first, second in ((OUTCOMES, fewer), (fewer, OUTCOMES)):
+        with pytest.raises(bench.BenchError, match="trial o0 is in one log only"):
+            bench.compare_steps(trials_at(first), trials_at(second), "D setup rise")
+
+
+def test_the_step_rows_hold_cpu_ratio_and_the_worst_gaps():
+    runs = {"50p": {"a": {"cpu": 4.0, "trials": trials_at(OUTCOMES)}, "b": {"cpu": 6.0, "trials": trials_at(OUTCOMES)}},
+            "100p": {"a": {"cpu": 2.0, "trials": trials_at({**OUTCOMES, "s1": (-1280, 0, 0)}, delay=152e-12)},
+                     "b": {"cpu": 3.0, "trials": trials_at(OUTCOMES)}}}
+    rows = bench.summarise_steps(["50p", "100p"], runs)
+    print("\n".join(bench.step_lines(rows)))
+    assert [row["same"] for row in rows] == [True, False]
+    assert rows[1]["ratio"] == 0.5 and rows[1]["differ"] == {"a": ["s1"]}
+    assert rows[1]["delay_ps"] == pytest.approx(2.0) and rows[1]["reference_ps"] == pytest.approx(2.0)
+    assert rows[1]["shift_ps"] == pytest.approx(128 * search.RESOLUTION * 1e12)
+    del runs["100p"]["b"]
+    with pytest.raises(bench.BenchError, match="not those searched"):
+        bench.summarise_steps(["50p", "100p"], runs)
+
+
+def test_the_table_mode_parses_its_defaults():
+    args = bench.parse(["--table"])
+    assert (args.mode, args.cell, args.pin, args.type, args.edge) == ("table", "sg13g2_dfrbpq_1", "D", "hold_rising",
+                                                                      "fall")
+    assert args.build == Path("/tmp/ifsense-bench-table") and args.jobs == 1
+    assert bench.parse([]).edge == "rise"
+    assert bench.parse(["--max-step", "50p", "100p"]).max_step == ["50p", "100p"]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--cell", "sg13g2_inv_1"], "sg13g2_inv_1 is no flip-flop"),
+    (["--type", "setup_falling"], "setup_falling is no constraint timing type"),
+    (["--edge", "up"], "'up' is neither rise nor fall"),
+    (["--jobs", "0"], "at least 1"),
+])
+def test_a_bad_table_argument_fails(argv, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.parse(["--table", *argv])
+
+
+def test_the_table_is_never_built_in_the_projects_build_folder():
+    from ifsense.spice import pool
+
+    with pytest.raises(bench.BenchError, match="folder of its own"):
+        bench.parse(["--table", "--build", str(pool.BUILD)])
+
+
+def test_a_bad_step_fails():
+    for steps, message in ((["50p", "fast"], "'fast' is no SPICE time"), (["50p", "50p"], "given twice")):
+        with pytest.raises(bench.BenchError, match=message):
+            bench.parse(["--max-step", *steps])
+
+
+def test_a_bad_table_argument_stops_the_script_with_one_line():
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, str(BENCH_PATH), "--table", "--edge", "up"], capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.splitlines() == ["error: edge 'up' is neither rise nor fall"]
+
+
+def test_the_table_figures_come_from_the_record():
+    point = {"trials": 12, "cpu": 6.0, "simulated": 1e-8, "decks": 1, "seeded": True, "attempt": 0,
+             "steps": {"passfail": 4, "pushout": 4}}
+    full = {**point, "trials": 31, "seeded": False}
+    table = {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "index_1": [1, 2, 3], "index_2": [1, 2],
+             "states": [{"points": [full, point, point]}],
+             "cost": {"trials": 55, "cpu": 18.0, "simulated": 3e-8, "decks": 3, "searches": 3}}
+    other = {**table, "edge": "rise"}
+    figures = bench.table_figures({"tables": [other, table]}, "D", "hold_rising", "fall")
+    print("\n".join(bench.figure_lines(figures, bench.OLD_TABLES[("sg13g2_dfrbpq_1", "tt", "D", "hold_rising",
+                                                                  "fall")])))
+    assert figures == {"grid": [3, 2], "searches": 3, "trials": 55, "seeded_trials": 12.0, "cpu_min": 0.3}
+    with pytest.raises(bench.BenchError, match="0 D hold_rising fall tables"):
+        bench.table_figures({"tables": [other]}, "D", "hold_rising", "fall")
+
+
+def test_the_table_mode_starts_from_an_empty_cache_and_record(monkeypatch, tmp_path):
+    build, out = tmp_path / "table", tmp_path / "constraint_table.json"
+    (build / "cache").mkdir(parents=True)
+    (build / "cache" / "old").write_text("a recalled deck")
+    seen = {}
+
+    def run(cells, corner, jobs, build, only, edge):
+        path = build / "constraints" / corner / f"{cells[0]}.json"
+        seen.update(cache=(build / "cache").exists(), record=json.loads(path.read_text()), jobs=jobs,
+                    shared=os.environ.get(bench.CACHE_VARIABLE))
+        point = {"trials": 12, "cpu": 60.0, "simulated": 1e-8, "decks": 1, "seeded": True, "attempt": 0,
+                 "steps": {"passfail": 4, "pushout": 4}}
+        table = {"pin": "D", "timing_type": only, "edge": edge, "index_1": [1, 2], "index_2": [1, 2],
+                 "states": [{"points": [point] * 4}],
+                 "cost": {"trials": 48, "cpu": 240.0, "simulated": 4e-8, "decks": 4, "searches": 4}}
+        path.write_text(json.dumps({"tables": [table]}))
+
+    # run the mode with the table run stood in for and a shared cache named
+    monkeypatch.setattr(bench.constraint_tables, "run", run)
+    monkeypatch.setenv(bench.CACHE_VARIABLE, str(tmp_path / "shared"))
+    bench.main(["--table", "--build", str(build), "--out", str(out), "--jobs", "3"])
+    print(seen)
+    assert seen == {"cache": False, "record": {"tables": []}, "jobs": 3, "shared": None}
+    written = json.loads(out.read_text())
+    assert written["figures"]["grid"] == [2, 2] and written["figures"]["cpu_min"] == 4.0
+    assert written["old"]["searches"] == 441 and written["timing_type"] == "hold_rising" and written["edge"] == "fall"
