@@ -24,6 +24,11 @@ $(BIN)/ifsense: pyproject.toml
 run: $(BIN)/ifsense
 	$(BIN)/ifsense run
 
+# Signoff builds each planted fault in a copy of the project. The deck cache of this project is
+# shared with those copies, so a fault build finds the decks that the sample ran, and the second
+# build of the XN6 fault finds those of the first.
+test: export IFSENSE_CACHE := $(CURDIR)/build/cache
+
 # Run the unit tests, the extraction and the whole sign-off
 test: $(BIN)/ifsense
 	mkdir -p build && rm -f $(COST)

@@ -159,7 +159,8 @@ def main(argv=None):
     writing.add_argument("--criterion", action="append", choices=["pass-fail", "pushout"], help="criterion (repeat; default both)")
     writing.set_defaults(handler=_liberty)
 
-    sampling = commands.add_parser("sample", help="copy liberty/ into build/lib and rebuild the committed sample over it")
+    sampling = commands.add_parser("sample", help="copy liberty/ into build/lib and rebuild the tables that liberty/sample "
+                                   "names over it")
     sampling.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     sampling.add_argument("--part", action="append", choices=["tables", "constraints", "liberty"],
                           help="run only this part, in the order tables, constraints, liberty (repeat; default all)")

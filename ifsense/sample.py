@@ -1,36 +1,95 @@
 # Committed Liberty copied into build/lib, with the fixed sample rebuilt over it
 
+import datetime
+import json
+import math
+import re
 import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
 
 from ifsense import kit
-from ifsense.liberty import writer
+from ifsense.liberty import header as headers
+from ifsense.liberty import reader, writer
+from ifsense.liberty import tables as liberty_tables
 from ifsense.spice import pool
 from ifsense.timing import characterise, constraint_tables
 
 COMMITTED = kit.ROOT / "liberty"
 SAMPLE = COMMITTED / "sample"
 GRID_FROM = "pushout"
+PIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+FORMS = "CELL CORNER or CELL CORNER PIN TIMING_TYPE EDGE"
+NO_COST = {"searches": 0, "trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 0}
 
 
 class SampleError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Table:
+    """One setup or hold table of the sample, searched again on its committed grid."""
+    cell: str
+    corner: str
+    pin: str
+    timing_type: str
+    edge: str
+    where: str = field(default="", compare=False)
+
+
+@dataclass(frozen=True)
+class Sample:
+    cells: list
+    tables: list
+
+
+def _shown(path):
+    path = Path(path)
+    return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
+
+
 def read(path=SAMPLE):
-    """The (cell, corner) pairs of the sample list, one pair a line."""
+    """The sampled cells, as (cell, corner) pairs whose delay tables are rebuilt, and the sampled
+    setup and hold tables. A table line needs the line of its cell and corner, because the Liberty
+    of a cell is not written without its delay tables."""
     if not path.is_file():
         raise SampleError(f"{path}: the sample list is missing")
-    pairs = []
+    cells, tables, seen = [], [], {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#")[0].split()
         if not words:
             continue
-        if len(words) != 2 or words[0] not in kit.CELLS or words[1] not in kit.corners():
-            raise SampleError(f"{path}:{number}: expected a cell of the five and a corner, found {line.strip()!r}")
-        pairs.append((words[0], words[1]))
-    if not pairs:
+        where = f"{_shown(path)}:{number}"
+        if len(words) not in (2, 5):
+            raise SampleError(f"{where}: expected {FORMS}, found {line.strip()!r}")
+        cell, corner, *rest = words
+        if cell not in kit.CELLS:
+            raise SampleError(f"{where}: {cell!r} is none of the five cells")
+        if corner not in kit.corners():
+            raise SampleError(f"{where}: unknown corner {corner!r}; the corners are {', '.join(kit.corners())}")
+        entry = (cell, corner)
+        if rest:
+            pin, timing_type, edge = rest
+            if not PIN.fullmatch(pin):
+                raise SampleError(f"{where}: {pin!r} is no pin name")
+            if timing_type not in writer.CONSTRAINT_TYPES:
+                raise SampleError(f"{where}: unknown timing type {timing_type!r}; the types are "
+                                  f"{', '.join(writer.CONSTRAINT_TYPES)}")
+            if edge not in writer.CONSTRAINT_TABLES:
+                raise SampleError(f"{where}: unknown edge {edge!r}; the edges are {', '.join(writer.CONSTRAINT_TABLES)}")
+            entry = Table(cell, corner, pin, timing_type, edge, where)
+        if entry in seen:
+            raise SampleError(f"{where}: {line.strip()!r} is given on line {seen[entry]} already")
+        seen[entry] = number
+        (tables if rest else cells).append(entry)
+    if not cells:
         raise SampleError(f"{path}: the sample list names no cell")
-    return pairs
+    for table in tables:
+        if (table.cell, table.corner) not in cells:
+            raise SampleError(f"{table.where}: no line '{table.cell} {table.corner}' rebuilds the delay tables, "
+                              "without which the Liberty of the table is not written")
+    return Sample(cells, tables)
 
 
 def copy_committed(source=COMMITTED, build=pool.BUILD):
@@ -49,29 +108,162 @@ def copy_committed(source=COMMITTED, build=pool.BUILD):
     return files
 
 
+def _time_scale(path):
+    """Seconds in the time unit of a committed file, which must have been written at the writer's p."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SampleError(f"{_shown(path)}: cannot read ({error.strerror or error})") from None
+    if f"pushout p = {writer.PUSHOUT:.0%}" not in text.split("*/")[0]:
+        raise SampleError(f"{_shown(path)}: the first comment gives no pushout p = {writer.PUSHOUT:.0%}, the p of "
+                          "the record")
+    try:
+        units = reader.read(path).get_attributes("time_unit")
+        if len(units) != 1:
+            raise reader.LibertyError(f"{path}: time_unit is given {len(units)} times, not once")
+        return headers.unit_scale(reader.text(units[0]), "s")
+    except reader.LibertyError as error:
+        raise SampleError(str(error)) from None
+
+
+def carried_tables(arcs_entry, files, scale):
+    """Every setup and hold table of a flip-flop's committed files, one for each setup_rising and
+    hold_rising arc and edge, in the form of a searched table.
+
+    files gives the committed file of each figure (passfail, pushout). The values are in seconds and
+    the index is in the corner's time unit (scale seconds), as the searched tables hold them. The
+    grids of the two files must agree.
+    """
+    cell = arcs_entry["cell"]
+    seconds = {figure: _time_scale(path) for figure, path in files.items()}
+    found = []
+    for arc in arcs_entry["arcs"]:
+        if arc["timing_type"] not in writer.CONSTRAINT_TYPES:
+            continue
+        for edge, name in writer.CONSTRAINT_TABLES.items():
+            when = f" when {arc['when']}" if arc.get("when") else ""
+            where = f"{cell}: {arc['pin']} {arc['timing_type']} {name}{when}"
+            grids, values = {}, {}
+            for figure, path in files.items():
+                try:
+                    index_1, index_2, rows = liberty_tables.constraint_table(
+                        path, arc["pin"], arc["related_pin"], arc["timing_type"], name, arc.get("when"))
+                except reader.LibertyError as error:
+                    raise SampleError(f"{where} is not carried: {error}") from None
+                ratio = seconds[figure] / scale
+                grids[figure] = ([value * ratio for value in index_1], [value * ratio for value in index_2])
+                values[figure] = [[value * seconds[figure] for value in row] for row in rows]
+
+            # compare the grids of the two files
+            (first, one), (second, other) = grids.items()
+            same = all(len(axis) == len(twin) and all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(axis, twin))
+                       for axis, twin in zip(one, other))
+            if not same:
+                raise SampleError(f"{where}: the grids of {_shown(files[first])} and {_shown(files[second])} differ, "
+                                  "so the table is not carried")
+
+            found.append({"cell": cell, "pin": arc["pin"], "related_pin": arc["related_pin"],
+                          "timing_type": arc["timing_type"], "when": arc.get("when"), "edge": edge, "table": name,
+                          "index_1": grids["pushout"][0], "index_2": grids["pushout"][1], **values,
+                          "carried": {figure: _shown(path) for figure, path in files.items()}, "cost": dict(NO_COST)})
+    return found
+
+
+def carry(cell, corner_name, build=pool.BUILD, committed=COMMITTED):
+    """Write build/constraints/CORNER/CELL.json holding every setup and hold table of the cell's
+    committed files, each marked as carried from them."""
+    corner = kit.corner(corner_name)
+    arcs_path = build / "arcs" / f"{cell}.json"
+    if not arcs_path.is_file():
+        raise SampleError(f"{arcs_path}: missing; run ifsense discover first")
+    arcs_entry = json.loads(arcs_path.read_text())
+    scale = headers.read(kit.shipped_liberty(corner)).scale("time")
+    files = {figure: committed / criterion / corner.name / f"{cell}.lib" for criterion, figure in writer.FIGURES.items()}
+    found = carried_tables(arcs_entry, files, scale)
+
+    # record the run that carried them, which searched nothing yet
+    record = {"cell": cell, "corner": corner.name, "pushout": writer.PUSHOUT, "units": {"time": "s"},
+              "grid": "committed", "tables": found, "commit": kit.commit(),
+              "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+              "ngspice": kit.ngspice_version(), "models": kit.models_hash()}
+    writer.check_record(cell, corner.name, record)
+    path = build / "constraints" / corner.name / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"carried {len(found)} setup and hold tables of {cell} at {corner.name} from "
+          f"{' and '.join(_shown(file) for file in files.values())}")
+    return record
+
+
+def searches(cell, corner, tables, record, build=pool.BUILD):
+    """The (timing type, edge) pairs to search again for the sampled tables of a cell and corner.
+
+    constraint_tables.run searches every pin of a timing type and edge, so each such pin must be
+    sampled, or the sample would name fewer tables than the build searches.
+    """
+    pairs = []
+    for table in tables:
+        pins = {entry["pin"] for entry in record["tables"]
+                if (entry["timing_type"], entry["edge"]) == (table.timing_type, table.edge)}
+        if table.pin not in pins:
+            raise SampleError(f"{table.where}: {build / 'arcs' / f'{cell}.json'} holds no {table.pin} "
+                              f"{table.timing_type} arc")
+        unlisted = sorted(pins - {other.pin for other in tables
+                                  if (other.timing_type, other.edge) == (table.timing_type, table.edge)})
+        if unlisted:
+            raise SampleError(f"{table.where}: the {table.timing_type} {table.edge} tables of {cell} at {corner} "
+                              f"are searched together, so list {', '.join(unlisted)} too")
+        if (table.timing_type, table.edge) not in pairs:
+            pairs.append((table.timing_type, table.edge))
+    return pairs
+
+
+def sampled_tables(cell, corner, tables, jobs=None, build=pool.BUILD):
+    """Carry the committed setup and hold of a sampled flip-flop and search its sampled tables again.
+
+    A flip-flop without table lines is carried whole, so that its Liberty can be written, unless
+    signoff/pending lists its setup and hold as not built and the writer leaves them out.
+    """
+    if cell not in constraint_tables.FLIP_FLOPS:
+        if tables:
+            raise SampleError(f"{tables[0].where}: {cell} is no flip-flop, and only the setup and hold of "
+                              "flip-flops are searched")
+        return
+    row = writer.unbuilt_row(cell, corner)
+    if not tables and row is not None:
+        print(f"note: {cell} at {corner} has no setup and hold to carry, as {row} of signoff/pending lists")
+        return
+    record = carry(cell, corner, build)
+    for timing_type, edge in searches(cell, corner, tables, record, build):
+        print(f"searching {cell} {timing_type} {edge} at {corner} again on its committed grid")
+        constraint_tables.run([cell], corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM,
+                              only=timing_type, edge=edge)
+
+
 PARTS = ("tables", "constraints", "liberty")
 
 
 def run(jobs=None, path=SAMPLE, build=pool.BUILD, parts=PARTS):
-    """Rebuild each sampled cell on its committed grids over the copies.
+    """Rebuild the sample on its committed grids over the copies of the committed files.
 
-    The parts run in order: the copies and the delay, slew and capacitance tables, the setup and hold
-    of each sampled flip-flop, and the Liberty files. CI times each part on its own.
+    The parts run in order: the copies and the delay, slew and capacitance tables of each sampled
+    cell, the sampled setup and hold tables, and the Liberty files. CI times each part on its own.
     """
     unknown = [part for part in parts if part not in PARTS]
     if unknown:
         raise SampleError(f"unknown part {unknown[0]!r}; the parts are {', '.join(PARTS)}")
-    pairs = read(path)
+    listed = read(path)
     if "tables" in parts:
         copy_committed(build=build)
     corners = {}
-    for cell, corner in pairs:
+    for cell, corner in listed.cells:
         corners.setdefault(corner, []).append(cell)
     for corner, names in corners.items():
         if "tables" in parts:
             characterise.run(names, corner, jobs, build=build, refine=False, committed_dir=COMMITTED / GRID_FROM)
-        flip_flops = [name for name in names if name in constraint_tables.FLIP_FLOPS]
-        if "constraints" in parts and flip_flops:
-            constraint_tables.run(flip_flops, corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM)
+        if "constraints" in parts:
+            for cell in names:
+                mine = [table for table in listed.tables if (table.cell, table.corner) == (cell, corner)]
+                sampled_tables(cell, corner, mine, jobs, build)
         if "liberty" in parts:
             writer.run(names, corner, build=build, command="ifsense sample")

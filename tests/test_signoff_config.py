@@ -28,18 +28,19 @@ def libs(criterion, corner):
     return [pattern.replace("$criterion", criterion) for pattern in entries[0]["lib"]]
 
 
-def fault_outputs(fault):
-    """The Liberty files that a fault's build writes, read from make's dry run of it."""
+def fault_commands(fault, name):
+    """The options of each ifsense command of that name in make's dry run of a fault's build."""
     words = shlex.split(fault["build"])
     assert words[:2] in (["make", target] for target in FAULT_TARGETS), f"unexpected fault build {fault['build']!r}"
     done = subprocess.run(["make", "-n", *words[1:]], cwd=kit.ROOT, capture_output=True, text=True, check=True)
+    commands = [shlex.split(line) for line in done.stdout.splitlines()]
+    return [command[command.index(name) + 1:] for command in commands if name in command]
+
+
+def fault_outputs(fault):
+    """The Liberty files that a fault's build writes."""
     outputs = []
-    for line in done.stdout.splitlines():
-        command = shlex.split(line)
-        if "liberty" not in command:
-            continue
-        position = command.index("liberty")
-        options = command[position + 1:]
+    for options in fault_commands(fault, "liberty"):
         cells = [word for word in options if not word.startswith("-") and word in kit.CELLS]
         corner = options[options.index("--corner") + 1]
         criteria = [options[options.index("--criterion") + 1]] if "--criterion" in options else writer.CRITERIA
@@ -51,7 +52,7 @@ def fault_outputs(fault):
 def test_each_fault_build_writes_a_file_that_the_pushout_run_judges():
     faults = config("pushout")["fault"]
     assert faults, "the pushout run plants no fault"
-    sampled = set(sample.read())
+    sampled = set(sample.read().cells)
     for fault in faults:
         outputs = fault_outputs(fault)
         assert outputs, f"the build of {fault.get('patch')} writes no Liberty file"
@@ -60,6 +61,23 @@ def test_each_fault_build_writes_a_file_that_the_pushout_run_judges():
             relative = str(path.relative_to(kit.ROOT))
             assert any(fnmatch.fnmatch(relative, pattern) for pattern in libs(criterion, corner)), relative
             assert (cell, corner) in sampled, f"{cell} at {corner} is not in the rebuilt sample"
+
+
+def test_each_table_that_a_fault_searches_again_is_a_sampled_table():
+    sampled = {(table.cell, table.corner, table.timing_type, table.edge) for table in sample.read().tables}
+    searching = [fault for fault in config("pushout")["fault"] if "fault-constraints" in fault["build"]]
+    assert searching, "no fault searches a table again"
+    for fault in searching:
+        found = fault_commands(fault, "constraints")
+        assert found, f"the build of {fault['name']} searches nothing"
+        for options in found:
+            assert "--only" in options and "--edge" in options, f"{fault['name']} searches more than one table"
+            corner = options[options.index("--corner") + 1]
+            timing_type, edge = options[options.index("--only") + 1], options[options.index("--edge") + 1]
+            for cell in [word for word in options if word in kit.CELLS]:
+                print(f"{fault['name']}: {cell} {corner} {timing_type} {edge}")
+                assert (cell, corner, timing_type, edge) in sampled, \
+                    f"{fault['name']} searches {cell} {timing_type} {edge} at {corner}, which the sample does not list"
 
 
 def test_the_pass_fail_run_plants_no_fault():
@@ -71,7 +89,7 @@ def test_each_sampled_file_is_compared_with_its_committed_copy_in_both_runs():
         pairs = {(entry["committed"].replace("$criterion", criterion), entry["built"].replace("$criterion", criterion))
                  for entry in config(criterion)["rebuilt"]}
         expected = {(f"liberty/{criterion}/{corner}/{cell}.lib", f"build/lib/{criterion}/{corner}/{cell}.lib")
-                    for cell, corner in sample.read()}
+                    for cell, corner in sample.read().cells}
         assert pairs == expected
 
 

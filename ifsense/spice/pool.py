@@ -12,6 +12,11 @@ from ifsense import kit
 from ifsense.spice import runner
 
 BUILD = kit.ROOT / "build"
+CACHE_VARIABLE = "IFSENSE_CACHE"
+
+
+class CacheError(Exception):
+    pass
 
 
 class DecksFailed(Exception):
@@ -30,9 +35,28 @@ def _cached(location):
     return memory(location).cache(runner.run, ignore=["folder"])
 
 
-def _task(label, text, build):
+def cache_folder(build=BUILD):
+    """The deck cache: the folder that IFSENSE_CACHE names, or else BUILD/cache.
+
+    Signoff builds each fault in a copy of the project, and the variable lets those builds share the
+    cache of the project that runs CI.
+    """
+    value = os.environ.get(CACHE_VARIABLE)
+    if value is None:
+        return Path(build) / "cache"
+    path = Path(value)
+    if not path.is_absolute():
+        raise CacheError(f"{CACHE_VARIABLE}={value!r} is not an absolute folder")
+    if not path.parent.is_dir():
+        raise CacheError(f"{CACHE_VARIABLE}={value!r}: the folder {path.parent} does not exist")
+    if path.exists() and not path.is_dir():
+        raise CacheError(f"{CACHE_VARIABLE}={value!r} is a file, not a folder")
+    return path
+
+
+def _task(label, text, build, cache=None):
     """Run or recall one deck in this worker's own run folder."""
-    cached = _cached(str(Path(build) / "cache"))
+    cached = _cached(str(cache or cache_folder(build)))
     hit = cached.check_call_in_cache(text, None)
     folder = Path(build) / "runs" / f"worker{os.getpid()}"
     try:
@@ -52,12 +76,13 @@ def run_decks(decks, jobs=None, desc="decks", build=BUILD, keep_going=False):
     """
     decks = list(decks)
     jobs = jobs or os.cpu_count() or 1
+    cache = str(cache_folder(build))
     runs = Path(build) / "runs"
     if runs.exists():
         shutil.rmtree(runs)
     runs.mkdir(parents=True)
     results, failures, cached = {}, [], 0
-    calls = (joblib.delayed(_task)(label, text, str(build)) for label, text in decks)
+    calls = (joblib.delayed(_task)(label, text, str(build), cache) for label, text in decks)
     outcome = joblib.Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(calls)
     with tqdm(total=len(decks), desc=desc, unit="deck", mininterval=0.5) as bar:
         for label, result, error, hit in outcome:
