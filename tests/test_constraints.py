@@ -2,7 +2,7 @@
 
 import pytest
 
-from ifsense.timing import constraint_tables, search_deck
+from ifsense.timing import constraint_tables, search, search_deck
 
 BASE = [0.0186, 0.51636, 1.263, 2.5074]
 
@@ -30,14 +30,59 @@ def test_an_axis_that_refinement_cannot_make_fails(axis, message):
         constraint_tables.levels(axis, BASE, "axis")
 
 
-def test_a_retry_widens_the_window_and_then_runs_the_full_scan():
-    seeds = {"passfail": (91e-12, 1e-12), "pushout": (123e-12, 10e-12)}
-    assert constraint_tables._seeds(seeds, 0) == seeds
-    wide = constraint_tables._seeds(seeds, 1)
+def test_a_wide_search_widens_the_window_and_the_full_scan_drops_it():
+    seeds = {"passfail": (91e-12, 0.5e-12), "pushout": (123e-12, 10e-12)}
+    assert constraint_tables._seeds(seeds, "seeded") == seeds
+    assert constraint_tables._seeds(seeds, "resumed") == seeds
+    wide = constraint_tables._seeds(seeds, "wide")
     assert wide["passfail"] == (91e-12, constraint_tables.WIDER * search_deck.SEED_WINDOW / 2)
     assert wide["pushout"] == (123e-12, constraint_tables.WIDER * 10e-12)
-    assert constraint_tables._seeds(seeds, 2) is None
-    assert constraint_tables._seeds(None, 0) is None
+    assert constraint_tables._seeds(seeds, "full") is None
+    assert constraint_tables._seeds(None, "seeded") is None
+
+
+# resuming a search whose bracket did not close
+
+def trials_at(outcomes):
+    """Trials of a log from (name, lattice count, passfail, pushout)."""
+    return [{"name": name, "offset": count * search.RESOLUTION, "passfail": float(passfail),
+             "pushout": float(pushout), "delay": 1e-10, "low": 0.0, "high": 1.2}
+            for name, count, passfail, pushout in outcomes]
+
+
+WINDOWS = {"passfail": (360, 368), "pushout": (488, 496)}
+
+
+def test_a_window_that_passed_throughout_resumes_down_from_its_least_passing_trial():
+    # pass-fail passed at every trial of its window, pushout closed
+    log = trials_at([("r", 1440, 1, 1), ("a", -840, 0, 0), ("f0", 364, 1, 0), ("f1", 362, 1, 0), ("f2", 361, 1, 0),
+                     ("o0", 492, 1, 1), ("o1", 490, 1, 0), ("o2", 491, 1, 0)])
+    windows = constraint_tables.resume_windows(log, WINDOWS, "point")
+    assert windows == {"passfail": (361 - 16, 361)}
+
+
+def test_a_window_that_failed_throughout_resumes_up_from_its_greatest_failing_trial():
+    log = trials_at([("r", 1440, 1, 1), ("a", -840, 0, 0), ("f0", 364, 1, 0), ("f1", 362, 0, 0), ("f2", 363, 1, 0),
+                     ("o0", 492, 1, 0), ("o1", 494, 1, 0), ("o2", 495, 1, 0)])
+    windows = constraint_tables.resume_windows(log, WINDOWS, "point")
+    assert windows == {"pushout": (495, 495 + 16)}
+
+
+def test_edges_of_the_log_within_the_wide_span_make_a_window_whose_ends_were_tried():
+    # pass-fail passed throughout, and the anchor failed 10 steps lower
+    log = trials_at([("r", 1440, 1, 1), ("a", 351, 0, 0), ("f0", 364, 1, 0), ("f1", 362, 1, 0), ("f2", 361, 1, 0),
+                     ("o0", 492, 1, 1), ("o1", 490, 1, 0), ("o2", 491, 1, 0)])
+    windows = constraint_tables.resume_windows(log, WINDOWS, "point")
+    assert windows == {"passfail": (351, 351 + 16)}
+    low, high = windows["passfail"]
+    assert low == 351 and high >= 361
+
+
+def test_a_log_that_is_not_monotone_is_not_resumed():
+    log = trials_at([("r", 1440, 1, 1), ("a", -840, 1, 0), ("f0", 364, 0, 0), ("f1", 366, 1, 0), ("f2", 365, 1, 0),
+                     ("o0", 492, 1, 1), ("o1", 490, 1, 0), ("o2", 491, 1, 0)])
+    with pytest.raises(search.SearchError, match="not monotone"):
+        constraint_tables.resume_windows(log, WINDOWS, "point")
 
 
 def test_a_check_point_is_seeded_from_the_cubic_through_the_grid():
@@ -56,17 +101,16 @@ def test_a_check_point_is_seeded_from_the_cubic_through_the_grid():
     assert uncertainty == pytest.approx(constraint_tables.CHECK_SPREAD * 3.75e-12)
 
 
-# retries of a failed deck
+# retries of a failed or open deck
 
 class Plan:
+    windows = WINDOWS
+
     class timing:
         end = 5e-9
 
 
-def log():
-    """Figures of a closed log: pass-fail between 366 and 367 lattice steps, pushout between 493 and 494."""
-    trials = {"r": (1440, 1, 1), "a": (-1000, 0, 0), "f0": (366, 0, 0), "f1": (367, 1, 0), "o0": (493, 1, 0),
-              "o1": (494, 1, 1)}
+def figures(trials):
     out = {}
     for name, (offset, passfail, pushout) in trials.items():
         out.update({f"{name}_offset": offset, f"{name}_passfail": passfail, f"{name}_pushout": pushout,
@@ -74,9 +118,25 @@ def log():
     return out
 
 
+def log():
+    """Figures of a closed log: pass-fail between 366 and 367 lattice steps, pushout between 493 and 494."""
+    return figures({"r": (1440, 1, 1), "a": (-1000, 0, 0), "f0": (366, 0, 0), "f1": (367, 1, 0), "o0": (493, 1, 0),
+                    "o1": (494, 1, 1)})
+
+
+def open_log():
+    """Figures of a log whose pass-fail window passed throughout: its boundary lies below 364 steps."""
+    return figures({"r": (1440, 1, 1), "a": (-1000, 0, 0), "f0": (364, 1, 0), "f1": (362, 1, 0), "f2": (361, 1, 0),
+                    "o0": (493, 1, 0), "o1": (494, 1, 1)})
+
+
+def resumed_log():
+    return figures({"wf0": (353, 1, 0), "wf1": (349, 0, 0), "wf2": (351, 1, 0), "wf3": (350, 1, 0)})
+
+
 @pytest.fixture
 def faked(monkeypatch):
-    ran = []
+    ran, rendered = [], []
 
     def run_decks(decks, jobs=None, desc="decks", build=None, keep_going=False):
         results, failures = {}, []
@@ -85,45 +145,75 @@ def faked(monkeypatch):
             if label in fake_failures:
                 failures.append((label, "ngspice did not converge: Timestep too small"))
             else:
-                results[label] = {"figures": log(), "tables": {}, "cpu": 1.0}
+                results[label] = {"figures": logs.get(label, log)(), "tables": {}, "cpu": 1.0}
         return results, failures
 
-    fake_failures = set()
+    def render(*arguments, resume=None, **keywords):
+        rendered.append(resume)
+        return "deck", {"passfail": 1, "pushout": 1}
+
+    fake_failures, logs = set(), {}
     monkeypatch.setattr(constraint_tables.pool, "run_decks", run_decks)
-    monkeypatch.setattr(search_deck, "render", lambda *arguments: ("deck", {"passfail": 1, "pushout": 1}))
+    monkeypatch.setattr(search_deck, "render", render)
     monkeypatch.setattr(search_deck, "plan", lambda *arguments: Plan)
-    return ran, fake_failures
+    return ran, fake_failures, logs, rendered
+
+
+HEADER = type("Header", (), {"scale": staticmethod(lambda quantity: 1e-9)})
 
 
 def request(seeds):
     return constraint_tables.Request("point", None, [], None, 0.0186, 0.0186, seeds)
 
 
+SEEDS = {"passfail": (91e-12, 1e-12), "pushout": (123e-12, 1e-12)}
+
+
 def test_a_seeded_deck_that_fails_runs_again_wide(faked):
-    ran, failures = faked
+    ran, failures, _, _ = faked
     failures.add("point")
-    found = constraint_tables.measure([request({"passfail": (91e-12, 1e-12), "pushout": (123e-12, 1e-12)})],
-                                None, type("Header", (), {"scale": staticmethod(lambda quantity: 1e-9)}), 1e-15)
+    found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
     assert ran == ["point", "point wide"]
-    assert found["point"]["attempt"] == 1 and found["point"]["decks"] == 2
+    assert found["point"]["stages"] == ["seeded", "wide"] and found["point"]["decks"] == 2
     assert found["point"]["bounds"]["passfail"] == pytest.approx((91.5e-12, 91.75e-12))
 
 
+def test_an_open_bracket_is_resumed_on_the_seeded_timing_and_the_two_logs_joined(faked):
+    ran, _, logs, rendered = faked
+    logs.update({"point": open_log, "point resumed": resumed_log})
+    found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+    assert ran == ["point", "point resumed"]
+    resume = rendered[-1]
+    assert resume.windows == {"passfail": (361 - 16, 361)} and resume.reference == "1.5e-10"
+    point = found["point"]
+    assert point["stages"] == ["seeded", "resumed"] and point["trials"] == 7 + 4
+    assert point["bounds"]["passfail"] == pytest.approx((349 * 0.25e-12, 350 * 0.25e-12))
+    assert point["bounds"]["pushout"] == pytest.approx((493 * 0.25e-12, 494 * 0.25e-12))
+    # the pick reads the joined log: the greatest failing trial of the resumed deck, plus one step
+    assert point["picks"]["passfail"] == pytest.approx(350 * 0.25e-12)
+
+
+def test_a_resumed_search_that_does_not_close_runs_the_full_scan(faked):
+    ran, _, logs, _ = faked
+    logs.update({"point": open_log, "point resumed": lambda: figures({"wf0": (340, 1, 0)})})
+    found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+    assert ran == ["point", "point resumed", "point full scan"]
+    assert found["point"]["stages"] == ["seeded", "resumed", "full"]
+
+
 def test_a_full_scan_that_fails_stops_the_run(faked):
-    ran, failures = faked
+    ran, failures, _, _ = faked
     failures.add("point")
     with pytest.raises(constraint_tables.pool.DecksFailed, match="Timestep too small"):
-        constraint_tables.measure([request(None)], None, type("Header", (), {"scale": staticmethod(lambda quantity: 1e-9)}),
-                            1e-15)
+        constraint_tables.measure([request(None)], None, HEADER, 1e-15)
     assert ran == ["point"]
 
 
-def test_a_seeded_deck_that_fails_every_attempt_stops_the_run(faked):
-    ran, failures = faked
+def test_a_seeded_deck_that_fails_every_stage_stops_the_run(faked):
+    ran, failures, _, _ = faked
     failures.update({"point", "point wide", "point full scan"})
     with pytest.raises(constraint_tables.pool.DecksFailed, match="point full scan"):
-        constraint_tables.measure([request({"passfail": (91e-12, 1e-12), "pushout": (123e-12, 1e-12)})], None,
-                            type("Header", (), {"scale": staticmethod(lambda quantity: 1e-9)}), 1e-15)
+        constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
     assert ran == ["point", "point wide", "point full scan"]
 
 

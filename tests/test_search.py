@@ -122,7 +122,8 @@ def test_the_full_scan_lies_on_the_lattice_and_inside_the_offset_range(width):
     assert scan[0] % spacing == 0 and all(later - earlier == spacing for earlier, later in zip(scan, scan[1:]))
 
 
-@pytest.mark.parametrize("uncertainty, span", [(0.0, 16), (1.9e-12, 16), (2.1e-12, 32), (20e-12, 256)])
+# The least window is SEED_WINDOW, 8 lattice steps
+@pytest.mark.parametrize("uncertainty, span", [(0.0, 8), (0.9e-12, 8), (1.0e-12, 16), (20e-12, 256)])
 def test_a_window_is_a_power_of_two_of_lattice_steps_around_the_prediction(uncertainty, span):
     (low, high), steps = search_deck.window(91.6e-12, uncertainty)
     assert high - low == span == 2 ** steps

@@ -2,6 +2,7 @@
 
 import datetime
 import json
+import math
 from dataclasses import dataclass, field
 
 from ifsense import kit
@@ -18,8 +19,13 @@ FULL_START = ((0, 0), (1, 0), (0, 1))
 # Setup and hold grow like the square root of slew near the smallest slews and cross zero, where
 # 2 ps is the bound, so an axis takes up to twice as many added points as a delay table's
 MAX_ADDED = 2 * characterise.MAX_ADDED
+# A line is added where the predicted error of linear interpolation passes this share of the bound
+PREDICTED_SHARE = 0.5
 CHECK_SPREAD = 2.0
-CHECK_FLOOR = 1e-12
+# The residual of the cubic changed by up to a quarter of itself between the middle and the ends of a
+# new line in the first refined tables
+RESIDUAL_SHARE = 0.3
+CHECK_FLOOR = 0.75e-12
 # Liberty prints an axis point to five or six digits, so a committed point matches within this share
 TOLERANCE = 1e-5
 
@@ -57,75 +63,131 @@ class Request:
     seeds: dict = None
 
 
-ATTEMPTS = ("", " wide", " full scan")
+# The decks of a search, by stage: a seeded search whose bracket does not close is resumed on its own
+# timing for the criteria still open, and one whose deck fails or whose log is not monotone runs
+# again in a window WIDER times as wide. Either ends with the full scan where it does not close.
+ATTEMPTS = {"seeded": "", "scan": "", "resumed": " resumed", "wide": " wide", "full": " full scan"}
 WIDER = 8
+# A resumed window reaches this many seeded windows from the end that the seeded window found: in
+# the first refined tables a seeded window missed by one or two lattice steps, rarely by more than
+# its own span
+RESUMED_SPANS = 2
 
 
-def _seeds(seeds, attempt):
-    """The seeds of an attempt: as given, then with WIDER times the uncertainty, then none (the full scan)."""
-    if seeds is None or attempt == 2:
+def _seeds(seeds, stage):
+    """The seeds of a stage: as given (a resumed search runs on its seeded timing), WIDER times the
+    uncertainty in a wide search, none in the full scan."""
+    if seeds is None or stage in ("scan", "full"):
         return None
-    if attempt == 1:
+    if stage == "wide":
         return {criterion: (guess, WIDER * max(uncertainty, search_deck.SEED_WINDOW / 2))
                 for criterion, (guess, uncertainty) in seeds.items()}
     return seeds
 
 
+def resume_windows(trials, windows, where):
+    """Windows (lattice counts) that resume a seeded search whose bracket did not close.
+
+    The log's greatest failing and least passing trial of each open criterion bound its boundary.
+    Where they lie within RESUMED_SPANS seeded windows, the new window spans them, so both its ends
+    are trials of the search and the bracket closes. Otherwise it reaches RESUMED_SPANS seeded
+    windows from the end that the seeded window found: down from the least passing trial where every
+    trial of the window passed, up from the greatest failing one where every trial failed.
+    """
+    out = {}
+    for criterion in search.CRITERIA:
+        greatest, least = (round(value / search.RESOLUTION) for value in search.edges(trials, criterion, where))
+        if least - greatest <= 1:
+            continue
+        low, high = windows[criterion]
+        wide = RESUMED_SPANS * (high - low)
+        if least - greatest <= wide:
+            out[criterion] = (greatest, greatest + 2 ** search_deck._steps(least - greatest))
+        elif least <= high:
+            out[criterion] = (least - wide, least)
+        else:
+            out[criterion] = (greatest, greatest + wide)
+    return out
+
+
 def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="constraints"):
-    """Run search decks and validate their logs. A seeded search whose bracket does not close, or
-    whose deck fails (a transient that does not converge near a metastable offset), runs again in a
-    window WIDER times as wide, and then with the full scan. A search of the full scan that fails
-    stops the run. Returns, by label, the boundaries and picks of both criteria and the cost."""
+    """Run search decks and validate their logs.
+
+    A seeded search whose bracket does not close is resumed in a second deck on the same timing,
+    whose trials join the first deck's log (resume_windows). A seeded search whose deck fails (a
+    transient that does not converge near a metastable offset) or whose log is not monotone runs
+    again in a window WIDER times as wide. A resumed or wide search that does not close runs the
+    full scan, and a full scan that fails stops the run. Returns, by label, the boundaries and picks
+    of both criteria, the stages run and the cost.
+    """
     scale = header.scale("time")
     pending = {request.label: request for request in requests}
+    stage = {label: "seeded" if request.seeds is not None else "scan" for label, request in pending.items()}
     spent = {label: {"trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 0} for label in pending}
+    stages = {label: [] for label in pending}
+    first, resumes = {}, {}
     results = {}
-    for attempt, suffix in enumerate(ATTEMPTS):
+    while pending:
         decks, steps = [], {}
-        for label, request in list(pending.items()):
-            if attempt and request.seeds is None:
-                continue
-            seeds = _seeds(request.seeds, attempt)
-            text, steps[label] = search_deck.render(request.found, request.netlist, corner, header, request.point,
-                                                   request.x * scale, request.y * scale, load, seeds)
-            decks.append((label + suffix, text))
-        if not decks:
-            break
-        ran, failures = pool.run_decks(decks, jobs=jobs, desc=desc + suffix, build=build, keep_going=True)
+        for label, request in pending.items():
+            now = stage[label]
+            text, steps[label] = search_deck.render(
+                request.found, request.netlist, corner, header, request.point, request.x * scale,
+                request.y * scale, load, _seeds(request.seeds, now),
+                resume=resumes.get(label) if now == "resumed" else None)
+            decks.append((label + ATTEMPTS[now], text))
+        counts = {name: sum(stage[label] == name for label in pending) for name in ATTEMPTS}
+        shown = ", ".join(f"{count} {name}" for name, count in counts.items() if count and name not in ("seeded", "scan"))
+        ran, failures = pool.run_decks(decks, jobs=jobs, desc=desc + (f" ({shown})" if shown else ""), build=build,
+                                       keep_going=True)
         failed = dict(failures)
 
         # validate every log before any is used
-        for label in steps:
-            request = pending[label]
-            if label + suffix in failed:
-                if request.seeds is None or attempt == len(ATTEMPTS) - 1:
-                    raise pool.DecksFailed([(label + suffix, failed[label + suffix])])
-                print(f"note: {label + suffix} failed ({failed[label + suffix]}), so it runs again"
-                      f"{ATTEMPTS[attempt + 1]}")
-                spent[label]["decks"] += 1
+        for label in list(steps):
+            request, now = pending[label], stage[label]
+            name = label + ATTEMPTS[now]
+            stages[label].append(now)
+            spent[label]["decks"] += 1
+            later = {"seeded": "wide", "resumed": "full", "wide": "full"}.get(now)
+            if name in failed:
+                if later is None:
+                    raise pool.DecksFailed([(name, failed[name])])
+                print(f"note: {name} failed ({failed[name]}), so it runs again{ATTEMPTS[later]}")
+                stage[label] = later
                 continue
-            result = ran[label + suffix]
-            trials = search.trial_log(result["figures"], label)
+            result = ran[name]
+            trials = search.trial_log(result["figures"], name)
             timing = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
-                                     request.y * scale, _seeds(request.seeds, attempt)).timing
+                                      request.y * scale, _seeds(request.seeds, now)
+                                      ).timing
             cost = spent[label]
             cost["trials"] += len(trials)
             cost["cpu"] += result["cpu"]
             cost["simulated"] += len(trials) * (timing.end + 0.1e-9)
-            cost["decks"] += 1
+            log = first.get(label, []) + trials if now == "resumed" else trials
             try:
-                bounds = {criterion: search.boundary(trials, criterion, label) for criterion in search.CRITERIA}
+                bounds = {criterion: search.boundary(log, criterion, label) for criterion in search.CRITERIA}
             except search.SearchError as error:
-                if request.seeds is None or attempt == len(ATTEMPTS) - 1:
+                if later is None:
                     raise
-                print(f"note: {error}, so it runs again{ATTEMPTS[attempt + 1]}")
+                if now == "seeded":
+                    try:
+                        windows = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
+                                                   request.y * scale, request.seeds).windows
+                        resumes[label] = search_deck.Resume(f"{result['figures']['r_delay']:.6g}",
+                                                            resume_windows(trials, windows, label))
+                        first[label] = trials
+                        later = "resumed"
+                    except search.SearchError:
+                        pass
+                print(f"note: {error}, so it runs again{ATTEMPTS[later]}")
+                stage[label] = later
                 continue
-            results[label] = {"bounds": bounds, "picks": {criterion: search.pick(trials, criterion, label)
+            results[label] = {"bounds": bounds, "picks": {criterion: search.pick(log, criterion, label)
                                                           for criterion in search.CRITERIA},
-                              "steps": steps[label], "seeded": request.seeds is not None, "attempt": attempt, **cost}
+                              "steps": steps[label], "seeded": request.seeds is not None, "attempt": now,
+                              "stages": stages[label], "seeds": request.seeds, **cost}
             del pending[label]
-    if pending:
-        raise ConstraintsError(f"{next(iter(pending))}: no attempt of the search was run")
     return results
 
 
@@ -152,6 +214,7 @@ class Table:
     series: list
     added: dict = field(default_factory=lambda: {1: [], 2: []})
     checks: list = field(default_factory=list)
+    predictions: list = field(default_factory=list)
     finished: bool = False
     levels: list = None
 
@@ -265,13 +328,10 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
 
     The points of the header's grid are searched in rounds. The first three of a table run the full
     scan, and each later one is seeded from its neighbours. Without committed_dir the tables are
-    then refined: every interval midpoint and grid-cell centre is searched, seeded by interpolation,
-    and a point where the table misses it by more than 5% or 2 ps adds its coordinates to the grid.
-    With committed_dir the grids of the committed Liberty are searched as they are, level by level
-    of their refinement and without the checks, so that each point's deck is the one that the
-    refinement ran. only names one
-    timing type, and edge one edge of it, whose tables are searched again while the other tables of
-    the cell's record stay.
+    then refined (refine). With committed_dir the grids of the committed Liberty are searched as they
+    are, level by level of their midpoints and without the checks, each point seeded from the cubic
+    through the levels below it. only names one timing type, and edge one edge of it, whose tables
+    are searched again while the other tables of the cell's record stay.
     """
     if edge and not only:
         raise ConstraintsError("an edge is searched again only within a timing type (only)")
@@ -329,61 +389,221 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
         number += 1
         search_round(wanted, f"constraints {corner.name} grid round {number}")
 
-    # rebuild a committed grid level by level, each point seeded as the refinement that added it was
+    # rebuild a committed grid level by level of its midpoints, each level's lines searched as refinement
+    # searches new lines
     if committed_dir is not None:
         deepest = max(level for table in tables_.values() for axis in table.levels for level in axis.values())
         for depth in range(1, deepest + 1):
-            wanted = []
+            lines = []
             for table in tables_.values():
                 table.index_1 = sorted(x for x, level in table.levels[0].items() if level < depth)
                 table.index_2 = sorted(y for y, level in table.levels[1].items() if level < depth)
-                wanted += [(item, x, y, _check_seeds(item, table, x, y)) for x, a in table.levels[0].items()
-                           for y, b in table.levels[1].items() if max(a, b) == depth for item in table.series]
-            search_round(wanted, f"constraints {corner.name} committed level {depth}")
-        for table in tables_.values():
-            table.index_1, table.index_2 = sorted(table.levels[0]), sorted(table.levels[1])
+                add_1 = sorted(x for x, level in table.levels[0].items() if level == depth)
+                add_2 = sorted(y for y, level in table.levels[1].items() if level == depth)
+                if add_1 or add_2:
+                    lines.append(Lines(table, add_1, add_2))
+            search_lines(lines, search_round, f"constraints {corner.name} committed level {depth}")
 
-    # refine: search every midpoint and centre, add the coordinates of each miss, until none misses
+    # refine: add the lines that the prediction asks for, then check centres and edge midpoints directly
     if committed_dir is None:
-        number = 0
-        while not all(table.finished for table in tables_.values()):
-            wanted = [(item, x, y, _check_seeds(item, table, x, y)) for table in tables_.values() if not table.finished
-                      for x, y, _ in tables.candidates(table.index_1, table.index_2) for item in table.series
-                      if (x, y) not in item.results]
-            number += 1
-            search_round(wanted, f"constraints {corner.name} check round {number}")
-            for table in tables_.values():
-                if not table.finished:
-                    _decide(table, number)
+        refine(list(tables_.values()), search_round, corner.name)
 
     return write(tables_, cells, corner, build, committed_dir, only, edge)
 
 
+def refine(tables_, search_round, corner_name="", share=PREDICTED_SHARE):
+    """Refine the grid of each table until interpolation meets the bound.
+
+    A round first adds lines where the error of linear interpolation, which a cubic through the
+    searched neighbours on each grid line predicts, passes share of the bound, and searches their
+    points, until no prediction passes. Then every cell centre of the grid and every interval
+    midpoint on its four edges is searched directly, and a miss of either criterion adds its
+    coordinates as today. The prediction sees a saddle, whose errors along the two axes cancel at a
+    centre, and the centre search sees a kink that no fit through the grid points can.
+    search_round(wanted, desc) searches (series, x, y, seeds) and keeps each result with its series.
+    """
+    number = 0
+    while not all(table.finished for table in tables_):
+        number += 1
+        predicted = 0
+        while True:
+            lines = []
+            for table in tables_:
+                if table.finished:
+                    continue
+                grids = {criterion: table.passing_grid(criterion) for criterion in search.CRITERIA}
+                add_1, add_2, found = tables.predicted_lines(table.index_1, table.index_2, grids, share=share)
+                if add_1 or add_2:
+                    table.predictions.append({"round": number, "added": {"1": add_1, "2": add_2},
+                                              "predictions": found})
+                    _count_added(table, add_1, add_2)
+                    lines.append(Lines(table, add_1, add_2))
+            if not lines:
+                break
+            predicted += 1
+            search_lines(lines, search_round, f"constraints {corner_name} round {number} predicted lines {predicted}")
+
+        # search the centres and edge midpoints, and add the coordinates of each miss
+        wanted = [(item, x, y, _check_seeds(item, table, x, y)) for table in tables_ if not table.finished
+                  for x, y, _ in tables.edge_checks(table.index_1, table.index_2) for item in table.series
+                  if (x, y) not in item.results]
+        searched(wanted, search_round, f"constraints {corner_name} round {number} checks")
+        lines = [found for table in tables_ if not table.finished for found in [_decide(table, number)] if found]
+        search_lines(lines, search_round, f"constraints {corner_name} round {number} missed lines")
+        for table in tables_:
+            for item in table.series:
+                missing = [(x, y) for x in table.index_1 for y in table.index_2 if (x, y) not in item.results]
+                if missing:
+                    raise ConstraintsError(f"{item.label(*missing[0], corner_name)}: a grid point was never searched")
+
+
+def _count_added(table, add_1, add_2):
+    for axis, added in ((1, add_1), (2, add_2)):
+        table.added[axis] += added
+        if len(table.added[axis]) > MAX_ADDED:
+            cell, pin, kind, edge = table.key
+            raise ConstraintsError(f"{cell} {pin} {kind} {edge}: refinement added {len(table.added[axis])} points on "
+                                   f"axis {axis}, more than {MAX_ADDED}")
+
+
+class Lines:
+    """The points of new grid lines of a table, searched in phases along each line.
+
+    A point on one new line belongs to it. The middle point of a line is searched first, seeded from
+    the cubic through the grid before the addition (_check_seeds). The cubic misses where the table
+    bends across the line, which is why the line was added, and that miss (the residual, searched less
+    cubic) changes slowly along the line. So the two ends are seeded next from the cubic plus the
+    middle's residual, and then the middle of every gap between searched points of the line, phase
+    by phase, from the cubic plus the residual interpolated between the searched points on either
+    side. A point where two new lines cross is searched last, with the residuals of both lines added,
+    because the cubic misses there across both.
+    """
+
+    def __init__(self, table, add_1, add_2):
+        self.table = table
+        self.old = (list(table.index_1), list(table.index_2))
+        table.index_1, table.index_2 = sorted(table.index_1 + add_1), sorted(table.index_2 + add_2)
+        self.lines = [[(x, y) for y in table.index_2 if y not in add_2] for x in add_1]
+        self.lines += [[(x, y) for x in table.index_1 if x not in add_1] for y in add_2]
+        self.done = [set() for _ in self.lines]
+        self.crossings = [(x, y) for x in add_1 for y in add_2]
+        self.cubic = {}
+
+    def _cubic(self, item, x, y):
+        key = (id(item), x, y)
+        if key not in self.cubic:
+            grid = type("Grid", (), {"index_1": self.old[0], "index_2": self.old[1]})
+            self.cubic[key] = _check_seeds(item, grid, x, y)
+        return self.cubic[key]
+
+    def next(self):
+        """The searches of the next phase, seeded from what the phases before it found."""
+        wanted = []
+        for line, done in zip(self.lines, self.done):
+            last = len(line) - 1
+            if not done:
+                chosen, seeding = [last // 2], lambda item, position: self._cubic(item, *line[position])
+            elif len(done) == 1:
+                chosen, seeding = [0, last], lambda item, position: self._beside(item, line, position)
+            else:
+                known = sorted(done)
+                chosen = [(low + high) // 2 for low, high in zip(known, known[1:]) if high - low > 1]
+                seeding = lambda item, position: self._along(item, line, position)
+            for position in chosen:
+                x, y = line[position]
+                wanted += [(item, x, y, seeding(item, position)) for item in self.table.series
+                           if (x, y) not in item.results]
+            done.update(chosen)
+        if wanted or not self.crossings:
+            return wanted
+        crossings, self.crossings = self.crossings, []
+        return [(item, x, y, self._across(item, x, y)) for x, y in crossings for item in self.table.series
+                if (x, y) not in item.results]
+
+    def _residual(self, item, line, point, criterion):
+        """The residual of the cubic at a point on a line, interpolated between the searched points of the
+        line on either side, and the change of the residual between them."""
+        done = self.done[self.lines.index(line)]
+        axis = 1 if line[0][0] == line[-1][0] else 0
+        spot = point[axis]
+        low = max((number for number in done if line[number][axis] < spot), key=lambda number: line[number][axis])
+        high = min((number for number in done if line[number][axis] > spot), key=lambda number: line[number][axis])
+        residuals = [item.results[line[number]]["bounds"][criterion][0]
+                     - self._cubic(item, *line[number])[criterion][0] for number in (low, high)]
+        share = (spot - line[low][axis]) / (line[high][axis] - line[low][axis])
+        return residuals[0] + share * (residuals[1] - residuals[0]), abs(residuals[1] - residuals[0])
+
+    def _beside(self, item, line, position):
+        """Seeds at an end of a line from the residual at its middle, the one point searched on it yet."""
+        (middle,) = self.done[self.lines.index(line)]
+        seeds = {}
+        for criterion in search.CRITERIA:
+            residual = (item.results[line[middle]]["bounds"][criterion][0]
+                        - self._cubic(item, *line[middle])[criterion][0])
+            seeds[criterion] = (self._cubic(item, *line[position])[criterion][0] + residual,
+                                max(CHECK_FLOOR, RESIDUAL_SHARE * abs(residual)))
+        return seeds
+
+    def _along(self, item, line, position):
+        seeds = {}
+        for criterion in search.CRITERIA:
+            residual, change = self._residual(item, line, line[position], criterion)
+            seeds[criterion] = (self._cubic(item, *line[position])[criterion][0] + residual,
+                                max(CHECK_FLOOR, CHECK_SPREAD * change / 2))
+        return seeds
+
+    def _across(self, item, x, y):
+        """Seeds where two new lines cross: the cubic plus the residual of each line at the crossing."""
+        lines = [next(line for line in self.lines if line[0][0] == line[-1][0] == x),
+                 next(line for line in self.lines if line[0][1] == line[-1][1] == y)]
+        seeds = {}
+        for criterion in search.CRITERIA:
+            found = [self._residual(item, line, (x, y), criterion) for line in lines]
+            seeds[criterion] = (self._cubic(item, x, y)[criterion][0] + sum(residual for residual, _ in found),
+                                max(CHECK_FLOOR, CHECK_SPREAD * sum(change for _, change in found) / 2))
+        return seeds
+
+
+def search_lines(lines, search_round, desc):
+    """Search the new lines of several tables phase by phase, each phase of every table in one round."""
+    phase = 0
+    while True:
+        wanted = [search for found in lines for search in found.next()]
+        if not wanted:
+            return
+        phase += 1
+        searched(wanted, search_round, f"{desc} phase {phase}")
+
+
+def searched(wanted, search_round, desc):
+    """Run a round and stop unless every point of it holds the validated boundaries of both criteria."""
+    search_round(wanted, desc)
+    for item, x, y, _ in wanted:
+        result = item.results.get((x, y))
+        bounds = result.get("bounds") if isinstance(result, dict) else None
+        if not isinstance(bounds, dict) or any(
+                not isinstance(bounds.get(criterion), (tuple, list)) or len(bounds[criterion]) != 2
+                or not all(isinstance(value, float) and math.isfinite(value) for value in bounds[criterion])
+                or bounds[criterion][1] <= bounds[criterion][0] for criterion in search.CRITERIA):
+            raise ConstraintsError(f"{item.label(x, y, '')}: {desc} gave no validated boundaries ({result!r})")
+
+
 def _decide(table, number):
-    """Compare the table with the direct searches at its check points, and add the points of each miss."""
+    """Compare the table with the direct searches at its centres and edge midpoints, and return the
+    lines that the misses add, or finish the table where none misses."""
+    checks = tables.edge_checks(table.index_1, table.index_2)
     grids = {criterion: table.passing_grid(criterion) for criterion in search.CRITERIA}
     direct = {(x, y): {criterion: table.passing(criterion, x, y) for criterion in search.CRITERIA}
-              for x, y, _ in tables.candidates(table.index_1, table.index_2)}
-    found = tables.misses(table.index_1, table.index_2, grids, direct)
+              for x, y, _ in checks}
+    found = tables.misses(table.index_1, table.index_2, grids, direct, checks)
     worst = max((abs(miss["table"] - miss["direct"]) for miss in found), default=0.0)
     table.checks.append({"round": number, "points": len(direct), "misses": found, "worst_miss": worst})
     add_1, add_2 = tables.additions(table.index_1, table.index_2, found)
     if not add_1 and not add_2:
         table.finished = True
-        return
-    table.added[1] += add_1
-    table.added[2] += add_2
-    for axis, added in table.added.items():
-        if len(added) > MAX_ADDED:
-            cell, pin, kind, edge = table.key
-            raise ConstraintsError(f"{cell} {pin} {kind} {edge}: refinement added {len(added)} points on axis {axis}, "
-                                   f"more than {MAX_ADDED}")
-    table.index_1 = sorted(table.index_1 + add_1)
-    table.index_2 = sorted(table.index_2 + add_2)
-    for item in table.series:
-        missing = [(x, y) for x in table.index_1 for y in table.index_2 if (x, y) not in item.results]
-        if missing:
-            raise ConstraintsError(f"{item.label(*missing[0], '')}: a new grid point was never searched")
+        return None
+    _count_added(table, add_1, add_2)
+    return Lines(table, add_1, add_2)
 
 
 def _table_record(table):
@@ -391,7 +611,8 @@ def _table_record(table):
     arc = table.series[0].arc
     record = {"cell": cell, "pin": pin, "related_pin": arc["related_pin"], "timing_type": kind, "when": arc.get("when"),
               "edge": edge, "table": EDGES[edge], "index_1": table.index_1, "index_2": table.index_2,
-              "added": {str(axis): points for axis, points in table.added.items()}, "checks": table.checks}
+              "added": {str(axis): points for axis, points in table.added.items()}, "predictions": table.predictions,
+              "checks": table.checks}
     for criterion in search.CRITERIA:
         record[criterion] = table.grid(criterion)
     record["states"] = []

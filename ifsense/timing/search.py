@@ -5,10 +5,12 @@ import re
 
 CRITERIA = ("passfail", "pushout")
 PREFIXES = {"passfail": "f", "pushout": "o"}
+# Trials of a deck that resumes a search whose bracket did not close carry this prefix as well
+RESUMED = "w"
 # Offsets are printed as counts of this lattice step, which is also the final bracket width
 RESOLUTION = 0.25e-12
 FIELDS = ("offset", "passfail", "pushout", "delay", "low", "high")
-TRIAL = re.compile(r"^(r|a|s\d+|[fo]\d+)$")
+TRIAL = re.compile(r"^(r|a|s\d+|w?[fo]\d+)$")
 
 
 class SearchError(Exception):
@@ -40,12 +42,9 @@ def trial_log(figures, where):
     return trials
 
 
-def boundary(trials, criterion, where):
-    """The greatest failing and the least passing offset of a validated log.
-
-    The outcomes must be monotone in the offset: every failing trial lies below every passing one.
-    Seeds and refinement read this, never the written value.
-    """
+def edges(trials, criterion, where):
+    """The greatest failing and the least passing offset of a log whose outcomes are monotone in the
+    offset: every failing trial lies below every passing one. The two need not be one step apart."""
     failing = [trial["offset"] for trial in trials if trial[criterion] == 0.0]
     passing = [trial["offset"] for trial in trials if trial[criterion] == 1.0]
     if not failing or not passing:
@@ -55,6 +54,16 @@ def boundary(trials, criterion, where):
     if greatest >= least:
         raise SearchError(f"{where}: {criterion} outcomes are not monotone in the offset (a failure at "
                           f"{greatest:.4g} s lies above a pass at {least:.4g} s)")
+    return greatest, least
+
+
+def boundary(trials, criterion, where):
+    """The greatest failing and the least passing offset of a validated log.
+
+    The outcomes must be monotone in the offset and the two one lattice step apart. Seeds and
+    refinement read this, never the written value.
+    """
+    greatest, least = edges(trials, criterion, where)
     if least - greatest > RESOLUTION * (1 + 1e-6):
         raise SearchError(f"{where}: the {criterion} bracket is not closed ({least - greatest:.3g} s wide, "
                           f"above {RESOLUTION:.3g} s)")

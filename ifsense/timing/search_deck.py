@@ -11,7 +11,7 @@ from ifsense.timing import delay, search
 from ifsense.timing.stimulus import walk
 
 SCAN = 16
-SEED_WINDOW = 4e-12
+SEED_WINDOW = 2e-12
 PLANE_FLOOR = 1e-12
 WINDOW = 0.3e-9
 SETTLE = 2e-9
@@ -71,9 +71,12 @@ def searches(found, facts, description, arc, port):
     return out
 
 
-def trial_names(scan, steps):
+def trial_names(scan, steps, resumed=False):
     """Trial names of a deck: the reference, the scan or else the anchor, and the bisection steps of each
-    criterion."""
+    criterion. A deck that resumes a search has the bisection steps alone, with their own prefix."""
+    if resumed:
+        return [f"{search.RESUMED}{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA
+                for step in range(steps.get(criterion, 0))]
     return ["r", *([f"s{number}" for number in range(scan)] if scan else ["a"]),
             *[f"{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA for step in range(steps[criterion])]]
 
@@ -279,22 +282,40 @@ def plan(found, corner, header, point, constrained_slew, related_slew, seeds=Non
     return Plan(timing, [], windows, steps, anchor)
 
 
-def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=MAX_STEP):
+@dataclass(frozen=True)
+class Resume:
+    """A search resumed where its bracket did not close: the reference delay as ngspice printed it in
+    the search, and a window (lattice counts) for each criterion still open."""
+    reference: str
+    windows: dict
+
+
+def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=MAX_STEP,
+           resume=None):
     """A search deck: a reference trial, then a fixed-count bisection for each criterion.
 
     Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
-    from its window. step is the transient's largest time step. Returns the deck and the bisection
-    steps of each criterion.
+    from its window. step is the transient's largest time step. A deck that resumes a seeded search
+    runs on the timing that its seeds planned, with the search's reference delay and no reference or
+    anchor trial, and bisects the windows of resume alone. Returns the deck and the bisection steps
+    of each criterion.
     """
     planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds)
     timing = planned.timing
+    windows, steps, prefixes = planned.windows, planned.steps, search.PREFIXES
+    if resume is not None:
+        if seeds is None:
+            raise ConstraintError(f"{found.cell}: only a seeded search is resumed")
+        windows = dict(resume.windows)
+        steps = {criterion: _steps(high - low) for criterion, (low, high) in windows.items()}
+        prefixes = {criterion: search.RESUMED + prefix for criterion, prefix in search.PREFIXES.items()}
     text = deck.render(
         "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step),
-        trials=trial_names(len(planned.scan), planned.steps), far=round(timing.width / search.RESOLUTION),
-        unset=UNSET, scan=planned.scan, windows=planned.windows, anchor=planned.anchor, steps=planned.steps,
-        criteria=search.CRITERIA, prefixes=search.PREFIXES,
+        trials=trial_names(len(planned.scan), steps, resume is not None), far=round(timing.width / search.RESOLUTION),
+        unset=UNSET, scan=planned.scan, windows=windows, anchor=planned.anchor, steps=steps,
+        criteria=search.CRITERIA, prefixes=prefixes, reference=resume.reference if resume else None,
     )
-    return text, planned.steps
+    return text, steps
 
 
 def render_single(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds, label, count,

@@ -58,10 +58,72 @@ def candidates(index_1, index_2):
     return points
 
 
-def misses(index_1, index_2, grids, direct):
-    """Check points where interpolation misses the direct value, for each named grid of values."""
+def edge_checks(index_1, index_2):
+    """The centre of every grid cell and the midpoint of every interval on the four edges of the table."""
+    middles_1 = [(low + high) / 2 for low, high in zip(index_1, index_1[1:])]
+    middles_2 = [(low + high) / 2 for low, high in zip(index_2, index_2[1:])]
+    points = [(x, y, "centre") for x in middles_1 for y in middles_2]
+    points += [(x, y, "midpoint") for x in middles_1 for y in (index_2[0], index_2[-1])]
+    points += [(x, y, "midpoint") for x in (index_1[0], index_1[-1]) for y in middles_2]
+    return points
+
+
+def lagrange(points, values, value):
+    """The polynomial through (points, values), at value."""
+    total = 0.0
+    for k, (point, level) in enumerate(zip(points, values)):
+        term = level
+        for other, spot in enumerate(points):
+            if other != k:
+                term *= (value - spot) / (point - spot)
+        total += term
+    return total
+
+
+def _nearest(index, value, count):
+    """Indices of the count grid points nearest to value on an axis."""
+    order = sorted(range(len(index)), key=lambda number: (abs(index[number] - value), index[number]))
+    return sorted(order[:count])
+
+
+def predicted_lines(index_1, index_2, grids, order=4, share=0.5):
+    """Axis points to add where the error of linear interpolation, as a polynomial through the order
+    nearest grid points on the same grid line predicts it, passes share of the bound.
+
+    Every interval midpoint of every grid line of each axis is predicted, for each named grid of
+    values. Returns the points to add on each axis and every prediction past the share.
+    """
     found = []
-    for x, y, kind in candidates(index_1, index_2):
+    axes = ((1, index_1, index_2, lambda values, line: [row[line] for row in values]),
+            (2, index_2, index_1, lambda values, line: values[line]))
+    for axis, along, across, cut in axes:
+        if len(along) < 3:
+            continue
+        for line, other in enumerate(across):
+            for name, values in grids.items():
+                levels = cut(values, line)
+                for low, high in zip(range(len(along)), range(1, len(along))):
+                    middle = (along[low] + along[high]) / 2
+                    nodes = _nearest(along, middle, min(order, len(along)))
+                    fitted = lagrange([along[node] for node in nodes], [levels[node] for node in nodes], middle)
+                    linear = (levels[low] + levels[high]) / 2
+                    bound = max(RELATIVE_BOUND * abs(fitted), ABSOLUTE_BOUND)
+                    if abs(linear - fitted) > share * bound:
+                        point = (middle, other) if axis == 1 else (other, middle)
+                        found.append({"axis": axis, "x": point[0], "y": point[1], "figure": name,
+                                      "linear": linear, "predicted": fitted, "bound": bound})
+    add_1 = sorted({item["x"] for item in found if item["axis"] == 1})
+    add_2 = sorted({item["y"] for item in found if item["axis"] == 2})
+    return add_1, add_2, found
+
+
+def misses(index_1, index_2, grids, direct, points=None):
+    """Check points where interpolation misses the direct value, for each named grid of values.
+
+    The points are every midpoint and centre (candidates) unless given.
+    """
+    found = []
+    for x, y, kind in candidates(index_1, index_2) if points is None else points:
         for name, values in grids.items():
             table_value = interpolate(index_1, index_2, values, x, y)
             value = direct[(x, y)][name]

@@ -30,11 +30,16 @@ alter @v{{ edge.pin }}[pwl] = pwl_edge
 .control
 compose pwl_edge values {{ edge.values | join(" ") }}
 
+{% if reference %}
+* the reference delay of the search that this deck resumes, as ngspice printed it there
+set reference = "{{ reference }}"
+{% else %}
 * reference trial with the data edge far from the clock edge
 set reference = 1
 set n_now = {{ far }}
 {{ trial("r") }}
 set reference = "$&delay"
+{% endif %}
 
 {% if scan %}
 * fixed scan, then the bracket of each criterion: the greatest failing offset and the next above it
@@ -56,20 +61,23 @@ end
 {% endif %}
 {% endfor %}
 {% else %}
+{% if not reference %}
 * one trial well below the windows, which must fail, so that the log spans the whole offset range
 set n_now = {{ anchor }}
 {{ trial("a") }}
+{% endif %}
 
-* the seeded window of each criterion, its ends untried: a boundary outside it leaves the bracket open
-{% for criterion in criteria %}
-set lo_{{ criterion }} = {{ windows[criterion][0] }}
-set hi_{{ criterion }} = {{ windows[criterion][1] }}
+* the window of each criterion, its ends untried unless they are trials of the search resumed: a
+* boundary outside it leaves the bracket open
+{% for criterion, (low, high) in windows.items() %}
+set lo_{{ criterion }} = {{ low }}
+set hi_{{ criterion }} = {{ high }}
 {% endfor %}
 {% endif %}
 
 * fixed-count bisection of each bracket
 {% for criterion in criteria %}
-{% for step in range(steps[criterion]) %}
+{% for step in range(steps.get(criterion, 0)) %}
 let middle = ($lo_{{ criterion }} + $hi_{{ criterion }}) / 2
 set n_now = "$&middle"
 {{ trial(prefixes[criterion] ~ step) }}
