@@ -497,8 +497,15 @@ class Lines:
         return self.cubic[key]
 
     def next(self):
-        """The searches of the next phase, seeded from what the phases before it found."""
-        wanted = []
+        """The searches of the next phase, seeded from what the phases before it found. A phase whose
+        points were all searched before (as checks of the grid) is passed over."""
+        while True:
+            wanted, more = self._phase()
+            if wanted or not more:
+                return wanted
+
+    def _phase(self):
+        wanted, more = [], False
         for line, done in zip(self.lines, self.done):
             last = len(line) - 1
             if not done:
@@ -514,11 +521,12 @@ class Lines:
                 wanted += [(item, x, y, seeding(item, position)) for item in self.table.series
                            if (x, y) not in item.results]
             done.update(chosen)
-        if wanted or not self.crossings:
-            return wanted
+            more |= bool(chosen)
+        if more or not self.crossings:
+            return wanted, more
         crossings, self.crossings = self.crossings, []
         return [(item, x, y, self._across(item, x, y)) for x, y in crossings for item in self.table.series
-                if (x, y) not in item.results]
+                if (x, y) not in item.results], True
 
     def _residual(self, item, line, point, criterion):
         """The residual of the cubic at a point on a line, interpolated between the searched points of the
