@@ -93,11 +93,16 @@ def _report(args):
     from ifsense.timing import report as constraint_report
 
     cost = Path(args.cost) if args.cost else None
+    files = {name: Path(getattr(args, name)) if getattr(args, name) else None
+             for name in ("bench", "max_step_bench", "table_bench", "before")}
     if args.constraints:
         out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
-                                      cost_run=args.cost_run, bench=Path(args.bench) if args.bench else None)
+                                      cost_run=args.cost_run, before_run=args.before_run, **files)
         print(f"wrote {out.relative_to(kit.ROOT)}")
         return 0
+    given = [name for name, path in files.items() if path] + (["before_run"] if args.before_run else [])
+    if given:
+        raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
     report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run)
     return 0
 
@@ -180,7 +185,16 @@ def main(argv=None):
                                     "signoff and the checks")
     reporting.add_argument("--constraints", action="store_true",
                            help="write reports/constraints.md from build/constraints and the unseen points instead")
-    reporting.add_argument("--bench", help="with --constraints, the result of benches/constraint_search.py")
+    reporting.add_argument("--bench", metavar="FILE",
+                           help="with --constraints, the one-point result of benches/constraint_search.py")
+    reporting.add_argument("--max-step-bench", metavar="FILE",
+                           help="with --constraints, the largest-step result of benches/constraint_search.py")
+    reporting.add_argument("--table-bench", metavar="FILE",
+                           help="with --constraints, the whole-table result of benches/constraint_search.py")
+    reporting.add_argument("--before", metavar="FILE",
+                           help="with --constraints, a previous reports/constraints.md whose figures go beside the new")
+    reporting.add_argument("--before-run", default="", metavar="TEXT",
+                           help="the run that made the --before report, in words")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
     reporting.add_argument("--tables-run", required=True, help="the run that made the tables, in words")
     reporting.add_argument("--signoff-run", required=True, help="the run that made the signoff reports, in words")

@@ -8,37 +8,99 @@ import pytest
 from ifsense.timing import report
 
 
-def point(trials, cpu, seeded=True, attempt=0, steps=(4, 5), simulated=10e-9):
-    return {"x": 0.0186, "y": 0.0186, "trials": trials, "cpu": cpu, "simulated": trials * simulated, "decks": 1,
-            "seeded": seeded, "attempt": attempt, "steps": {"passfail": steps[0], "pushout": steps[1]}}
+def point(trials, cpu, stages=("seeded",), steps=(4, 5), simulated=10e-9):
+    seeded = stages[0] != "scan"
+    return {"x": 0.0186, "y": 0.0186, "trials": trials, "cpu": cpu, "simulated": trials * simulated,
+            "decks": len(stages), "seeded": seeded, "attempt": stages[-1], "stages": list(stages),
+            "seeds": {"passfail": [90e-12, 1e-12], "pushout": [120e-12, 1e-12]} if seeded else None,
+            "steps": {"passfail": steps[0], "pushout": steps[1]}}
 
 
-def table(points):
-    return {"pin": "D", "timing_type": "setup_rising", "edge": "rise", "table": "rise_constraint",
-            "index_1": [0.0186, 0.5], "index_2": [0.0186, 0.5], "added": {"1": [], "2": [0.26]},
-            "passfail": [[91.75e-12, 1e-12], [2e-12, 3e-12]], "pushout": [[123.5e-12, 1e-12], [2e-12, 3e-12]],
-            "states": [{"levels": {"RESET_B": 1}, "points": points}]}
+def table(points, pin="D", timing_type="setup_rising", edge="rise"):
+    return {"pin": pin, "timing_type": timing_type, "edge": edge, "table": f"{edge}_constraint",
+            "index_1": [0.0186, 0.5], "index_2": [0.0186, 0.26, 0.5], "added": {"1": [], "2": [0.26]},
+            "passfail": [[91.75e-12, 1e-12, 1e-12], [2e-12, 3e-12, 3e-12]],
+            "pushout": [[123.5e-12, 1e-12, 1e-12], [2e-12, 3e-12, 3e-12]],
+            "predictions": [], "checks": [], "states": [{"levels": {"RESET_B": 1}, "points": points}]}
+
+
+def carried(pin="D", timing_type="hold_rising", edge="fall"):
+    entry = table([], pin, timing_type, edge)
+    del entry["states"]
+    return {**entry, "carried": {"passfail": "liberty/pass-fail/tt/c.lib", "pushout": "liberty/pushout/tt/c.lib"}}
 
 
 def test_the_cost_of_a_table_against_a_hand_count():
-    # two seeded searches of 11 and 12 trials, one wide retry and one full scan of 33 trials
-    points = [point(11, 5.5), point(12, 6.5, steps=(5, 5)), point(20, 9.0, attempt=1, steps=(7, 7)),
-              point(33, 15.0, seeded=False, attempt=0, steps=(8, 8))]
+    # a seeded search closed in one deck (11), one resumed (12 in the first deck and 6 in the second),
+    # one run wide (20) and one full scan from the start (33)
+    points = [point(11, 5.5), point(18, 8.0, stages=("seeded", "resumed"), steps=(3, 3)),
+              point(20, 9.0, stages=("seeded", "wide"), steps=(7, 7)), point(33, 15.0, stages=("scan",), steps=(8, 8))]
     cost = report.table_cost(table(points))
     assert cost["searches"] == 4
-    assert cost["trials"] == 76
-    assert cost["cpu_min"] == pytest.approx(36.0 / 60)
-    assert cost["per_second"] == pytest.approx(76 / 36.0)
-    # bisection trials of the first-attempt seeded searches only: (4 + 5 + 5 + 5) / 4
-    assert cost["bisection"] == pytest.approx(4.75)
-    assert cost["seeded_trials"] == pytest.approx(11.5)
+    assert cost["trials"] == 82
+    assert cost["cpu_min"] == pytest.approx(37.5 / 60)
+    assert cost["per_second"] == pytest.approx(82 / 37.5)
+    # every seeded search with all its decks: (11 + 18 + 20) / 3
+    assert cost["seeded_trials"] == pytest.approx(49 / 3)
+    # bisection steps of the seeded search that closed in one deck only: (4 + 5) / 2
+    assert cost["bisection"] == pytest.approx(4.5)
     assert cost["simulated_ns"] == pytest.approx(10.0)
-    assert (cost["wide"], cost["full"], cost["unseeded"]) == (1, 0, 1)
+    assert (cost["resumed"], cost["wide"], cost["full"], cost["unseeded"]) == (1, 1, 0, 1)
+    # 2 by 3 grid, one side state: 2 * 6 + 2 * 5
+    assert cost["bound"] == 22
 
 
-def test_a_table_without_a_seeded_search_has_no_bisection_mean():
-    cost = report.table_cost(table([point(33, 15.0, seeded=False)]))
+def test_a_resumed_search_counts_the_trials_of_both_decks():
+    closed = report.table_cost(table([point(12, 6.0)]))
+    resumed = report.table_cost(table([point(12, 6.0), point(12 + 5, 8.0, stages=("seeded", "resumed"))]))
+    assert closed["seeded_trials"] == pytest.approx(12.0)
+    assert resumed["seeded_trials"] == pytest.approx((12 + 17) / 2)
+    assert resumed["resumed"] == 1
+
+
+def test_the_bound_grows_with_the_side_states():
+    entry = table([point(11, 5.5)])
+    entry["states"].append({"levels": {"RESET_B": 0}, "points": [point(11, 5.5)]})
+    assert report.table_cost(entry)["bound"] == 44
+
+
+def test_a_table_without_a_seeded_search_has_no_mean():
+    cost = report.table_cost(table([point(33, 15.0, stages=("scan",))]))
     assert math.isnan(cost["bisection"]) and math.isnan(cost["seeded_trials"])
+
+
+def test_a_record_that_predates_the_stages_is_read_from_its_attempts():
+    points = [point(11, 5.5), point(20, 9.0, stages=("seeded", "wide")), point(40, 20.0, stages=("seeded", "full")),
+              point(33, 15.0, stages=("scan",))]
+    for entry, attempt in zip(points, (0, 1, 2, 0)):
+        del entry["stages"]
+        entry["attempt"] = attempt
+    cost = report.table_cost(table(points))
+    assert (cost["resumed"], cost["wide"], cost["full"]) == (0, 1, 1)
+    assert cost["seeded_trials"] == pytest.approx(71 / 3) and cost["bisection"] == pytest.approx(4.5)
+    points[0]["attempt"] = "seeded"
+    with pytest.raises(report.ReportError, match="neither its stages nor an attempt"):
+        report.table_cost(table(points))
+
+
+def test_the_summary_pools_the_searches_and_reads_the_same_in_either_order():
+    # one minute and three minutes of CPU; seeded searches of 10 and 20 trials, and of 13
+    first = report.table_cost(table([point(10, 20.0), point(20, 40.0)]))
+    second = report.table_cost(table([point(13, 180.0)]))
+    line = report.summary("At tt", [first, second])
+    assert line == report.summary("At tt", [second, first])
+    # pooled (10 + 20 + 13) / 3, not the mean of the tables' means (15 + 13) / 2
+    assert "took 14.3 trials" in line
+    assert "2.0 CPU minutes on average (least 1.0, most 3.0)" in line
+
+
+def test_swapped_cpu_minutes_give_the_same_least_and_most():
+    one = report.table_cost(table([point(10, 30.0), point(14, 90.0)]))
+    other = report.table_cost(table([point(10, 90.0), point(14, 30.0)]))
+    assert report.summary("x", [one]) == report.summary("x", [other])
+    uneven = [report.table_cost(table([point(10, 600.0)])), report.table_cost(table([point(30, 60.0)]))]
+    assert "least 1.0, most 10.0" in report.summary("x", uneven)
+    assert "least 1.0, most 10.0" in report.summary("x", uneven[::-1])
 
 
 def test_the_smallest_slews_value_is_the_first_of_each_figure_in_ps():
@@ -52,6 +114,9 @@ def test_a_report_without_a_named_run_or_a_record_fails(tmp_path):
         report.write(build=tmp_path, out=tmp_path / "out.md", run_name="", signoff_run="x")
     with pytest.raises(report.ReportError, match="no constraint record"):
         report.write(build=tmp_path, out=tmp_path / "out.md", run_name="a run", signoff_run="a run")
+    with pytest.raises(report.ReportError, match="--before-run"):
+        report.write(build=tmp_path, out=tmp_path / "out.md", run_name="a run", signoff_run="a run",
+                     before=tmp_path / "old.md")
 
 
 def test_the_worst_unseen_error_is_read_per_class_and_criterion(tmp_path):
@@ -64,3 +129,142 @@ def test_the_worst_unseen_error_is_read_per_class_and_criterion(tmp_path):
     found = report._unseen(tmp_path, "tt")
     assert found[("c", "D", "setup_rising", "rise")]["pass-fail"][0] == pytest.approx(-1.5)
     assert found[("c", "D", "setup_rising", "rise")]["pushout"][0] == pytest.approx(2.25)
+
+
+# Whole reports
+
+CELL = "sg13g2_dfrbpq_1"
+
+OLD_REPORT = """# Setup and hold
+
+## Tables
+
+### tt
+
+| cell | table | grid after refinement | added (data, clock) | searches | mean trials of a seeded search | CPU minutes | smallest slews, pass-fail and pushout (ps) | worst unseen error, pass-fail and pushout (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbpq_1 | D setup_rising rise_constraint | 6 x 12 | 2, 8 | 253 | 12.5 | 29.6 | 91.75, 123.50 | -3.31, -2.83 |
+
+## Cost of the search
+
+| cell | corner | table | searches | mean trials of a seeded search | CPU minutes |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbpq_1 | ss | D setup_rising rise_constraint | 1 | 2 | 3 |
+"""
+
+
+def build(tmp_path, corners=("tt",), tables=None):
+    for corner in corners:
+        folder = tmp_path / "constraints" / corner
+        folder.mkdir(parents=True)
+        entries = tables if tables is not None else [table([point(11, 5.5), point(33, 15.0, stages=("scan",))])]
+        (folder / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "corner": corner, "tables": entries}))
+    signoff = tmp_path / "signoff" / "ifsense-pushout"
+    signoff.mkdir(parents=True)
+    (signoff / "report.json").write_text(json.dumps({"figures": {}, "checks": {}}))
+    return tmp_path
+
+
+def written(tmp_path, **options):
+    out = tmp_path / "out.md"
+    report.write(build=tmp_path, out=out, run_name="a run", signoff_run="a run", **options)
+    return out.read_text()
+
+
+def test_a_carried_table_is_passed_over_with_a_note(tmp_path):
+    build(tmp_path, tables=[carried(), table([point(11, 5.5), point(33, 15.0, stages=("scan",))])])
+    text = written(tmp_path)
+    print(text)
+    assert f"not searched, so left out of the figures: {CELL} D hold_rising fall_constraint." in text
+    rows = [line for line in text.splitlines() if line.startswith(f"| {CELL} | D ")]
+    assert len(rows) == 1 and "D setup_rising rise_constraint" in rows[0]
+    assert "over the 1 searched tables" in text
+
+
+def test_the_figures_of_a_previous_report_go_beside_the_new(tmp_path):
+    build(tmp_path, corners=("tt", "ss"))
+    old = tmp_path / "old.md"
+    old.write_text(OLD_REPORT)
+    text = written(tmp_path, before=old, before_run="the run of ecfe79a")
+    print(text)
+    rows = [line.split(" | ") for line in text.splitlines() if line.startswith(f"| {CELL} | D setup")]
+    # tt from the old report, ss not in its tables section
+    assert rows[0][10:13] == ["253", "12.5", "29.6"]
+    assert rows[1][10:13] == ["-", "-", "-"]
+    assert "the run of ecfe79a" in text
+
+
+def test_the_new_report_reads_back_as_a_previous_report(tmp_path):
+    build(tmp_path)
+    first = tmp_path / "first.md"
+    first.write_text(written(tmp_path))
+    found = report.Before(first)
+    assert found.get("tt", CELL, "D setup_rising rise_constraint") == {
+        "searches": 2.0, "seeded_trials": 11.0, "cpu_min": pytest.approx(20.5 / 60, abs=0.05)}
+
+
+def test_a_missing_or_garbled_previous_report_fails(tmp_path):
+    build(tmp_path)
+    with pytest.raises(report.ReportError, match="cannot be read"):
+        written(tmp_path, before=tmp_path / "none.md", before_run="x")
+    garbled = tmp_path / "garbled.md"
+    garbled.write_text("# Setup and hold\n\nno tables here\n")
+    with pytest.raises(report.ReportError, match="holds no table"):
+        written(tmp_path, before=garbled, before_run="x")
+    garbled.write_text(OLD_REPORT.replace("| 253 | 12.5 |", "| 253 | many |"))
+    with pytest.raises(report.ReportError, match="is no number"):
+        written(tmp_path, before=garbled, before_run="x")
+    garbled.write_text(OLD_REPORT.replace("| searches | mean", "| search count | mean"))
+    with pytest.raises(report.ReportError, match="no column 'searches'"):
+        written(tmp_path, before=garbled, before_run="x")
+
+
+def test_a_table_missing_from_a_corner_of_the_previous_report_fails(tmp_path):
+    build(tmp_path, tables=[table([point(11, 5.5)]), table([point(11, 5.5)], edge="fall")])
+    old = tmp_path / "old.md"
+    old.write_text(OLD_REPORT)
+    with pytest.raises(report.ReportError, match="D setup_rising fall_constraint at tt is missing"):
+        written(tmp_path, before=old, before_run="x")
+
+
+def test_a_given_bench_file_must_read(tmp_path):
+    build(tmp_path)
+    with pytest.raises(report.ReportError, match="missing"):
+        written(tmp_path, bench=tmp_path / "none.json")
+    bench = tmp_path / "bench.json"
+    bench.write_text(json.dumps({"cell": CELL, "corner": "tt", "kind": "setup", "edge": "rise",
+                                 "one_deck": {"trials": 28, "starts": 1, "cpu": 5.0},
+                                 "per_trial": {"trials": 28, "starts": 28, "cpu": 16.0},
+                                 "ratios": {"cpu": 3.2, "starts": 28.0}, "commit": "abc", "date": "today"}))
+    with pytest.raises(report.ReportError, match="no goal"):
+        written(tmp_path, bench=bench)
+    bench.write_text("{")
+    with pytest.raises(report.ReportError, match="cannot be read as JSON"):
+        written(tmp_path, max_step_bench=bench)
+
+
+def test_the_benchmark_sections_name_their_commits(tmp_path):
+    build(tmp_path)
+    point_file, steps_file, table_file = (tmp_path / name for name in ("point.json", "steps.json", "table.json"))
+    point_file.write_text(json.dumps({
+        "cell": CELL, "corner": "tt", "kind": "setup", "edge": "rise", "goal": 3.0,
+        "one_deck": {"trials": 28, "starts": 1, "cpu": 5.65}, "per_trial": {"trials": 28, "starts": 28, "cpu": 15.98},
+        "ratios": {"cpu": 2.83, "starts": 28.0}, "commit": "c008878", "date": "2026-12-21 04:41 UTC"}))
+    steps_file.write_text(json.dumps({
+        "cell": CELL, "corner": "tt", "points": [{}] * 8, "current": "50p", "commit": "c008879", "date": "d2",
+        "steps": [{"step": "50p", "cpu": 102.8, "ratio": 1.0, "same": True, "shift_ps": 0.0},
+                  {"step": "100p", "cpu": 85.8, "ratio": 0.83, "same": False, "shift_ps": 6.25}]}))
+    table_file.write_text(json.dumps({
+        "cell": CELL, "corner": "tt", "pin": "D", "timing_type": "hold_rising", "edge": "fall", "jobs": 8,
+        "figures": {"grid": [9, 9], "searches": 300, "trials": 3400, "seeded_trials": 10.4, "cpu_min": 30.2,
+                    "wall_min": 4.1},
+        "old": {"commit": "ecfe79a", "grid": [11, 11], "searches": 441, "trials": None, "seeded_trials": 10.9,
+                "cpu_min": 48.9}, "commit": "c00887a", "date": "d3"}))
+    text = written(tmp_path, bench=point_file, max_step_bench=steps_file, table_bench=table_file)
+    print(text)
+    assert "2.83 times the CPU time and 28 times the simulator starts" in text
+    assert "goal for the CPU ratio is 3 or more, which this run misses" in text
+    assert "| 100p | 85.80 | 0.83 | no | 6.25 |" in text
+    assert "| grid | 9 x 9 | 11 x 11 |" in text and "| trials | 3400 | - |" in text
+    for commit in ("c008878", "c008879", "c00887a"):
+        assert f"commit {commit}" in text

@@ -1,6 +1,7 @@
 # Report of the written Liberty
 
 import json
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ifsense import kit
@@ -8,6 +9,14 @@ from ifsense.liberty import reader, writer
 from ifsense.spice import pool
 
 REPORT = kit.ROOT / "reports" / "liberty.md"
+
+# Pricing of the CI items at release
+RELEASE_TRIALS = 10.5
+UNSEEN_POINTS = 2
+RELEASE_CORNERS = 3
+BUDGET = 100
+UNCHANGED = ("unit tests", "devices", "discovery", "sample tables", "sample liberty", "timed paths", "mapping",
+             "pending")
 
 
 class ReportError(Exception):
@@ -18,7 +27,20 @@ def _load(path, what):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: missing ({what})")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path}: cannot be read as JSON ({what}): {error}") from None
+
+
+def _field(data, where, *keys):
+    """data[keys[0]][keys[1]]..., failing with one line that names the first missing key."""
+    value = data
+    for number, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise ReportError(f"{where}: no {'.'.join(keys[:number + 1])}")
+        value = value[key]
+    return value
 
 
 def _items(report, cell, corner, check="arcs"):
@@ -39,6 +61,167 @@ def cost_rows(path):
     if not rows:
         raise ReportError(f"{path}: no timed item")
     return rows
+
+
+def constraint_records(build):
+    """The constraint records of build/constraints by (cell, corner), corner by corner."""
+    records = {}
+    for corner in kit.corners():
+        for cell in kit.CELLS:
+            path = build / "constraints" / corner / f"{cell}.json"
+            if path.is_file():
+                records[(cell, corner)] = _load(path, "constraint record")
+    return records
+
+
+def _constraint_arcs(entry):
+    return [arc for arc in entry["arcs"] if arc["timing_type"].startswith(("setup_", "hold_"))]
+
+
+def trial_seconds(records):
+    """CPU seconds a trial over every searched table of the records. Carried tables ran nothing."""
+    points = [point for record in records for table in record["tables"] if "states" in table
+              for state in table["states"] for point in state["points"]]
+    trials = sum(point["trials"] for point in points)
+    if not trials:
+        raise ReportError("build/constraints holds no searched trial, so a search cannot be priced")
+    return sum(point["cpu"] for point in points) / trials
+
+
+def grid_points(records):
+    """Mean grid points of the flip-flop tables of the records, carried or searched."""
+    sizes = [len(table["index_1"]) * len(table["index_2"]) for record in records for table in record["tables"]]
+    if not sizes:
+        raise ReportError("build/constraints holds no table, so a latch or clock-gate table cannot be priced")
+    return sum(sizes) / len(sizes)
+
+
+def unseen_searches(arcs_entries):
+    """Searches of every listed point of every arc class (a setup or hold arc at one edge) at every
+    corner, in each side state of the arc."""
+    total = 0
+    for entry in arcs_entries:
+        for arc in _constraint_arcs(entry):
+            states = _field(arc, f"{entry['cell']} {arc['pin']} {arc['timing_type']}", "side_states")
+            total += len(writer.CONSTRAINT_TABLES) * RELEASE_CORNERS * UNSEEN_POINTS * len(states)
+    return total
+
+
+def release_tables(arcs_entries):
+    """Setup and hold tables of the files of one criterion at release: both edges of each arc at every corner."""
+    return RELEASE_CORNERS * len(writer.CONSTRAINT_TABLES) * sum(len(_constraint_arcs(entry)) for entry in arcs_entries)
+
+
+def written_tables(build, criterion):
+    """Setup and hold tables in build/lib/CRITERION/*/*.lib."""
+    count = 0
+    for path in sorted((build / "lib" / criterion).glob("*/*.lib")):
+        try:
+            library = reader.read(path)
+        except reader.LibertyError as error:
+            raise ReportError(str(error)) from None
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    kind = timing.get_attributes("timing_type")
+                    if kind and reader.text(kind[0]).startswith(("setup_", "hold_")):
+                        tables = sum(len(timing.get_groups(name)) for name in writer.CONSTRAINT_TABLES.values())
+                        count += tables * len(pin.args)
+    return count
+
+
+def arcs_item_seconds(report, where):
+    """Wall seconds of one item of the signoff arcs check."""
+    seconds = _field(report, where, "checks", "arcs", "seconds")
+    items = _field(report, where, "checks", "arcs", "items")
+    if not isinstance(items, list) or not items:
+        raise ReportError(f"{where}: checks.arcs.items holds no item")
+    return seconds / len(items)
+
+
+@dataclass
+class Release:
+    """Prices of the CI items that grow once every Liberty file holds setup and hold."""
+    trial_seconds: float
+    grid_points: float
+    unseen_searches: int
+    release_tables: int = 0
+    missing: dict = field(default_factory=dict)
+    item_seconds: dict = field(default_factory=dict)
+
+    @property
+    def sample_minutes(self):
+        """The searches of one latch table and one clock-gate table."""
+        return 2 * self.grid_points * RELEASE_TRIALS * self.trial_seconds / 60
+
+    @property
+    def unseen_minutes(self):
+        return self.unseen_searches * RELEASE_TRIALS * self.trial_seconds / 60
+
+    def minutes(self, name, measured):
+        """CPU minutes of a CI item at release from its measured CPU minutes."""
+        if any(name == item or name.startswith(f"{item} ") for item in UNCHANGED):
+            return measured
+        if name == "sample constraints":
+            return measured + self.sample_minutes
+        if name == "unseen points":
+            return self.unseen_minutes
+        criterion = name.removeprefix("signoff ")
+        if criterion in self.missing:
+            return measured + self.missing[criterion] * self.item_seconds[criterion] / 60
+        raise ReportError(f"CI item {name!r} has no release price")
+
+    def sentences(self):
+        """The pricing in words, by part: the searches, sample constraints, unseen points and signoff."""
+        files = len(writer.CRITERIA) * RELEASE_CORNERS * len(kit.CELLS)
+        unchanged = f"{', '.join(UNCHANGED[:-1])} and {UNCHANGED[-1]}"
+        found = {
+            "search": f"The release column prices each item as it runs once all {files} Liberty files hold setup and "
+                      f"hold. A search at release is priced at {RELEASE_TRIALS:g} trials of {self.trial_seconds:.2f} "
+                      "CPU seconds, the CPU time a trial took over the searched tables of build/constraints.",
+            "unchanged": f"{unchanged[0].upper()}{unchanged[1:]} do not grow and keep their measured CPU minutes.",
+            "sample": "Sample constraints adds to its measured time the searches of one latch table and one "
+                      f"clock-gate table, each of {self.grid_points:.1f} grid points, the mean of the flip-flop tables "
+                      "of build/constraints.",
+            "unseen": f"Unseen points searches {UNSEEN_POINTS} listed points of every arc class (a setup or hold arc "
+                      f"of the five cells at one edge) at each of {RELEASE_CORNERS} corners and in each side state of "
+                      f"the arc, {self.unseen_searches} searches in all, in place of its measured time.",
+        }
+        if self.missing:
+            counts = " and ".join(f"{self.missing[name]} under {name} at {self.item_seconds[name]:.1f} s a table"
+                                  for name in self.missing)
+            found["signoff"] = (
+                "Each signoff run adds to its measured time the setup and hold tables that its files lack today. "
+                f"The files of a criterion hold {self.release_tables} at release, both edges of every discovered "
+                f"setup and hold arc at each corner, and the tables written now in build/lib are taken off ({counts}). "
+                "A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over "
+                "its items), because the signoff report gives no CPU time for a check. The faults inside the "
+                "pushout run keep their measured time.")
+        return found
+
+
+def release(records, arcs_entries, reports=None, build=pool.BUILD, written=None):
+    """The release prices from the constraint records, the discovery records of the five cells and,
+    for the signoff items, the signoff report of each criterion. written gives the setup and hold
+    tables of each criterion's files today, counted from build/lib where it is not given."""
+    records = list(records)
+    found = Release(trial_seconds(records), grid_points(records), unseen_searches(arcs_entries),
+                    release_tables(arcs_entries))
+    for criterion, report in (reports or {}).items():
+        where = build / "signoff" / f"ifsense-{criterion}" / "report.json"
+        now = written[criterion] if written is not None else written_tables(build, criterion)
+        if now > found.release_tables:
+            raise ReportError(f"build/lib/{criterion} holds {now} setup and hold tables, more than the "
+                              f"{found.release_tables} of the discovered arcs")
+        found.missing[criterion] = found.release_tables - now
+        found.item_seconds[criterion] = arcs_item_seconds(report, where)
+    return found
+
+
+def budget_line(measured, at_release):
+    def judged(minutes):
+        return f"{minutes:.1f} core-minutes, {'under' if minutes < BUDGET else 'not under'} {BUDGET}"
+    return f"As measured the items take {judged(measured)}. At release they take {judged(at_release)}."
 
 
 def corner_lines(corner, tables, reports, paths, build):
@@ -72,6 +255,30 @@ def corner_lines(corner, tables, reports, paths, build):
     return lines
 
 
+def cost_lines(cost, cost_run, reports, build=pool.BUILD):
+    """The cost section: each CI item measured and priced at release, and the checks inside signoff."""
+    rows = cost_rows(cost)
+    arcs_entries = [_load(build / "arcs" / f"{cell}.json", "run ifsense discover") for cell in kit.CELLS]
+    prices = release(constraint_records(build).values(), arcs_entries, reports, build)
+    sentences = prices.sentences()
+    priced = [(name, cpu, wall, prices.minutes(name, cpu)) for name, cpu, wall in rows]
+    lines = ["## Cost of CI", "", f"Measured in {cost_run}, as CPU minutes (user and system time of each item and "
+             "its children) and wall minutes.", "",
+             " ".join(sentences[part] for part in ("search", "unchanged", "sample", "unseen", "signoff")), "",
+             "| item | CPU minutes | wall minutes | CPU minutes at release |", "| --- | --- | --- | --- |"]
+    lines += [f"| {name} | {cpu:.1f} | {wall:.1f} | {later:.1f} |" for name, cpu, wall, later in priced]
+    totals = [sum(row[column] for row in priced) for column in (1, 2, 3)]
+    lines.append(f"| all items | {totals[0]:.1f} | {totals[1]:.1f} | {totals[2]:.1f} |")
+    lines += ["", budget_line(totals[0], totals[2])]
+    lines += ["", "Wall seconds of each check inside the two signoff runs, as their reports give them (the faults "
+              "run in the pushout run only):", "", "| check | pass-fail | pushout |", "| --- | --- | --- |"]
+    names = list(dict.fromkeys(name for criterion in writer.CRITERIA for name in reports[criterion]["checks"]))
+    for name in names:
+        seconds = [reports[criterion]["checks"].get(name, {}).get("seconds") for criterion in writer.CRITERIA]
+        lines.append(f"| {name} | " + " | ".join("-" if value is None else f"{value:.0f}" for value in seconds) + " |")
+    return lines + [""]
+
+
 def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", cost_run=""):
     tables = {corner: {cell: _load(build / "tables" / corner / f"{cell}.json", "run ifsense characterise")
                        for cell in kit.CELLS} for corner in kit.corners()}
@@ -87,18 +294,6 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
         paths = _load(paths_file, "run ifsense check paths") if paths_file.is_file() else None
         lines += corner_lines(corner, tables[corner], reports, paths, build)
     if cost is not None:
-        rows = cost_rows(cost)
-        lines += ["## Cost of CI", "", f"Measured in {cost_run}, as CPU minutes (user and system time of each item and "
-                  "its children) and wall minutes.", "",
-                  "| item | CPU minutes | wall minutes |", "| --- | --- | --- |"]
-        lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
-        lines.append(f"| all items | {sum(row[1] for row in rows):.1f} | {sum(row[2] for row in rows):.1f} |")
-        lines += ["", "Wall seconds of each check inside the two signoff runs, as their reports give them (the faults "
-                  "run in the pushout run only):", "", "| check | pass-fail | pushout |", "| --- | --- | --- |"]
-        names = list(dict.fromkeys(name for criterion in writer.CRITERIA for name in reports[criterion]["checks"]))
-        for name in names:
-            seconds = [reports[criterion]["checks"].get(name, {}).get("seconds") for criterion in writer.CRITERIA]
-            lines.append(f"| {name} | " + " | ".join("-" if value is None else f"{value:.0f}" for value in seconds) + " |")
-        lines.append("")
+        lines += cost_lines(cost, cost_run, reports, build)
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")

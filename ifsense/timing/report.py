@@ -1,35 +1,84 @@
 # Report of the setup and hold tables
 
 import json
+import math
 from pathlib import Path
 
 from ifsense import kit
 from ifsense.liberty import report as liberty_report
-from ifsense.liberty.report import ReportError, _load
+from ifsense.liberty.report import ReportError, _field, _load
 from ifsense.spice import pool
-from ifsense.timing import constraint_tables, search
+from ifsense.timing import constraint_tables, search, search_deck, tables
 
 REPORT = kit.ROOT / "reports" / "constraints.md"
 COST_ITEMS = ("sample constraints", "unseen points")
+# Columns of the tables section that a later report reads back through --before
+BEFORE_COLUMNS = {"searches": "searches", "seeded_trials": "mean trials of a seeded search", "cpu_min": "CPU minutes"}
+
+
+# Records written before the resumed search hold the number of the last attempt alone
+OLD_ATTEMPTS = {0: [], 1: ["wide"], 2: ["full"]}
 
 
 def _searches(table):
     return [point for state in table["states"] for point in state["points"]]
 
 
+def stages(point, table):
+    """The stages that a search ran, read from the attempt number in a record that predates them."""
+    if "stages" in point:
+        return point["stages"]
+    if point.get("attempt") not in OLD_ATTEMPTS:
+        raise ReportError(f"{table_name(table)}: a search names neither its stages nor an attempt of 0, 1 or 2")
+    return ["seeded" if point["seeded"] else "scan", *OLD_ATTEMPTS[point["attempt"]]]
+
+
+def _mean(values):
+    return sum(values) / len(values) if values else float("nan")
+
+
+def _shown(value, form="{:.1f}"):
+    return "-" if value is None or isinstance(value, float) and math.isnan(value) else form.format(value)
+
+
+def table_name(table):
+    return f"{table['pin']} {table['timing_type']} {table['table']}"
+
+
 def table_cost(table):
-    """Searches, trials, CPU minutes and the bisection trials of one table's record."""
+    """Searches, trials, CPU minutes, the mean trials of a seeded search and the stages run of one
+    table's record.
+
+    The mean counts every seeded search with the trials of all its decks, so a resumed search counts
+    both of its decks. Trials per bisection count the seeded searches that closed in their first deck.
+    """
     points = _searches(table)
-    seeded = [point for point in points if point["seeded"] and point["attempt"] == 0]
-    steps = [point["steps"][criterion] for point in seeded for criterion in search.CRITERIA]
+    ran = [stages(point, table) for point in points]
+    seeded = [point for point in points if point["seeded"]]
+    closed = [point for point, names in zip(points, ran) if names == ["seeded"]]
+    steps = [point["steps"][criterion] for point in closed for criterion in search.CRITERIA]
     trials = sum(point["trials"] for point in points)
     cpu = sum(point["cpu"] for point in points)
-    return {"searches": len(points), "trials": trials, "cpu_min": cpu / 60, "simulated_ns": sum(
-        point["simulated"] for point in points) * 1e9 / trials, "per_second": trials / cpu,
-        "bisection": sum(steps) / len(steps) if steps else float("nan"),
-        "seeded_trials": sum(point["trials"] for point in seeded) / len(seeded) if seeded else float("nan"),
-        "wide": sum(point["attempt"] == 1 for point in points), "full": sum(point["attempt"] == 2 for point in points),
-        "unseeded": sum(not point["seeded"] for point in points)}
+    rows, columns = len(table["index_1"]), len(table["index_2"])
+    return {"searches": len(points), "trials": trials, "cpu_min": cpu / 60,
+            "bound": (2 * rows * columns + 2 * (rows + columns)) * len(table["states"]),
+            "seeded": len(seeded), "seeded_sum": sum(point["trials"] for point in seeded),
+            "seeded_trials": _mean([point["trials"] for point in seeded]), "bisection": _mean(steps),
+            "simulated_ns": sum(point["simulated"] for point in points) * 1e9 / trials,
+            "per_second": trials / cpu, "decks": sum(point["decks"] for point in points) / len(points),
+            **{name: sum(name in names for names in ran) for name in ("resumed", "wide", "full")},
+            "unseeded": len(points) - len(seeded)}
+
+
+def summary(name, costs):
+    """A sentence of the mean trials of a seeded search, pooled over the tables, and of the CPU minutes
+    a table took."""
+    seeded = sum(cost["seeded"] for cost in costs)
+    mean = sum(cost["seeded_sum"] for cost in costs) / seeded if seeded else float("nan")
+    minutes = [cost["cpu_min"] for cost in costs]
+    return (f"{name} a seeded search took {_shown(mean)} trials on average over the {len(costs)} searched tables, "
+            f"and a table took {_mean(minutes):.1f} CPU minutes on average (least {min(minutes):.1f}, "
+            f"most {max(minutes):.1f}).")
 
 
 def _smallest(table, criterion):
@@ -48,68 +97,241 @@ def _unseen(build, corner):
     return found
 
 
-def corner_lines(build, corner, records):
+# Figures of a previous report
+
+class Before:
+    """Searches, mean trials of a seeded search and CPU minutes of each table of a previous report."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            text = self.path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise ReportError(f"{self.path}: the report given by --before cannot be read ({error})") from None
+        self.figures, self.covered = {}, set()
+        section, corner, columns = None, None, None
+        for number, line in enumerate(text.splitlines(), 1):
+            if line.startswith("## "):
+                section, corner, columns = line[3:].strip(), None, None
+            elif line.startswith("### ") and section == "Tables":
+                corner, columns = line[4:].strip(), None
+            elif corner and line.startswith("|"):
+                cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+                if columns is None:
+                    columns = cells
+                    missing = [title for title in ("cell", "table", *BEFORE_COLUMNS.values()) if title not in columns]
+                    if missing:
+                        raise ReportError(f"{self.path}:{number}: the table of {corner} has no column {missing[0]!r}")
+                elif all(set(cell) <= {"-", " "} and cell for cell in cells):
+                    continue
+                else:
+                    self._row(corner, columns, cells, number)
+            elif not line.strip():
+                columns = None
+        if not self.figures:
+            raise ReportError(f"{self.path}: the report given by --before holds no table under ## Tables")
+
+    def _row(self, corner, columns, cells, number):
+        if len(cells) != len(columns):
+            raise ReportError(f"{self.path}:{number}: {len(cells)} cells in a row of {len(columns)} columns")
+        row = dict(zip(columns, cells))
+        figures = {}
+        for key, title in BEFORE_COLUMNS.items():
+            try:
+                figures[key] = None if row[title] == "-" else float(row[title])
+            except ValueError:
+                raise ReportError(f"{self.path}:{number}: {title} {row[title]!r} is no number") from None
+        self.figures[(corner, row["cell"], row["table"])] = figures
+        self.covered.add((corner, row["cell"]))
+
+    def get(self, corner, cell, name):
+        """The figures of a table, or None where the report has no table of the cell at the corner."""
+        figures = self.figures.get((corner, cell, name))
+        if figures is None and (corner, cell) in self.covered:
+            raise ReportError(f"{self.path}: {cell} {name} at {corner} is missing from the report given by --before")
+        return figures
+
+
+# Tables
+
+def corner_lines(build, corner, records, before=None):
+    """The table section of one corner, and the costs of its searched tables."""
     unseen = _unseen(build, corner)
-    lines = [f"### {corner}", "",
-             "| cell | table | grid after refinement | added (data, clock) | searches | mean trials of a seeded search | "
-             "CPU minutes | smallest slews, pass-fail and pushout (ps) | worst unseen error, pass-fail and pushout (ps) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    titles = ["cell", "table", "grid after refinement", "added (data, clock)", BEFORE_COLUMNS["searches"],
+              "bound 2nm + 2(n + m)", "trials", BEFORE_COLUMNS["seeded_trials"], "resumed, wide, full scan",
+              BEFORE_COLUMNS["cpu_min"]]
+    if before is not None:
+        titles += ["searches before", "mean trials before", "CPU minutes before"]
+    titles += ["smallest slews, pass-fail and pushout (ps)", "worst unseen error, pass-fail and pushout (ps)"]
+    lines = [f"### {corner}", "", "| " + " | ".join(titles) + " |", "|" + " --- |" * len(titles)]
+    costs, carried = [], []
     for cell, record in records.items():
         for table in record["tables"]:
+            name = table_name(table)
+            if "states" not in table:
+                carried.append(f"{cell} {name}")
+                continue
             cost = table_cost(table)
-            key = (cell, table["pin"], table["timing_type"], table["edge"])
-            errors = unseen.get(key)
-            unseen_text = ", ".join(f"{errors[name][0]:+.2f}" for name in ("pass-fail", "pushout")) if errors else "not run"
-            lines.append(
-                f"| {cell} | {table['pin']} {table['timing_type']} {table['table']} | {len(table['index_1'])} x "
-                f"{len(table['index_2'])} | {len(table['added']['1'])}, {len(table['added']['2'])} | {cost['searches']} | "
-                f"{cost['seeded_trials']:.1f} | {cost['cpu_min']:.1f} | {_smallest(table, 'passfail'):.2f}, "
-                f"{_smallest(table, 'pushout'):.2f} | {unseen_text} |")
+            costs.append(cost)
+            errors = unseen.get((cell, table["pin"], table["timing_type"], table["edge"]))
+            unseen_text = (", ".join(f"{errors[kind][0]:+.2f}" for kind in ("pass-fail", "pushout")) if errors
+                           else "not run")
+            cells = [cell, name, f"{len(table['index_1'])} x {len(table['index_2'])}",
+                     f"{len(table['added']['1'])}, {len(table['added']['2'])}", str(cost["searches"]),
+                     str(cost["bound"]), str(cost["trials"]), _shown(cost["seeded_trials"]),
+                     f"{cost['resumed']}, {cost['wide']}, {cost['full']}", f"{cost['cpu_min']:.1f}"]
+            if before is not None:
+                old = before.get(corner, cell, name) or {}
+                cells += [_shown(old.get("searches"), "{:.0f}"), _shown(old.get("seeded_trials")),
+                          _shown(old.get("cpu_min"))]
+            cells += [f"{_smallest(table, 'passfail'):.2f}, {_smallest(table, 'pushout'):.2f}", unseen_text]
+            lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
-    return lines
+    if carried:
+        lines += [f"Carried from the committed files and not searched, so left out of the figures: "
+                  f"{', '.join(carried)}.", ""]
+    if costs:
+        lines += [summary(f"At {corner}", costs), ""]
+    return lines, costs
 
 
 def cost_lines(records):
-    lines = ["| cell | corner | table | trials per bisection (seeded, each criterion) | trials per CPU second | "
-             "simulated ns per trial | CPU minutes | searches run again wide, with the full scan |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| cell | corner | table | trials per bisection (seeded, closed in one deck, each criterion) | "
+             "trials per CPU second | simulated ns per trial | decks per search |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
     for (cell, corner), record in records.items():
         for table in record["tables"]:
+            if "states" not in table:
+                continue
             cost = table_cost(table)
-            lines.append(f"| {cell} | {corner} | {table['pin']} {table['timing_type']} {table['table']} | "
-                         f"{cost['bisection']:.2f} | {cost['per_second']:.2f} | {cost['simulated_ns']:.1f} | "
-                         f"{cost['cpu_min']:.1f} | {cost['wide']}, {cost['full']} |")
+            lines.append(f"| {cell} | {corner} | {table_name(table)} | {_shown(cost['bisection'], '{:.2f}')} | "
+                         f"{cost['per_second']:.2f} | {cost['simulated_ns']:.1f} | {cost['decks']:.2f} |")
     return lines + [""]
 
 
-def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None):
+# Benchmarks
+
+def bench_lines(path):
+    """One point searched as one deck and with one ngspice process a trial."""
+    data = _load(path, "result of benches/constraint_search.py")
+    ways = {name: {key: _field(data, path, name, key) for key in ("trials", "starts", "cpu")}
+            for name in ("one_deck", "per_trial")}
+    ratio, starts, goal = (_field(data, path, *keys) for keys in (("ratios", "cpu"), ("ratios", "starts"), ("goal",)))
+    point = " ".join(str(_field(data, path, key)) for key in ("cell", "corner", "kind", "edge"))
+    lines = ["### One point", "",
+             f"`benches/constraint_search.py` searched one point ({point}) in one deck and again with one ngspice "
+             f"process a trial, on commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}).", "",
+             "| way | trials | simulator starts | CPU seconds |", "| --- | --- | --- | --- |"]
+    for name, way in ways.items():
+        lines.append(f"| {name.replace('_', ' ')} | {way['trials']} | {way['starts']} | {way['cpu']:.2f} |")
+    return lines + ["", f"One process a trial takes {ratio:.2f} times the CPU time and {starts:.0f} times the "
+                    f"simulator starts of the one-deck search. The bench's goal for the CPU ratio is {goal:g} or "
+                    f"more, which this run {'meets' if ratio >= goal else 'misses'}.", ""]
+
+
+def max_step_lines(path):
+    """The search at several largest time steps, each against the first."""
+    data = _load(path, "largest-step result of benches/constraint_search.py")
+    rows = _field(data, path, "steps")
+    points = _field(data, path, "points")
+    lines = ["### Largest time step", "",
+             f"The bench searched {len(points)} points of {_field(data, path, 'cell')} at "
+             f"{_field(data, path, 'corner')} with the full scan at each largest time step, on commit "
+             f"{_field(data, path, 'commit')} ({_field(data, path, 'date')}). Each step is compared with the first, "
+             f"and the search deck uses {_field(data, path, 'current')}. Same outcomes means that every trial passed "
+             "or failed alike, and the bracket shift is the largest move of a criterion's greatest failing offset, "
+             "which moves the written value as much.", "",
+             "| largest step | CPU seconds | ratio | same outcomes | bracket shift (ps) |",
+             "| --- | --- | --- | --- | --- |"]
+    for number, row in enumerate(rows):
+        where = f"{path}: steps[{number}]"
+        step, cpu, ratio, same, shift = (_field(row, where, key)
+                                         for key in ("step", "cpu", "ratio", "same", "shift_ps"))
+        lines.append(f"| {step} | {cpu:.2f} | {ratio:.2f} | {'yes' if same else 'no'} | {shift:.2f} |")
+    return lines + [""]
+
+
+def table_bench_lines(path):
+    """One whole table built from scratch by the current rule, beside the figures of the old rule."""
+    data = _load(path, "whole-table result of benches/constraint_search.py")
+    figures = _field(data, path, "figures")
+    old = _field(data, path, "old")
+    rows = [("grid", "grid"), ("searches", "searches"), ("trials", "trials"),
+            ("mean trials of a seeded search", "seeded_trials"), ("CPU minutes", "cpu_min"),
+            ("wall minutes", "wall_min")]
+
+    def shown(source, key):
+        if source is None or source.get(key) is None:
+            return "-"
+        value = source[key]
+        if key == "grid":
+            return " x ".join(str(size) for size in value)
+        return f"{value:.1f}" if isinstance(value, float) else str(value)
+
+    for key in ("grid", "searches", "trials", "seeded_trials", "cpu_min", "wall_min"):
+        _field(figures, f"{path}: figures", key)
+    table = " ".join(str(_field(data, path, key)) for key in ("pin", "timing_type", "edge"))
+    old_name = old["commit"] if old else "old rule"
+    lines = ["### One whole table", "",
+             f"The bench built the {table} table of {_field(data, path, 'cell')} at {_field(data, path, 'corner')} "
+             f"from scratch with {_field(data, path, 'jobs')} parallel runs, on commit {_field(data, path, 'commit')} "
+             f"({_field(data, path, 'date')})."]
+    if old:
+        lines[-1] += (f" Beside it are the figures of the same table under the rule of {old_name}, as the report of "
+                      "that commit gave them. Its mean trials counted the seeded searches that closed in their first "
+                      "deck only.")
+    else:
+        lines[-1] += " The bench holds no figures of this table under an older rule."
+    lines += ["", f"| figure | this rule | {old_name} |", "| --- | --- | --- |"]
+    lines += [f"| {title} | {shown(figures, key)} | {shown(old, key)} |" for title, key in rows]
+    return lines + [""]
+
+
+def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
+          max_step_bench=None, table_bench=None, before=None, before_run=""):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
-    signoff report, the benchmark and the CI cost file."""
+    signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name or not signoff_run:
         raise ReportError("name the run that made the tables and the run that made the signoff report")
-    records = {}
-    for corner in kit.corners():
-        for cell in constraint_tables.FLIP_FLOPS:
-            path = build / "constraints" / corner / f"{cell}.json"
-            if path.is_file():
-                records[(cell, corner)] = _load(path, "constraint record")
+    if before is not None and not before_run:
+        raise ReportError("name the run of the report given by --before (--before-run)")
+    records = {key: record for key, record in liberty_report.constraint_records(build).items()
+               if key[0] in constraint_tables.FLIP_FLOPS}
     if not records:
         raise ReportError(f"{build / 'constraints'}: no constraint record")
+    earlier = Before(before) if before is not None else None
     signoff = _load(build / "signoff" / "ifsense-pushout" / "report.json", "signoff report of the pushout run")
     figures = signoff.get("figures", {})
 
     lines = ["# Setup and hold", "",
              "Generated by `ifsense report --constraints`. Run the command again rather than editing this file.", "",
              f"The tables come from {run_name}. The signoff figures come from {signoff_run}.", "",
-             "Each table is searched on the header's CONSTRAINT_4x4 grid and refined until bilinear interpolation "
-             "lies within 5% or 2 ps of a direct search at every interval midpoint and grid-cell centre. Every "
-             f"search writes the pass-fail and the pushout value (p = {constraint_tables.search_deck.PUSHOUT:.0%}) from the "
-             "same trials, each the passing end of a 0.25 ps bracket, the largest over the side states.", "",
-             "## Tables", ""]
+             "Each table is searched on the header's CONSTRAINT_4x4 grid and refined in rounds. A round adds lines "
+             "where a cubic through the searched neighbours predicts that linear interpolation misses by more than "
+             f"{constraint_tables.PREDICTED_SHARE:.0%} of the bound ({tables.RELATIVE_BOUND:.0%} or "
+             f"{tables.ABSOLUTE_BOUND * 1e12:g} ps), then searches every cell centre and edge midpoint directly and "
+             "adds the coordinates of each miss. Every search writes the pass-fail and the pushout value "
+             f"(p = {search_deck.PUSHOUT:.0%}) from the same trials, each the passing end of a "
+             f"{search.RESOLUTION * 1e12:g} ps bracket, the largest over the side states.", "",
+             "The mean trials of a seeded search count every search that started from seeds, with the trials of all "
+             "its decks. A resumed search counts both of its decks, and a search that ran wide or with the full scan "
+             "counts those decks too. The searches that started with the full scan are left out. The bound "
+             "2nm + 2(n + m) of the final n by m grid is given for each side state of the table, so it is doubled "
+             "for a table searched in two."]
+    if earlier is not None:
+        lines[-1] += (f" The before columns are copied from the report of {before_run} ({earlier.path.name}) as it "
+                      "printed them, and a dash marks a table that it did not hold. A report written before the "
+                      "resumed search counted its mean over the seeded searches that closed in their first deck only.")
+    lines += ["", "## Tables", ""]
+    every = []
     for corner in kit.corners():
         mine = {cell: record for (cell, name), record in records.items() if name == corner}
         if mine:
-            lines += corner_lines(build, corner, mine)
+            found, costs = corner_lines(build, corner, mine, earlier)
+            lines += found
+            every += costs
+    if every:
+        lines += [summary("Over every corner", every), ""]
 
     lines += ["## Against the kit's tables", "",
               "signoff reference gives the median error of the pushout library's constraints against the kit's "
@@ -121,30 +343,34 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
     lines.append("")
 
     lines += ["## Cost of the search", "",
-              "A search is one deck: a reference trial with the data far from the clock edge, then either a fixed "
-              "scan and a bisection for each criterion (the first three points of a table and any search whose "
-              "window missed twice), or an anchor trial 0.3 ns below the windows and a bisection of a window around "
-              "the boundary predicted from the points already searched for each criterion. Trials per CPU second "
-              "and CPU minutes are measured on the ngspice processes of the run.", ""]
+              "A search starts with a reference trial with the data far from the clock edge. The first three points "
+              "of a table run a fixed scan and a bisection for each criterion. Every other point is seeded from the "
+              f"points searched before it and runs an anchor trial {search_deck.WINDOW * 1e9:g} ns below its windows "
+              "and a bisection of a window around the predicted boundary of each criterion. A seeded search whose "
+              "bracket does not close is resumed by a second deck on the same timing, which bisects the open "
+              "criteria alone. A seeded deck that fails or whose log is not monotone runs again in a window "
+              f"{constraint_tables.WIDER} times as wide, and a resumed or wide search that does not close runs the "
+              "full scan. Trials per CPU second and CPU minutes are measured on the ngspice processes of the run.", ""]
     lines += cost_lines(records)
-    if bench:
-        data = _load(bench, "benchmark result")
-        lines += ["One point searched both ways by `benches/constraint_search.py` "
-                  f"({data.get('cell')} {data.get('corner')} {data.get('kind')} {data.get('edge')}):", "",
-                  "| way | trials | simulator starts | CPU seconds |", "| --- | --- | --- | --- |"]
-        for name in ("one_deck", "per_trial"):
-            way = data[name]
-            lines.append(f"| {name.replace('_', ' ')} | {way['trials']} | {way['starts']} | {way['cpu']:.2f} |")
-        lines += ["", f"One process a trial takes {data['ratios']['cpu']:.2f} times the CPU time and "
-                  f"{data['ratios']['starts']:.0f} times the simulator starts of the one-deck search (commit "
-                  f"{data['commit']}, {data['date']}).", ""]
+
+    benches = [(bench, bench_lines), (max_step_bench, max_step_lines), (table_bench, table_bench_lines)]
+    if any(path for path, _ in benches):
+        lines += ["## Benchmarks", ""]
+        for path, render in benches:
+            if path:
+                lines += render(path)
+
     if cost:
         rows = [row for row in liberty_report.cost_rows(cost) if row[0] in COST_ITEMS]
-        lines += [f"CI items of the constraint part, from {cost_run or 'the CI run named above'}:", "",
-                  "| item | CPU minutes | wall minutes |", "| --- | --- | --- |"]
-        lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
+        arcs_entries = [_load(build / "arcs" / f"{cell}.json", "run ifsense discover") for cell in kit.CELLS]
+        prices = liberty_report.release(records.values(), arcs_entries)
+        sentences = prices.sentences()
+        lines += ["## Cost in CI", "", f"CI items of the constraint part, from {cost_run or 'the CI run named above'}. "
+                  + " ".join([sentences["search"], sentences["sample"], sentences["unseen"]]), "",
+                  "| item | CPU minutes | wall minutes | CPU minutes at release |", "| --- | --- | --- | --- |"]
+        lines += [f"| {name} | {cpu:.1f} | {wall:.1f} | {prices.minutes(name, cpu):.1f} |" for name, cpu, wall in rows]
         faults = signoff["checks"].get("faults", {})
         lines += [f"| signoff faults (all faults of the pushout run, wall time only) | | "
-                  f"{faults.get('seconds', 0) / 60:.1f} |", ""]
+                  f"{faults.get('seconds', 0) / 60:.1f} | |", ""]
     out.write_text("\n".join(lines) + "\n")
     return out

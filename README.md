@@ -24,7 +24,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
 | `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints |
-| `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the cells and corners of liberty/sample over the copies: tables, then the setup and hold of a sampled flip-flop, then the Liberty |
+| `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled setup and hold tables with the others carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
 | `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, or with --draw a score at fresh points |
@@ -180,12 +180,12 @@ The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL
 
 `ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The latch and the clock gate are not searched yet.
 
-Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started. The deck's control loop runs these trials:
+Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. A trial moves that edge by altering the PWL vector of the pin's source (`alter @vD[pwl] = pwl_edge`, its two edge times set with `let` from the trial's lattice count), so the deck never calls `reset` or `alterparam` and parses the models once. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started. The deck's control loop runs these trials:
 
 | trial | offsets |
 | --- | --- |
 | reference | the data edge far from the clock edge (0.3 ns plus both full ramps), which gives the reference clock-to-output delay |
-| scan | the first three points of a table, and a search that missed twice: up to 16 offsets a power of two of lattice steps apart, over plus and minus that far offset |
+| scan | the first three points of a table, and a search that the steps below could not close: up to 16 offsets a power of two of lattice steps apart, over plus and minus that far offset |
 | anchor | a seeded search: one offset 0.3 ns below its windows, which must fail under both criteria |
 | bisection | for each criterion, a fixed count of halvings of the bracket from the scan, or of a window around the predicted boundary, down to one lattice step |
 
@@ -194,19 +194,26 @@ Each search is one deck and one model load (ifsense/spice/templates/constraint.s
 | pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window, 2 ns after the latest edge |
 | pushout | pass-fail holds and the delay from the clock's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference |
 
-The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept.
+The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A trial of the search deck gives the same outcome and delay, to the printed digits, as the same trial in a deck of its own with the edge written into the netlist (tests/test_search_deck.py).
 
-Seeds, windows and refinement read the validated boundaries of the log (greatest failing and least passing trial) and never the written value, so a fault in the pick changes no deck (tests/test_pick_apart.py). A grid point is seeded from the points searched before it: the bilinear extension of its three neighbours, or the straight extension of the two before it on the first row or column. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty. A window is a power of two of lattice steps, 4 ps wide at least. A seeded search whose bracket does not close runs again in a window eight times as wide, and then with the full scan.
+Seeds, windows and refinement read the validated boundaries of the log (greatest failing and least passing trial) and never the written value, so a fault in the pick changes no deck (tests/test_pick_apart.py). A window is a power of two of lattice steps, 2 ps wide at least, around the predicted boundary with its uncertainty on either side. Where the bracket of a seeded search does not close, a second deck on the same timing, with the printed reference delay and no reference or anchor trial, bisects a window twice as wide from the end that the first window found (or the span between the log's greatest failing and least passing trial, where that is shorter), and the trials of both decks are validated as one log. A seeded deck that fails, or whose log is not monotone, runs again in a window eight times as wide. A search that still does not close runs the full scan.
 
-The grid starts from the header's CONSTRAINT_4x4 (constrained-pin transition by clock transition). Every interval midpoint on every grid line and the centre of every grid cell is then searched, and where bilinear interpolation of the table misses the direct value of either criterion by more than 5% or 2 ps, whichever is larger, the point's coordinate off the grid is added to its axis. The original points are kept and the check repeats on the new grid. A table that needs more than 16 added points on one axis stops the run. Setup and hold bend like the square root of slew near the smallest slews and cross zero, where the bound is 2 ps, so the refined grids are far denser than the delay grids (reports/constraints.md).
+The grid starts from the header's CONSTRAINT_4x4 (constrained-pin transition by clock transition). The first three points run the full scan, and each later point of the header's grid is seeded from the points before it (the bilinear extension of its three neighbours, or the straight extension of the two before it on the first row or column). The grid is then refined in rounds:
 
-A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps.
+1. Along every grid line of each axis, a cubic through the four nearest grid points predicts the error of linear interpolation at each interval midpoint. Where the predicted error of either criterion passes half the bound (5% or 2 ps, whichever is larger), the midpoint is added to its axis, the new points are searched and the prediction repeats.
+2. Every cell centre of the grid and every interval midpoint on its four edges is then searched directly. Where bilinear interpolation misses a direct value of either criterion by more than the bound, the point's coordinates off the grid are added, and the round starts again.
 
-A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck and with one ngspice process a trial, and prints the ratio of CPU time and of simulator starts.
+The per-axis prediction sees a saddle, whose errors along the two axes cancel at a cell centre, and the centre search sees a kink that no fit through the grid points can (tests/test_refine.py). A table that needs more than 16 added points on one axis stops the run. Setup and hold bend like the square root of slew near the smallest slews and cross zero, where the bound is 2 ps, so the refined grids are far denser than the delay grids (reports/constraints.md).
+
+The points of new grid lines are searched in phases along each line. The middle point of a line is seeded from a cubic through the grid before the addition. The cubic misses where the table bends across the line, which is why the line was added, and that miss changes little along the line, so the two ends are then seeded from the cubic plus the middle point's miss, and every later point from the cubic plus the miss interpolated between the searched points on either side. A point where two new lines cross is searched last, with the misses of both lines added. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty.
+
+A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 50 ps. `benches/constraint_search.py --max-step 50p 100p 200p` compares that step with larger ones on eight points of sg13g2_dfrbpq_1 at tt, and at 100 ps and 200 ps trial outcomes changed and a bracket moved by up to 6.25 ps (reports/constraints.md names the run).
+
+A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck and with one ngspice process a trial, and prints the ratio of CPU time and of simulator starts; with `--table` it times one whole refined table in a build folder of its own.
 
 ### Unseen points
 
-`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables at a corner is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL`. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
+`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables at a corner is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL`, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
 
 ## Sign-off
 
@@ -217,7 +224,16 @@ The criterion is a variable of the configuration, and CI runs the whole sign-off
     signoff run signoff/ifsense.toml -D criterion=pass-fail
     signoff run signoff/ifsense.toml -D criterion=pushout
 
-Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run judges 15 files and the two runs judge all 30. Before that, `ifsense sample` copies every committed file of liberty/ into build/lib and rebuilds the cells and corners named in liberty/sample from scratch over the copies, on their committed grids and without the refinement checks. The setup and hold of a sampled flip-flop are searched level by level of the committed grid's refinement, each point seeded as the refinement that added it was, so each deck is the one that the characterisation ran. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
+Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run judges 15 files and the two runs judge all 30. Before that, `ifsense sample` copies every committed file of liberty/ into build/lib and rebuilds the tables named in liberty/sample from scratch over the copies, on their committed grids and without the refinement checks. The sample names tables, not whole cells:
+
+| line of liberty/sample | rebuilds |
+| --- | --- |
+| `CELL CORNER` | the delay, slew and capacitance tables of that cell at that corner |
+| `CELL CORNER PIN TIMING_TYPE EDGE` | one setup or hold table, which needs the line of its cell and corner |
+
+Today the sample holds the delay tables of sg13g2_dfrbpq_1 at tt, sg13g2_dlhrq_1 at ss and sg13g2_slgcp_1 at ff, and the one constraint table that the planted faults search again, D hold_rising fall of sg13g2_dfrbpq_1 at tt. The other setup and hold tables of a sampled flip-flop are carried unchanged from the committed files into build/constraints, and the first comment of each written file names them, so the constraint-unit fault (a fault of the writer) scales carried and searched tables alike. A sampled table is searched level by level of the committed grid's midpoints, each level's new lines in the phases that refinement uses. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
+
+`make test` sets IFSENSE_CACHE to the deck cache of the project it runs in. signoff builds each planted fault in a copy of the project, and the variable lets those builds read and write that one cache, keyed by deck text, so the hold-pick fault finds the sample's decks and the second XN6 entry finds the decks of the first.
 
 | check | what it judges here |
 | --- | --- |
@@ -243,7 +259,7 @@ With the constraint-unit patch, signoff arcs also fails the hold storing 0, and 
 
 signoff arcs does not fail the inverted arc by value: it notes the falling-edge arc as one that no input sequence shows and passes. That limit of the tool stands on signoff/pending as miss:fault:clock-polarity. The timed-path check stands in, and it fails because OpenSTA finds no path launched by the rising clock edge of sg13g2_dfrbpq_1.
 
-A fault's build rebuilds only what its patch touches, into build/lib: `make fault-build` rediscovers the cell and rebuilds its pushout Liberty, `make fault-constraints` searches one setup or hold table again on its committed grid (the hold pick finds every deck in the sample's cache), and `make fault-liberty` writes the cell's files again from build. tests/test_signoff_config.py checks that each file a fault's build writes is one the run reads and lies in the sample.
+A fault's build rebuilds only what its patch touches, into build/lib: `make fault-build` rediscovers the cell and rebuilds its pushout Liberty, `make fault-constraints` searches one setup or hold table again on its committed grid (the hold pick finds every deck in the sample's cache), and `make fault-liberty` writes the cell's files again from build. tests/test_signoff_config.py checks that each file a fault's build writes is one the run reads, and that each table a fault searches again is a table line of the sample.
 
 The project's own checks run in CI beside signoff:
 
@@ -260,7 +276,7 @@ signoff/pending is the one list of what is not met: every part of the specificat
 
 | path | contents |
 | --- | --- |
-| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), timing/ (stimulus, delay and capacitance decks, tables, refinement), liberty/ (header, reader, writer, committed sample), checks/ (timed paths, SPEF, Yosys mapping) |
+| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), timing/ (stimulus, delay and capacitance decks, search_deck.py (one setup or hold search), search.py (trial logs and the pick), constraint_tables.py (the setup and hold tables of a cell and their refinement), tables, refinement), liberty/ (header, reader, writer), sample.py (the committed sample), checks/ (timed paths, SPEF, Yosys mapping) |
 | tcl/ | the OpenSTA scripts of the timed paths and the SDF read-back |
 | liberty/ | the committed Liberty, liberty/CRITERION/CORNER/CELL.lib (generated, with the command that made them), and the sample list |
 | benches/ | the signoff bench deck and its post script |
