@@ -94,13 +94,16 @@ def _report(args):
 
     cost = Path(args.cost) if args.cost else None
     files = {name: Path(getattr(args, name)) if getattr(args, name) else None
-             for name in ("bench", "max_step_bench", "table_bench", "before")}
+             for name in ("bench", "max_step_bench", "table_bench", "before", "moved_from")}
     if args.constraints:
+        committed = files.pop("moved_from")
         out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
-                                      cost_run=args.cost_run, before_run=args.before_run, **files)
+                                      cost_run=args.cost_run, before_run=args.before_run, committed=committed,
+                                      committed_run=args.moved_from_run, **files)
         print(f"wrote {out.relative_to(kit.ROOT)}")
         return 0
-    given = [name for name, path in files.items() if path] + (["before_run"] if args.before_run else [])
+    given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run")
+                                                               if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
     report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run)
@@ -195,6 +198,11 @@ def main(argv=None):
                            help="with --constraints, a previous reports/constraints.md whose figures go beside the new")
     reporting.add_argument("--before-run", default="", metavar="TEXT",
                            help="the run that made the --before report, in words")
+    reporting.add_argument("--moved-from", metavar="DIR",
+                           help="with --constraints, a folder of earlier committed Liberty (CRITERION/CORNER/CELL.lib) "
+                                "whose shared grid points are compared with the new tables")
+    reporting.add_argument("--moved-from-run", default="", metavar="TEXT",
+                           help="the run that made the --moved-from files, in words")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
     reporting.add_argument("--tables-run", required=True, help="the run that made the tables, in words")
     reporting.add_argument("--signoff-run", required=True, help="the run that made the signoff reports, in words")

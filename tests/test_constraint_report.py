@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -268,3 +269,40 @@ def test_the_benchmark_sections_name_their_commits(tmp_path):
     assert "| grid | 9 x 9 | 11 x 11 |" in text and "| trials | 3400 | - |" in text
     for commit in ("c008878", "c008879", "c00887a"):
         assert f"commit {commit}" in text
+
+
+# the tables of the earlier committed files
+
+def committed_folder(tmp_path):
+    """The case file as the committed pass-fail and pushout files of one cell at tt."""
+    text = (Path(__file__).parent / "cases" / "constraint_tables.lib").read_text()
+    for criterion in ("pass-fail", "pushout"):
+        folder = tmp_path / criterion / "tt"
+        folder.mkdir(parents=True)
+        (folder / "constraint_cell.lib").write_text(text)
+    return tmp_path
+
+
+def moved_record(moves):
+    """A record of the case's D setup rise table (0.11 to 0.14 ns), each value moved by moves (ps)."""
+    values = [[0.11e-9 + moves[0] * 1e-12, 0.12e-9], [0.13e-9, 0.14e-9 + moves[1] * 1e-12]]
+    table = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "when": None, "edge": "rise",
+             "table": "rise_constraint", "index_1": [0.02, 0.5], "index_2": [0.02, 0.8], "passfail": values,
+             "pushout": [[value for value in row] for row in values]}
+    return {("constraint_cell", "tt"): {"tables": [table]}}
+
+
+def test_a_grid_point_that_moved_past_half_a_picosecond_is_listed_and_one_inside_is_not(tmp_path):
+    lines = report.moved_lines(moved_record((0.6, -0.4)), committed_folder(tmp_path), "the earlier run")
+    text = "\n".join(lines)
+    print(text)
+    assert "| constraint_cell | tt | D setup_rising rise_constraint | 4 | 0.60, 0.60 |" in text
+    listed = [line for line in lines if line.startswith("- ")]
+    assert len(listed) == 2 and all("(0.02, 0.02) ns: 110.00 ps before, 110.60 ps now" in line for line in listed)
+
+
+def test_a_table_missing_from_the_committed_files_fails(tmp_path):
+    record = moved_record((0.0, 0.0))
+    record[("constraint_cell", "tt")]["tables"][0]["pin"] = "SI"
+    with pytest.raises(report.ReportError, match="no SI setup_rising"):
+        report.moved_lines(record, committed_folder(tmp_path), "the earlier run")

@@ -5,7 +5,10 @@ import math
 from pathlib import Path
 
 from ifsense import kit
+from ifsense.liberty import header as headers
+from ifsense.liberty import reader
 from ifsense.liberty import report as liberty_report
+from ifsense.liberty import tables as liberty_tables
 from ifsense.liberty.report import ReportError, _field, _load
 from ifsense.spice import pool
 from ifsense.timing import constraint_tables, search, search_deck, tables
@@ -287,14 +290,73 @@ def table_bench_lines(path):
     return lines + [""]
 
 
+# A committed grid point that moves by more than this (s) is listed
+MOVED = 0.5e-12
+
+
+def moved_lines(records, committed, committed_run):
+    """The grid points that the earlier committed tables share with the records, and those that moved.
+
+    committed is a folder of Liberty files laid out as liberty/ (CRITERION/CORNER/CELL.lib). Axis points
+    match where they agree to the six digits that Liberty prints.
+    """
+    lines = [f"## Against the committed tables of {committed_run}", "",
+             f"Every grid point that a table shares with the committed table of {committed_run} is compared, under "
+             f"both criteria. A point that moved by more than {MOVED * 1e12:g} ps is listed below the table.", "",
+             "| cell | corner | table | shared points | largest move, pass-fail and pushout (ps) |",
+             "| --- | --- | --- | --- | --- |"]
+    listed = []
+    for (cell, corner), record in records.items():
+        for table in record["tables"]:
+            if "carried" in table:
+                continue
+            largest, shared = {}, 0
+            for criterion, name in (("pass-fail", "passfail"), ("pushout", "pushout")):
+                path = Path(committed) / criterion / corner / f"{cell}.lib"
+                try:
+                    index_1, index_2, rows = liberty_tables.constraint_table(
+                        path, table["pin"], table["related_pin"], table["timing_type"], table["table"], table["when"])
+                except (reader.LibertyError, OSError) as error:
+                    raise ReportError(f"{path}: no {table_name(table)} to compare ({error})") from None
+                units = reader.read(path).get_attributes("time_unit")
+                if len(units) != 1:
+                    raise ReportError(f"{path}: time_unit is given {len(units)} times, not once")
+                scale = headers.unit_scale(reader.text(units[0]), "s")
+                old = {(f"{x:.6g}", f"{y:.6g}"): value * scale for x, row in zip(index_1, rows)
+                       for y, value in zip(index_2, row)}
+                largest[name] = 0.0
+                shared = 0
+                for x, row in zip(table["index_1"], table[name]):
+                    for y, value in zip(table["index_2"], row):
+                        key = (f"{x:.6g}", f"{y:.6g}")
+                        if key not in old:
+                            continue
+                        shared += 1
+                        move = value - old[key]
+                        largest[name] = max(largest[name], abs(move))
+                        if abs(move) > MOVED:
+                            listed.append(f"- {cell} {corner} {table_name(table)} {criterion} at ({x:g}, {y:g}) ns: "
+                                          f"{old[key] * 1e12:.2f} ps before, {value * 1e12:.2f} ps now")
+            lines.append(f"| {cell} | {corner} | {table_name(table)} | {shared} | {largest['passfail'] * 1e12:.2f}, "
+                         f"{largest['pushout'] * 1e12:.2f} |")
+    lines.append("")
+    if listed:
+        lines += [f"Points that moved by more than {MOVED * 1e12:g} ps:", ""] + listed + [""]
+    else:
+        lines += [f"No shared point moved by more than {MOVED * 1e12:g} ps.", ""]
+    return lines
+
+
 def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
-          max_step_bench=None, table_bench=None, before=None, before_run=""):
+          max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run=""):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
     signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name or not signoff_run:
         raise ReportError("name the run that made the tables and the run that made the signoff report")
     if before is not None and not before_run:
         raise ReportError("name the run of the report given by --before (--before-run)")
+    if committed is not None and not committed_run:
+        raise ReportError("name the run of the tables given by --moved-from (--moved-from-run)")
     records = {key: record for key, record in liberty_report.constraint_records(build).items()
                if key[0] in constraint_tables.FLIP_FLOPS}
     if not records:
@@ -332,6 +394,9 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
             every += costs
     if every:
         lines += [summary("Over every corner", every), ""]
+
+    if committed is not None:
+        lines += moved_lines(records, committed, committed_run)
 
     lines += ["## Against the kit's tables", "",
               "signoff reference gives the median error of the pushout library's constraints against the kit's "
