@@ -27,10 +27,10 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled setup and hold tables with the others carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
 | `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
-| `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, or with --draw a score at fresh points |
+| `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
-| `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file |
-| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmark and the CI cost file |
+| `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release too |
+| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmarks and the CI cost file, with the figures of an earlier report and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
