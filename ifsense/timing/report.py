@@ -334,7 +334,7 @@ def moved_lines(records, committed, committed_run):
                         shared += 1
                         move = value - old[key]
                         largest[name] = max(largest[name], abs(move))
-                        if abs(move) > MOVED:
+                        if abs(move) > MOVED + 1e-15:
                             listed.append(f"- {cell} {corner} {table_name(table)} {criterion} at ({x:g}, {y:g}) ns: "
                                           f"{old[key] * 1e12:.2f} ps before, {value * 1e12:.2f} ps now")
             lines.append(f"| {cell} | {corner} | {table_name(table)} | {shared} | {largest['passfail'] * 1e12:.2f}, "

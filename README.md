@@ -180,7 +180,7 @@ The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL
 
 `ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The latch and the clock gate are not searched yet.
 
-Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. A trial moves that edge by altering the PWL vector of the pin's source (`alter @vD[pwl] = pwl_edge`, its two edge times set with `let` from the trial's lattice count), so the deck never calls `reset` or `alterparam` and parses the models once. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started. The deck's control loop runs these trials:
+Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. A trial moves that edge by altering the PWL vector of the pin's source (`alter @vD[pwl] = pwl_edge`, its two edge times set with `let` from the trial's lattice count), so the deck never calls `reset` or `alterparam` and parses the models once. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started, where the outcomes are monotone on the lattice. Close to metastability they are not: at the largest slews the clock-to-output delay varies by up to 0.9 ps from one lattice step to the next, and the pass-fail outcome of a hold can fail one step above a pass, so over a band of a few lattice steps the bracket depends on the trials that the search happened to run (reports/constraints.md lists the grid points where that moved a committed value by more than 0.5 ps). The deck's control loop runs these trials:
 
 | trial | offsets |
 | --- | --- |
