@@ -381,7 +381,10 @@ def test_the_table_mode_starts_from_an_empty_cache_and_record(monkeypatch, tmp_p
                  "cost": {"trials": 48, "cpu": 240.0, "simulated": 4e-8, "decks": 4, "searches": 4}}
         path.write_text(json.dumps({"tables": [table]}))
 
-    # run the mode with the table run stood in for and a shared cache named
+    # run the mode with the discovered arcs and the table run stood in for, and a shared cache named
+    searched = type("Point", (), {"pin": "D", "edge": "fall"})
+    monkeypatch.setattr(bench.constraint_tables, "points",
+                        lambda *arguments: (None, [({"timing_type": "hold_rising"}, searched)]))
     monkeypatch.setattr(bench.constraint_tables, "run", run)
     monkeypatch.setenv(bench.CACHE_VARIABLE, str(tmp_path / "shared"))
     bench.main(["--table", "--build", str(build), "--out", str(out), "--jobs", "3"])

@@ -14,9 +14,9 @@ from ifsense.timing import search, search_deck
 CELL = "sg13g2_dfrbpq_1"
 SLEW = 0.0186e-9
 LOAD = 1e-15
+EXTREMES = ("low", "high")
 # Rough boundaries (s) of the smallest slews at tt, wide of the mark on purpose: the windows need not
 # hold the boundary, because only single trials are compared
-EXTREMES = ("low", "high")
 SEEDS = {"setup": (95e-12, 30e-12), "hold": (-60e-12, 30e-12)}
 
 

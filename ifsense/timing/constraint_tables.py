@@ -254,22 +254,11 @@ def _nodes(index, value, count):
     return nodes
 
 
-def _lagrange(points, values, value):
-    total = 0.0
-    for k, (point, level) in enumerate(zip(points, values)):
-        term = level
-        for other, spot in enumerate(points):
-            if other != k:
-                term *= (value - spot) / (point - spot)
-        total += term
-    return total
-
-
 def polynomial(index_1, index_2, values, x, y, count):
     """Tensor-product Lagrange interpolation through the count nearest grid points on each axis."""
     rows, columns = _nodes(index_1, x, count), _nodes(index_2, y, count)
-    along = [_lagrange([index_2[b] for b in columns], [values[a][b] for b in columns], y) for a in rows]
-    return _lagrange([index_1[a] for a in rows], along, x)
+    along = [tables.lagrange([index_2[b] for b in columns], [values[a][b] for b in columns], y) for a in rows]
+    return tables.lagrange([index_1[a] for a in rows], along, x)
 
 
 def _check_seeds(item, table, x, y):
