@@ -106,6 +106,13 @@ def _report(args):
                                                                if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
+    if args.cost_only:
+        if args.tables_run or args.signoff_run:
+            raise report.ReportError("--cost-only keeps the tables and signoff figures as written; name only --cost-run")
+        report.renew_cost(cost=cost, cost_run=args.cost_run)
+        return 0
+    if not args.tables_run or not args.signoff_run:
+        raise report.ReportError("name the run that made the tables and the run that made the signoff reports")
     report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run)
     return 0
 
@@ -204,8 +211,10 @@ def main(argv=None):
     reporting.add_argument("--moved-from-run", default="", metavar="TEXT",
                            help="the run that made the --moved-from files, in words")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
-    reporting.add_argument("--tables-run", required=True, help="the run that made the tables, in words")
-    reporting.add_argument("--signoff-run", required=True, help="the run that made the signoff reports, in words")
+    reporting.add_argument("--cost-only", action="store_true",
+                           help="write only the cost section of reports/liberty.md again, from --cost")
+    reporting.add_argument("--tables-run", default="", help="the run that made the tables, in words")
+    reporting.add_argument("--signoff-run", default="", help="the run that made the signoff reports, in words")
     reporting.add_argument("--cost-run", default="", help="the run that made the cost file, in words")
     reporting.set_defaults(handler=_report)
 

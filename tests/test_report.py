@@ -154,3 +154,27 @@ def test_the_cost_section_sums_both_columns(tmp_path):
     assert "| signoff pushout | 10.0 | 3.3 | 16.0 |" in text
     assert "| all items | 27.0 | 8.0 | 72.8 |" in text
     assert "As measured the items take 27.0 core-minutes, under 100." in text
+
+
+# renewing the cost section alone
+
+def test_the_cost_section_is_written_again_and_the_rest_kept(tmp_path, monkeypatch):
+    out = tmp_path / "liberty.md"
+    out.write_text("# Liberty of the five cells\n\nThe tables come from an earlier run.\n\n## Cost of CI\n\n| old |\n")
+    monkeypatch.setattr(report, "_load", lambda path, what: {"checks": {}})
+    monkeypatch.setattr(report, "cost_lines", lambda cost, cost_run, reports, build: ["## Cost of CI", "", "| new |", ""])
+    report.renew_cost(tmp_path, tmp_path / "ci-cost.txt", out, "the CI run of commit abc")
+    text = out.read_text()
+    print(text)
+    assert text.startswith("# Liberty of the five cells\n\nThe tables come from an earlier run.\n")
+    assert "| old |" not in text and "| new |" in text and "written again from the CI run of commit abc" in text
+
+
+@pytest.mark.parametrize("body, message", [("# Report\n", "0 sections"),
+                                           ("## Cost of CI\n\n## Cost of CI\n", "2 sections")])
+def test_a_report_without_one_cost_section_is_not_renewed(tmp_path, monkeypatch, body, message):
+    out = tmp_path / "liberty.md"
+    out.write_text(body)
+    monkeypatch.setattr(report, "_load", lambda path, what: {"checks": {}})
+    with pytest.raises(report.ReportError, match=message):
+        report.renew_cost(tmp_path, tmp_path / "ci-cost.txt", out, "the CI run of commit abc")

@@ -297,3 +297,32 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
         lines += cost_lines(cost, cost_run, reports, build)
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")
+
+
+COST_HEADING = "## Cost of CI"
+
+
+def renew_cost(build=pool.BUILD, cost=None, out=REPORT, cost_run=""):
+    """Write the cost section of an existing report again from a CI run, and keep the rest as written.
+
+    The delay tables of every cell and corner are made by a characterisation run outside CI, so a
+    CI run can renew the cost of CI without them. The report's first lines then name both runs.
+    """
+    if cost is None or not cost_run:
+        raise ReportError("give the CI cost file and name its run (--cost and --cost-run)")
+    path = Path(out)
+    if not path.is_file():
+        raise ReportError(f"{path}: no report to renew; write it whole first")
+    text = path.read_text()
+    if text.count(COST_HEADING) != 1:
+        raise ReportError(f"{path}: holds {text.count(COST_HEADING)} sections {COST_HEADING!r}, not one")
+    reports = {criterion: _load(build / "signoff" / f"ifsense-{criterion}" / "report.json",
+                                f"run signoff run signoff/ifsense.toml -D criterion={criterion}")
+               for criterion in writer.CRITERIA}
+    kept = text[:text.index(COST_HEADING)]
+    note = (f"The cost of CI below was written again from {cost_run}, after the rest of this report, which its "
+            "first lines name.")
+    lines = [kept.rstrip("\n"), "", note, ""] + cost_lines(cost, cost_run, reports, build)
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}")
+
