@@ -1,5 +1,8 @@
 # Tests of the deck cache that IFSENSE_CACHE names
 
+import concurrent.futures
+import time
+
 import pytest
 
 from ifsense.spice import pool
@@ -39,3 +42,23 @@ def test_two_build_folders_share_the_decks_of_one_cache(tmp_path, monkeypatch):
     assert hit and error is None and result == first["divider"]
     assert pool.run_decks([("divider", text)], jobs=1, build=tmp_path / "copy") == first
     assert (tmp_path / "copy" / "runs").is_dir() and not (tmp_path / "copy" / "cache").exists()
+
+
+def test_two_builds_that_ask_for_one_deck_at_once_run_it_once(tmp_path, monkeypatch):
+    ran = []
+
+    def slow_run(text, folder):
+        ran.append(folder)
+        time.sleep(1.0)
+        return {"figures": {"v": 1.0}, "tables": {}, "cpu": 0.5}
+
+    # two threads stand in for two fault builds, each in its own build folder
+    monkeypatch.setattr(pool.runner, "run", slow_run)
+    shared = tmp_path / "shared"
+    with concurrent.futures.ThreadPoolExecutor(2) as threads:
+        found = list(threads.map(lambda build: pool._task("deck", "* one deck\n.end\n", str(build), shared),
+                                 [tmp_path / "first", tmp_path / "second"]))
+    print(found)
+    assert len(ran) == 1
+    assert sorted(hit for _, _, _, hit in found) == [False, True]
+    assert all(result == {"figures": {"v": 1.0}, "tables": {}, "cpu": 0.5} for _, result, _, _ in found)

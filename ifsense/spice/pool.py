@@ -1,5 +1,7 @@
 # Worker pool and result cache
 
+import fcntl
+import hashlib
 import os
 import shutil
 from functools import lru_cache
@@ -55,16 +57,26 @@ def cache_folder(build=BUILD):
 
 
 def _task(label, text, build, cache=None):
-    """Run or recall one deck in this worker's own run folder."""
-    cached = _cached(str(cache or cache_folder(build)))
-    hit = cached.check_call_in_cache(text, None)
+    """Run or recall one deck in this worker's own run folder.
+
+    Signoff builds its planted faults side by side, and two builds can ask for the same deck at
+    once. A lock on the deck's text in the cache folder lets one of them run it while the other
+    waits and then recalls it.
+    """
+    cache = Path(cache or cache_folder(build))
+    cached = _cached(str(cache))
     folder = Path(build) / "runs" / f"worker{os.getpid()}"
-    try:
-        result = cached(text, folder)
-    except runner.RunError as error:
-        return label, None, str(error), hit
-    except kit.KitError as error:
-        return label, None, str(error), hit
+    locks = cache / "locks"
+    locks.mkdir(parents=True, exist_ok=True)
+    with open(locks / f"{hashlib.sha256(text.encode()).hexdigest()}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        hit = cached.check_call_in_cache(text, None)
+        try:
+            result = cached(text, folder)
+        except runner.RunError as error:
+            return label, None, str(error), hit
+        except kit.KitError as error:
+            return label, None, str(error), hit
     return label, result, None, hit
 
 
