@@ -99,10 +99,10 @@ def _report(args):
         committed = files.pop("moved_from")
         out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
                                       cost_run=args.cost_run, before_run=args.before_run, committed=committed,
-                                      committed_run=args.moved_from_run, **files)
+                                      committed_run=args.moved_from_run, moved_why=args.moved_why, **files)
         print(f"wrote {out.relative_to(kit.ROOT)}")
         return 0
-    given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run")
+    given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run", "moved_why")
                                                                if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
@@ -210,6 +210,8 @@ def main(argv=None):
                                 "whose shared grid points are compared with the new tables")
     reporting.add_argument("--moved-from-run", default="", metavar="TEXT",
                            help="the run that made the --moved-from files, in words")
+    reporting.add_argument("--moved-why", default="", metavar="TEXT",
+                           help="with --moved-from, why the listed points moved, in words")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
     reporting.add_argument("--cost-only", action="store_true",
                            help="write only the cost section of reports/liberty.md again, from --cost")

@@ -294,7 +294,7 @@ def table_bench_lines(path):
 MOVED = 0.5e-12
 
 
-def moved_lines(records, committed, committed_run):
+def moved_lines(records, committed, committed_run, why=""):
     """The grid points that the earlier committed tables share with the records, and those that moved.
 
     committed is a folder of Liberty files laid out as liberty/ (CRITERION/CORNER/CELL.lib). Axis points
@@ -342,13 +342,16 @@ def moved_lines(records, committed, committed_run):
     lines.append("")
     if listed:
         lines += [f"Points that moved by more than {MOVED * 1e12:g} ps:", ""] + listed + [""]
+        if why:
+            lines += [why, ""]
     else:
         lines += [f"No shared point moved by more than {MOVED * 1e12:g} ps.", ""]
     return lines
 
 
 def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
-          max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run=""):
+          max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run="",
+          moved_why=""):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
     signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name or not signoff_run:
@@ -396,7 +399,7 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
         lines += [summary("Over every corner", every), ""]
 
     if committed is not None:
-        lines += moved_lines(records, committed, committed_run)
+        lines += moved_lines(records, committed, committed_run, moved_why)
 
     lines += ["## Against the kit's tables", "",
               "signoff reference gives the median error of the pushout library's constraints against the kit's "
