@@ -351,9 +351,16 @@ tables. The first row is the change that review asked for in the search itself.
        constraint table that the planted faults search again, while the other
        setup and hold tables of the cell are carried from the committed files
        (tests/test_sample.py). make test sets IFSENSE_CACHE, so the two XN6
-       entries share the decks of one search (tests/test_cache.py). The CI run
-       of commit CI_COMMIT used CI_MINUTES core-minutes, and the cost table of
-       reports/liberty.md prices the same items at release at RELEASE_MINUTES.
+       entries share the decks of one search, with a lock on each deck's text
+       because signoff builds them side by side (tests/test_cache.py). The CI
+       run of commit 3429e38 on a clean clone used 76.8 core-minutes, against
+       96.3 in the CI run of commit de6f6d7, before the lock, whose two XN6
+       builds each searched the table. The cost table of reports/liberty.md
+       prices the same items at release at 114.2 core-minutes, over 100, which
+       stands on signoff/pending as miss:ci-budget:release: the refined grids
+       hold 159 points a table on average, so one latch and one clock-gate
+       table add 22.7 CPU minutes to the sample, and the unseen points of every
+       arc class take 18.8.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.

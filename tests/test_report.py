@@ -169,6 +169,11 @@ def test_the_cost_section_is_written_again_and_the_rest_kept(tmp_path, monkeypat
     assert text.startswith("# Liberty of the five cells\n\nThe tables come from an earlier run.\n")
     assert "| old |" not in text and "| new |" in text and "written again from the CI run of commit abc" in text
 
+    # a second renewal keeps one note, of the later run
+    report.renew_cost(tmp_path, tmp_path / "ci-cost.txt", out, "the CI run of commit def")
+    text = out.read_text()
+    assert text.count("written again from") == 1 and "commit def" in text
+
 
 @pytest.mark.parametrize("body, message", [("# Report\n", "0 sections"),
                                            ("## Cost of CI\n\n## Cost of CI\n", "2 sections")])

@@ -188,12 +188,12 @@ class Release:
                       f"the arc, {self.unseen_searches} searches in all, in place of its measured time.",
         }
         if self.missing:
-            counts = " and ".join(f"{self.missing[name]} under {name} at {self.item_seconds[name]:.1f} s a table"
+            counts = " and ".join(f"{self.missing[name]} to add under {name} at {self.item_seconds[name]:.1f} s a table"
                                   for name in self.missing)
             found["signoff"] = (
                 "Each signoff run adds to its measured time the setup and hold tables that its files lack today. "
                 f"The files of a criterion hold {self.release_tables} at release, both edges of every discovered "
-                f"setup and hold arc at each corner, and the tables written now in build/lib are taken off ({counts}). "
+                f"setup and hold arc at each corner, less the tables that the files in build/lib hold now ({counts}). "
                 "A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over "
                 "its items), because the signoff report gives no CPU time for a check. The faults inside the "
                 "pushout run keep their measured time.")
@@ -319,9 +319,9 @@ def renew_cost(build=pool.BUILD, cost=None, out=REPORT, cost_run=""):
     reports = {criterion: _load(build / "signoff" / f"ifsense-{criterion}" / "report.json",
                                 f"run signoff run signoff/ifsense.toml -D criterion={criterion}")
                for criterion in writer.CRITERIA}
-    kept = text[:text.index(COST_HEADING)]
-    note = (f"The cost of CI below was written again from {cost_run}, after the rest of this report, which its "
-            "first lines name.")
+    opening = "The cost of CI below was written again from "
+    kept = "\n".join(line for line in text[:text.index(COST_HEADING)].splitlines() if not line.startswith(opening))
+    note = f"{opening}{cost_run}, after the rest of this report, which its first lines name."
     lines = [kept.rstrip("\n"), "", note, ""] + cost_lines(cost, cost_run, reports, build)
     path.write_text("\n".join(lines))
     print(f"wrote {path}")

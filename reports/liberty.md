@@ -88,52 +88,58 @@ Timed paths on sg13g2_dfrbp_2.lib, sg13g2_dfrbpq_1.lib, sg13g2_dlhrq_1.lib, sg13
 
 Worst timed-path error at ff: 2.05% (bound 10%).
 
+The cost of CI below was written again from the CI run of commit 3429e38 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21 06:55 to 07:16 UTC, 8 cores), which ended SIGNOFF PASS for both criteria and counted 76.8 core-minutes, after the rest of this report, which its first lines name.
+
 ## Cost of CI
 
-Measured in the CI run of commit ecfe79a (110.5 core-minutes in all by .ci/run, on 8 cores), as CPU minutes (user and system time of each item and its children) and wall minutes.
+Measured in the CI run of commit 3429e38 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21 06:55 to 07:16 UTC, 8 cores), which ended SIGNOFF PASS for both criteria and counted 76.8 core-minutes, as CPU minutes (user and system time of each item and its children) and wall minutes.
 
-| item | CPU minutes | wall minutes |
-| --- | --- | --- |
-| unit tests | 2.1 | 1.7 |
-| devices | 1.9 | 0.9 |
-| discovery | 1.1 | 0.2 |
-| sample tables | 7.4 | 1.3 |
-| sample constraints | 61.8 | 9.1 |
-| sample liberty | 0.1 | 0.1 |
-| unseen points | 4.9 | 0.9 |
-| timed paths pass-fail tt | 0.4 | 0.4 |
-| timed paths pass-fail ss | 0.4 | 0.4 |
-| timed paths pass-fail ff | 0.4 | 0.4 |
-| timed paths pushout tt | 0.0 | 0.0 |
-| timed paths pushout ss | 0.0 | 0.0 |
-| timed paths pushout ff | 0.0 | 0.0 |
-| mapping pass-fail tt | 0.0 | 0.0 |
-| mapping pass-fail ss | 0.0 | 0.0 |
-| mapping pass-fail ff | 0.0 | 0.0 |
-| mapping pushout tt | 0.0 | 0.0 |
-| mapping pushout ss | 0.0 | 0.0 |
-| mapping pushout ff | 0.0 | 0.0 |
-| mapping pass-fail tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| mapping pass-fail ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| mapping pass-fail ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| mapping pushout tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| mapping pushout ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| mapping pushout ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 |
-| pending | 0.0 | 0.0 |
-| signoff pass-fail | 10.7 | 1.5 |
-| signoff pushout | 18.0 | 3.6 |
-| all items | 109.4 | 20.7 |
+The release column prices each item as it runs once all 30 Liberty files hold setup and hold. A search at release is priced at 10.5 trials of 0.41 CPU seconds, the CPU time a trial took over the searched tables of build/constraints. Unit tests, devices, discovery, sample tables, sample liberty, timed paths, mapping and pending do not grow and keep their measured CPU minutes. Sample constraints adds to its measured time the searches of one latch table and one clock-gate table, each of 159.3 grid points, the mean of the flip-flop tables of build/constraints. Unseen points searches 2 listed points of every arc class (a setup or hold arc of the five cells at one edge) at each of 3 corners and in each side state of the arc, 264 searches in all, in place of its measured time. Each signoff run adds to its measured time the setup and hold tables that its files lack today. The files of a criterion hold 96 at release, both edges of every discovered setup and hold arc at each corner, less the tables that the files in build/lib hold now (80 to add under pass-fail at 0.1 s a table and 80 to add under pushout at 0.1 s a table). A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over its items), because the signoff report gives no CPU time for a check. The faults inside the pushout run keep their measured time.
+
+| item | CPU minutes | wall minutes | CPU minutes at release |
+| --- | --- | --- | --- |
+| unit tests | 2.2 | 1.9 | 2.2 |
+| devices | 1.6 | 0.6 | 1.6 |
+| discovery | 0.9 | 0.2 | 0.9 |
+| sample tables | 6.3 | 1.0 | 6.3 |
+| sample constraints | 16.7 | 3.8 | 39.4 |
+| sample liberty | 0.1 | 0.1 | 0.1 |
+| unseen points | 3.6 | 0.7 | 18.8 |
+| timed paths pass-fail tt | 0.4 | 0.3 | 0.4 |
+| timed paths pass-fail ss | 0.4 | 0.3 | 0.4 |
+| timed paths pass-fail ff | 0.3 | 0.3 | 0.3 |
+| timed paths pushout tt | 0.0 | 0.0 | 0.0 |
+| timed paths pushout ss | 0.0 | 0.0 | 0.0 |
+| timed paths pushout ff | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail tt | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail ss | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail ff | 0.0 | 0.0 | 0.0 |
+| mapping pushout tt | 0.0 | 0.0 | 0.0 |
+| mapping pushout ss | 0.0 | 0.0 | 0.0 |
+| mapping pushout ff | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| mapping pass-fail ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| mapping pushout tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| mapping pushout ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| mapping pushout ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
+| pending | 0.0 | 0.0 | 0.0 |
+| signoff pass-fail | 9.6 | 1.3 | 9.8 |
+| signoff pushout | 33.6 | 6.1 | 33.8 |
+| all items | 76.0 | 16.8 | 114.2 |
+
+As measured the items take 76.0 core-minutes, under 100. At release they take 114.2 core-minutes, not under 100.
 
 Wall seconds of each check inside the two signoff runs, as their reports give them (the faults run in the pushout run only):
 
 | check | pass-fail | pushout |
 | --- | --- | --- |
 | lock | 0 | 0 |
-| logic | 70 | 58 |
-| liberty | 1 | 1 |
-| arcs | 90 | 100 |
-| reference | 5 | 5 |
-| spec | 40 | 24 |
+| logic | 61 | 70 |
+| liberty | 2 | 2 |
+| arcs | 76 | 77 |
+| reference | 6 | 5 |
+| spec | 9 | 15 |
 | rebuilt | 0 | 0 |
 | goals | 0 | 0 |
-| faults | 0 | 112 |
+| faults | 0 | 289 |
