@@ -118,10 +118,7 @@ def _time_scale(path):
         raise SampleError(f"{_shown(path)}: the first comment gives no pushout p = {writer.PUSHOUT:.0%}, the p of "
                           "the record")
     try:
-        units = reader.read(path).get_attributes("time_unit")
-        if len(units) != 1:
-            raise reader.LibertyError(f"{path}: time_unit is given {len(units)} times, not once")
-        return headers.unit_scale(reader.text(units[0]), "s")
+        return headers.time_scale(path)
     except reader.LibertyError as error:
         raise SampleError(str(error)) from None
 

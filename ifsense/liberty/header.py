@@ -55,6 +55,14 @@ def unit_scale(text, base):
     return float(match.group(1)) * PREFIXES[match.group(2).lower()]
 
 
+def time_scale(path):
+    """Seconds in the time unit of a Liberty file, which must give time_unit once."""
+    units = reader.read(path).get_attributes("time_unit")
+    if len(units) != 1:
+        raise reader.LibertyError(f"{path}: time_unit is given {len(units)} times, not once")
+    return unit_scale(reader.text(units[0]), "s")
+
+
 def convert(value, quantity, header):
     """Convert a value in seconds or farads to the header's declared unit."""
     if quantity not in QUANTITIES:

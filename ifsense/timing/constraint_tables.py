@@ -240,23 +240,9 @@ def _grid_seeds(item, table, i, j):
     return search_deck.predict(done, i, j, table.index_1, table.index_2)
 
 
-def _nodes(index, value, count):
-    """Indices of the count grid points nearest to value on an axis, or of value itself on a grid line."""
-    if value in index:
-        return [index.index(value)]
-    upper = next(number for number, point in enumerate(index) if point > value)
-    nodes = [upper - 1, upper]
-    while len(nodes) < count:
-        options = [number for number in (nodes[0] - 1, nodes[-1] + 1) if 0 <= number < len(index)]
-        if not options:
-            break
-        nodes = sorted(nodes + [min(options, key=lambda number: abs(index[number] - value))])
-    return nodes
-
-
 def polynomial(index_1, index_2, values, x, y, count):
     """Tensor-product Lagrange interpolation through the count nearest grid points on each axis."""
-    rows, columns = _nodes(index_1, x, count), _nodes(index_2, y, count)
+    rows, columns = tables.nearest_nodes(index_1, x, count), tables.nearest_nodes(index_2, y, count)
     along = [tables.lagrange([index_2[b] for b in columns], [values[a][b] for b in columns], y) for a in rows]
     return tables.lagrange([index_1[a] for a in rows], along, x)
 
@@ -407,7 +393,7 @@ def refine(tables_, search_round, corner_name="", share=PREDICTED_SHARE):
     searched neighbours on each grid line predicts, passes share of the bound, and searches their
     points, until no prediction passes. Then every cell centre of the grid and every interval
     midpoint on its four edges is searched directly, and a miss of either criterion adds its
-    coordinates as today. The prediction sees a saddle, whose errors along the two axes cancel at a
+    coordinates off the grid. The prediction sees a saddle, whose errors along the two axes cancel at a
     centre, and the centre search sees a kink that no fit through the grid points can.
     search_round(wanted, desc) searches (series, x, y, seeds) and keeps each result with its series.
     """

@@ -316,12 +316,9 @@ def moved_lines(records, committed, committed_run, why=""):
                 try:
                     index_1, index_2, rows = liberty_tables.constraint_table(
                         path, table["pin"], table["related_pin"], table["timing_type"], table["table"], table["when"])
+                    scale = headers.time_scale(path)
                 except (reader.LibertyError, OSError) as error:
                     raise ReportError(f"{path}: no {table_name(table)} to compare ({error})") from None
-                units = reader.read(path).get_attributes("time_unit")
-                if len(units) != 1:
-                    raise ReportError(f"{path}: time_unit is given {len(units)} times, not once")
-                scale = headers.unit_scale(reader.text(units[0]), "s")
                 old = {(f"{x:.6g}", f"{y:.6g}"): value * scale for x, row in zip(index_1, rows)
                        for y, value in zip(index_2, row)}
                 largest[name] = 0.0

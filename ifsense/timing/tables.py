@@ -80,10 +80,18 @@ def lagrange(points, values, value):
     return total
 
 
-def _nearest(index, value, count):
-    """Indices of the count grid points nearest to value on an axis."""
-    order = sorted(range(len(index)), key=lambda number: (abs(index[number] - value), index[number]))
-    return sorted(order[:count])
+def nearest_nodes(index, value, count):
+    """Indices of the count grid points nearest to value on an axis, or of value itself on a grid line."""
+    if value in index:
+        return [index.index(value)]
+    upper = next(number for number, point in enumerate(index) if point > value)
+    nodes = [upper - 1, upper]
+    while len(nodes) < count:
+        options = [number for number in (nodes[0] - 1, nodes[-1] + 1) if 0 <= number < len(index)]
+        if not options:
+            break
+        nodes = sorted(nodes + [min(options, key=lambda number: abs(index[number] - value))])
+    return nodes
 
 
 def predicted_lines(index_1, index_2, grids, order=4, share=0.5):
@@ -99,13 +107,13 @@ def predicted_lines(index_1, index_2, grids, order=4, share=0.5):
     for axis, along, across, cut in axes:
         if len(along) < 3:
             continue
+        middles = [((along[low] + along[high]) / 2, low, high) for low, high in zip(range(len(along)), range(1, len(along)))]
+        nodes = [nearest_nodes(along, middle, order) for middle, _, _ in middles]
         for line, other in enumerate(across):
             for name, values in grids.items():
                 levels = cut(values, line)
-                for low, high in zip(range(len(along)), range(1, len(along))):
-                    middle = (along[low] + along[high]) / 2
-                    nodes = _nearest(along, middle, min(order, len(along)))
-                    fitted = lagrange([along[node] for node in nodes], [levels[node] for node in nodes], middle)
+                for (middle, low, high), near in zip(middles, nodes):
+                    fitted = lagrange([along[node] for node in near], [levels[node] for node in near], middle)
                     linear = (levels[low] + levels[high]) / 2
                     bound = max(RELATIVE_BOUND * abs(fitted), ABSOLUTE_BOUND)
                     if abs(linear - fitted) > share * bound:
