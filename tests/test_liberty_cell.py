@@ -302,6 +302,7 @@ def test_scan_flip_flop_quotes_next_state_and_when():
     assert ('      related_pin : "CLK";\n'
             "      timing_type : setup_rising;\n"
             '      when : "!SCE";\n'
+            '      sdf_cond : "SCE == 1\'b0";\n'
             "    }\n") in text
 
 
@@ -335,7 +336,8 @@ def test_timing_group_alone_takes_a_body():
     lines = cell.timing_group(arc("Q", "CLK", "rising_edge", "non_unate", "D"), body=["cell_fall (scalar) {}"])
     print("\n".join(lines))
     assert lines == ["timing () {", '  related_pin : "CLK";', "  timing_type : rising_edge;",
-                     "  timing_sense : non_unate;", '  when : "D";', "  cell_fall (scalar) {}", "}"]
+                     "  timing_sense : non_unate;", '  when : "D";', '  sdf_cond : "D == 1\'b1";', "  cell_fall (scalar) {}",
+                     "}"]
 
 
 def test_arc_to_an_unknown_pin_is_refused():

@@ -1,10 +1,12 @@
 # Liberty Boolean function tests
 
 import itertools
+import re
 
 import pytest
 
-from ifsense.arcs.logic import LogicError, difference, equivalent, evaluate, expression, parse, truth_table, variables
+from ifsense.arcs.logic import (LogicError, difference, equivalent, evaluate, expression, parse, sdf_condition,
+                                truth_table, variables)
 
 MUX = "SCE&SCD | !SCE&D"
 MUX_NAMES = ("SCE", "SCD", "D")
@@ -133,3 +135,37 @@ def test_boolean_difference():
     assert equivalent(found["SCE"], "D^SCD")
     assert "SCE" not in variables(found["SCE"])
     assert difference("D", "D", ("D",)) == "1"
+
+
+SDF_FORMS = [
+    ("!SCE", "SCE == 1'b0"),
+    ("SCE", "SCE == 1'b1"),
+    ("SCD&!D", "SCD == 1'b1 && D == 1'b0"),
+    ("SCD&!D | !SCD&D", "SCD == 1'b1 && D == 1'b0 || SCD == 1'b0 && D == 1'b1"),
+    ("CLK | !GATE&D", "CLK == 1'b1 || GATE == 1'b0 && D == 1'b1"),
+    ('"!CLK&RESET_B"', "CLK == 1'b0 && RESET_B == 1'b1"),
+    ("(A|B)&!C", "(A == 1'b1 || B == 1'b1) && C == 1'b0"),
+    ("!(A&B)", "!(A == 1'b1 && B == 1'b1)"),
+]
+
+
+def liberty_form(condition):
+    """An SDF condition read back as a Liberty function, to compare it with the when."""
+    for sdf, liberty in (("== 1'b1", ""), ("&&", "&"), ("||", "|")):
+        condition = condition.replace(sdf, liberty)
+    return re.sub(r"(\w+) == 1'b0", r"!\1", condition)
+
+
+@pytest.mark.parametrize("when, sdf", SDF_FORMS)
+def test_sdf_condition_forms(when, sdf):
+    found = sdf_condition(when)
+    print(f"when {when} -> sdf_cond {found}")
+    assert found == sdf
+    assert equivalent(liberty_form(found), when)
+
+
+@pytest.mark.parametrize("text", ["SCD&!D |", "(SCE", "SCE && D", "D^SCD", "1", ""])
+def test_sdf_condition_of_a_garbled_or_unwritable_when_raises(text):
+    with pytest.raises(LogicError) as caught:
+        sdf_condition(text)
+    print(f"{text!r}: {caught.value}")

@@ -234,3 +234,33 @@ def difference(text_or_expression, name, names):
     half = len(table) // 2
     rows = itertools.product((0, 1), repeat=len(others))
     return expression(others, {row for row, low, high in zip(rows, table[:half], table[half:]) if low != high})
+
+
+def _terms(tree, kind):
+    if tree[0] != kind:
+        return [tree]
+    return _terms(tree[1], kind) + _terms(tree[2], kind)
+
+
+def _sdf(tree, text, outer=None):
+    kind = tree[0]
+    if kind == "name":
+        return f"{tree[1]} == 1'b1"
+    if kind == "not" and tree[1][0] == "name":
+        return f"{tree[1][1]} == 1'b0"
+    if kind == "not":
+        return f"!({_sdf(tree[1], text)})"
+
+    # bracket a sum inside a product only
+    # OpenSTA's SDF reader ends the COND of a timing check at its first '(', so the products of a sum go
+    # without brackets, which && binding tighter than || allows.
+    if kind in ("and", "or"):
+        joined = (" && " if kind == "and" else " || ").join(_sdf(term, text, kind) for term in _terms(tree, kind))
+        return f"({joined})" if kind == "or" and outer == "and" else joined
+    problem = "a constant" if kind == "constant" else "an exclusive or"
+    raise LogicError(f"function {text!r}: {problem} has no SDF condition")
+
+
+def sdf_condition(text_or_expression):
+    """The condition in the form of SDF COND and Liberty sdf_cond: "SCD&!D" gives "SCD == 1'b1 && D == 1'b0"."""
+    return _sdf(_tree(text_or_expression), str(text_or_expression))

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from ifsense import kit
 from ifsense.checks import spef
+from ifsense.liberty import reader
 from ifsense.netlist import spice
 from ifsense.spice import deck, pool
 
@@ -238,6 +239,135 @@ def read_back(output):
     return {"cell_arcs": total, "annotated": annotated}
 
 
+# Conditions in the SDF
+# write_sdf takes COND from sdf_cond, and read_sdf annotates an IOPATH or check without COND to every
+# conditional arc of its pins, so a lost sdf_cond passes read_back. The conditions are therefore counted.
+# Each timing group with a when, of a type that write_sdf writes, is one arc set of OpenSTA for each of
+# its related pins, and gives one COND entry per instance: a (COND ... (IOPATH ...)) under DELAY, or one
+# timing check with a COND on a port. A check whose rise and fall margins differ is written twice, once
+# for each data edge, so the checks of an instance are counted once for each kind, ports and COND texts.
+
+SDF_TYPES = {
+    "combinational", "combinational_rise", "combinational_fall", "three_state_enable", "three_state_enable_rise",
+    "three_state_enable_fall", "rising_edge", "falling_edge", "clear", "preset", "setup_rising", "setup_falling",
+    "hold_rising", "hold_falling", "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+}
+SDF_TOKEN = re.compile(r'"[^"]*"|[()]|[^\s()"]+|(?P<bad>")')
+
+
+def conditional_groups(files, instances):
+    """COND entries that each instance must have in the SDF, from the conditional timing groups of its cell."""
+    counts = {}
+    try:
+        for path in files:
+            for cell in reader.read(path).get_groups("cell"):
+                name = reader.text(cell.args[0]) if cell.args else ""
+                counts[name] = 0
+                for timing in (timing for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")):
+                    fields = {attribute: (reader.text(timing.get_attributes(attribute)[0])
+                                          if timing.get_attributes(attribute) else None)
+                              for attribute in ("related_pin", "timing_type", "when")}
+                    if fields["when"] is not None and (fields["timing_type"] or "combinational") in SDF_TYPES:
+                        counts[name] += len((fields["related_pin"] or "").split())
+    except reader.LibertyError as error:
+        raise CheckError(str(error)) from None
+
+    missing = sorted({instance.cell for instance in instances} - set(counts))
+    if missing:
+        raise CheckError(f"no Liberty file holds the cell {', '.join(missing)}")
+    return {instance.name: counts[instance.cell] for instance in instances}
+
+
+def _sdf_tree(text, where):
+    stack = [[]]
+    for match in SDF_TOKEN.finditer(text):
+        token = match.group()
+        if match.lastgroup == "bad":
+            raise CheckError(f"{where}: a quote at character {match.start()} is never closed")
+        if token == "(":
+            stack.append([])
+        elif token == ")":
+            if len(stack) == 1:
+                raise CheckError(f"{where}: a ')' at character {match.start()} closes nothing")
+            closed = stack.pop()
+            stack[-1].append(closed)
+        else:
+            stack[-1].append(token)
+    if len(stack) > 1:
+        raise CheckError(f"{where}: {len(stack) - 1} '(' never closed")
+    if len(stack[0]) != 1 or not isinstance(stack[0][0], list) or stack[0][0][:1] != ["DELAYFILE"]:
+        raise CheckError(f"{where}: the file is not one DELAYFILE group")
+    return stack[0][0]
+
+
+def _lists(items, where):
+    for item in items:
+        if not isinstance(item, list) or not item:
+            raise CheckError(f"{where}: {item!r} stands where a group must")
+    return items
+
+
+def _groups(items, keyword, where):
+    return [item for item in _lists(items, where) if item[0] == keyword]
+
+
+def _port(port_tchk, where):
+    # take the COND text and the port, without its edge
+    condition = None
+    if isinstance(port_tchk, list) and port_tchk[:1] == ["COND"]:
+        if len(port_tchk) < 3:
+            raise CheckError(f"{where}: a COND without a condition or a port")
+        condition, port_tchk = " ".join(map(str, port_tchk[1:-1])), port_tchk[-1]
+    if isinstance(port_tchk, list):
+        if len(port_tchk) != 2 or port_tchk[0] not in ("posedge", "negedge"):
+            raise CheckError(f"{where}: cannot read the port {port_tchk}")
+        port_tchk = port_tchk[1]
+    return condition, port_tchk
+
+
+def conditional_entries(sdf_path):
+    """COND entries by instance of an SDF file, counted as conditional_groups counts the Liberty."""
+    sdf_path = Path(sdf_path)
+    if not sdf_path.is_file():
+        raise CheckError(f"no SDF at {sdf_path}")
+    where = f"SDF {sdf_path}"
+    root = _sdf_tree(sdf_path.read_text(errors="replace"), where)
+
+    counts = {}
+    for cell in _groups(root[1:], "CELL", where):
+        instances = _groups(cell[1:], "INSTANCE", where)
+        if len(instances) != 1 or not all(isinstance(item, str) for item in instances[0]):
+            raise CheckError(f"{where}: a CELL without exactly one INSTANCE")
+        name = " ".join(instances[0][1:])
+
+        # count the conditional IOPATHs
+        count = 0
+        for delay in _groups(cell[1:], "DELAY", where):
+            for kind in _lists(delay[1:], where):
+                count += len(_groups(kind[1:], "COND", where))
+
+        # count the conditional checks, once over both data edges
+        checks = set()
+        for timing_check in _groups(cell[1:], "TIMINGCHECK", where):
+            for check in _lists(timing_check[1:], where):
+                if len(check) < 3:
+                    raise CheckError(f"{where}: instance {name}: the check {check[0]} has no two ports")
+                ports = (_port(check[1], where), _port(check[2], where))
+                if any(condition is not None for condition, _ in ports):
+                    checks.add((check[0], ports))
+        counts[name] = counts.get(name, 0) + count + len(checks)
+    return counts
+
+
+def compare_conditions(expected, found):
+    """Stop on an instance whose COND entries in the SDF differ in number from its conditional timing groups."""
+    wrong = [f"{name or 'the top'} {found.get(name, 0)} against {expected.get(name, 0)}"
+             for name in sorted(set(expected) | set(found)) if found.get(name, 0) != expected.get(name, 0)]
+    if wrong:
+        raise CheckError(f"COND entries of the SDF against conditional timing groups of the Liberty: {'; '.join(wrong)}")
+    return sum(expected.values())
+
+
 # ngspice
 
 def node(name):
@@ -409,7 +539,10 @@ def run(corner_name, criterion=None, lib_dir=LIB_DIR, liberty=None, build=BUILD)
     # Read the SDF back
     output = run_sta(values, SDF_READ_TCL, build / f"sdf_read_{name}.tcl")
     annotated = read_back(output)
-    print(f"SDF read back with no warning, {annotated['annotated']} of {annotated['cell_arcs']} cell arcs annotated")
+    annotated["conditional"] = compare_conditions(conditional_groups(files, design.instances),
+                                                  conditional_entries(sdf_path))
+    print(f"SDF read back with no warning, {annotated['annotated']} of {annotated['cell_arcs']} cell arcs annotated, "
+          f"{annotated['conditional']} COND entries as the conditional timing groups of the Liberty")
 
     # Run the transistor paths
     text = deck_text(design, networks, corner)

@@ -1,5 +1,7 @@
 # Liberty text of a discovered cell
 
+from ifsense.arcs import logic
+
 INDENT = "  "
 
 CLOCK_GATE_PINS = {
@@ -62,8 +64,13 @@ def timing_group(arc, body=None):
     lines = [f"related_pin : {quote(arc['related_pin'])};", f"timing_type : {arc['timing_type']};"]
     if arc.get("timing_sense") is not None:
         lines.append(f"timing_sense : {arc['timing_sense']};")
+
+    # give write_sdf the condition as well
+    # OpenSTA writes SDF COND from sdf_cond alone and ignores when there. On a setup or hold group it puts
+    # sdf_cond on both ports of the check, so sdf_cond_start and sdf_cond_end are left out.
     if arc.get("when") is not None:
         lines.append(f"when : {quote(arc['when'])};")
+        lines.append(f"sdf_cond : {quote(logic.sdf_condition(arc['when']))};")
     lines.extend(body or [])
     return group("timing", "", lines)
 

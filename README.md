@@ -272,6 +272,8 @@ The project's own checks run in CI beside signoff:
 | Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped |
 | unseen points: the written setup and hold tables against direct searches on the kit's netlist at the slew pairs of tests/cases/unseen_points.toml | worst error 5% or 2 ps, whichever is larger, for every arc class |
 
+Every timing group with a `when` also carries `sdf_cond`, the same condition as SDF writes it (`when : "SCD&!D"` gets `sdf_cond : "SCD == 1'b1 && D == 1'b0"`), because OpenSTA's write_sdf takes COND from sdf_cond alone. OpenSTA 3.1 puts the sdf_cond of a setup or hold group on both ports of the check, so sdf_cond_start and sdf_cond_end are not written. Its read_sdf annotates an IOPATH without COND to every conditional arc of the same pins without a warning, so the SDF read-back of the timed-path check also counts the conditions. Each instance must have as many COND entries in the SDF as its cell has timing groups with a `when`, one for each related pin, among the types that write_sdf writes (combinational, three_state_enable, clock edge, clear, preset, setup, hold, recovery and removal). A check that OpenSTA writes once for each data edge counts once. Any other count fails the check, and so does an SDF that is missing or cannot be read.
+
 signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is, or if an unbuilt row names a gate whose part exists.
 
 ## Layout
