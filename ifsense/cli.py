@@ -185,9 +185,10 @@ def main(argv=None):
     everything.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     everything.set_defaults(handler=_run)
 
-    checking = commands.add_parser("check", help="run an own check: paths (timed paths, SPEF, SDF), mapping (Yosys) "
-                                   "or unseen (setup and hold tables at unseen slew pairs)")
-    checking.add_argument("name", choices=["paths", "mapping", "unseen"], help="the check")
+    checking = commands.add_parser("check", help="run an own check: paths (timed paths, SPEF, SDF), mapping (Yosys), "
+                                   "unseen (setup and hold tables at unseen slew pairs) or corners (the three "
+                                   "corners read together in OpenSTA)")
+    checking.add_argument("name", choices=["paths", "mapping", "unseen", "corners"], help="the check")
     checking.add_argument("options", nargs=argparse.REMAINDER, help="the check's own options (--help lists them)")
     checking.set_defaults(handler=_check)
 

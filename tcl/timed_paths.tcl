@@ -7,21 +7,7 @@ ifsense_require {liberty verilog top spef sdf clock period slew load held paths}
 ifsense_read_design
 
 # Constrain the ports
-# The clock is propagated, so its port slew reaches the clock pins through the wires.
-set inputs [all_inputs]
-if {$ifsense(clock) ne ""} {
-  create_clock -name clock -period $ifsense(period) [get_ports $ifsense(clock)]
-  set_propagated_clock [all_clocks]
-  set inputs [delete_from_list $inputs [get_ports $ifsense(clock)]]
-  if {[llength $inputs] > 0} {
-    set_input_delay 0 -clock clock $inputs
-  }
-}
-set_input_transition $ifsense(slew) [all_inputs]
-set_load $ifsense(load) [all_outputs]
-foreach pair $ifsense(held) {
-  set_case_analysis [lindex $pair 1] [get_ports [lindex $pair 0]]
-}
+ifsense_constrain_ports
 
 # Time the clear arcs, which OpenSTA leaves out by default
 set sta_preset_clear_arcs_enabled 1

@@ -1,0 +1,75 @@
+/* Flip-flop with made-up values at ss and no hold group, written by the project for tests/test_corners.py */
+library (ifsense_corner_dff_ss_no_hold) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_voltage : 1.08;
+  nom_temperature : 125;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  operating_conditions (ss) {
+    process : 1;
+    voltage : 1.08;
+    temperature : 125;
+  }
+  default_operating_conditions : ss;
+
+  cell (corner_dff) {
+    area : 1;
+    ff (state, state_n) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.002;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.12");
+        }
+        fall_constraint (scalar) {
+          values ("0.15");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "state";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (scalar) {
+          values ("0.30");
+        }
+        rise_transition (scalar) {
+          values ("0.08");
+        }
+        cell_fall (scalar) {
+          values ("0.27");
+        }
+        fall_transition (scalar) {
+          values ("0.06");
+        }
+      }
+    }
+  }
+}

@@ -11,7 +11,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | command | what it does |
 | --- | --- |
 | `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
-| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
+| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping, the corners check and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
 `make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run that made the committed files (reports/liberty.md names it). You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
@@ -27,6 +27,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled setup and hold tables with the others carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
 | `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
+| `ifsense check corners --criterion K [--lib-dir DIR]` | reads the Liberty of the three corners together in OpenSTA, reports the worst paths of tests/cases/timed_paths.v at each corner and fails on any warning |
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release too |
@@ -271,8 +272,11 @@ The project's own checks run in CI beside signoff:
 | OpenSTA reads the SPEF and the SDF that it wrote for that design | no error or warning |
 | Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped |
 | unseen points: the written setup and hold tables against direct searches on the kit's netlist at the slew pairs of tests/cases/unseen_points.toml | worst error 5% or 2 ps, whichever is larger, for every arc class |
+| OpenSTA reads the three corners of each criterion together and reports each | no error or warning |
 
 Every timing group with a `when` also carries `sdf_cond`, the same condition as SDF writes it (`when : "SCD&!D"` gets `sdf_cond : "SCD == 1'b1 && D == 1'b0"`), because OpenSTA's write_sdf takes COND from sdf_cond alone. OpenSTA 3.1 puts the sdf_cond of a setup or hold group on both ports of the check, so sdf_cond_start and sdf_cond_end are not written. Its read_sdf annotates an IOPATH without COND to every conditional arc of the same pins without a warning, so the SDF read-back of the timed-path check also counts the conditions. Each instance must have as many COND entries in the SDF as its cell has timing groups with a `when`, one for each related pin, among the types that write_sdf writes (combinational, three_state_enable, clock edge, clear, preset, setup, hold, recovery and removal). A check that OpenSTA writes once for each data edge counts once. Any other count fails the check, and so does an SDF that is missing or cannot be read.
+
+`ifsense check corners --criterion K` reads a library the way a timing engineer does, with all three corners in one OpenSTA session. It runs `define_corners tt ss ff` and `read_liberty -corner C` for every file of build/lib/CRITERION/CORNER (or of `--lib-dir`), which are the files that signoff reads. It then reads the timed-path design with its SPEF and the port constraints of the timed-path check, and runs `report_checks` for the worst min and max path at each corner. OpenSTA links each cell to its cell at the first corner. Where the files of a cell hold different timing groups at two corners, it prints Warning 1111 for each and times the arc with the first corner's table, or drops it when the first corner lacks it. The check fails on any warning or error from OpenSTA, on a missing file, on a corner whose cells differ from another corner's, on a nominal voltage or temperature that is not the corner's, and when the report of a corner is missing or cannot be read. It prints the files it read and the worst slack of each corner, keeps the OpenSTA output in build/checks/corners_CRITERION.log, and ends with `corners CRITERION: PASS` or `FAIL`.
 
 signoff/pending is the one list of what is not met: every part of the specification not built yet and every measured miss. CI prints it. A missed accuracy gate (kit median, unseen points, timed paths) is never parked there, and `ifsense pending --check` fails if one is, or if an unbuilt row names a gate whose part exists.
 
@@ -280,8 +284,8 @@ signoff/pending is the one list of what is not met: every part of the specificat
 
 | path | contents |
 | --- | --- |
-| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), timing/ (stimulus, delay and capacitance decks, search_deck.py (one setup or hold search), search.py (trial logs and the pick), constraint_tables.py (the setup and hold tables of a cell and their refinement), tables, refinement), liberty/ (header, reader, writer), sample.py (the committed sample), checks/ (timed paths, SPEF, Yosys mapping) |
-| tcl/ | the OpenSTA scripts of the timed paths and the SDF read-back |
+| ifsense/ | the package: kit.py, cli.py, pending.py, spice/ (templates, runner, pool), devices/ (extraction, fit, playback), netlist/ (reader, stages, loops, switch-level simulation), arcs/ (roles, Boolean functions, state groups, arcs, confirmation runs, comparison), timing/ (stimulus, delay and capacitance decks, search_deck.py (one setup or hold search), search.py (trial logs and the pick), constraint_tables.py (the setup and hold tables of a cell and their refinement), tables, refinement), liberty/ (header, reader, writer), sample.py (the committed sample), checks/ (timed paths, SPEF, Yosys mapping, corners) |
+| tcl/ | the OpenSTA scripts of the timed paths, the SDF read-back and the corners check |
 | liberty/ | the committed Liberty, liberty/CRITERION/CORNER/CELL.lib (generated, with the command that made them), and the sample list |
 | benches/ | the signoff bench deck and its post script |
 | signoff/ | ifsense.toml, the locked ifsense.limits.toml, the fault includes of each criterion, pending |
