@@ -55,17 +55,18 @@ test: $(BIN)/ifsense
 	for criterion in $(CRITERIA); do \
 		$(call timed,signoff $$criterion) signoff run signoff/ifsense.toml -D criterion=$$criterion || exit 1; done
 
-# Rebuild one cell of the sample at one corner into build/lib, as a planted fault needs
+# Rebuild one cell of the sample at one corner into build/lib, as a planted fault needs. A rebuild of one
+# corner writes the timing groups of the committed files, where the when splits were decided over the corners
 fault-build:
 	$(HERE) discover $(CELL)
 	$(HERE) characterise $(CELL) --corner $(CORNER) --committed pushout
-	$(HERE) liberty $(CELL) --corner $(CORNER) --criterion pushout
+	$(HERE) liberty $(CELL) --corner $(CORNER) --criterion pushout --committed pushout
 
 # Search one table of a flip-flop of the sample again and write both of its Liberty variants
 fault-constraints:
 	$(HERE) constraints $(CELL) --corner $(CORNER) --committed pushout --only $(TYPE) --edge $(EDGE)
-	$(HERE) liberty $(CELL) --corner $(CORNER)
+	$(HERE) liberty $(CELL) --corner $(CORNER) --committed pushout
 
 # Write both Liberty variants of a cell of the sample again from its tables in build
 fault-liberty:
-	$(HERE) liberty $(CELL) --corner $(CORNER)
+	$(HERE) liberty $(CELL) --corner $(CORNER) --committed pushout

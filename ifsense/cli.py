@@ -60,8 +60,10 @@ def _liberty(args):
     from ifsense.liberty import writer
 
     command = " ".join(["ifsense", *sys.argv[1:]]) if sys.argv[0].endswith(("ifsense", "cli.py")) else "ifsense liberty"
+    committed = kit.ROOT / "liberty" / args.committed if args.committed else None
     for name in args.corner or list(kit.corners()):
-        writer.run(args.cells or kit.CELLS, name, args.criterion or writer.CRITERIA, command=command)
+        writer.run(args.cells or kit.CELLS, name, args.criterion or writer.CRITERIA, command=command,
+                   committed=committed)
     return 0
 
 
@@ -82,6 +84,9 @@ def _run(args):
     for name in kit.corners():
         characterise.run(kit.CELLS, name, args.jobs)
         constraint_tables.run(list(constraint_tables.FLIP_FLOPS), name, args.jobs)
+
+    # the when splits are decided over the tables of every corner, so the files are written last
+    for name in kit.corners():
         writer.run(kit.CELLS, name, command="ifsense run")
     return 0
 
@@ -172,6 +177,10 @@ def main(argv=None):
     writing.add_argument("cells", nargs="*", help="cells (default: the five cells)")
     writing.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
     writing.add_argument("--criterion", action="append", choices=["pass-fail", "pushout"], help="criterion (repeat; default both)")
+    writing.add_argument("--committed", metavar="CRITERION", choices=["pass-fail", "pushout"],
+                         help="write the timing groups of liberty/CRITERION/CORNER/CELL.lib and fail where a written file "
+                              "differs from the committed one in them (default: decide the when splits over the tables "
+                              "of every corner in build)")
     writing.set_defaults(handler=_liberty)
 
     sampling = commands.add_parser("sample", help="copy liberty/ into build/lib and rebuild the tables that liberty/sample "

@@ -123,13 +123,32 @@ def _time_scale(path):
         raise SampleError(str(error)) from None
 
 
+# The sentence of a committed file's first comment that names the searches of its setup and hold, as
+# writer.comment writes it, whether the tables were searched for that file or carried into it
+SEARCHED = re.compile(r"ngspice searches at commit \S+ \([^)]*\) with \S+, models sha256 [0-9a-f]+, on the \w+ grid")
+
+
+def searched_by(path):
+    """The searches that made the setup and hold of a committed file, as its first comment names them."""
+    try:
+        head = Path(path).read_text().split("*/")[0]
+    except OSError as error:
+        raise SampleError(f"{_shown(path)}: cannot read ({error.strerror or error})") from None
+    found = SEARCHED.findall(head)
+    if len(set(found)) != 1:
+        raise SampleError(f"{_shown(path)}: the first comment names {len(set(found))} runs of setup and hold "
+                          "searches, not one, so the carried tables would name no run")
+    return found[0]
+
+
 def carried_tables(arcs_entry, files, scale):
     """Every setup and hold table of a flip-flop's committed files, one for each setup_rising and
     hold_rising arc and edge, in the form of a searched table.
 
     files gives the committed file of each figure (passfail, pushout). The values are in seconds and
     the index is in the corner's time unit (scale seconds), as the searched tables hold them. The
-    grids of the two files must agree.
+    grids of the two files must agree. Each table names the files and the searches that the files
+    name, so that a file written from it keeps the run that made the values.
     """
     cell = arcs_entry["cell"]
     seconds = {figure: _time_scale(path) for figure, path in files.items()}
@@ -162,7 +181,9 @@ def carried_tables(arcs_entry, files, scale):
             found.append({"cell": cell, "pin": arc["pin"], "related_pin": arc["related_pin"],
                           "timing_type": arc["timing_type"], "when": arc.get("when"), "edge": edge, "table": name,
                           "index_1": grids["pushout"][0], "index_2": grids["pushout"][1], **values,
-                          "carried": {figure: _shown(path) for figure, path in files.items()}, "cost": dict(NO_COST)})
+                          "carried": {figure: _shown(path) for figure, path in files.items()},
+                          "searched": {figure: searched_by(path) for figure, path in files.items()},
+                          "cost": dict(NO_COST)})
     return found
 
 
@@ -226,9 +247,13 @@ def sampled_tables(cell, corner, tables, jobs=None, build=pool.BUILD):
             raise SampleError(f"{tables[0].where}: {cell} is no flip-flop, and only the setup and hold of "
                               "flip-flops are searched")
         return
-    row = writer.unbuilt_row(cell, corner)
-    if not tables and row is not None:
-        print(f"note: {cell} at {corner} has no setup and hold to carry, as {row} of signoff/pending lists")
+    rows = writer.unbuilt_rows(cell)
+    if rows:
+        if tables:
+            raise SampleError(f"{tables[0].where}: {' and '.join(rows)} of signoff/pending lists the setup and hold "
+                              f"of {cell} as not built, so none of its tables is written at any corner")
+        print(f"note: {cell} at {corner} has no setup and hold to carry, as {' and '.join(rows)} of signoff/pending "
+              "lists")
         return
     record = carry(cell, corner, build)
     for timing_type, edge in searches(cell, corner, tables, record, build):
@@ -263,4 +288,4 @@ def run(jobs=None, path=SAMPLE, build=pool.BUILD, parts=PARTS):
                 mine = [table for table in listed.tables if (table.cell, table.corner) == (cell, corner)]
                 sampled_tables(cell, corner, mine, jobs, build)
         if "liberty" in parts:
-            writer.run(names, corner, build=build, command="ifsense sample")
+            writer.run(names, corner, build=build, command="ifsense sample", committed=COMMITTED / GRID_FROM)

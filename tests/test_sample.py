@@ -86,6 +86,10 @@ VALUES = {
 }
 
 
+# the run of searches that the first comment of a committed file names
+SEARCHES = "ngspice searches at commit def (yesterday) with ngspice-45, models sha256 0123abcd, on the refined grid"
+
+
 def committed_file(path, figure, index_1=INDEX, leave_out=None, unit="1ns", scale=1.0):
     """A one-cell Liberty file of D against CLK as the writer leaves it, with each value and index
     multiplied by scale (1000 for a file in ps)."""
@@ -105,7 +109,8 @@ def committed_file(path, figure, index_1=INDEX, leave_out=None, unit="1ns", scal
         groups.append(f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {timing_type};\n'
                       + "".join(body) + "      }\n")
     criterion = "pass-fail" if figure == "passfail" else "pushout"
-    path.write_text(f"/* Criterion {criterion}, pushout p = 10%. */\nlibrary (carried_{figure}) {{\n"
+    path.write_text(f"/* Criterion {criterion}, pushout p = 10%. Setup and hold are the {criterion} boundaries of "
+                    f"{SEARCHES}. */\nlibrary (carried_{figure}) {{\n"
                     f'  time_unit : "{unit}";\n  cell (ff_test) {{\n    pin (D) {{\n      direction : input;\n'
                     + "".join(groups) + "    }\n  }\n}\n")
     return path
@@ -199,18 +204,45 @@ def test_the_comment_names_the_carried_tables_and_the_file_of_the_criterion(tmp_
     print(head)
     figure = writer.FIGURES[criterion]
     assert (f"Setup and hold tables D setup_rising rise_constraint, D setup_rising fall_constraint and D hold_rising "
-            f"rise_constraint are carried unchanged from the committed file {files[figure]}.") in head
+            f"rise_constraint are carried unchanged from the committed file {files[figure]}, where they are the "
+            f"{criterion} boundaries of {SEARCHES}.") in head
     assert (f"The other setup and hold tables are the {criterion} boundaries of ngspice searches at commit abc "
             "(today)") in head
     assert {"passfail": "0.09175", "pushout": "0.1235"}[figure] in text
 
 
-def test_a_record_of_carried_tables_alone_claims_no_search(tmp_path):
+def test_a_record_of_carried_tables_alone_names_the_searches_of_the_committed_file_only(tmp_path):
     record, files = carried_record(tmp_path)
     _, head = written(tmp_path, "pushout", record)
-    carried = f"and D hold_rising fall_constraint are carried unchanged from the committed file {files['pushout']}."
+    carried = (f"and D hold_rising fall_constraint are carried unchanged from the committed file {files['pushout']}, "
+               f"where they are the pushout boundaries of {SEARCHES}.")
     assert carried in head
-    assert "ngspice searches" not in head
+    assert head.count("ngspice searches") == 1 and "searches at commit abc" not in head
+
+
+def test_a_file_written_from_carried_tables_is_carried_again_with_the_same_searches(tmp_path):
+    record, files = carried_record(tmp_path)
+    text, _ = written(tmp_path, "pushout", record)
+    again = tmp_path / "again.lib"
+    again.write_text(text)
+    assert sample.searched_by(again) == SEARCHES
+
+
+@pytest.mark.parametrize("head", ["/* Criterion pushout, pushout p = 10%. */",
+                                  f"/* {SEARCHES}; {SEARCHES.replace('def', 'abc')}. */"])
+def test_a_committed_file_that_names_no_run_or_two_runs_of_searches_fails(tmp_path, head):
+    path = tmp_path / "committed.lib"
+    path.write_text(head + "\nlibrary (x) { }\n")
+    with pytest.raises(sample.SampleError, match="names [02] runs of setup and hold searches"):
+        sample.searched_by(path)
+
+
+@pytest.mark.parametrize("searched", [None, {"pushout": SEARCHES}, {"passfail": "", "pushout": SEARCHES}])
+def test_a_carried_table_without_its_searches_fails(tmp_path, searched):
+    record, _ = carried_record(tmp_path)
+    record["tables"][2]["searched"] = searched
+    with pytest.raises(writer.WriterError, match="the carried D hold_rising rise_constraint names no run of searches"):
+        writer.check_record("ff_test", "tt", record)
 
 
 def test_a_searched_record_keeps_its_comment(tmp_path):

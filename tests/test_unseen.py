@@ -445,13 +445,24 @@ def test_a_cell_with_tables_in_both_variants_is_searched(tmp_path):
     assert unseen.written_cells([CELL], list(unseen.CRITERIA), lib_dir, "tt", _pending(tmp_path, "other:row")) == [CELL]
 
 
-@pytest.mark.parametrize("key", [f"unbuilt:3:constraints:{CELL}", f"unbuilt:3:constraints:{CELL}/tt"])
+# a row of the cell at any corner lets it go without tables at every corner, because the writer
+# writes a cell's setup and hold at all three corners or at none
+@pytest.mark.parametrize("key", [f"unbuilt:3:constraints:{CELL}", f"unbuilt:3:constraints:{CELL}/tt",
+                                 f"unbuilt:3:constraints:{CELL}/ss"])
 def test_a_cell_without_tables_is_passed_over_only_with_its_pending_row(tmp_path, key):
     lib_dir = _variants(tmp_path, (False, False))
     assert unseen.written_cells([CELL], list(unseen.CRITERIA), lib_dir, "tt", _pending(tmp_path, key)) == []
 
 
-@pytest.mark.parametrize("key", ["other:row", f"unbuilt:3:constraints:{CELL}/ss"])
+@pytest.mark.parametrize("key", [f"unbuilt:3:constraints:{CELL}", f"unbuilt:3:constraints:{CELL}/ss"])
+def test_tables_written_while_a_row_lists_the_cell_fail(tmp_path, key):
+    lib_dir = _variants(tmp_path, (True, True))
+    with pytest.raises(unseen.CheckError, match="written, while .* lists them as not built") as failed:
+        unseen.written_cells([CELL], list(unseen.CRITERIA), lib_dir, "tt", _pending(tmp_path, key))
+    print(failed.value)
+
+
+@pytest.mark.parametrize("key", ["other:row", f"unbuilt:3:constraints:{CELL}_2/ss"])
 def test_a_cell_without_tables_and_without_its_pending_row_fails(tmp_path, key):
     lib_dir = _variants(tmp_path, (False, False))
     with pytest.raises(unseen.CheckError, match="holds no row"):
@@ -557,16 +568,24 @@ def test_a_run_over_an_unbuilt_and_a_built_cell_judges_the_built_one(tmp_path, m
 
 def test_a_corner_that_judges_nothing_fails_the_run(tmp_path, monkeypatch, capsys):
     rows = [f"unbuilt:3:constraints:{UNBUILT}", f"unbuilt:3:constraints:{CELL}/tt"]
-    arguments = small_run(tmp_path, monkeypatch, {"tt": [], "ss": [CELL]}, rows, corners=("tt", "ss"))
+    arguments = small_run(tmp_path, monkeypatch, {"tt": [], "ss": []}, rows, corners=("tt", "ss"))
     assert unseen.main(arguments + ["--cell", CELL, "--cell", UNBUILT]) == 1
     printed = capsys.readouterr().out
     print(printed)
-    assert "unseen points at tt: nothing judged" in printed
-    assert "unseen points at ss: 2 points of 2 arc classes" in printed
-    assert printed.splitlines()[-2:] == ["unseen points: nothing judged at tt", "unseen points: FAIL"]
+    assert "unseen points at tt: nothing judged" in printed and "unseen points at ss: nothing judged" in printed
+    assert printed.splitlines()[-2:] == ["unseen points: nothing judged at tt, ss", "unseen points: FAIL"]
 
     found = records(tmp_path, ["tt", "ss"])
-    assert found["tt"]["pass"] is False and found["tt"]["judged"] == 0
-    assert {item["cell"] for item in found["tt"]["passed_over"]} == {CELL, UNBUILT}
-    assert found["ss"]["pass"] is True and found["ss"]["judged"] == 2
+    for corner in ("tt", "ss"):
+        assert found[corner]["pass"] is False and found[corner]["judged"] == 0
+        assert {item["cell"] for item in found[corner]["passed_over"]} == {CELL, UNBUILT}
+
+
+def test_tables_at_one_corner_of_a_cell_listed_at_another_fail_the_run(tmp_path, monkeypatch, capsys):
+    rows = [f"unbuilt:3:constraints:{UNBUILT}", f"unbuilt:3:constraints:{CELL}/tt"]
+    arguments = small_run(tmp_path, monkeypatch, {"tt": [], "ss": [CELL]}, rows, corners=("tt", "ss"))
+    assert unseen.main(arguments + ["--cell", CELL, "--cell", UNBUILT]) == 1
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert f"{CELL} at ss: setup and hold are written, while" in printed.out + printed.err
 

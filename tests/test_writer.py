@@ -354,13 +354,21 @@ def test_a_table_without_a_field_fails(tmp_path):
 
 # runs over a build folder
 
-def build_folder(tmp_path, cell, kind, record=True):
-    """A build folder holding one cell's discovery record, delay tables and, if asked, constraint record."""
+CORNERS = ("tt", "ss", "ff")
+
+
+def build_folder(tmp_path, cell, kind, record=True, fall_delays=None):
+    """A build folder holding one cell's discovery record, delay tables at every corner and, if asked,
+    constraint records at the corners that record names (True: every corner). fall_delays gives the
+    delays of the fall table's side states at each corner."""
     build = tmp_path / "build"
-    files = {build / "arcs" / f"{cell}.json": {**ARCS, "cell": cell, "kind": kind},
-             build / "tables" / "tt" / f"{cell}.json": tables_entry()}
-    if record:
-        files[build / "constraints" / "tt" / f"{cell}.json"] = {**constraint_record(), "cell": cell}
+    files = {build / "arcs" / f"{cell}.json": {**ARCS, "cell": cell, "kind": kind}}
+    for corner in CORNERS:
+        delays = (fall_delays or {}).get(corner, (200e-12,))
+        files[build / "tables" / corner / f"{cell}.json"] = tables_entry(delays)
+        if record is True or record and corner in record:
+            files[build / "constraints" / corner / f"{cell}.json"] = {**constraint_record(), "cell": cell,
+                                                                      "corner": corner}
     for path, content in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(content))
@@ -382,7 +390,7 @@ def test_run_writes_the_setup_and_hold_of_a_flip_flop_under_each_criterion(tmp_p
         assert values == [pytest.approx(row, abs=1e-9) for row in expected("setup_rising", "rise", figure)]
 
 
-@pytest.mark.parametrize("row", ["other:row", "unbuilt:3:constraints:sg13g2_dfrbpq_1/ss"])
+@pytest.mark.parametrize("row", ["other:row", "unbuilt:3:constraints:sg13g2_dfrbpq_1_2/tt"])
 def test_run_fails_for_a_flip_flop_without_its_constraint_record_or_pending_row(tmp_path, row):
     build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop", record=False)
     pending = tmp_path / "pending"
@@ -401,6 +409,141 @@ def test_run_writes_a_flip_flop_that_pending_lists_without_setup_and_hold(tmp_pa
         text = path.read_text()
         assert "setup_rising" not in text and "hold_rising" not in text
         assert "has no setup or hold tables" in text
+
+
+# all corners or none (review case W2): records at tt alone, and a row of the corners that lack one
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_and_hold_missing_at_one_corner_are_written_at_none(tmp_path, capsys, corner):
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop", record=("tt",))
+    pending = tmp_path / "pending"
+    pending.write_text("unbuilt:3:constraints:sg13g2_dfrbpq_1/ss  not measured yet\n"
+                       "unbuilt:3:constraints:sg13g2_dfrbpq_1/ff  not measured yet\n")
+    for path in writer.run(["sg13g2_dfrbpq_1"], corner, build=build, pending=pending):
+        text = path.read_text()
+        assert "setup_rising" not in text and "hold_rising" not in text and "_constraint" not in text
+    printed = capsys.readouterr().out
+    print(printed)
+    if corner == "tt":
+        assert "written without the setup and hold of" in printed and "every corner or at none" in printed
+
+
+# one arc set a cell (review cases W2 and W3)
+
+SPLIT = (200e-12, 300e-12)
+TOGETHER = (200e-12, 201e-12)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_a_split_that_one_corner_needs_is_decided_for_every_corner_in_either_order(order):
+    needs, lacks = order
+    entries = {corner: tables_entry(SPLIT if corner == needs else TOGETHER) for corner in order}
+    assert len(writer.split_states(entries[lacks]["arcs"][1]["per_state"])) == 1
+    splits = writer.decide(entries)
+    assert splits[(0, "fall")] == [["D=0"], ["D=1"]]
+    assert splits[(0, "rise")] == [["D=0"]]
+
+
+def test_the_decided_split_is_the_coarsest_that_every_corner_allows():
+    # tt sets D=0 apart from D=1 and D=2, ss sets D=2 apart from D=0 and D=1
+    entries = {"tt": tables_entry((300e-12, 200e-12, 201e-12)), "ss": tables_entry((200e-12, 201e-12, 300e-12))}
+    assert writer.decide(entries)[(0, "fall")] == [["D=0"], ["D=1"], ["D=2"]]
+    entries["ss"] = tables_entry((300e-12, 200e-12, 201e-12))
+    assert writer.decide(entries)[(0, "fall")] == [["D=0"], ["D=1", "D=2"]]
+
+
+def test_run_writes_the_split_of_one_corner_at_every_corner(tmp_path):
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop", fall_delays={"ss": SPLIT, "tt": TOGETHER,
+                                                                                 "ff": TOGETHER})
+    groups = {}
+    for corner in CORNERS:
+        for path in writer.run(["sg13g2_dfrbpq_1"], corner, build=build):
+            groups[(corner, path.parent.parent.name)] = reader.identity(path, "sg13g2_dfrbpq_1")["arcs"]
+    assert len({json.dumps(arcs) for arcs in groups.values()}) == 1
+    whens = [arc["when"] for arc in groups[("tt", "pushout")] if arc["timing_type"] == "rising_edge"]
+    assert whens == [None, "!D", "D"]
+
+    # at tt the group of D=1 holds the tables of D=1 alone: 201 ps at the first grid point
+    path = build / "lib" / "pushout" / "tt" / "sg13g2_dfrbpq_1.lib"
+    timing = [timing for timing, fields in tables._timings(path, "Q")[1] if fields["when"] == "D"]
+    values = tables._grid(reader.read(path), timing[0], "cell_fall", path, "test")[2]
+    assert values[0][0] == pytest.approx(0.201, abs=1e-9)
+
+
+def test_run_without_the_tables_of_a_corner_fails_and_names_the_committed_way(tmp_path):
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop")
+    (build / "tables" / "ff" / "sg13g2_dfrbpq_1.json").unlink()
+    with pytest.raises(writer.WriterError, match="ff/sg13g2_dfrbpq_1.json: missing. The when split .* --committed"):
+        writer.run(["sg13g2_dfrbpq_1"], "tt", build=build)
+    assert not (build / "lib").exists()
+
+
+def test_a_delay_arc_missing_at_one_corner_is_written_at_none(tmp_path):
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop")
+    path = build / "tables" / "ss" / "sg13g2_dfrbpq_1.json"
+    entry = json.loads(path.read_text())
+    entry["arcs"] = entry["arcs"][:1]
+    path.write_text(json.dumps(entry))
+    for corner in CORNERS:
+        with pytest.raises(writer.WriterError, match="arc 0 fall: measured at ff, tt and not at ss"):
+            writer.run(["sg13g2_dfrbpq_1"], corner, build=build)
+    assert not (build / "lib").exists()
+
+
+def test_unequal_side_states_across_corners_fail():
+    entries = {"tt": tables_entry(SPLIT), "ss": tables_entry(SPLIT)}
+    entries["ss"]["arcs"][1]["states"] = ["D=1", "D=0"]
+    with pytest.raises(writer.WriterError, match="side states at ss"):
+        writer.decide(entries)
+
+
+def committed_folder(tmp_path, fall_delays):
+    """liberty/pushout of a full run over the corners, written into tmp_path/liberty."""
+    build = build_folder(tmp_path / "full", "sg13g2_dfrbpq_1", "flip-flop", fall_delays=fall_delays)
+    for corner in CORNERS:
+        writer.run(["sg13g2_dfrbpq_1"], corner, build=build)
+    shutil.copytree(build / "lib", tmp_path / "liberty")
+    return tmp_path / "liberty" / "pushout"
+
+
+def test_a_rebuild_of_one_corner_writes_the_committed_split_its_corner_would_not_make(tmp_path):
+    committed = committed_folder(tmp_path, {"ss": SPLIT, "tt": TOGETHER, "ff": TOGETHER})
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop", fall_delays={"tt": TOGETHER})
+    (build / "tables" / "ss" / "sg13g2_dfrbpq_1.json").unlink()
+    for path in writer.run(["sg13g2_dfrbpq_1"], "tt", build=build, committed=committed):
+        mine = reader.identity(path, "sg13g2_dfrbpq_1")["arcs"]
+        theirs = reader.identity(committed.parent / path.parent.parent.name / "tt" / path.name, "sg13g2_dfrbpq_1")
+        assert mine == theirs["arcs"]
+        assert [arc["when"] for arc in mine if arc["timing_type"] == "rising_edge"] == [None, "!D", "D"]
+
+
+def test_a_rebuild_of_one_corner_writes_no_split_that_the_committed_file_lacks(tmp_path):
+    committed = committed_folder(tmp_path, {"ss": TOGETHER, "tt": TOGETHER, "ff": TOGETHER})
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop", fall_delays={"tt": SPLIT})
+    path = writer.run(["sg13g2_dfrbpq_1"], "tt", build=build, committed=committed)[0]
+    assert [arc["when"] for arc in reader.identity(path, "sg13g2_dfrbpq_1")["arcs"]] == [None, None, None]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('when : "D";', 'when : "CLK";'), "when 'CLK' cannot be judged on the side states"),
+    (lambda text: text.replace('when : "D";', 'when : "D|!D";'), "not the condition of any group"),
+    (lambda text: text.replace('when : "D";', 'when : "!D";'), "do not cover each side state once"),
+    (lambda text: text.replace('when : "D";', 'when : "D &";'), "'D &' cannot be judged .* no operand"),
+    (lambda text: text[:len(text) // 2], "cannot be read"),
+])
+def test_a_garbled_committed_split_fails(tmp_path, change, message):
+    committed = committed_folder(tmp_path, {"ss": SPLIT, "tt": SPLIT, "ff": SPLIT})
+    path = committed / "tt" / "sg13g2_dfrbpq_1.lib"
+    path.write_text(change(path.read_text()))
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop")
+    with pytest.raises(writer.WriterError, match=message) as failed:
+        writer.run(["sg13g2_dfrbpq_1"], "tt", build=build, committed=committed)
+    print(failed.value)
+
+
+def test_a_missing_committed_file_fails(tmp_path):
+    build = build_folder(tmp_path, "sg13g2_dfrbpq_1", "flip-flop")
+    with pytest.raises(writer.WriterError, match="the committed timing groups cannot be read"):
+        writer.run(["sg13g2_dfrbpq_1"], "tt", build=build, committed=tmp_path / "nowhere")
 
 
 def test_run_fails_for_a_record_that_is_not_json(tmp_path):

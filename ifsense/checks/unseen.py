@@ -10,10 +10,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ifsense import kit
-from ifsense.pending import read_rows
 from ifsense.liberty import header as headers
 from ifsense.liberty import reader
 from ifsense.liberty import tables as liberty_tables
+from ifsense.liberty import writer
 from ifsense.netlist import spice
 from ifsense.spice import pool, runner
 from ifsense.timing import characterise, constraint_tables, search, search_deck, tables
@@ -338,21 +338,25 @@ def seeds_of(point, values, lib_dir, corner):
 # Gate
 
 def unbuilt_rows(cell, corner, pending=PENDING):
-    """The rows of the pending list that let a cell go without setup and hold tables at a corner."""
-    keys = {key for key, _ in read_rows(pending)} if Path(pending).is_file() else set()
-    return [row for row in (f"unbuilt:3:constraints:{cell}", f"unbuilt:3:constraints:{cell}/{corner}") if row in keys]
+    """The rows of the pending list that let a cell go without setup and hold tables at a corner: a row
+    of the cell at any corner, because the writer writes them at every corner or at none."""
+    return writer.unbuilt_rows(cell, pending)
 
 
 def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
     """The cells whose written Liberty at this corner holds setup and hold tables.
 
-    A flip-flop whose setup and hold are not measured yet at this corner has none in either
-    variant, and must stand on the pending list as unbuilt:3:constraints:CELL or CELL/CORNER.
+    A flip-flop whose setup and hold are not measured yet at some corner has none in either
+    variant at any corner, and must stand on the pending list as unbuilt:3:constraints:CELL or
+    CELL/CORNER.
     Tables in one variant and not in the other fail.
     """
     measured = []
     for cell in cells:
         holding = [bool(written_classes(liberty_path(lib_dir, criterion, corner, cell))) for criterion in criteria]
+        if all(holding) and unbuilt_rows(cell, corner, pending):
+            raise CheckError(f"{cell} at {corner}: setup and hold are written, while {pending} lists them as not built "
+                             f"({' and '.join(unbuilt_rows(cell, corner, pending))})")
         if all(holding):
             measured.append(cell)
             continue

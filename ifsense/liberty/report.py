@@ -16,7 +16,7 @@ UNSEEN_POINTS = 2
 RELEASE_CORNERS = 3
 BUDGET = 100
 UNCHANGED = ("unit tests", "devices", "discovery", "sample tables", "sample liberty", "timed paths", "mapping",
-             "pending")
+             "corners", "pending")
 
 
 class ReportError(Exception):

@@ -91,9 +91,31 @@ def grid(path, arc, direction):
     return index_1, index_2
 
 
-def _bare(when):
+def bare(when):
     """A when condition without its spaces, so "!SCE & D" matches "!SCE&D"."""
     return None if when is None else "".join(when.split())
+
+
+def conditional_directions(path):
+    """The output directions whose delay tables each conditional delay group of a file's one cell
+    holds, keyed by (pin, related_pin, timing_type, when without spaces)."""
+    library = reader.read(path)
+    cells = library.get_groups("cell")
+    if len(cells) != 1:
+        raise reader.LibertyError(f"{path}: holds {len(cells)} cells, not one")
+    found = {}
+    for group in cells[0].get_groups("pin"):
+        for timing in group.get_groups("timing"):
+            fields = {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
+                      for name in ("related_pin", "timing_type", "when")}
+            if fields["when"] is None or fields["timing_type"] in CONSTRAINT_TYPES:
+                continue
+            directions = {direction for direction, kind in DELAY_TABLES.items() if timing.get_groups(kind)}
+            for pin in group.args:
+                for related_pin in (fields["related_pin"] or "").split():
+                    key = (reader.text(pin), related_pin, fields["timing_type"] or "combinational", bare(fields["when"]))
+                    found.setdefault(key, set()).update(directions)
+    return found
 
 
 def constraint_table(path, pin, related_pin, timing_type, kind, when=None):
@@ -103,7 +125,7 @@ def constraint_table(path, pin, related_pin, timing_type, kind, when=None):
         raise reader.LibertyError(f"{kind!r} is not a constraint table; the tables are {', '.join(CONSTRAINT_TABLES)}")
     library, timings = _timings(path, pin)
     found = [timing for timing, fields in timings if fields["related_pin"] == related_pin and
-             fields["timing_type"] == timing_type and _bare(fields["when"]) == _bare(when)]
+             fields["timing_type"] == timing_type and bare(fields["when"]) == bare(when)]
     condition = f" when {when}" if when is not None else " without when"
     where = f"{path}: {pin} {timing_type} from {related_pin}{condition}"
     if len(found) != 1:

@@ -10,6 +10,8 @@ from ifsense.pending import read_rows
 from ifsense.arcs import compare, logic
 from ifsense.liberty import cell as cells
 from ifsense.liberty import header as headers
+from ifsense.liberty import reader
+from ifsense.liberty import tables as liberty_tables
 from ifsense.spice import pool
 from ifsense.timing import tables
 
@@ -75,6 +77,99 @@ def _when(states, numbers):
     pins = sorted({pin for levels in chosen for pin in levels})
     ones = [tuple(levels[pin] for pin in pins) for levels in chosen]
     return logic.expression(pins, ones)
+
+
+# One arc set a cell: the when split of a delay table is decided once over the corners (review cases
+# W2 and W3), so every corner's file holds the same timing groups in the same order. A split maps
+# (arc number, direction) to its groups of side states, each a list of state texts, in the order of
+# the table's states; a table that is not split maps to one group.
+
+def _ordered(states, groups):
+    """Groups of state texts, each in the order of states, the groups by their first state."""
+    position = {state: number for number, state in enumerate(states)}
+    return sorted((sorted(group, key=position.__getitem__) for group in groups), key=lambda group: position[group[0]])
+
+
+def decide(entries):
+    """The split of every delay table of a cell, decided over the records of its corners.
+
+    entries maps each corner to the cell's build/tables record. Two side states share a group only
+    where they share one at every corner, so a split that any corner needs is written at all of
+    them. Every corner must hold the same tables with the same side states, or the cell fails.
+    """
+    if not entries:
+        raise WriterError("no corner to decide the when split over")
+    found = {}
+    for corner, entry in entries.items():
+        for table in entry["arcs"]:
+            found.setdefault((table["arc_number"], table["direction"]), {})[corner] = table
+    splits = {}
+    for key, by_corner in found.items():
+        lacking = [corner for corner in entries if corner not in by_corner]
+        if lacking:
+            raise WriterError(f"arc {key[0]} {key[1]}: measured at {', '.join(sorted(by_corner))} and not at "
+                              f"{', '.join(lacking)}, so it would be written at some corners only")
+        states = None
+        labels = {}
+        for corner, table in by_corner.items():
+            if states is None:
+                states = list(table["states"])
+            elif list(table["states"]) != states:
+                raise WriterError(f"arc {key[0]} {key[1]}: the side states at {corner} ({', '.join(table['states'])}) "
+                                  f"differ from those of another corner ({', '.join(states)})")
+            for group_number, group in enumerate(split_states(table["per_state"])):
+                for number in group:
+                    labels.setdefault(number, []).append(group_number)
+        groups = {}
+        for number, label in labels.items():
+            groups.setdefault(tuple(label), []).append(states[number])
+        splits[key] = _ordered(states, groups.values())
+    return splits
+
+
+def committed_splits(arcs_entry, tables_entry, path):
+    """The split of every delay table of a cell as a committed Liberty file holds it.
+
+    Each conditional timing group of a delay arc that holds the tables of a direction takes the
+    side states of that direction's table in which its when holds. The groups must cover each
+    state once, and each when must be the one that the writer derives from its states.
+    """
+    try:
+        committed = reader.identity(path, arcs_entry["cell"])
+    except (OSError, reader.LibertyError) as error:
+        raise WriterError(f"{path}: the committed timing groups cannot be read ({error})") from None
+    directions = liberty_tables.conditional_directions(path)
+    splits = {}
+    for table in tables_entry["arcs"]:
+        arc = arcs_entry["arcs"][table["arc_number"]]
+        states = list(table["states"])
+        key = (table["arc_number"], table["direction"])
+        where = f"{path}: {arc['pin']} from {arc['related_pin']} {arc['timing_type']} {table['direction']}"
+        whens = [item["when"] for item in committed["arcs"]
+                 if item["when"] is not None and (item["pin"], item["related_pin"], item["timing_type"])
+                 == (arc["pin"], arc["related_pin"], arc["timing_type"])
+                 and table["direction"] in directions.get((item["pin"], item["related_pin"], item["timing_type"],
+                                                           liberty_tables.bare(item["when"])), ())]
+        if not whens:
+            splits[key] = [states]
+            continue
+        groups = []
+        for when in whens:
+            try:
+                group = [state for state in states if logic.evaluate(when, levels_of(state))]
+            except logic.LogicError as error:
+                raise WriterError(f"{where}: when {when!r} cannot be judged on the side states ({error})") from None
+            if not group or liberty_tables.bare(_when(states, [states.index(state) for state in group])) \
+                    != liberty_tables.bare(when):
+                raise WriterError(f"{where}: when {when!r} is not the condition of any group of the side states "
+                                  f"{', '.join(states)}")
+            groups.append(group)
+        covered = [state for group in groups for state in group]
+        if sorted(covered) != sorted(states):
+            raise WriterError(f"{where}: the committed when groups do not cover each side state once "
+                              f"({', '.join(covered)} against {', '.join(states)})")
+        splits[key] = _ordered(states, groups)
+    return splits
 
 
 class Templates:
@@ -176,15 +271,17 @@ def check_record(cell, corner, record):
     if not isinstance(record.get("tables"), list):
         raise WriterError(f"{where}: no list of tables")
 
-    # a carried table names the committed file of each figure
+    # a carried table names the committed file of each figure and the searches that made it
     for table in record["tables"]:
         carried = table.get("carried") if isinstance(table, dict) else None
         if carried is None:
             continue
-        if not isinstance(carried, dict) or not all(isinstance(carried.get(figure), str) and carried[figure]
-                                                    for figure in FIGURES.values()):
-            raise WriterError(f"{where}: the carried {table.get('pin')} {table.get('timing_type')} {table.get('table')} "
-                              f"names no committed file for each of {', '.join(FIGURES.values())}")
+        searched = table.get("searched")
+        for name, given in (("committed file", carried), ("run of searches", searched)):
+            if not isinstance(given, dict) or not all(isinstance(given.get(figure), str) and given[figure]
+                                                      for figure in FIGURES.values()):
+                raise WriterError(f"{where}: the carried {table.get('pin')} {table.get('timing_type')} "
+                                  f"{table.get('table')} names no {name} for each of {', '.join(FIGURES.values())}")
 
 
 def constraint_groups(criterion, corner, arcs_entry, record, templates, header, unbuilt=None):
@@ -245,9 +342,15 @@ def constraint_groups(criterion, corner, arcs_entry, record, templates, header, 
 
 
 def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comment, constraints_entry=None,
-                 unbuilt=None):
-    """The text of one cell's Liberty file at one corner under one criterion."""
+                 unbuilt=None, splits=None):
+    """The text of one cell's Liberty file at one corner under one criterion.
+
+    splits gives the when split of each delay table (decide, committed_splits); without it the split
+    is decided over this corner's tables alone.
+    """
     cell = arcs_entry["cell"]
+    if splits is None:
+        splits = decide({corner: tables_entry})
     identity = compare.identity(arcs_entry)
     identity["area"] = area
     templates = Templates(header)
@@ -269,10 +372,18 @@ def cell_library(criterion, corner, header, arcs_entry, tables_entry, area, comm
         # one timing group for each when, holding the tables of each direction split by it
         conditional = {}
         for direction, table in directions.items():
-            groups = split_states(table["per_state"])
+            groups = splits.get((number, direction))
+            if groups is None:
+                raise WriterError(f"{cell}: no when split is decided for {arc['pin']} from {arc['related_pin']} "
+                                  f"{direction}")
             if len(groups) < 2:
                 continue
-            for group in groups:
+            for texts in groups:
+                unknown = [text for text in texts if text not in table["states"]]
+                if unknown:
+                    raise WriterError(f"{cell}: the split of {arc['pin']} from {arc['related_pin']} {direction} names "
+                                      f"the side state {unknown[0]}, which the table at {corner} lacks")
+                group = [table["states"].index(text) for text in texts]
                 when = _when(table["states"], group)
                 if when not in conditional:
                     conditional[when] = {**plain, "when": when}
@@ -316,12 +427,13 @@ def _listed(names):
 
 def _carried(criterion, record):
     """The carried tables of a constraint record, named by the committed file of the criterion that
-    they were read from."""
+    they were read from and the searches that made them."""
     found = {}
     for table in record["tables"]:
         if table.get("carried"):
             when = f" when {table['when']}" if table.get("when") else ""
-            found.setdefault(table["carried"][FIGURES[criterion]], []).append(
+            figure = FIGURES[criterion]
+            found.setdefault((table["carried"][figure], table["searched"][figure]), []).append(
                 f"{table['pin']} {table['timing_type']} {table['table']}{when}")
     return found
 
@@ -336,8 +448,9 @@ def comment(command, criterion, tables_entry, header_path, constraints_entry=Non
                     f"({constraints_entry['date']}) with {constraints_entry['ngspice']}, models sha256 "
                     f"{constraints_entry['models']}, on the {constraints_entry['grid']} grid.")
         carried = _carried(criterion, constraints_entry)
-        sentences = [f"Setup and hold {_listed(names)} carried unchanged from the committed file {path}."
-                     for path, names in carried.items()]
+        sentences = [f"Setup and hold {_listed(names)} carried unchanged from the committed file {path}, where "
+                     f"they are the {criterion} boundaries of {searches}."
+                     for (path, searches), names in carried.items()]
         if not carried:
             sentences.append(f"Setup and hold are {searched}")
         elif len(constraints_entry["tables"]) > sum(len(names) for names in carried.values()):
@@ -350,28 +463,39 @@ def comment(command, criterion, tables_entry, header_path, constraints_entry=Non
             f"cell in the kit's LEF.")
 
 
-def unbuilt_row(cell, corner, pending=PENDING):
-    """The row of signoff/pending that lists a flip-flop's setup and hold at a corner as not built, or None."""
+def unbuilt_rows(cell, pending=PENDING):
+    """The rows of signoff/pending that list a flip-flop's setup and hold as not built, at every corner
+    (unbuilt:3:constraints:CELL) or at one (unbuilt:3:constraints:CELL/CORNER).
+
+    A cell's setup and hold groups are written at all three corners or at none (review case W2), so a
+    row of any corner withdraws them from every corner's file.
+    """
     if not Path(pending).is_file():
-        return None
-    keys = {key for key, _ in read_rows(pending)}
-    return next((key for key in (f"unbuilt:3:constraints:{cell}", f"unbuilt:3:constraints:{cell}/{corner}")
-                 if key in keys), None)
+        return []
+    whole = f"unbuilt:3:constraints:{cell}"
+    return [key for key, _ in read_rows(pending) if key == whole or key.startswith(whole + "/")]
 
 
 def _constraint_record(build, corner, cell, arcs_entry, pending=PENDING):
     """build/constraints/CORNER/CELL.json of a flip-flop, and None for a cell of another kind, which has
-    none yet. A missing record of a flip-flop is allowed only where signoff/pending lists it as unbuilt,
-    and the file is then written without setup and hold."""
+    none yet. A flip-flop that signoff/pending lists as unbuilt at any corner is written without setup
+    and hold at every corner, and its record, where one is built, is left out. Otherwise a missing
+    record fails."""
     if arcs_entry.get("kind") != "flip-flop":
         return None, None
     path = build / "constraints" / corner / f"{cell}.json"
+    rows = unbuilt_rows(cell, pending)
+    if rows:
+        listed = " and ".join(rows)
+        if path.is_file():
+            print(f"note: {cell} at {corner} is written without the setup and hold of {path}, because {listed} of "
+                  "signoff/pending lists them as not built at a corner, and a cell's setup and hold are written at "
+                  "every corner or at none")
+        else:
+            print(f"note: {cell} at {corner} is written without setup and hold, as {listed} of signoff/pending lists")
+        return None, rows[0]
     if not path.is_file():
-        row = unbuilt_row(cell, corner, pending)
-        if row is None:
-            raise WriterError(f"{path}: missing; run ifsense constraints first")
-        print(f"note: {cell} at {corner} is written without setup and hold, as {row} of signoff/pending lists")
-        return None, row
+        raise WriterError(f"{path}: missing; run ifsense constraints first")
     try:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -382,8 +506,42 @@ def _constraint_record(build, corner, cell, arcs_entry, pending=PENDING):
     return record, None
 
 
-def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsense liberty", pending=PENDING):
-    """Write build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables."""
+def _read(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise WriterError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except json.JSONDecodeError as error:
+        raise WriterError(f"{path}: not JSON ({error})") from None
+
+
+def splits_of(cell, corner_name, arcs_entry, tables_entry, build=pool.BUILD, committed=None):
+    """The when splits of a cell: decided over the tables of every corner in build, or, with committed
+    (a folder of CORNER/CELL.lib), as the committed file of the corner holds them, so that a rebuild of
+    one corner writes the committed timing groups (review case W3)."""
+    if committed is not None:
+        return committed_splits(arcs_entry, tables_entry, Path(committed) / corner_name / f"{cell}.lib")
+    entries = {}
+    for name in kit.corners():
+        path = build / "tables" / name / f"{cell}.json"
+        if not path.is_file():
+            raise WriterError(f"{path}: missing. The when split of {cell} is decided over the tables of every corner; "
+                              "to write one corner with the committed timing groups, name the committed criterion "
+                              "(ifsense liberty --committed CRITERION)")
+        entries[name] = tables_entry if name == corner_name else _read(path)
+    return decide(entries)
+
+
+def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsense liberty", pending=PENDING,
+        committed=None):
+    """Write build/lib/CRITERION/CORNER/CELL.lib from build/arcs and build/tables.
+
+    Without committed the when splits are decided over the tables of every corner in build. With
+    committed (a folder of CORNER/CELL.lib of one criterion) they are those of the committed files.
+    That a rebuilt file and the committed files of the other corners hold the same timing groups is
+    judged by ifsense check corners, which reads them together, so that a planted fault that changes
+    an arc is still written and judged by the check that it names.
+    """
     corner = kit.corner(corner_name)
     header_path = kit.shipped_liberty(corner)
     header = headers.read(header_path)
@@ -394,8 +552,9 @@ def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsen
         for path in (arcs_path, tables_path):
             if not path.is_file():
                 raise WriterError(f"{path}: missing; run ifsense discover and ifsense characterise first")
-        arcs_entry = json.loads(arcs_path.read_text())
-        tables_entry = json.loads(tables_path.read_text())
+        arcs_entry = _read(arcs_path)
+        tables_entry = _read(tables_path)
+        splits = splits_of(cell, corner.name, arcs_entry, tables_entry, build, committed)
         constraints_entry, unbuilt = _constraint_record(build, corner.name, cell, arcs_entry, pending)
         area = kit.cell_area(cell)
         for criterion in criteria:
@@ -403,7 +562,7 @@ def run(cells_, corner_name, criteria=CRITERIA, build=pool.BUILD, command="ifsen
                 raise WriterError(f"unknown criterion {criterion!r}; the criteria are {', '.join(CRITERIA)}")
             text = cell_library(criterion, corner.name, header, arcs_entry, tables_entry, area,
                                 comment(command, criterion, tables_entry, header_path, constraints_entry),
-                                constraints_entry, unbuilt)
+                                constraints_entry, unbuilt, splits)
             out = output(build, criterion, corner.name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)

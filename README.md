@@ -23,7 +23,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
 | `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
-| `ifsense liberty [CELL ...] [--corner C] [--criterion K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints |
+| `ifsense liberty [CELL ...] [--corner C] [--criterion K] [--committed K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints, with the when splits decided over the tables of every corner, or with `--committed` those of the committed files |
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled setup and hold tables with the others carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
 | `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
@@ -160,6 +160,8 @@ The thresholds, the derate and the first grid are read from the header of the ki
 
 Each table is written with the slowest side state at every point, the largest delay and the largest transition. Where a faster side state lies further from that table than the arc bound (5% or 2 ps, whichever is larger), the side states are grouped and each group gets a timing group of its own with a `when` that holds in exactly those states, beside the unconditional one.
 
+The grouping is decided once over the three corners, so that the files of a cell hold the same timing groups in the same order at tt, ss and ff, as OpenSTA needs to carry an arc from one corner to the next in a multi-corner analysis. Two side states share a group only where they share one at every corner, so a split that one corner needs is written at all three, each corner with its own tables, and the groups follow the order of the side states. `ifsense liberty` decides it from build/tables of every corner and fails where one is missing. A rebuild of one corner (the CI sample and every planted fault) cannot decide it, so `ifsense liberty --committed CRITERION` writes the groups that liberty/CRITERION/CORNER/CELL.lib holds, reading each committed `when` back onto the side states, and fails where a committed `when` is not the condition of a group of them. A full run that decides otherwise rewrites every corner. `ifsense check corners` reads the three corners together.
+
 The grid starts from TIMING_DELAY_7x7ds1 (input_net_transition by total_output_net_capacitance). The midpoint of every interval on every grid line and the centre of every grid cell is then run directly, at the side states that are slowest at a corner of its grid cell, and compared with bilinear interpolation of the table. Where a delay or a transition misses by more than 5% or 2 ps, the point's coordinate off the grid is added to its axis, the original points are kept, and the check repeats on the new grid. A table that needs more than 8 added points on one axis stops the run with the table named. A table whose grid differs from the header's gets its own lu_table_template.
 
 Input pin capacitance is the charge of one edge over one swing. Each input gets two pulses at the smallest transition of the template, with the other inputs held at each of their assignments in turn, and the charge through the pin's source over 1.5 ns after each edge of the second pulse, divided by VDD, gives rise_capacitance and fall_capacitance. The largest over the assignments is written, and capacitance is the mean of the two.
@@ -175,7 +177,7 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json. A flip-flop without that record is written without them only while signoff/pending lists it as `unbuilt:3:constraints:CELL` (or CELL/CORNER), and the latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them.
+The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A flip-flop that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other flip-flop without its record fails. The latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them.
 
 ## Setup and hold search
 
@@ -214,7 +216,7 @@ A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edg
 
 ### Unseen points
 
-`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables at a corner is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL`, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
+`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL` or CELL/CORNER for any corner, tables written while such a row stands fail, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
 
 ## Sign-off
 

@@ -45,6 +45,19 @@ These files are read by the timed-path check in ifsense/checks/paths.py and by t
 | sdf_buffer.v | sdf_buffer | One instance of sdf_buffer_cell between the ports a and y. |
 | sdf_buffer.lib | ifsense_sdf_buffer | The buffer sdf_buffer_cell with 3 by 3 delay and transition tables of made-up values, in which every cell_rise value is 37% to 47% above the cell_fall value beside it. The SDF test compares the IOPATH that OpenSTA writes with these tables at 0.15 ns and 0.02 pF. |
 
+## Corners and SDF conditions
+
+Written by the project for tests/test_corners.py (the three corners read together in OpenSTA) and for the COND count of tests/test_paths.py. The values are made up.
+
+| file | top or library | what it holds |
+| --- | --- | --- |
+| corner_dff_tt.lib | ifsense_corner_dff_tt | A flip-flop with a CLK-to-Q arc and setup and hold of D at the tt conditions. |
+| corner_dff_ss.lib | ifsense_corner_dff_ss | The same flip-flop with the same timing groups at the ss conditions. |
+| corner_dff_ss_no_hold.lib | ifsense_corner_dff_ss_no_hold | The ss flip-flop without its hold group, which the corners check must fail with Warning 1111. |
+| corner_dff.v | corner_dff | One instance of the flip-flop between ports. |
+| sdf_cond.lib | ifsense_sdf_cond | A flip-flop whose clear arcs are split by when CLK and !CLK, with setup and hold of D when !SE and a setup of SE when D and SI differ, each timing group with its sdf_cond. |
+| sdf_cond.v | sdf_cond | One instance of sdf_cond_flop between ports. |
+
 ## Unseen points
 
 unseen_points.toml is read by the unseen-point check in ifsense/checks/unseen.py and by tests/test_unseen.py. It is written by unseen_points.py from build/arcs and the CONSTRAINT_4x4 grid of the kit's Liberty at each corner, so you run the script again instead of editing the list. Every point lies off the midpoints, quarters and eighths of every grid interval, which are the lines that the refinement of the written tables adds.
