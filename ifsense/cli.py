@@ -102,13 +102,14 @@ def _report(args):
              for name in ("bench", "max_step_bench", "table_bench", "before", "moved_from")}
     if args.constraints:
         committed = files.pop("moved_from")
+        where = {"out": kit.ROOT / args.out} if args.out else {}
         out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
                                       cost_run=args.cost_run, before_run=args.before_run, committed=committed,
-                                      committed_run=args.moved_from_run, moved_why=args.moved_why, **files)
+                                      committed_run=args.moved_from_run, moved_why=args.moved_why, **where, **files)
         print(f"wrote {out.relative_to(kit.ROOT)}")
         return 0
-    given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run", "moved_why")
-                                                               if getattr(args, name)]
+    given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run", "moved_why",
+                                                                            "out") if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
     if args.cost_only:
@@ -222,6 +223,8 @@ def main(argv=None):
                            help="the run that made the --moved-from files, in words")
     reporting.add_argument("--moved-why", default="", metavar="TEXT",
                            help="with --moved-from, why the listed points moved, in words")
+    reporting.add_argument("--out", metavar="FILE",
+                           help="with --constraints, the report's path under the project (default reports/constraints.md)")
     reporting.add_argument("--cost", help="a CI run's build/ci-cost.txt")
     reporting.add_argument("--cost-only", action="store_true",
                            help="write only the cost section of reports/liberty.md again, from --cost")
