@@ -35,6 +35,7 @@ test: $(BIN)/ifsense
 	$(call timed,unit tests) $(BIN)/python -m pytest -q
 	$(call timed,devices) $(BIN)/ifsense devices
 	$(call timed,discovery) $(BIN)/ifsense discover --compare
+	$(call timed,discovery sweep) $(BIN)/ifsense discover --sweep
 	$(call timed,sample tables) $(BIN)/ifsense sample --part tables
 	$(call timed,sample constraints) $(BIN)/ifsense sample --part constraints
 	$(call timed,sample liberty) $(BIN)/ifsense sample --part liberty

@@ -29,6 +29,12 @@ def _devices(args):
 def _discover(args):
     from ifsense.arcs import discover
 
+    if args.sweep:
+        from ifsense.arcs import sweep
+
+        if args.compare or args.liberty:
+            raise discover.DiscoveryError("--sweep reads the arcs of build/arcs and compares with no Liberty")
+        return sweep.main(args.cells or kit.CELLS, args.jobs, netlist=args.netlist)
     compare_corner = args.corner if args.compare and not args.liberty else None
     if args.liberty and not args.compare:
         raise discover.DiscoveryError("--liberty names the file to compare with, so it needs --compare")
@@ -153,6 +159,9 @@ def main(argv=None):
     finding.add_argument("--compare", action="store_true", help="print the arcs beside those of the kit's Liberty of the corner")
     finding.add_argument("--corner", default="tt", choices=sorted(kit.corners()), help="corner of the Liberty compared with (default tt)")
     finding.add_argument("--liberty", help="with --compare, a Liberty file other than the kit's")
+    finding.add_argument("--sweep", action="store_true",
+                         help="try every single-pin edge from every reachable state, confirm each output edge in ngspice "
+                              "and check that an arc of build/arcs/CELL.json covers it")
     finding.set_defaults(handler=_discover)
 
     measuring = commands.add_parser("characterise", help="measure delay, slew and capacitance tables in ngspice")

@@ -1,0 +1,194 @@
+# Exhaustive edge sweep tests
+
+import json
+from pathlib import Path
+
+import pytest
+
+from ifsense import cli
+from ifsense.arcs import discover, emit, sweep
+from ifsense.netlist import spice
+from ifsense.spice import pool
+
+CASES = Path(__file__).resolve().parent / "cases"
+LATCH = CASES / "latch_clear.spice"
+VDD = 1.2
+
+
+def analysed(name):
+    path = CASES / f"{name}.spice"
+    found, _, facts = discover.analyse(spice.read(path)[name], path)
+    description, arcs, _ = discover.timing(found, facts)
+    graph = sweep.Graph(found, emit.Cell(found, facts, description).load(0))
+    print(f"{name}: {len(graph.states)} states, {len(graph.edges)} edges")
+    return found, facts, description, arcs, graph
+
+
+def edges_of(graph, pin, edge, port):
+    """(levels before the edge, switch-level move of the output) of every edge of a pin in one direction."""
+    found = [(graph.levels(key), item["moves"][port]) for (key, name), item in graph.edges.items()
+             if name == pin and graph.edge(key, name) == edge]
+    for levels, move in found:
+        print(f"  {pin} {edge} at {levels}: {port} {move or '-'}")
+    return found
+
+
+def figures(start, end, peak, delay=None):
+    return {"start": start, "end": end, "low": min(start, end, peak), "high": max(start, end, peak), "peak": peak,
+            "delay": delay, "deck": "test/0", "step": 0}
+
+
+# switch level
+
+def test_latch_clear_release_moves_q_only_while_the_latch_is_open():
+    *_, graph = analysed("latch_clear")
+    releases = edges_of(graph, "RESET_B", "rise", "Q")
+    assert [levels for levels, move in releases if move] == [{"D": 1, "GATE": 1, "RESET_B": 0}]
+    assert [move for levels, move in releases if levels["GATE"] == 1 and levels["D"] == 1] == ["rise"]
+    closed = [move for levels, move in releases if levels["GATE"] == 0]
+    assert len(closed) == 2 and set(closed) == {None}
+
+
+def test_flip_flop_clear_release_moves_no_output():
+    *_, graph = analysed("dff_reset_buffered")
+    releases = edges_of(graph, "RESET_B", "rise", "Q")
+    assert len(releases) == 4 and {move for _, move in releases} == {None}
+
+
+# judging and cover without ngspice
+
+def replayed(graph, glitch_visits):
+    """ngspice figures that agree with every switch-level edge, and the given visits where it shows a glitch."""
+    visits = {}
+    for (key, pin), item in graph.edges.items():
+        visits[(key, pin)] = {}
+        for port in graph.outputs:
+            before, after = (VDD * int(values[port]) for values in (graph.states[key], graph.states[item["to"]]))
+            if item["moves"][port] == "glitch":
+                visits[(key, pin)][port] = [figures(before, after, abs(before - peak)) for peak in glitch_visits]
+            else:
+                visits[(key, pin)][port] = [figures(before, after, after, 100e-12 if before != after else None)]
+    return visits
+
+
+@pytest.mark.parametrize("peaks, verdict", [
+    ((0.004, 0.45), "not confirmed"),
+    ((0.45, 0.004), "not confirmed"),
+    ((0.004, 0.9), "confirmed"),
+    ((0.9, 0.004), "confirmed"),
+])
+def test_a_glitch_is_confirmed_only_where_it_crosses_half_the_supply(peaks, verdict):
+    _, _, _, arcs, graph = analysed("dff_reset_buffered")
+    found = sweep.events(graph, replayed(graph, peaks), VDD)
+    glitches = [event for event in found if event["move"] == "glitch"]
+    for event in glitches:
+        print(f"  {sweep.label(event)} from Q={event['figures']['start']}: {event['verdict']}")
+
+    # the clock falls once with Q low and once with Q high, and each glitch is judged alike
+    assert {event["figures"]["start"] for event in glitches} == {0.0, VDD}
+    assert {event["verdict"] for event in glitches} == {verdict}
+    uncovered = sweep.cover("dff_reset_buffered", found, arcs, [])
+    assert [sweep.label(event) for event in uncovered] == ([] if verdict == "not confirmed" else ["CLK-Q-glitch"] * 2)
+    assert all(event["arcs"] for event in found if event["move"] != "glitch")
+
+
+def test_judge_keeps_a_move_that_ngspice_alone_shows():
+    rise = figures(0.0, VDD, VDD, 150e-12)
+    assert [(move, verdict) for move, verdict, _ in sweep.judge(None, [rise], VDD)] == [("rise", "ngspice only")]
+    assert [(move, verdict) for move, verdict, _ in sweep.judge("fall", [rise], VDD)] == [
+        ("fall", "not confirmed"), ("rise", "ngspice only")]
+    with pytest.raises(sweep.SweepError, match="off the rails"):
+        sweep.judge("rise", [figures(0.0, 0.6, 0.6)], VDD)
+
+
+CLEAR = {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate", "when": None}
+EDGE = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate", "when": None}
+PASS = {"pin": "Q", "related_pin": "D", "timing_type": "combinational", "timing_sense": "positive_unate", "when": "!SCE"}
+SETUP = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "timing_sense": None, "when": None}
+
+
+@pytest.mark.parametrize("arc, pin, edge, move, allowed", [
+    (CLEAR, "RESET_B", "fall", "fall", True),
+    (CLEAR, "RESET_B", "rise", "rise", False),
+    (EDGE, "CLK", "rise", "fall", True),
+    (EDGE, "CLK", "rise", "glitch", True),
+    (EDGE, "CLK", "fall", "glitch", False),
+    (PASS, "D", "rise", "rise", True),
+    (PASS, "D", "rise", "fall", False),
+    (SETUP, "CLK", "rise", "rise", False),
+])
+def test_cover_rule(arc, pin, edge, move, allowed):
+    event = {"pin": pin, "edge": edge, "output": "Q", "move": move, "levels": {"CLK": 0, "D": 0, "RESET_B": 1, "SCE": 0}}
+    assert sweep.allows(arc, event) is allowed
+    if arc["when"]:
+        assert not sweep.allows(arc, {**event, "levels": {**event["levels"], "SCE": 1}})
+
+
+# the whole run on the latch, with its decks in ngspice
+
+@pytest.fixture(scope="module")
+def latch_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("sweep")
+    found, facts, description, arcs, _ = analysed("latch_clear")
+    (build / "arcs").mkdir()
+    entry = discover.record(found, facts, [], None, LATCH, description, arcs, [])
+    (build / "arcs" / "latch_clear.json").write_text(json.dumps(entry))
+    return build
+
+
+@pytest.mark.parametrize("rows, passed", [
+    ("", False),
+    ("unbuilt:3:arc:latch_clear/RESET_B-Q-fall  names another event than the release", False),
+    ("unbuilt:3:arc:latch_clear/RESET_B-Q-rise  the clear released through the open latch is not built", True),
+    ("miss:discovery:latch_clear  no arc holds RESET_B-Q-rise, the clear released through the open latch", True),
+])
+def test_an_uncovered_event_fails_unless_pending_names_it(latch_build, tmp_path, capsys, rows, passed):
+    listing = tmp_path / "pending"
+    listing.write_text(rows + "\n")
+    result = sweep.run(["latch_clear"], 1, netlist=LATCH, build=latch_build, pending_path=listing)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert result is passed
+    assert printed.rstrip().splitlines()[-1].startswith("sweep: PASS" if passed else "sweep: FAIL")
+
+    # ngspice shows the release while the latch is open and nothing while it is closed
+    summary = json.loads((latch_build / "arcs" / "latch_clear.sweep.json").read_text())
+    releases = [event for event in summary["events"] if event["pin"] == "RESET_B" and event["edge"] == "rise"]
+    assert [(event["levels"], event["verdict"]) for event in releases] == [
+        ({"D": 1, "GATE": 1, "RESET_B": 0}, "confirmed")]
+    assert summary["uncovered"] == ["RESET_B-Q-rise"] and summary["passed"] is passed
+    others = [event for event in summary["events"] if event not in releases]
+    assert others and all(event["verdict"] == "confirmed" and event["arcs"] for event in others)
+
+
+# failures on one line
+
+def one_line(capsys, status):
+    captured = capsys.readouterr()
+    print(f"status {status}, stdout {captured.out!r}, stderr {captured.err!r}")
+    assert status == 1 and captured.err.count("\n") == 1 and captured.err.startswith("sweep: FAIL: ")
+    return captured
+
+
+@pytest.mark.parametrize("netlist, cell, message", [
+    (CASES / "garbled_device.spice", "garbled_device", "device XN0 has 2 terminals"),
+    (LATCH, "no_such_cell", "no subcircuit no_such_cell"),
+])
+def test_garbled_netlist_and_missing_cell_fail_on_one_line(capsys, netlist, cell, message):
+    captured = one_line(capsys, cli.main(["discover", "--sweep", "--netlist", str(netlist), cell]))
+    assert captured.out == "" and message in captured.err
+
+
+def test_missing_record_fails_on_one_line(capsys, tmp_path):
+    captured = one_line(capsys, sweep.main(["latch_clear"], 1, netlist=LATCH, build=tmp_path))
+    assert "no discovery record of latch_clear" in captured.err
+
+
+def test_failed_ngspice_run_fails_on_one_line(capsys, monkeypatch, latch_build):
+    def failing(decks, **options):
+        raise pool.DecksFailed([(decks[0][0], "deck.sp: ngspice exited with 1: Error: no simulations run!")])
+
+    monkeypatch.setattr(pool, "run_decks", failing)
+    captured = one_line(capsys, sweep.main(["latch_clear"], 1, netlist=LATCH, build=latch_build))
+    assert "ngspice failed on 1 of 1 sweep decks, first on latch_clear/0" in captured.err
+    assert "sweep: PASS" not in captured.out

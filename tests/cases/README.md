@@ -2,13 +2,14 @@
 
 The `.spice` files below are small cells written for the tests of the netlist reader and the arc discoverer. Each holds one subcircuit written in the form of the kit's netlists, with the devices sg13_lv_nmos and sg13_lv_pmos, ports ending in VDD and VSS, pMOS bulks on VDD and nMOS bulks on VSS. You find the copies of the five kit cells in tests/fixtures/sg13g2_cells.spice.
 
-Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of cornerMOSlv.lib, 25 °C, VDD = 1.2 V, 5 fF on the output, edges of 100 ps). The decks are not part of the repository, and no test reads their results. The role and arc confirmations of dff_reset_buffered, dff_reset_in_data, dff_clear_dominant, latch_high and clock_gate_symmetric are run in ngspice by tests/test_confirm.py::test_sequential_cases_pass_every_confirmation on every test run. In the table, high means within 1 mV of VDD and low means within 1 mV of ground, unless a figure is given.
+Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of cornerMOSlv.lib, 25 °C, VDD = 1.2 V, 5 fF on the output, edges of 100 ps). The decks are not part of the repository, and no test reads their results. The role and arc confirmations of dff_reset_buffered, dff_reset_in_data, dff_clear_dominant, latch_high and clock_gate_symmetric are run in ngspice by tests/test_confirm.py::test_sequential_cases_pass_every_confirmation on every test run. The edge sweep of latch_clear and dff_reset_buffered is run by tests/test_sweep.py, at switch level for both and in ngspice for latch_clear. In the table, high means within 1 mV of VDD and low means within 1 mV of ground, unless a figure is given.
 
 | file | subcircuit | what it is | what the transient showed |
 | --- | --- | --- | --- |
 | dff_reset_buffered.spice | dff_reset_buffered (Q CLK D RESET_B VDD VSS) | Rising-edge master-slave flip-flop. RESET_B reaches both loops only through two inverters (rb_n, then rb). D enters the master through an inverter. | Q took D at each of five rising edges and held through D changes while CLK was high and while CLK was low. With RESET_B low, Q stayed below 2.1 mV while CLK was high, low and rising. Q stayed low after release with CLK low and with CLK high, until the next rising edge loaded D = 1. The supply drew 8 nA with RESET_B low, D high and CLK low. |
 | dff_reset_in_data.spice | dff_reset_in_data (Q CLK D RESET_B VDD VSS) | Rising-edge flip-flop of the topology of sg13g2_dfrbpq_1. RESET_B clears both loops and gates D through NAND(D, RESET_B). | The same stimulus gave the same sequence of Q. With RESET_B low, Q stayed below 0.8 mV whatever CLK did, and the supply drew 14 nA with D high and CLK low. |
 | dff_clear_dominant.spice | dff_clear_dominant (Q Q_N CLK D RESET_B SET_B VDD VSS) | Rising-edge flip-flop of the topology of dff_reset_in_data with an active-low clear (RESET_B) and an active-low preset (SET_B), in which the clear dominates. The data gate, the clocked master feedback and the slave gate are OAI21 gates of RESET_B, set_n (SET_B inverted) and the data or loop node. Q_N is the first of the two output inverters. | With both pins high, Q took D at each rising edge and held through D changes while CLK was high and while CLK was low. With RESET_B low, Q fell 0.25 ns after RESET_B and stayed below 0.5 mV while CLK was low, high and rising. It stayed low after release with CLK low, until the next rising edge loaded D = 1. With SET_B low, Q rose 0.42 ns after SET_B and stayed above 1.1995 V whatever CLK and D did. With both pins low, Q stayed below 0.5 mV and Q_N above 1.195 V while CLK was low, high and rising, and Q rose when RESET_B was released first. The supply drew 6 nA to 59 nA in the transient 0.6 ns to 0.9 ns after the last input change with either pin or both low, and 0.4 nA at a DC operating point in a second throw-away deck, which is not part of the repository either. |
+| latch_clear.spice | latch_clear (Q D GATE RESET_B VDD VSS) | Written for tests/test_sweep.py. Latch transparent while GATE is high, of the topology of sg13g2_dlhrq_1: the loop of latch_high with store_n the NAND of store and RESET_B, so an active-low RESET_B clears Q while the data path into store stays open. | In the decks of `ifsense discover --sweep` (edges of 50 ps, 5 fF on Q), Q followed D while GATE was high (207 ps after D rose, 179 ps after it fell) and fell 83 ps after RESET_B fell. With GATE and D high, Q rose 100 ps after RESET_B was released. With GATE low, Q moved 1.3 mV at most when RESET_B was released. |
 | latch_high.spice | latch_high (Q D GATE VDD VSS) | Latch transparent while GATE is high, with one loop of two clocked inverters on the storage node and no reset. | With GATE high, Q followed D through three changes, and took D = 0 when GATE rose again. With GATE low, Q held 1 through three changes of D (lowest 1.19996 V) and held 0 through a rise of D (highest 0.05 mV). |
 | clock_gate_symmetric.spice | clock_gate_symmetric (GCLK CLK EN_A EN_B VDD VSS) | Integrated clock gate of the topology of sg13g2_slgcp_1. EN_A and EN_B enter one NOR. | GCLK followed CLK high in the cycles where EN_A alone, EN_B alone or both were high before CLK rose, and stayed high when the enable fell while CLK was high. With both enables low before the rising edge, GCLK stayed below 1 mV for the whole cycle, including two where EN_A or EN_B pulsed high while CLK was high. |
 | no_loop.spice | no_loop (Y A B C VDD VSS) | Combinational Y = (A AND B) OR C as an AOI21 and an inverter, with no storage loop. | Y matched (A AND B) OR C for all eight input vectors. |
