@@ -11,7 +11,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | command | what it does |
 | --- | --- |
 | `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
-| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping, the corners check and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
+| `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison and edge sweep, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping, the corners check and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
 `make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run that made the committed files (reports/liberty.md names it). You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
@@ -21,6 +21,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | --- | --- |
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
+| `ifsense discover --sweep [CELL ...] [--netlist FILE] [--jobs N]` | tries every single-pin edge from every reachable state of each cell, confirms each output move in ngspice and checks that an arc of build/arcs/CELL.json covers it |
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
 | `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K] [--committed K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints, with the when splits decided over the tables of every corner, or with `--committed` those of the committed files |
@@ -135,6 +136,53 @@ This is the part of the output of `ifsense discover` that gives the group, the f
   D        CLK      setup_rising   -               !SCE                      2  yes
   D        CLK      hold_rising    -               !SCE                      2  yes
 ```
+
+### Edge sweep
+
+The role rules say which arcs a cell should have. `ifsense discover --sweep` checks that none is missing, by trying every input edge in every state that the cell can reach. It reads the arcs that `ifsense discover` wrote to build/arcs/CELL.json, so you run it after discovery.
+
+The states are found at switch level. From the preload that stores 0, each input pin is toggled in turn, and every new state is explored the same way until none appears. A state is the level of every net, so it holds the stored values together with the input levels, and only the states that the cell can reach are tried. Each edge is settled twice: with the pin at its new level, which gives the rise or fall of each output, and with the pin at X, where an output that goes to X and settles back to its old level is marked as a glitch. Each output move found in this way is an event.
+
+Every event is then run in ngspice at tt. A walk through the states that takes every edge at least once is cut into decks of up to 120 edges, and each deck replays the preload and the shortest path to its first state before its share of the walk. A step lasts 2 ns, with input edges of 50 ps and 5 fF on every output, as in the confirmations. ngspice shows a rise or a fall where the output starts and ends within 10% of opposite rails, and a glitch where it starts and ends at one rail and crosses half the supply in between. An output that ends a step off the rails stops the run. An edge that the walk takes more than once is judged at every visit.
+
+| verdict | meaning | needs an arc |
+| --- | --- | --- |
+| confirmed | ngspice shows the switch-level move at one visit or more | yes |
+| not confirmed | the switch level shows a move that ngspice shows at no visit | no |
+| ngspice only | ngspice shows a move that the switch level does not | yes |
+
+An event is covered by an arc whose pin is the output, whose related pin is the pin that moved, whose `when` is true for the levels that the other inputs held before the edge, and whose timing type and sense allow the move. The sense allows an output move in the direction of the pin's edge where it is positive_unate, in the other direction where it is negative_unate, and in either where it is non_unate. A glitch is a rise and a fall, so only an arc that allows both covers it.
+
+| timing_type | pin edge | output move |
+| --- | --- | --- |
+| rising_edge | rise | as the sense allows |
+| falling_edge | fall | as the sense allows |
+| combinational | either | as the sense allows |
+| combinational_rise, combinational_fall | either | rise (fall), as the sense allows |
+| clear | as the sense allows | fall |
+| preset | as the sense allows | rise |
+| setup, hold, recovery, removal, skew, non_seq, nochange, pulse width and period | never | never |
+
+A clear or preset arc therefore covers only the asserting edge of its pin. The release of an active-low clear moves the output up, which no clear arc allows. Constraint arcs time one input against another and give no output delay, so they cover no event. An event that no arc covers fails the run unless signoff/pending holds `unbuilt:3:arc:CELL/PIN-OUTPUT-MOVE` (such as `unbuilt:3:arc:sg13g2_dlhrq_1/RESET_B-Q-rise`) or `miss:discovery:CELL` whose reason names `PIN-OUTPUT-MOVE` as a whole.
+
+For each cell the command prints the states and edges tried, the counts of events at switch level and in ngspice, and one line for each pin edge, output and move. The column switch counts the states in which the switch level shows the move, and ngspice those in which ngspice shows it. The figure is the delay from the 50% point of the input edge to the 50% crossing of the output, or for a glitch and a move that ngspice does not confirm, the largest swing of the output from where it started. A line under an uncovered event gives its side states and where ngspice first showed it. build/arcs/CELL.sweep.json holds the states, every edge tried with its ngspice figures, and every event with its verdict and cover. The run ends on `sweep: PASS` or `sweep: FAIL` and exits 1 on FAIL. A netlist that cannot be read, a missing cell or discovery record and a failed ngspice run end the run on one line that begins `sweep: FAIL:`.
+
+This is the table of sg13g2_dlhrq_1 from `IFSENSE_CACHE=build/cache ifsense discover --sweep --jobs 3`, run in this checkout on commit fb5e468 on 2026-12-21.
+
+```
+sg13g2_dlhrq_1: 10 states, 30 edges tried, 43 steps in 1 ngspice deck at tt
+  8 events at switch level, 8 confirmed in ngspice, 0 not confirmed, 0 in ngspice only
+  pin      edge  output  move    switch ngspice  figure           cover
+  D        rise  Q       rise         1       1  207 ps           Q/D combinational
+  D        fall  Q       fall         1       1  179 ps           Q/D combinational
+  GATE     rise  Q       rise         1       1  185 ps           Q/GATE rising_edge
+  GATE     rise  Q       fall         1       1  184 ps           Q/GATE rising_edge
+  RESET_B  rise  Q       rise         1       1  100 ps           NO ARC in 1 of 1 states, listed as unbuilt:3:arc:sg13g2_dlhrq_1/RESET_B-Q-rise
+    no arc at D=1 GATE=1: Q from 0.000 V to 1.200 V, 100 ps (first at sg13g2_dlhrq_1/0 step 25)
+  RESET_B  fall  Q       fall         3       3  83 ps            Q/RESET_B clear
+```
+
+The five cells take 9 decks of 797 steps. Their first run, on the same deck texts earlier that day, took 53 CPU seconds of ngspice, 42 of them for the 80 states and 480 edges of sg13g2_sdfbbp_1, and the named run recalled the decks from the deck cache. The glitches that the switch level shows at the falling clock of the three flip-flops and the clock gate swing the output by 5 mV at most in ngspice, so none is confirmed. On sg13g2_sdfbbp_1 two confirmed events stand on no arc. With RESET_B low, the release of SET_B moves Q from 1 to 0 (169 ps to 171 ps) and Q_N from 0 to 1 (133 ps to 135 ps) at every level of CLK, D, SCD and SCE, because the clear takes over once the preset lets go.
 
 ### Comparison with the shipped arc list
 
