@@ -364,15 +364,50 @@ tables. The first row is the change that review asked for in the search itself.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.
-     - Holds. Not built yet, listed as unbuilt:3:corners:one-arc-set.
+     - Fixed. The when split of each delay table is decided once over the
+       three corners: two side states share a timing group only where they
+       share one at every corner (tests/test_writer.py: a split that one corner
+       needs, with the corners in both orders, is written at every corner; a
+       delay arc measured at two corners is written at none). A cell's setup
+       and hold are written at all three corners or at none, so a pending row
+       of any corner withdraws them from every file (tests/test_writer.py,
+       tests/test_unseen.py, where tables written while such a row stands
+       fail). `ifsense check corners` reads the three corners of a criterion
+       with define_corners and read_liberty -corner in one OpenSTA session and
+       runs report_checks at each, failing on any warning
+       (tests/test_corners.py: a file that lacks a hold group fails on Warning
+       1111, and a missing or garbled file fails). The committed files were
+       written again from delay tables measured at every corner on their
+       committed grids on 2026-12-21 (the run that reports/liberty.md names):
+       each cell now holds the
+       same timing groups at tt, ss and ff (sg13g2_sdfbbp_1 13, of which 7 with
+       when, where it held 12, 13 and 10), and `ifsense check corners` passed
+       under both criteria on them. sg13g2_dfrbp_2, whose setup and hold
+       existed at tt only, gained its ss and ff tables in the same session
+       (reports/constraints_dfrbp_2.md).
    * - W3
      - The CI sample and every fault build rebuild one cell at one corner, where
        a split of timing groups decided over three corners cannot be made.
-     - Holds. Not built yet, listed as unbuilt:3:corners:one-arc-set.
+     - Fixed. `ifsense liberty --committed CRITERION`, which the sample and
+       every fault build use, writes the timing groups of the committed file of
+       the corner, each committed when read back onto the side states
+       (tests/test_writer.py: a rebuild writes a committed split that its own
+       corner would not make, and no split that the committed file lacks; a
+       committed when that names another pin, covers a state twice or does not
+       parse fails). Without --committed the split is decided from the tables
+       of every corner in build, and a missing corner fails.
    * - W4
      - OpenSTA's write_sdf takes COND only from sdf_cond, which the committed
        files lack.
-     - Holds. Not built yet, listed as unbuilt:3:sdf-cond.
+     - Fixed. Every timing group with a when carries its sdf_cond in SDF
+       syntax, derived from the when alone and so equal at every corner, on
+       delay arcs and checks alike; OpenSTA copies sdf_cond of a check to both
+       its ports, and its SDF reader ends a check's COND at the first
+       parenthesis, so a sum of products is written without parentheses
+       (tests/test_logic.py). The SDF read-back counts the COND entries of
+       each instance against the conditional timing groups of its cell
+       (tests/test_paths.py: a Liberty without sdf_cond passes the read-back
+       but fails the count, and unequal counts fail in both directions).
    * - W5
      - Rows for differences from the shipped arc list can never go, so no
        release can be cut.
