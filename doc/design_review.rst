@@ -411,6 +411,31 @@ tables. The first row is the change that review asked for in the search itself.
    * - W5
      - Rows for differences from the shipped arc list can never go, so no
        release can be cut.
-     - Holds in part. Differences of form are still listed as
-       disagreements, listed as unbuilt:2:edge-sweep with the sweep that must
-       show the arcs that the kit lacks.
+     - Holds in part. The edge sweep now shows the arcs that the
+       transistors have and the kit lacks (row sweep below), so the
+       miss:discovery rows of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 name the
+       release arcs with their ngspice figures. Differences of form (the latch
+       group of sg13g2_slgcp_1 against the kit's statetable, a when on a
+       constraint arc) are still listed as disagreements, as
+       unbuilt:2:differences-of-form.
+   * - sweep
+     - Discovery emitted arcs by role rules and confirmed each, but nothing
+       showed that no arc was missing: signoff liberty noted an arc from
+       RESET_B rising to Q rising on sg13g2_dlhrq_1 that discovery did not
+       emit.
+     - Fixed. `ifsense discover --sweep` tries every single-pin edge from
+       every reachable state at switch level, judges each output move in
+       ngspice at tt and fails on a confirmed move that no arc covers and no
+       pending row names (tests/test_sweep.py: a latch with an active-low
+       clear moves its output on release only while open, a flip-flop's
+       release moves nothing, a glitch that ngspice does not confirm needs no
+       arc in either order of the visits, an uncovered move fails without its
+       row, and a garbled netlist or a missing cell fails on one line). It
+       found three moves: the clear of sg13g2_dlhrq_1 released while the latch
+       is open and D is high, and the preset of sg13g2_sdfbbp_1 released while
+       the clear stays asserted, on Q and on Q_N. Discovery now emits such
+       release arcs, as clear or preset arcs with a when
+       (tests/test_arcs.py), the delay stage measures them, and a rebuild of
+       one corner takes the grid of an arc with a when of its own from its
+       own group (tests/test_committed_grid.py). CI runs the sweep on the five
+       cells.

@@ -124,6 +124,7 @@ def test_kit_latch(kit_cells):
         ("Q", "GATE", "rising_edge", "non_unate", None, 2),
         ("Q", "D", "combinational", "positive_unate", None, 1),
         ("Q", "RESET_B", "clear", "positive_unate", None, 4),
+        ("Q", "RESET_B", "preset", "positive_unate", "GATE&D", 1),
         ("D", "GATE", "setup_falling", None, None, 1),
         ("D", "GATE", "hold_falling", None, None, 1),
     ]
@@ -142,6 +143,8 @@ def test_kit_scan_flip_flop(kit_cells):
         ("Q_N", "SET_B", "clear", "positive_unate", None, 16),
         ("Q", "RESET_B", "clear", "positive_unate", None, 16),
         ("Q_N", "RESET_B", "preset", "negative_unate", None, 16),
+        ("Q", "SET_B", "clear", "negative_unate", "!RESET_B", 16),
+        ("Q_N", "SET_B", "preset", "positive_unate", "!RESET_B", 16),
         ("SCE", "CLK", "setup_rising", None, "SCD&!D | !SCD&D", 2),
         ("SCE", "CLK", "hold_rising", None, "SCD&!D | !SCD&D", 2),
         ("SCD", "CLK", "setup_rising", None, "SCE", 2),
@@ -156,6 +159,30 @@ def test_kit_scan_flip_flop(kit_cells):
     assert states["D"] == [{"SCE": 0, "SCD": 0, **quiet}, {"SCE": 0, "SCD": 1, **quiet}]
     assert states["SCD"] == [{"SCE": 1, "D": 0, **quiet}, {"SCE": 1, "D": 1, **quiet}]
     assert states["SCE"] == [{"SCD": 0, "D": 1, **quiet}, {"SCD": 1, "D": 0, **quiet}]
+
+
+# the release of a clear or preset pin (emit._release_arcs)
+
+def test_a_clear_released_through_an_open_latch_is_a_preset_arc_when_the_latch_shows_1():
+    description, arcs, sequences = case("latch_clear")
+    released = [arc for arc in arcs if arc["related_pin"] == "RESET_B" and arc["when"]]
+    assert arc_list(released) == [("Q", "RESET_B", "preset", "positive_unate", "GATE&D", 1)]
+    assert released[0]["side_states"] == [{"levels": {"GATE": 1, "D": 1}, "moves": [["rise", "rise"]]}]
+    run = next(item for item in sequences if item["name"] == released[0]["sequences"][0])
+    assert [step["Q"] for step in run["expect"]] == ["0", "1"]
+
+
+def test_a_flip_flop_clear_release_gives_no_arc():
+    _, arcs, _ = case("dff_reset_buffered")
+    assert [arc for arc in arcs if arc["when"] and arc["timing_type"] in ("clear", "preset")] == []
+
+
+def test_a_preset_released_under_an_asserted_clear_is_a_clear_arc(kit_cells):
+    _, arcs, _ = emitted(kit_cells["sg13g2_sdfbbp_1"], FIXTURE)
+    released = {arc["pin"]: arc for arc in arcs if arc["related_pin"] == "SET_B" and arc["when"]}
+    assert {state["levels"]["RESET_B"] for arc in released.values() for state in arc["side_states"]} == {0}
+    assert released["Q"]["side_states"][0]["moves"] == [["rise", "fall"]]
+    assert released["Q_N"]["side_states"][0]["moves"] == [["rise", "rise"]]
 
 
 def test_kit_clock_gate(kit_cells):

@@ -89,8 +89,9 @@ def test_kit_latch_passes_every_confirmation(confirmed, build):
     for arc in written["arcs"]:
         print(f"{arc['pin']}/{arc['related_pin']} {arc['timing_type']}: {arc['sequences']} confirmed {arc['confirmed']}")
     assert written["group"]["functions"] == {"data_in": "D", "enable": "GATE", "clear": "!RESET_B"}
-    assert len(written["arcs"]) == 5 and all(arc["confirmed"] is True and arc["seen"] == [] for arc in written["arcs"])
-    assert len(written["arc_confirmations"]) == 4
+    # six arcs with the clear released while the latch is open, each confirmed by its own run
+    assert len(written["arcs"]) == 6 and all(arc["confirmed"] is True and arc["seen"] == [] for arc in written["arcs"])
+    assert len(written["arc_confirmations"]) == 5
     assert (build / "arcs" / f"{CELL}.lib").read_text().startswith("/* Arc identities of sg13g2_dlhrq_1")
 
 

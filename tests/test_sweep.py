@@ -126,14 +126,35 @@ def test_cover_rule(arc, pin, edge, move, allowed):
 
 # the whole run on the latch, with its decks in ngspice
 
-@pytest.fixture(scope="module")
-def latch_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("sweep")
+def released(arc):
+    """A release arc of discovery: a clear or preset arc with a when of its own."""
+    return arc["timing_type"] in ("clear", "preset") and arc["when"] is not None
+
+
+def record_folder(build, leave_out=None):
     found, facts, description, arcs, _ = analysed("latch_clear")
-    (build / "arcs").mkdir()
-    entry = discover.record(found, facts, [], None, LATCH, description, arcs, [])
+    (build / "arcs").mkdir(parents=True)
+    kept = [arc for arc in arcs if not (leave_out and leave_out(arc))]
+    entry = discover.record(found, facts, [], None, LATCH, description, kept, [])
     (build / "arcs" / "latch_clear.json").write_text(json.dumps(entry))
     return build
+
+
+@pytest.fixture(scope="module")
+def latch_build(tmp_path_factory):
+    """The latch's record without the release arc of its clear, so that the release is uncovered."""
+    return record_folder(tmp_path_factory.mktemp("sweep"), leave_out=released)
+
+
+def test_the_release_arc_of_discovery_covers_the_release(tmp_path, capsys):
+    build = record_folder(tmp_path / "build")
+    listing = tmp_path / "pending"
+    listing.write_text("\n")
+    assert sweep.run(["latch_clear"], 1, netlist=LATCH, build=build, pending_path=listing) is True
+    summary = json.loads((build / "arcs" / "latch_clear.sweep.json").read_text())
+    release = [event for event in summary["events"] if event["pin"] == "RESET_B" and event["edge"] == "rise"]
+    print(release)
+    assert summary["uncovered"] == [] and [event["arcs"] for event in release] == [["Q/RESET_B preset when GATE&D"]]
 
 
 @pytest.mark.parametrize("rows, passed", [

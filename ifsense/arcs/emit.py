@@ -161,6 +161,43 @@ def _async_arcs(cell, book):
     return arcs
 
 
+def _release_arcs(cell, book):
+    """Each clear or preset pin, released, to each output that the release moves.
+
+    The release of an asynchronous pin moves an output where the state that it forced does not hold
+    once it lets go: a transparent latch that then shows its data (the clear of sg13g2_dlhrq_1
+    released while the latch is open and D is high), or another asynchronous pin that is still
+    asserted (the preset of sg13g2_sdfbbp_1 released while the clear stays asserted). Every level of
+    the clock, the data pins and the other asynchronous pins is tried at switch level, and the arc
+    holds the levels at which the output moves, with a when that holds in exactly those. A
+    release that moves the output to 0 is a clear arc, and one that moves it to 1 a preset arc.
+    """
+    found, clock = cell.found, cell.clock
+    arcs = []
+    for pin in found.pins("asynchronous"):
+        active = found.roles[pin]["active"]
+        others = [other for other in found.pins("asynchronous") if other != pin]
+        names = [clock] + cell.names + others
+        for port in cell.ports:
+            moving = {}
+            for levels in assignments(names):
+                seen = _outputs(found, [{**cell.base, **levels, pin: active}, {pin: 1 - active}])
+                before, after = seen[0][port], seen[1][port]
+                if before != after and {before, after} <= {"0", "1"}:
+                    moving.setdefault(int(after), []).append(levels)
+            for value, states in moving.items():
+                moves = [[EDGE[1 - active], EDGE[value]]]
+                when = logic.expression(names, [tuple(levels[name] for name in names) for levels in states])
+                vectors = [{**cell.base, **states[0], pin: active}, {pin: 1 - active}]
+                name = book.add(f"{pin} released moves {port} to {value} when {when}", pin, vectors,
+                                [(0, port, 1 - value), (1, port, value)])
+                arcs.append({"pin": port, "related_pin": pin, "timing_type": "clear" if value == 0 else "preset",
+                             "timing_sense": sense(moves), "when": when,
+                             "side_states": [{"levels": dict(levels), "moves": moves} for levels in states],
+                             "sequences": [name]})
+    return arcs
+
+
 def _transparent_arcs(cell, book):
     """Latch data to output while the enable is open, or clock to the gated clock."""
     found, clock = cell.found, cell.clock
@@ -244,6 +281,7 @@ def emit(found, facts, description):
     if found.kind in ("latch", "clock-gate"):
         arcs += _transparent_arcs(cell, book)
     arcs += _async_arcs(cell, book)
+    arcs += _release_arcs(cell, book)
     arcs += _constraint_arcs(cell, book)
 
     # the clear and preset pins asserted together give the clear_preset_var values

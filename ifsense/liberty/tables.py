@@ -30,17 +30,18 @@ def _timings(path, pin):
 
 
 def _timing(path, arc):
-    """The unconditional timing group from the arc's related pin to its pin.
+    """The delay group from the arc's related pin to its pin with the arc's own when: the
+    unconditional group of an arc without one.
 
     The timing type is not matched, so a grid is found for a record whose arc was renamed after
-    the committed file was written. A delay arc has one such group for each pair of pins.
+    the committed file was written. A delay arc has one such group for each pair of pins and when.
     """
     library, timings = _timings(path, arc["pin"])
     found = [timing for timing, fields in timings if fields["related_pin"] == arc["related_pin"] and
-             fields["when"] is None and fields["timing_type"] not in CONSTRAINT_TYPES]
+             bare(fields["when"]) == bare(arc.get("when")) and fields["timing_type"] not in CONSTRAINT_TYPES]
     if len(found) != 1:
-        raise reader.LibertyError(f"{path}: {len(found)} unconditional delay groups of {arc['pin']} from "
-                                  f"{arc['related_pin']}, not one")
+        condition = f"delay groups when {arc['when']}" if arc.get("when") else "unconditional delay groups"
+        raise reader.LibertyError(f"{path}: {len(found)} {condition} of {arc['pin']} from {arc['related_pin']}, not one")
     return library, found[0]
 
 
@@ -84,6 +85,15 @@ def table(path, arc, kind):
     """index_1, index_2 and value rows of one table of an arc's unconditional timing group."""
     library, timing = _timing(path, arc)
     return _grid(library, timing, kind, path, f"{path}: {arc['pin']} from {arc['related_pin']}")
+
+
+def absent(path, arc, direction):
+    """True where a file holds no delay group of the arc's pins and when with a table of the direction,
+    so that the arc is new to it."""
+    _, timings = _timings(path, arc["pin"])
+    return not any(fields["related_pin"] == arc["related_pin"] and bare(fields["when"]) == bare(arc.get("when"))
+                   and fields["timing_type"] not in CONSTRAINT_TYPES and timing.get_groups(DELAY_TABLES[direction])
+                   for timing, fields in timings)
 
 
 def grid(path, arc, direction):

@@ -131,7 +131,8 @@ def committed_splits(arcs_entry, tables_entry, path):
     """The split of every delay table of a cell as a committed Liberty file holds it.
 
     Each conditional timing group of a delay arc that holds the tables of a direction takes the
-    side states of that direction's table in which its when holds. The groups must cover each
+    side states of that direction's table in which its when holds; the group of an arc that has a
+    when of its own (a release arc) is the arc itself and splits nothing. The groups must cover each
     state once, and each when must be the one that the writer derives from its states.
     """
     try:
@@ -146,7 +147,8 @@ def committed_splits(arcs_entry, tables_entry, path):
         key = (table["arc_number"], table["direction"])
         where = f"{path}: {arc['pin']} from {arc['related_pin']} {arc['timing_type']} {table['direction']}"
         whens = [item["when"] for item in committed["arcs"]
-                 if item["when"] is not None and (item["pin"], item["related_pin"], item["timing_type"])
+                 if item["when"] is not None and liberty_tables.bare(item["when"]) != liberty_tables.bare(arc.get("when"))
+                 and (item["pin"], item["related_pin"], item["timing_type"])
                  == (arc["pin"], arc["related_pin"], arc["timing_type"])
                  and table["direction"] in directions.get((item["pin"], item["related_pin"], item["timing_type"],
                                                            liberty_tables.bare(item["when"])), ())]

@@ -7,6 +7,7 @@ import json
 from ifsense import kit
 from ifsense.arcs import discover, functions
 from ifsense.liberty import header as headers
+from ifsense.liberty import reader
 from ifsense.liberty import tables as liberty_tables
 from ifsense.netlist import spice
 from ifsense.spice import pool
@@ -130,8 +131,26 @@ def discovered(cell, arcs_dir=None):
     return entry, found, facts, functions.describe(found, facts)
 
 
-def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None):
-    """The delay tables of one cell, with the decks' shared parts."""
+def _committed_grid(committed, arc, direction, new_arcs):
+    """The grid of an arc in a committed file, or None for an arc that the file lacks where new_arcs
+    lets such an arc start from the header's grid and be refined."""
+    try:
+        return liberty_tables.grid(committed, arc, direction)
+    except reader.LibertyError as error:
+        if not new_arcs or not liberty_tables.absent(committed, arc, direction):
+            raise
+        print(f"note: {committed} holds no {arc['pin']}/{arc['related_pin']} {arc['timing_type']} {direction} "
+              f"({error}), so its table starts from the header's grid and is refined")
+        return None
+
+
+def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None, new_arcs=False):
+    """The delay tables of one cell, with the decks' shared parts.
+
+    With committed (a Liberty file) each table is measured on the committed grid without
+    refinement. new_arcs lets an arc that the committed file lacks start from the header's grid
+    and be refined, for a run that adds arcs to the committed files.
+    """
     entry, found, facts, description = discovered(cell, arcs_dir)
     template = header.template(headers.DELAY_TEMPLATE)
     jobs = []
@@ -142,11 +161,16 @@ def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None):
             edges, still = _edges(found, facts, description, arc, direction)
             if not edges:
                 continue
-            index_1, index_2 = template["index_1"], template["index_2"]
+            index_1, index_2, refined = template["index_1"], template["index_2"], refine
             if committed is not None:
-                index_1, index_2 = liberty_tables.grid(committed, arc, direction)
-            name = f"{cell} {arc['pin']}/{arc['related_pin']} {arc['timing_type']} {direction} at {corner.name}"
-            table = Table(name, [edge for _, edge in edges], index_1, index_2, refine)
+                grid = _committed_grid(committed, arc, direction, new_arcs)
+                if grid is not None:
+                    index_1, index_2 = grid
+                else:
+                    refined = True
+            when = f" when {arc['when']}" if arc.get("when") else ""
+            name = f"{cell} {arc['pin']}/{arc['related_pin']} {arc['timing_type']}{when} {direction} at {corner.name}"
+            table = Table(name, [edge for _, edge in edges], index_1, index_2, refined)
             table.arc, table.arc_number, table.direction = arc, number, direction
             table.states = [state for state, _ in edges]
             table.still = still
@@ -208,8 +232,9 @@ def record(cell, corner, header_path, entry, items, pins):
     }
 
 
-def run(cells, corner_name, jobs=None, build=pool.BUILD, refine=True, committed_dir=None):
-    """Characterise the delay arcs and input capacitances of the cells at one corner."""
+def run(cells, corner_name, jobs=None, build=pool.BUILD, refine=True, committed_dir=None, new_arcs=False):
+    """Characterise the delay arcs and input capacitances of the cells at one corner (plan gives the
+    grids of committed_dir and new_arcs)."""
     corner = kit.corner(corner_name)
     header_path = kit.shipped_liberty(corner)
     header = headers.read(header_path)
@@ -220,7 +245,7 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, refine=True, committed_
             committed = committed_dir / corner.name / f"{cell}.lib"
             if not committed.is_file():
                 raise CharacteriseError(f"{committed}: no committed Liberty to take the grid from")
-        entry, found, items = plan(cell, corner, header, refine=refine, committed=committed)
+        entry, found, items = plan(cell, corner, header, refine=refine, committed=committed, new_arcs=new_arcs)
         cell_jobs[cell] = (found, items)
         entries[cell] = entry
     rounds = run_tables(cell_jobs, corner, header, jobs, build)

@@ -101,10 +101,13 @@ A clock gate is written as a latch group, not as the statetable of the kit's Lib
 | --- | --- | --- |
 | clock to each output | rising_edge or falling_edge, by the confirmed active edge | non_unate |
 | clear or preset pin to each output | clear where the run forces the output to 0, preset where it forces 1 | by the asserting edge and the output's move |
+| clear or preset pin released, to each output that the release moves | clear where the output falls, preset where it rises, with a `when` that holds in exactly the levels at which it moves | by the releasing edge and the output's move |
 | latch data to output while open | combinational | by the data_in function |
 | latch enable to output | rising_edge or falling_edge, the opening edge | non_unate |
 | clock to GCLK | combinational | positive_unate |
 | data, scan data, scan select, latch data and clock-gate enables | setup_ and hold_ of the capturing edge (rising for a flip-flop and a clock gate, the closing edge for a latch) | none |
+
+The release of a clear or preset pin moves an output where the state that it forced does not hold once it lets go. Every level of the clock, the data pins and the other asynchronous pins is tried at switch level with the pin asserted and then released. sg13g2_dlhrq_1 gets `Q/RESET_B preset when GATE&D`, the clear released while the latch is open and D is high, and sg13g2_sdfbbp_1 gets `Q/SET_B clear when !RESET_B` and `Q_N/SET_B preset when !RESET_B`, the preset released while the clear stays asserted. The kit's Liberty holds neither, so both stand on signoff/pending as differences, with their ngspice figures. They are written as clear and preset arcs with a `when` and an `sdf_cond`, which OpenSTA times beside the asserting arcs once `sta_preset_clear_arcs_enabled` is set and which Yosys reads with the rest of the file.
 
 Each arc lists the side states (levels of the other inputs) in which it exists, and the delay and constraint stages measure every one. A constrained pin's side states are those in which it decides the stored value (the Boolean difference of the function), and where that is not every state, the arc carries it as `when`: D of sg13g2_sdfbbp_1 is constrained `when : "!SCE"`. Recovery, removal, minimum pulse width and the non-sequential arcs are not built yet and stand on signoff/pending under their step-5 rows.
 
@@ -163,7 +166,7 @@ An event is covered by an arc whose pin is the output, whose related pin is the 
 | preset | as the sense allows | rise |
 | setup, hold, recovery, removal, skew, non_seq, nochange, pulse width and period | never | never |
 
-A clear or preset arc therefore covers only the asserting edge of its pin. The release of an active-low clear moves the output up, which no clear arc allows. Constraint arcs time one input against another and give no output delay, so they cover no event. An event that no arc covers fails the run unless signoff/pending holds `unbuilt:3:arc:CELL/PIN-OUTPUT-MOVE` (such as `unbuilt:3:arc:sg13g2_dlhrq_1/RESET_B-Q-rise`) or `miss:discovery:CELL` whose reason names `PIN-OUTPUT-MOVE` as a whole.
+A clear or preset arc therefore covers the edge of its pin that its sense allows: the asserting arcs cover the asserting edge, and the release arcs of discovery cover the releasing edge in the levels of their `when`. Constraint arcs time one input against another and give no output delay, so they cover no event. An event that no arc covers fails the run unless signoff/pending holds `unbuilt:3:arc:CELL/PIN-OUTPUT-MOVE` (such as `unbuilt:3:arc:sg13g2_dlhrq_1/RESET_B-Q-rise`) or `miss:discovery:CELL` whose reason names `PIN-OUTPUT-MOVE` as a whole.
 
 For each cell the command prints the states and edges tried, the counts of events at switch level and in ngspice, and one line for each pin edge, output and move. The column switch counts the states in which the switch level shows the move, and ngspice those in which ngspice shows it. The figure is the delay from the 50% point of the input edge to the 50% crossing of the output, or for a glitch and a move that ngspice does not confirm, the largest swing of the output from where it started. A line under an uncovered event gives its side states and where ngspice first showed it. build/arcs/CELL.sweep.json holds the states, every edge tried with its ngspice figures, and every event with its verdict and cover. The run ends on `sweep: PASS` or `sweep: FAIL` and exits 1 on FAIL. A netlist that cannot be read, a missing cell or discovery record and a failed ngspice run end the run on one line that begins `sweep: FAIL:`.
 
