@@ -170,7 +170,7 @@ A clear or preset arc therefore covers the edge of its pin that its sense allows
 
 For each cell the command prints the states and edges tried, the counts of events at switch level and in ngspice, and one line for each pin edge, output and move. The column switch counts the states in which the switch level shows the move, and ngspice those in which ngspice shows it. The figure is the delay from the 50% point of the input edge to the 50% crossing of the output, or for a glitch and a move that ngspice does not confirm, the largest swing of the output from where it started. A line under an uncovered event gives its side states and where ngspice first showed it. build/arcs/CELL.sweep.json holds the states, every edge tried with its ngspice figures, and every event with its verdict and cover. The run ends on `sweep: PASS` or `sweep: FAIL` and exits 1 on FAIL. A netlist that cannot be read, a missing cell or discovery record and a failed ngspice run end the run on one line that begins `sweep: FAIL:`.
 
-This is the table of sg13g2_dlhrq_1 from `IFSENSE_CACHE=build/cache ifsense discover --sweep --jobs 3`, run in this checkout on commit fb5e468 on 2026-12-21.
+This is the table of sg13g2_dlhrq_1 from `IFSENSE_CACHE=build/cache ifsense discover --sweep --jobs 2`, run in this checkout on commit 9cc683b on 2026-12-21, after discovery began to emit the release arcs.
 
 ```
 sg13g2_dlhrq_1: 10 states, 30 edges tried, 43 steps in 1 ngspice deck at tt
@@ -180,12 +180,11 @@ sg13g2_dlhrq_1: 10 states, 30 edges tried, 43 steps in 1 ngspice deck at tt
   D        fall  Q       fall         1       1  179 ps           Q/D combinational
   GATE     rise  Q       rise         1       1  185 ps           Q/GATE rising_edge
   GATE     rise  Q       fall         1       1  184 ps           Q/GATE rising_edge
-  RESET_B  rise  Q       rise         1       1  100 ps           NO ARC in 1 of 1 states, listed as unbuilt:3:arc:sg13g2_dlhrq_1/RESET_B-Q-rise
-    no arc at D=1 GATE=1: Q from 0.000 V to 1.200 V, 100 ps (first at sg13g2_dlhrq_1/0 step 25)
+  RESET_B  rise  Q       rise         1       1  100 ps           Q/RESET_B preset when GATE&D
   RESET_B  fall  Q       fall         3       3  83 ps            Q/RESET_B clear
 ```
 
-The five cells take 9 decks of 797 steps. Their first run, on the same deck texts earlier that day, took 53 CPU seconds of ngspice, 42 of them for the 80 states and 480 edges of sg13g2_sdfbbp_1, and the named run recalled the decks from the deck cache. The glitches that the switch level shows at the falling clock of the three flip-flops and the clock gate swing the output by 5 mV at most in ngspice, so none is confirmed. On sg13g2_sdfbbp_1 two confirmed events stand on no arc. With RESET_B low, the release of SET_B moves Q from 1 to 0 (169 ps to 171 ps) and Q_N from 0 to 1 (133 ps to 135 ps) at every level of CLK, D, SCD and SCE, because the clear takes over once the preset lets go.
+The five cells take 9 decks of 797 steps. Their first run, on the same deck texts earlier that day (commit fb5e468), took 53 CPU seconds of ngspice, 42 of them for the 80 states and 480 edges of sg13g2_sdfbbp_1, and the named run recalled the decks from the deck cache. The glitches that the switch level shows at the falling clock of the three flip-flops and the clock gate swing the output by 5 mV at most in ngspice, so none is confirmed. The first run, before the release arcs, found three confirmed events that no arc covered: the clear of sg13g2_dlhrq_1 released while the latch is open and D is high, and, on sg13g2_sdfbbp_1 with RESET_B low, the release of SET_B, which moves Q from 1 to 0 (169 ps to 171 ps) and Q_N from 0 to 1 (133 ps to 135 ps) at every level of CLK, D, SCD and SCE, because the clear takes over once the preset lets go. The release arcs of discovery cover all three in the named run, which ends `sweep: PASS`.
 
 ### Comparison with the shipped arc list
 
