@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from ifsense import cli
-from ifsense.arcs import compare, confirm, discover
+from ifsense.arcs import compare, confirm, discover, forms
+from ifsense.liberty import cell as cell_writer
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "dff_reset_in_data"
@@ -181,18 +182,29 @@ def gate(data_in):
     return discovered, shipped
 
 
-def test_latch_storing_alike_names_every_assignment():
+def test_latch_storing_alike_is_a_difference_of_form():
     print("comparing a latch (enable !CLK, data_in GATE | SCE) with the statetable")
     found = differences(*gate("GATE | SCE"))
     assert list(found) == ["group kind"]
-    assert "next state agrees on all 16 assignments" in found["group kind"]
+    kind, text, shown = found["group kind"]
+    assert (kind, shown) == ("form", None)
+    assert "next state agrees on all 16 assignments" in text
 
 
-def test_latch_storing_otherwise_says_the_next_state_differs():
+def test_latch_storing_otherwise_needs_a_row():
     print("comparing a latch (enable !CLK, data_in GATE) with the statetable")
+    rows = compare.compare(*gate("GATE"))
     found = differences(*gate("GATE"))
     assert list(found) == ["group kind"]
-    assert "next state differs" in found["group kind"]
+    assert "next state differs at assignment" in found["group kind"]
+
+    # count it without the row and not with it
+    lines, unlisted = compare.report("gate", "shipped", rows, [])
+    print("\n".join(lines))
+    assert unlisted == 1 and "differs, NOT LISTED" in "\n".join(lines)
+    lines, unlisted = compare.report("gate", "shipped", rows, [("miss:discovery:gate", "the group kind stores otherwise")])
+    print("\n".join(lines))
+    assert unlisted == 0
 
 
 def test_output_function_matches_the_state_function():
@@ -200,6 +212,73 @@ def test_output_function_matches_the_state_function():
     rows = compare.compare(*gate("GATE | SCE"))
     assert [row for row in rows if row[0] == "GCLK function"] == [
         ("GCLK function", "CLK&IQ", "CLK * int_GATE", None)]
+
+
+# Yosys on both forms of the clock gate
+
+IDENTITIES = CASES / "identities.lib"
+SHIPPED_GATE = "ident_lgcp"
+
+
+def latch_form(tmp_path):
+    """The latch form of the clock gate in a Liberty file of its own."""
+    discovered, _ = gate("GATE | SCE")
+    path = tmp_path / f"{SHIPPED_GATE}.lib"
+    text = cell_writer.cell_text({**discovered, "cell": SHIPPED_GATE})
+    path.write_text(cell_writer.library_text("ifsense_forms", [text], cell_writer.minimal_header(1.2, 25)))
+    return path
+
+
+def test_form_shown_by_yosys_needs_no_row(tmp_path):
+    ours = latch_form(tmp_path)
+    print(f"running Yosys on {ours.name} and on {SHIPPED_GATE} of {IDENTITIES.name}")
+    rows = compare.show_forms(compare.compare(*gate("GATE | SCE")),
+                              lambda: forms.shown(SHIPPED_GATE, ours, IDENTITIES))
+    lines, unlisted = compare.report("gate", "shipped", rows, [])
+    print("\n".join(lines))
+    assert unlisted == 0
+    line = lines[-1]
+    assert line.startswith("form: gate: the state group is latch (IQ, IQN) here and statetable")
+    assert "agrees on all 16 assignments" in line
+    assert ("Yosys read_liberty reads this form and stops on the shipped one "
+            f"(ERROR: Missing function on output int_GATE of cell {SHIPPED_GATE})") in line
+    assert "read_liberty -lib reads both" in line
+
+
+def test_form_not_shown_by_yosys_counts():
+    rows = compare.compare(*gate("GATE | SCE"))
+    lines, unlisted = compare.report("gate", "shipped", rows, [])
+    print("\n".join(lines))
+    assert unlisted == 1
+    assert "Yosys has not read both forms" in lines[-1]
+
+
+def test_unread_form_of_ours_fails(tmp_path):
+    ours = tmp_path / f"{SHIPPED_GATE}.lib"
+    ours.write_text(forms.cell_library(IDENTITIES, SHIPPED_GATE))
+    print(f"showing the form with the statetable as the discovered form in {ours.name}")
+    with pytest.raises(forms.FormError, match="stops on the discovered form") as error:
+        forms.shown(SHIPPED_GATE, ours, IDENTITIES)
+    print(error.value)
+
+
+@pytest.mark.parametrize("yosys", [True, False], ids=["yosys", "no-yosys"])
+def test_comparison_of_forms_needs_yosys(tmp_path, monkeypatch, capsys, yosys):
+    latch_form(tmp_path)
+    discovered, shipped = gate("GATE | SCE")
+    if not yosys:
+        monkeypatch.setattr(forms.shutil, "which", lambda name: None)
+    print(f"comparing the clock gate forms {'with' if yosys else 'without'} yosys on PATH")
+    arguments = ({SHIPPED_GATE: discovered}, (IDENTITIES, "shipped", {SHIPPED_GATE: shipped}), pending(tmp_path), tmp_path)
+    if yosys:
+        discover._compare(*arguments)
+        out = capsys.readouterr().out
+        print(out)
+        assert f"form: {SHIPPED_GATE}: the state group is latch" in out and "one of form" in out
+    else:
+        with pytest.raises(discover.DiscoveryError, match="yosys is not on PATH") as error:
+            discover._compare(*arguments)
+        print(error.value)
 
 
 # step-5 arc types

@@ -138,10 +138,14 @@ def compare(mine, theirs):
                 f"{second or 'absent'} in the shipped library")
     else:
         same, count = _group_behaviour(group, other) if group and other else (None, 0)
-        behaviour = (f"; the next state agrees on all {count} assignments of inputs and state" if same
-                     else f"; the next state differs at assignment {count}" if same is False else "")
-        row("group kind", _group_text(group), _group_text(other),
-            f"the state group is {_group_text(group)} here and {_group_text(other)} in the shipped library{behaviour}")
+        kinds = f"the state group is {_group_text(group)} here and {_group_text(other)} in the shipped library"
+
+        # a group that stores alike differs in form only, once Yosys has read both forms
+        if same:
+            difference = ("form", f"{kinds}; the next state agrees on all {count} assignments of inputs and state", None)
+        else:
+            difference = kinds + (f"; the next state differs at assignment {count}" if same is False else "")
+        row("group kind", _group_text(group), _group_text(other), difference)
         for name, text in ((group or {}).get("functions") or {}).items():
             row(f"group {name}", text, "-", None)
     first, second = mine["clock_gating_integrated_cell"], theirs["clock_gating_integrated_cell"]
@@ -208,6 +212,13 @@ def listed(cell, label, rows):
     return reason is not None and re.search(rf"(?<![\w/]){re.escape(label)}(?!\w| when)", reason) is not None
 
 
+def show_forms(rows, show):
+    """The rows with each difference of form given what show() says Yosys did with both forms."""
+    return [(label, discovered, shipped,
+             ("form", difference[1], show()) if isinstance(difference, tuple) and difference[0] == "form" else difference)
+            for label, discovered, shipped, difference in rows]
+
+
 def report(cell, library, rows, pending_rows):
     """Lines to print and the count of differences that signoff/pending does not hold."""
     keys = dict(pending_rows)
@@ -218,16 +229,23 @@ def report(cell, library, rows, pending_rows):
     for label, discovered, shipped, difference in rows:
         if difference is None:
             result = "same"
-        elif isinstance(difference, tuple):
-            result = f"later: {difference[1]}" if difference[1] in keys else f"later, NOT LISTED: {difference[1]}"
-            if difference[1] not in keys:
-                unlisted += 1
-                differences.append(f"difference: {cell}: {label} stands under no row {difference[1]}")
-        else:
+        elif isinstance(difference, str):
             covered = listed(cell, label, pending_rows)
             result = "differs, listed" if covered else "differs, NOT LISTED"
             unlisted += not covered
             differences.append(f"difference: {cell}: {difference} "
                                f"({'listed' if covered else 'not listed'} as miss:discovery:{cell})")
+        elif difference[0] == "later":
+            result = f"later: {difference[1]}" if difference[1] in keys else f"later, NOT LISTED: {difference[1]}"
+            if difference[1] not in keys:
+                unlisted += 1
+                differences.append(f"difference: {cell}: {label} stands under no row {difference[1]}")
+        elif difference[2] is None:
+            result = "form, NOT SHOWN"
+            unlisted += 1
+            differences.append(f"difference: {cell}: {difference[1]}, but Yosys has not read both forms")
+        else:
+            result = "form"
+            differences.append(f"form: {cell}: {difference[1]}; {difference[2]}")
         lines.append(f"  {label:<{width}}  {discovered:<28}  {shipped:<28}  {result}")
     return lines + differences, unlisted

@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from ifsense import kit, pending
-from ifsense.arcs import behaviour, compare, confirm, emit, functions, logic, roles
+from ifsense.arcs import behaviour, compare, confirm, emit, forms, functions, logic, roles
 from ifsense.liberty import cell as cell_writer
 from ifsense.liberty import reader
 from ifsense.netlist import circuit as circuits
@@ -188,7 +188,7 @@ def run(cells, jobs, netlist=None, corner_name="tt", build=pool.BUILD, compare_c
         entries[cell] = entry
     _check_confirmed(entries, pending_path)
     if shipped:
-        _compare(entries, shipped, pending_path)
+        _compare(entries, shipped, pending_path, out)
     return entries
 
 
@@ -216,14 +216,19 @@ def _check_confirmed(entries, pending_path):
         raise DiscoveryError(f"confirmations failed and are not on signoff/pending: {', '.join(unlisted)}")
 
 
-def _compare(entries, shipped, pending_path):
+def _compare(entries, shipped, pending_path, out):
     path, library, identities = shipped
     rows = pending.read_rows(pending_path)
     total = 0
     for cell, entry in entries.items():
-        lines, unlisted = compare.report(cell, library, compare.compare(compare.identity(entry), identities[cell]), rows)
+        found = compare.compare(compare.identity(entry), identities[cell])
+        try:
+            found = compare.show_forms(found, lambda: forms.shown(cell, out / f"{cell}.lib", path))
+        except forms.FormError as error:
+            raise DiscoveryError(str(error)) from None
+        lines, unlisted = compare.report(cell, library, found, rows)
         print("\n".join(lines))
         total += unlisted
     if total:
         raise DiscoveryError(f"{total} differences from the arcs of {path.name} stand on no row of signoff/pending")
-    print(f"every difference from the arcs of {path.name} stands on signoff/pending")
+    print(f"every difference from the arcs of {path.name} stands on signoff/pending or is one of form")
