@@ -188,9 +188,15 @@ The five cells take 9 decks of 797 steps. Their first run, on the same deck text
 
 ### Comparison with the shipped arc list
 
-`ifsense discover --compare` reads the kit's Liberty of the corner (`--corner`, default tt) with liberty-parser and prints, cell by cell, the discovered group, functions, pin functions, clock-gate attributes and arcs beside the shipped ones. It reads no table value. Functions and `when` conditions are compared by truth table, so `(SCE*SCD)+(!SCE*D)` equals `SCE&SCD | !SCE&D`, and a statetable is compared with a latch group by the next state over every assignment of its inputs and state. Every difference is printed as one line. The command fails unless signoff/pending holds `miss:discovery:CELL` whose reason names the difference by its label (such as `D/CLK setup_rising` or `group kind`), or the step-5 row of a shipped arc that is not built yet (recovery, removal, pulse width, non-sequential). No difference is treated as one of form only, so every difference stands on signoff/pending.
+`ifsense discover --compare` reads the kit's Liberty of the corner (`--corner`, default tt) with liberty-parser and prints, cell by cell, the discovered group, functions, pin functions, clock-gate attributes and arcs beside the shipped ones. It reads no table value. Functions and `when` conditions are compared by truth table, so `(SCE*SCD)+(!SCE*D)` equals `SCE&SCD | !SCE&D`, and a statetable is compared with a latch group by the next state over every assignment of its inputs and state. Every difference is printed as one line. The command fails unless signoff/pending holds `miss:discovery:CELL` whose reason names the difference by its label (such as `D/CLK setup_rising` or `group kind`), or the step-5 row of a shipped arc that is not built yet (recovery, removal, pulse width, non-sequential). A state group of another form is the one exception. Where its next state agrees on every assignment, the command runs Yosys `read_liberty` and `read_liberty -lib` on build/arcs/CELL.lib and on the shipped cell, copied with the library header into a file of its own, and prints the difference as one of form with what Yosys did. A difference of form needs no row. The command fails if Yosys is not on PATH or does not read the discovered form without a warning, and a state group that differs at any assignment stands on signoff/pending like every other difference.
 
-The comparison at tt shows the discovered arcs of sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 equal to the shipped ones apart from the step-5 arcs. sg13g2_sdfbbp_1 and sg13g2_slgcp_1 differ in the `when` of their constrained pins, which the shipped library leaves out, in the statetable of the clock gate, and in the shipped `when : "SCE"` clock arcs of the scan flip-flop, which the delay stage adds only where side states change a delay by more than the arc bound. signoff/pending gives each difference with its reason.
+The run of `.venv/bin/ifsense discover --compare sg13g2_slgcp_1` at commit e68e5f3 prints this line for the clock gate:
+
+```
+form: sg13g2_slgcp_1: the state group is latch (IQ, IQN) here and statetable (CLK GATE SCE : int_GATE) in the shipped library; the next state agrees on all 16 assignments of inputs and state; Yosys read_liberty reads this form and stops on the shipped one (ERROR: Missing function on output int_GATE of cell sg13g2_slgcp_1), and read_liberty -lib reads both
+```
+
+The comparison at tt shows the discovered arcs of sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 equal to the shipped ones apart from the step-5 arcs. sg13g2_sdfbbp_1 and sg13g2_slgcp_1 differ in the `when` of their constrained pins, which the shipped library leaves out, and in the shipped `when : "SCE"` clock arcs of the scan flip-flop, which the delay stage adds only where side states change a delay by more than the arc bound. The statetable of the clock gate differs in form only, as shown above. signoff/pending gives each other difference with its reason.
 
 ## Delay tables and Liberty
 
