@@ -414,9 +414,15 @@ tables. The first row is the change that review asked for in the search itself.
      - Holds in part. The edge sweep now shows the arcs that the
        transistors have and the kit lacks (row sweep below), so the
        miss:discovery rows of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 name the
-       release arcs with their ngspice figures. Differences of form (the latch
-       group of sg13g2_slgcp_1 against the kit's statetable, a when on a
-       constraint arc) are still listed as disagreements, as
+       release arcs with their ngspice figures. A state group whose next
+       state agrees on every assignment is printed as a difference of form
+       with what Yosys read_liberty does on both forms, and needs no row
+       (tests/test_compare.py, with a pair that disagrees on one assignment
+       still needing one); in the comparison run of commit e68e5f3 the latch
+       group of sg13g2_slgcp_1 is one, since Yosys reads it and stops on the
+       kit's statetable. A when on a constraint arc where the kit writes none
+       is still listed as a disagreement, and the kit's conditional CLK-to-Q
+       arcs of sg13g2_sdfbbp_1 are not written, as
        unbuilt:2:differences-of-form.
    * - sweep
      - Discovery emitted arcs by role rules and confirmed each, but nothing
