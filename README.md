@@ -13,7 +13,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
 | `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison and edge sweep, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping, the corners check and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
-`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run that made the committed files (reports/liberty.md names it). You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
+`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The refined characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run of 2026-12-20 whose grids the committed files keep. The committed files were last written from delay tables measured again on those grids at every corner, with the when splits decided over the three corners, in the run that reports/liberty.md names. You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
 ## The command
 
