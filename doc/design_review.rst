@@ -379,10 +379,12 @@ tables. The first row is the change that review asked for in the search itself.
        1111, and a missing or garbled file fails). The committed files were
        written again from delay tables measured at every corner on their
        committed grids on 2026-12-21 (the run that reports/liberty.md names):
-       each cell now holds the
-       same timing groups at tt, ss and ff (sg13g2_sdfbbp_1 13, of which 7 with
-       when, where it held 12, 13 and 10), and `ifsense check corners` passed
-       under both criteria on them. sg13g2_dfrbp_2, whose setup and hold
+       each cell now holds the same timing groups at tt, ss and ff.
+       sg13g2_sdfbbp_1 held 12, 13 and 10; it held 13 at every corner in the
+       files of commit c86fb3e and holds 19, 13 of them with a when, since
+       the release arcs of commit 9cc683b. `ifsense check corners` passed
+       under both criteria on the files of both commits, in this checkout and
+       in the CI run of commit c86fb3e. sg13g2_dfrbp_2, whose setup and hold
        existed at tt only, gained its ss and ff tables in the same session
        (reports/constraints_dfrbp_2.md).
    * - W3

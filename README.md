@@ -107,7 +107,7 @@ A clock gate is written as a latch group, not as the statetable of the kit's Lib
 | clock to GCLK | combinational | positive_unate |
 | data, scan data, scan select, latch data and clock-gate enables | setup_ and hold_ of the capturing edge (rising for a flip-flop and a clock gate, the closing edge for a latch) | none |
 
-The release of a clear or preset pin moves an output where the state that it forced does not hold once it lets go. Every level of the clock, the data pins and the other asynchronous pins is tried at switch level with the pin asserted and then released. sg13g2_dlhrq_1 gets `Q/RESET_B preset when GATE&D`, the clear released while the latch is open and D is high, and sg13g2_sdfbbp_1 gets `Q/SET_B clear when !RESET_B` and `Q_N/SET_B preset when !RESET_B`, the preset released while the clear stays asserted. The kit's Liberty holds neither, so both stand on signoff/pending as differences, with their ngspice figures. They are written as clear and preset arcs with a `when` and an `sdf_cond`, which OpenSTA times beside the asserting arcs once `sta_preset_clear_arcs_enabled` is set and which Yosys reads with the rest of the file.
+The release of a clear or preset pin moves an output where the state that it forced does not hold once it lets go. Every level of the clock, the data pins and the other asynchronous pins is tried at switch level with the pin asserted and then released. sg13g2_dlhrq_1 gets `Q/RESET_B preset when GATE&D`, the clear released while the latch is open and D is high, and sg13g2_sdfbbp_1 gets `Q/SET_B clear when !RESET_B` and `Q_N/SET_B preset when !RESET_B`, the preset released while the clear stays asserted. The kit's Liberty holds neither, so both stand on signoff/pending as differences, with their ngspice figures. They are written as clear and preset arcs with a `when` and an `sdf_cond`. On the files of commit 9cc683b, run in this checkout, OpenSTA read the three corners together with no warning (`ifsense check corners`), wrote their COND into SDF and read it back with every arc annotated (`ifsense check paths`, 22 COND entries against 22 conditional groups), and Yosys mapped with them (`ifsense check mapping`). signoff arcs does not simulate the release of SET_B under an asserted RESET_B, so tests/test_release_arcs.py times those two moves in a deck of its own against the tt tables (miss:arcs-not-simulated on signoff/pending).
 
 Each arc lists the side states (levels of the other inputs) in which it exists, and the delay and constraint stages measure every one. A constrained pin's side states are those in which it decides the stored value (the Boolean difference of the function), and where that is not every state, the arc carries it as `when`: D of sg13g2_sdfbbp_1 is constrained `when : "!SCE"`. Recovery, removal, minimum pulse width and the non-sequential arcs are not built yet and stand on signoff/pending under their step-5 rows.
 
