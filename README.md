@@ -32,7 +32,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release too |
-| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmarks and the CI cost file, with the figures of an earlier report and the grid points that moved from earlier committed tables |
+| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--out FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmarks and the CI cost file, with the figures of an earlier report and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -233,7 +233,7 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A flip-flop that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other flip-flop without its record fails. The latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them.
+The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A flip-flop that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other flip-flop without its record fails. The latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them. The setup and hold of sg13g2_dfrbp_2 at ss and ff come from a later run of their own, which reports/constraints_dfrbp_2.md gives (written with `ifsense report --constraints --out reports/constraints_dfrbp_2.md` while the other tables were carried from the committed files).
 
 ## Setup and hold search
 
