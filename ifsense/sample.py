@@ -152,6 +152,7 @@ def carried_tables(arcs_entry, files, scale):
     """
     cell = arcs_entry["cell"]
     seconds = {figure: _time_scale(path) for figure, path in files.items()}
+    searches = {figure: searched_by(path) for figure, path in files.items()}
     found = []
     for arc in arcs_entry["arcs"]:
         if arc["timing_type"] not in writer.CONSTRAINT_TYPES:
@@ -182,7 +183,7 @@ def carried_tables(arcs_entry, files, scale):
                           "timing_type": arc["timing_type"], "when": arc.get("when"), "edge": edge, "table": name,
                           "index_1": grids["pushout"][0], "index_2": grids["pushout"][1], **values,
                           "carried": {figure: _shown(path) for figure, path in files.items()},
-                          "searched": {figure: searched_by(path) for figure, path in files.items()},
+                          "searched": dict(searches),
                           "cost": dict(NO_COST)})
     return found
 

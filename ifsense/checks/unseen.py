@@ -354,16 +354,17 @@ def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
     measured = []
     for cell in cells:
         holding = [bool(written_classes(liberty_path(lib_dir, criterion, corner, cell))) for criterion in criteria]
-        if all(holding) and unbuilt_rows(cell, corner, pending):
+        rows = unbuilt_rows(cell, corner, pending)
+        if all(holding) and rows:
             raise CheckError(f"{cell} at {corner}: setup and hold are written, while {pending} lists them as not built "
-                             f"({' and '.join(unbuilt_rows(cell, corner, pending))})")
+                             f"({' and '.join(rows)})")
         if all(holding):
             measured.append(cell)
             continue
         if any(holding):
             raise CheckError(f"{cell} at {corner}: setup and hold are written under "
                              f"{', '.join(c for c, held in zip(criteria, holding) if held)} only")
-        if not unbuilt_rows(cell, corner, pending):
+        if not rows:
             raise CheckError(f"{cell} at {corner}: no setup or hold table is written, and {pending} holds no row "
                              f"unbuilt:3:constraints:{cell} or unbuilt:3:constraints:{cell}/{corner}")
     return measured

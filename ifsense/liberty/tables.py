@@ -11,22 +11,34 @@ CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_fallin
                     "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
 
 
-def _timings(path, pin):
-    """The library and every timing group of a pin of the file's one cell, each with its
-    related_pin, timing_type and when."""
+def _cell(path):
+    """The library and the one cell group of a file."""
     library = reader.read(path)
     cells = library.get_groups("cell")
     if len(cells) != 1:
         raise reader.LibertyError(f"{path}: holds {len(cells)} cells, not one")
-    found = []
-    for group in cells[0].get_groups("pin"):
-        if reader.text(group.args[0]) != pin:
-            continue
-        for timing in group.get_groups("timing"):
-            fields = {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
-                      for name in ("related_pin", "timing_type", "when")}
-            found.append((timing, fields))
+    return library, cells[0]
+
+
+def _fields(timing):
+    """The related_pin, timing_type and when of a timing group, None where one is not given."""
+    return {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
+            for name in ("related_pin", "timing_type", "when")}
+
+
+def _timings(path, pin):
+    """The library and every timing group of a pin of the file's one cell, each with its
+    related_pin, timing_type and when."""
+    library, cell = _cell(path)
+    found = [(timing, _fields(timing)) for group in cell.get_groups("pin") if reader.text(group.args[0]) == pin
+             for timing in group.get_groups("timing")]
     return library, found
+
+
+def _delay_groups(timings, arc):
+    """The delay groups among a pin's timing groups from the arc's related pin with the arc's own when."""
+    return [timing for timing, fields in timings if fields["related_pin"] == arc["related_pin"] and
+            bare(fields["when"]) == bare(arc.get("when")) and fields["timing_type"] not in CONSTRAINT_TYPES]
 
 
 def _timing(path, arc):
@@ -37,8 +49,7 @@ def _timing(path, arc):
     the committed file was written. A delay arc has one such group for each pair of pins and when.
     """
     library, timings = _timings(path, arc["pin"])
-    found = [timing for timing, fields in timings if fields["related_pin"] == arc["related_pin"] and
-             bare(fields["when"]) == bare(arc.get("when")) and fields["timing_type"] not in CONSTRAINT_TYPES]
+    found = _delay_groups(timings, arc)
     if len(found) != 1:
         condition = f"delay groups when {arc['when']}" if arc.get("when") else "unconditional delay groups"
         raise reader.LibertyError(f"{path}: {len(found)} {condition} of {arc['pin']} from {arc['related_pin']}, not one")
@@ -91,9 +102,7 @@ def absent(path, arc, direction):
     """True where a file holds no delay group of the arc's pins and when with a table of the direction,
     so that the arc is new to it."""
     _, timings = _timings(path, arc["pin"])
-    return not any(fields["related_pin"] == arc["related_pin"] and bare(fields["when"]) == bare(arc.get("when"))
-                   and fields["timing_type"] not in CONSTRAINT_TYPES and timing.get_groups(DELAY_TABLES[direction])
-                   for timing, fields in timings)
+    return not any(timing.get_groups(DELAY_TABLES[direction]) for timing in _delay_groups(timings, arc))
 
 
 def grid(path, arc, direction):
@@ -109,15 +118,11 @@ def bare(when):
 def conditional_directions(path):
     """The output directions whose delay tables each conditional delay group of a file's one cell
     holds, keyed by (pin, related_pin, timing_type, when without spaces)."""
-    library = reader.read(path)
-    cells = library.get_groups("cell")
-    if len(cells) != 1:
-        raise reader.LibertyError(f"{path}: holds {len(cells)} cells, not one")
+    _, cell = _cell(path)
     found = {}
-    for group in cells[0].get_groups("pin"):
+    for group in cell.get_groups("pin"):
         for timing in group.get_groups("timing"):
-            fields = {name: (reader.text(timing.get_attributes(name)[0]) if timing.get_attributes(name) else None)
-                      for name in ("related_pin", "timing_type", "when")}
+            fields = _fields(timing)
             if fields["when"] is None or fields["timing_type"] in CONSTRAINT_TYPES:
                 continue
             directions = {direction for direction, kind in DELAY_TABLES.items() if timing.get_groups(kind)}
