@@ -84,10 +84,10 @@ def test_symmetric_clock_gate():
     assert description["pins"]["GCLK"]["function"] == "CLK&IQ"
     assert arc_list(arcs) == [
         ("GCLK", "CLK", "combinational", "positive_unate", None, 3),
-        ("EN_A", "CLK", "setup_rising", None, "!EN_B", 1),
-        ("EN_A", "CLK", "hold_rising", None, "!EN_B", 1),
-        ("EN_B", "CLK", "setup_rising", None, "!EN_A", 1),
-        ("EN_B", "CLK", "hold_rising", None, "!EN_A", 1),
+        ("EN_A", "CLK", "setup_rising", None, None, 1),
+        ("EN_A", "CLK", "hold_rising", None, None, 1),
+        ("EN_B", "CLK", "setup_rising", None, None, 1),
+        ("EN_B", "CLK", "hold_rising", None, None, 1),
     ]
 
 
@@ -139,18 +139,20 @@ def test_kit_scan_flip_flop(kit_cells):
     assert arc_list(arcs) == [
         ("Q", "CLK", "rising_edge", "non_unate", None, 8),
         ("Q_N", "CLK", "rising_edge", "non_unate", None, 8),
+        ("Q", "CLK", "rising_edge", "non_unate", "SCE", 4),
+        ("Q_N", "CLK", "rising_edge", "non_unate", "SCE", 4),
         ("Q", "SET_B", "preset", "negative_unate", None, 16),
         ("Q_N", "SET_B", "clear", "positive_unate", None, 16),
         ("Q", "RESET_B", "clear", "positive_unate", None, 16),
         ("Q_N", "RESET_B", "preset", "negative_unate", None, 16),
         ("Q", "SET_B", "clear", "negative_unate", "!RESET_B", 16),
         ("Q_N", "SET_B", "preset", "positive_unate", "!RESET_B", 16),
-        ("SCE", "CLK", "setup_rising", None, "SCD&!D | !SCD&D", 2),
-        ("SCE", "CLK", "hold_rising", None, "SCD&!D | !SCD&D", 2),
-        ("SCD", "CLK", "setup_rising", None, "SCE", 2),
-        ("SCD", "CLK", "hold_rising", None, "SCE", 2),
-        ("D", "CLK", "setup_rising", None, "!SCE", 2),
-        ("D", "CLK", "hold_rising", None, "!SCE", 2),
+        ("SCE", "CLK", "setup_rising", None, None, 2),
+        ("SCE", "CLK", "hold_rising", None, None, 2),
+        ("SCD", "CLK", "setup_rising", None, None, 2),
+        ("SCD", "CLK", "hold_rising", None, None, 2),
+        ("D", "CLK", "setup_rising", None, None, 2),
+        ("D", "CLK", "hold_rising", None, None, 2),
     ]
 
     # the side states in which each constrained pin decides the stored value
@@ -160,6 +162,24 @@ def test_kit_scan_flip_flop(kit_cells):
     assert states["SCD"] == [{"SCE": 1, "D": 0, **quiet}, {"SCE": 1, "D": 1, **quiet}]
     assert states["SCE"] == [{"SCD": 0, "D": 1, **quiet}, {"SCD": 1, "D": 0, **quiet}]
 
+
+
+def test_the_scan_flip_flop_has_clock_arcs_of_its_own_when_the_scan_select_is_active(kit_cells):
+    _, arcs, sequences = emitted(kit_cells["sg13g2_sdfbbp_1"], FIXTURE)
+    scan = [arc for arc in arcs if arc["related_pin"] == "CLK" and arc["when"] == "SCE"]
+    assert [arc["pin"] for arc in scan] == ["Q", "Q_N"]
+    for arc in scan:
+        assert {state["levels"]["SCE"] for state in arc["side_states"]} == {1}
+    # the sequence stores 0, 1 and 0 through SCD, with D left at 0
+    run = next(item for item in sequences if item["name"] == scan[0]["sequences"][0])
+    assert [step.get("SCD") for step in run["vectors"]] == [0, None, 1, None, 0, None]
+    assert {step.get("D", 0) for step in run["vectors"]} == {0}
+    assert [step["Q"] for step in run["expect"][1:]] == ["0", "0", "1", "1", "0"]
+
+
+def test_a_flip_flop_without_a_scan_select_has_no_conditional_clock_arc(kit_cells):
+    _, arcs, _ = emitted(kit_cells["sg13g2_dfrbp_2"], FIXTURE)
+    assert [arc for arc in arcs if arc["related_pin"] == "CLK" and arc["when"]] == []
 
 # the release of a clear or preset pin (emit._release_arcs)
 
@@ -193,8 +213,8 @@ def test_kit_clock_gate(kit_cells):
     assert description["pins"]["GCLK"] == {"direction": "output", "function": "CLK&IQ", "clock": False, "clock_gate": "out"}
     assert [(arc["pin"], arc["timing_type"], arc["when"]) for arc in arcs] == [
         ("GCLK", "combinational", None),
-        ("GATE", "setup_rising", "!SCE"), ("GATE", "hold_rising", "!SCE"),
-        ("SCE", "setup_rising", "!GATE"), ("SCE", "hold_rising", "!GATE"),
+        ("GATE", "setup_rising", None), ("GATE", "hold_rising", None),
+        ("SCE", "setup_rising", None), ("SCE", "hold_rising", None),
     ]
 
 

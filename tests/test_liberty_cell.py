@@ -465,7 +465,10 @@ def test_tools_read_the_discovered_kit_cells(kit_library):
                       + "".join(f"report_lib_cell ifsense_kit_cells/{name}\n" for name in KIT_CELLS))
     code, output = run_tool("sta", ["-no_init", "-exit", script.name], kit_library.parent)
     assert code == 0 and complaints(output) == []
-    assert "CLK -> D setup when !SCE" in sta_arcs(output, "sg13g2_sdfbbp_1")
+    arcs = sta_arcs(output, "sg13g2_sdfbbp_1")
+    print(arcs)
+    assert "CLK -> D setup" in arcs and not [arc for arc in arcs if "setup when" in arc or "hold when" in arc]
+    assert [arc for arc in arcs if arc.startswith("CLK -> Q ") and "when SCE" in arc]
     for option in ("", "-lib "):
         code, output = run_tool("yosys", ["-p", f"read_liberty {option}{kit_library.name}"], kit_library.parent)
         assert code == 0 and complaints(output) == []

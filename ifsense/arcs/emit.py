@@ -234,15 +234,49 @@ def _transparent_arcs(cell, book):
     return arcs
 
 
+def _scan_edge_arcs(cell, book, edge_arcs):
+    """The clock-edge arcs again under the scan select at its active level, in the kit's form.
+
+    The kit's Liberty of a scan flip-flop writes each clock-to-output arc twice: unconditional, and
+    when the scan select is active, the shift path, with tables of its own. The conditional arc
+    holds the side states of the unconditional one in which the scan select is active, and a
+    sequence of its own stores 1 and 0 through the scan data pin.
+    """
+    found, clock = cell.found, cell.clock
+    opened, closed = cell.active, 1 - cell.active
+    edge = EDGE[cell.active]
+    arcs = []
+    for pin in found.pins("scan_select"):
+        level = found.roles[pin]["active"]
+        when = pin if level else f"!{pin}"
+        levels_of = {value: next(levels for levels in assignments(cell.names)
+                                 if levels[pin] == level and cell.stored(levels) == value) for value in (0, 1)}
+        vectors = [{**cell.base, clock: closed, **levels_of[0]}, {clock: opened}, {clock: closed, **levels_of[1]},
+                   {clock: opened}, {clock: closed, **levels_of[0]}, {clock: opened}]
+        stored = [None, 0, 0, 1, 1, 0]
+        checks = [(step, port, cell.shown(port, value)) for port in cell.ports for step, value in enumerate(stored)
+                  if value is not None]
+        name = book.add(f"{clock} {EDGE_WORD[edge]} edges store 1 and 0 when {when}", clock, vectors, checks)
+        for arc in edge_arcs:
+            side_states = [state for state in arc["side_states"] if state["levels"][pin] == level]
+            moves = [move for state in side_states for move in state["moves"]]
+            arcs.append({**arc, "timing_sense": sense(moves), "when": when, "side_states": side_states, "sequences": [name]})
+    return arcs
+
+
 def _constraint_arcs(cell, book):
-    """Setup and hold of every data pin against the capturing edge, in every deciding side state."""
+    """Setup and hold of every data pin against the capturing edge, in every deciding side state.
+
+    The arc has no when, as in the kit's Liberty: its side states are those in which the pin decides
+    the stored value, and the table written is the largest over them.
+    """
     found, clock = cell.found, cell.clock
     closing = {"flip-flop": cell.active, "latch": 1 - cell.active, "clock-gate": 1}[found.kind]
     suffix = "rising" if closing else "falling"
     port = next(port for port, positive in cell.ports.items() if positive)
     arcs = []
     for pin in cell.names:
-        states, when = cell.deciding(pin)
+        states, _ = cell.deciding(pin)
         side_states, names = [], []
         for levels in states:
             side = {**levels, **inactive(found)}
@@ -265,7 +299,7 @@ def _constraint_arcs(cell, book):
             side_states.append({"levels": side})
         for kind in ("setup", "hold"):
             arcs.append({"pin": pin, "related_pin": clock, "timing_type": f"{kind}_{suffix}", "timing_sense": None,
-                         "when": when, "side_states": side_states, "sequences": list(names)})
+                         "when": None, "side_states": side_states, "sequences": list(names)})
     return arcs
 
 
@@ -278,6 +312,8 @@ def emit(found, facts, description):
     arcs = []
     if found.kind in ("flip-flop", "latch"):
         arcs += _edge_arcs(cell, book)
+    if found.kind == "flip-flop":
+        arcs += _scan_edge_arcs(cell, book, list(arcs))
     if found.kind in ("latch", "clock-gate"):
         arcs += _transparent_arcs(cell, book)
     arcs += _async_arcs(cell, book)
