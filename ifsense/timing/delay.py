@@ -10,6 +10,13 @@ SET_RAMP = 20e-12
 SETTLE = 1e-9
 SETTLE_PER_FARAD = 20e-9 / 1e-12
 MAX_STEP = "50p"
+# The largest step of the transient of each load, finer where the output edge is fast: (largest load,
+# step) in order, and MAX_STEP above them. With the 50 ps step for every load, the 20-80% slew of
+# sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 42.25 ps against
+# 39.66 ps with a 2 ps step, 2.6 ps (6.5%) high; with 5 ps it is 39.79 ps, and at 23.4 fF the 10 ps step
+# gives 168.49 ps against 168.32 ps (probe runs of 2026-12-21 on commit affb425). The delays moved by
+# 0.2 ps at most.
+LOAD_STEPS = ((10e-15, "5p"), (50e-15, "10p"))
 SETTLED_SHARE = 0.05
 END_MARGIN = 10e-12
 
@@ -66,6 +73,11 @@ def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
     return text, start
 
 
+def max_step(load):
+    """The largest transient step for an output load in farads."""
+    return next((step for limit, step in LOAD_STEPS if load <= limit), MAX_STEP)
+
+
 def render(cell, circuit, netlist, corner, header, measured, slew, loads):
     """A deck for one edge at one input slew and a list of output loads, in seconds and farads.
 
@@ -88,7 +100,8 @@ def render(cell, circuit, netlist, corner, header, measured, slew, loads):
         f"slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,
         temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{vdd:g}",
         sources=[{"pin": pin, "pwl": sources[pin]} for pin in circuit.inputs], ports=ports, output=measured.output,
-        points=[f"{value:.6g}" for value in loads], step=MAX_STEP, stop=f"{stop:.9g}", pin=measured.pin, edge=measured.edge,
+        points=[f"{value:.6g}" for value in loads], steps=[max_step(value) for value in loads], stop=f"{stop:.9g}",
+        pin=measured.pin, edge=measured.edge,
         trig=f"{header.fraction(f'input_threshold_pct_{measured.edge}') * vdd:.6g}",
         targ=f"{header.fraction(f'output_threshold_pct_{measured.output_edge}') * vdd:.6g}",
         output_edge=measured.output_edge, start=f"{start:.9g}", end=f"{stop - END_MARGIN:.9g}",

@@ -16,7 +16,7 @@ c{{ output }} {{ output }} 0 {{ points[0] }}
 .control
 {% for load in points %}
 alter c{{ output }} = {{ load }}
-tran {{ step }} {{ stop }}
+tran {{ steps[loop.index0] }} {{ stop }}
 meas tran delay_{{ loop.index0 }} trig v({{ pin }}) val={{ trig }} {{ edge }}=1 td={{ start }} targ v({{ output }}) val={{ targ }} {{ output_edge }}=1 td={{ start }}
 meas tran transition_{{ loop.index0 }} trig v({{ output }}) val={{ first }} {{ output_edge }}=1 td={{ start }} targ v({{ output }}) val={{ second }} {{ output_edge }}=1 td={{ start }}
 meas tran start_level_{{ loop.index0 }} find v({{ output }}) at={{ start }}
