@@ -413,19 +413,24 @@ tables. The first row is the change that review asked for in the search itself.
    * - W5
      - Rows for differences from the shipped arc list can never go, so no
        release can be cut.
-     - Holds in part. The edge sweep now shows the arcs that the
-       transistors have and the kit lacks (row sweep below), so the
-       miss:discovery rows of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 name the
-       release arcs with their ngspice figures. A state group whose next
-       state agrees on every assignment is printed as a difference of form
-       with what Yosys read_liberty does on both forms, and needs no row
+     - Fixed. The edge sweep shows the arcs that the transistors have and
+       the kit lacks (row sweep below), so the miss:discovery rows of
+       sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 name only the release arcs, with
+       their ngspice figures. A state group whose next state agrees on every
+       assignment is printed as a difference of form with what Yosys
+       read_liberty does on both forms, and needs no row
        (tests/test_compare.py, with a pair that disagrees on one assignment
        still needing one); in the comparison run of commit e68e5f3 the latch
        group of sg13g2_slgcp_1 is one, since Yosys reads it and stops on the
-       kit's statetable. A when on a constraint arc where the kit writes none
-       is still listed as a disagreement, and the kit's conditional CLK-to-Q
-       arcs of sg13g2_sdfbbp_1 are not written, as
-       unbuilt:2:differences-of-form.
+       kit's statetable. Where the kit's arc form is as correct, discovery
+       now writes it: a constraint arc has no when, its side states being
+       those in which the pin decides the stored value, and a flip-flop with
+       a scan select gets its clock arcs again when the select is active,
+       with their own side states, confirmation and measured tables
+       (tests/test_arcs.py; OpenSTA reads them in
+       tests/test_liberty_cell.py). The comparison on the arcs of commit
+       affb425 leaves only the release arcs, the step-5 arcs and the
+       difference of form of sg13g2_slgcp_1.
    * - sweep
      - Discovery emitted arcs by role rules and confirmed each, but nothing
        showed that no arc was missing: signoff liberty noted an arc from
@@ -447,3 +452,20 @@ tables. The first row is the change that review asked for in the search itself.
        one corner takes the grid of an arc with a when of its own from its
        own group (tests/test_committed_grid.py). CI runs the sweep on the five
        cells.
+   * - step
+     - Every delay deck ran its transients with a largest step of 50 ps. In
+       a local signoff run of --only liberty,arcs on the files with the scan
+       clock arcs of sg13g2_sdfbbp_1, the slew of Q_N from CLK when SCE at ss
+       (1.263 ns input slew, 1 fF) read 42.24 ps in the table against 39.89 ps
+       in signoff's ngspice, 2.35 ps apart against the bound of 5% or 2 ps.
+       The same deck gave 42.25 ps at a 50 ps step and 39.66 ps at 2 ps, so
+       fast light-load slews of the tables were biased high by up to that
+       much, where the earlier signoff runs had passed.
+     - Fixed. Each load's transient takes its own largest step, 5 ps up to
+       10 fF and 50 ps above, and ends once its output has settled
+       (tests/test_delay_step.py: a load just inside and just past the
+       limit, the steps and ends of a deck's transients, and the slew and
+       delay of that point at 1 fF and 23.4 fF against a second simulation at
+       1 ps, within 1%, where the 50 ps step was 6.5% high at 1 fF). Every
+       committed file was written again from tables measured with the new
+       steps.

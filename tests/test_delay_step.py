@@ -18,14 +18,24 @@ AGREE_SHARE = 0.01
 
 
 @pytest.mark.parametrize("load, step", [
-    (1e-15, "5p"), (10e-15, "5p"), (10.001e-15, "10p"), (50e-15, "10p"), (50.001e-15, "50p"), (300e-15, "50p"),
+    (1e-15, "5p"), (10e-15, "5p"), (10.001e-15, "50p"), (300e-15, "50p"),
 ])
 def test_the_step_of_each_load(load, step):
     assert delay.max_step(load) == step
 
 
-def test_each_load_of_a_deck_runs_at_its_own_step():
-    assert [delay.max_step(load) for load in (300e-15, 1e-15, 23.4e-15)] == ["50p", "5p", "10p"]
+def test_each_load_of_a_deck_runs_at_its_own_step_and_ends_once_its_output_settles():
+    corner = kit.corner(CORNER)
+    header = liberty_header.read(kit.shipped_liberty(corner))
+    found, edge = scan_edge()
+    text = delay.render(CELL, found.circuit, spice.subckt_text(kit.cell_netlist(), CELL), corner, header, edge, SLEW,
+                        [300e-15, 1e-15])
+    trans = [line.split()[1:] for line in text.splitlines() if line.startswith("tran ")]
+    ends = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran end_level_")]
+    assert [step for step, _ in trans] == ["50p", "5p"]
+    stops = [float(stop) for _, stop in trans]
+    assert stops[0] - stops[1] == pytest.approx(delay.settle(300e-15) - delay.settle(1e-15), rel=1e-6)
+    assert ends == pytest.approx([stop - delay.END_MARGIN for stop in stops], rel=1e-9)
 
 
 def scan_edge():

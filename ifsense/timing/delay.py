@@ -13,10 +13,11 @@ MAX_STEP = "50p"
 # The largest step of the transient of each load, finer where the output edge is fast: (largest load,
 # step) in order, and MAX_STEP above them. With the 50 ps step for every load, the 20-80% slew of
 # sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 42.25 ps against
-# 39.66 ps with a 2 ps step, 2.6 ps (6.5%) high; with 5 ps it is 39.79 ps, and at 23.4 fF the 10 ps step
-# gives 168.49 ps against 168.32 ps (probe runs of 2026-12-21 on commit affb425). The delays moved by
-# 0.2 ps at most.
-LOAD_STEPS = ((10e-15, "5p"), (50e-15, "10p"))
+# 39.66 ps with a 2 ps step, 2.6 ps (6.5%) high, and with 5 ps it is 39.79 ps; at 23.4 fF the 50 ps step
+# gives 169.81 ps against 168.32 ps (0.9%). The delays moved by 0.2 ps at most (probe runs of
+# 2026-12-21 on commit affb425). The 5 ps step of the lightest load costs a deck of sg13g2_dfrbpq_1 at tt
+# with the header's seven loads about a fifth more CPU time.
+LOAD_STEPS = ((10e-15, "5p"),)
 SETTLED_SHARE = 0.05
 END_MARGIN = 10e-12
 
@@ -81,7 +82,9 @@ def max_step(load):
 def render(cell, circuit, netlist, corner, header, measured, slew, loads):
     """A deck for one edge at one input slew and a list of output loads, in seconds and farads.
 
-    The loads share one circuit and one model load, and the output settles for the largest of them.
+    The loads share one circuit and one model load, and the output settles for the largest of them
+    before the edge. Each load's transient ends once its own output has settled after the edge, with
+    its own largest step (max_step).
     """
     ramp = full_ramp(slew, header, measured.edge)
     load = max(loads)
@@ -89,7 +92,7 @@ def render(cell, circuit, netlist, corner, header, measured, slew, loads):
     missing = [pin for pin in circuit.inputs if pin not in sources]
     if missing:
         raise DelayError(f"{cell}: the sequence never sets {', '.join(missing)}")
-    stop = start + ramp + settle(load)
+    stops = [start + ramp + settle(value) for value in loads]
     vdd = corner.vdd
     rising = measured.output_edge == "rise"
     lower = header.fraction(f"slew_lower_threshold_pct_{measured.output_edge}") * vdd
@@ -100,11 +103,12 @@ def render(cell, circuit, netlist, corner, header, measured, slew, loads):
         f"slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,
         temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{vdd:g}",
         sources=[{"pin": pin, "pwl": sources[pin]} for pin in circuit.inputs], ports=ports, output=measured.output,
-        points=[f"{value:.6g}" for value in loads], steps=[max_step(value) for value in loads], stop=f"{stop:.9g}",
+        points=[f"{value:.6g}" for value in loads], steps=[max_step(value) for value in loads],
+        stops=[f"{stop:.9g}" for stop in stops], ends=[f"{stop - END_MARGIN:.9g}" for stop in stops],
         pin=measured.pin, edge=measured.edge,
         trig=f"{header.fraction(f'input_threshold_pct_{measured.edge}') * vdd:.6g}",
         targ=f"{header.fraction(f'output_threshold_pct_{measured.output_edge}') * vdd:.6g}",
-        output_edge=measured.output_edge, start=f"{start:.9g}", end=f"{stop - END_MARGIN:.9g}",
+        output_edge=measured.output_edge, start=f"{start:.9g}",
         first=f"{(lower if rising else upper):.6g}", second=f"{(upper if rising else lower):.6g}",
     )
 

@@ -16,11 +16,11 @@ c{{ output }} {{ output }} 0 {{ points[0] }}
 .control
 {% for load in points %}
 alter c{{ output }} = {{ load }}
-tran {{ steps[loop.index0] }} {{ stop }}
+tran {{ steps[loop.index0] }} {{ stops[loop.index0] }}
 meas tran delay_{{ loop.index0 }} trig v({{ pin }}) val={{ trig }} {{ edge }}=1 td={{ start }} targ v({{ output }}) val={{ targ }} {{ output_edge }}=1 td={{ start }}
 meas tran transition_{{ loop.index0 }} trig v({{ output }}) val={{ first }} {{ output_edge }}=1 td={{ start }} targ v({{ output }}) val={{ second }} {{ output_edge }}=1 td={{ start }}
 meas tran start_level_{{ loop.index0 }} find v({{ output }}) at={{ start }}
-meas tran end_level_{{ loop.index0 }} find v({{ output }}) at={{ end }}
+meas tran end_level_{{ loop.index0 }} find v({{ output }}) at={{ ends[loop.index0] }}
 destroy all
 {% endfor %}
 .endc

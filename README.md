@@ -109,11 +109,11 @@ A clock gate is written as a latch group, not as the statetable of the kit's Lib
 
 The release of a clear or preset pin moves an output where the state that it forced does not hold once it lets go. Every level of the clock, the data pins and the other asynchronous pins is tried at switch level with the pin asserted and then released. sg13g2_dlhrq_1 gets `Q/RESET_B preset when GATE&D`, the clear released while the latch is open and D is high, and sg13g2_sdfbbp_1 gets `Q/SET_B clear when !RESET_B` and `Q_N/SET_B preset when !RESET_B`, the preset released while the clear stays asserted. The kit's Liberty holds neither, so both stand on signoff/pending as differences, with their ngspice figures. They are written as clear and preset arcs with a `when` and an `sdf_cond`. On the files of commit 9cc683b, run in this checkout, OpenSTA read the three corners together with no warning (`ifsense check corners`), wrote their COND into SDF and read it back with every arc annotated (`ifsense check paths`, 22 COND entries against 22 conditional groups), and Yosys mapped with them (`ifsense check mapping`). signoff arcs does not simulate the release of SET_B under an asserted RESET_B, so tests/test_release_arcs.py times those two moves in a deck of its own against the tt tables (miss:arcs-not-simulated on signoff/pending).
 
-Each arc lists the side states (levels of the other inputs) in which it exists, and the delay and constraint stages measure every one. A constrained pin's side states are those in which it decides the stored value (the Boolean difference of the function), and where that is not every state, the arc carries it as `when`: D of sg13g2_sdfbbp_1 is constrained `when : "!SCE"`. Recovery, removal, minimum pulse width and the non-sequential arcs are not built yet and stand on signoff/pending under their step-5 rows.
+Each arc lists the side states (levels of the other inputs) in which it exists, and the delay and constraint stages measure every one. A constrained pin's side states are those in which it decides the stored value (the Boolean difference of the function): D of sg13g2_sdfbbp_1 is measured with SCE low and SCD at both levels. The arc carries no `when`, as in the kit's Liberty, and the table written is the largest over its side states. A flip-flop with a scan select gets its clock arcs twice, as the kit's Liberty writes them: unconditional, over every side state, and `when` the scan select is active (`Q/CLK rising_edge when SCE` on sg13g2_sdfbbp_1), over the side states of the scan path, with tables of its own and a confirmation that stores 1 and 0 through SCD. Recovery, removal, minimum pulse width and the non-sequential arcs are not built yet and stand on signoff/pending under their step-5 rows.
 
 Every arc is confirmed in ngspice at tt with the same sampling as the roles: the clock edges store 1 and 0 on every output, each clear or preset forces each output from the other level, the latch passes its data while open, the clock gate passes the clock only while enabled, and each constrained pin is captured at both levels in every side state and then held. Where clear and preset can both be asserted, that run is confirmed too. A failed confirmation stops the run unless signoff/pending holds `miss:discovery:CELL` whose reason names the arc (such as `Q/CLK rising_edge`). The result is written to build/arcs/CELL.json, with the arc identities without values as Liberty in build/arcs/CELL.lib.
 
-This is the part of the output of `ifsense discover` that gives the group, the functions and the arcs of sg13g2_sdfbbp_1, as printed by the CI run of `make test` on a clean clone of commit 4c1fd9e (2026-12-20). The column states counts the side states of each arc.
+This is the part of the output of `IFSENSE_CACHE=build/cache ifsense discover sg13g2_sdfbbp_1 --jobs 1` that gives the group, the functions and the arcs of sg13g2_sdfbbp_1, run in this checkout on commit affb425 on 2026-12-21. The column states counts the side states of each arc.
 
 ```
   group: ff (IQ, IQN)
@@ -128,16 +128,20 @@ This is the part of the output of `ifsense discover` that gives the group, the f
   pin      related  timing_type    timing_sense    when                 states  confirmed
   Q        CLK      rising_edge    non_unate       -                         8  yes
   Q_N      CLK      rising_edge    non_unate       -                         8  yes
+  Q        CLK      rising_edge    non_unate       SCE                       4  yes
+  Q_N      CLK      rising_edge    non_unate       SCE                       4  yes
   Q        SET_B    preset         negative_unate  -                        16  yes
   Q_N      SET_B    clear          positive_unate  -                        16  yes
   Q        RESET_B  clear          positive_unate  -                        16  yes
   Q_N      RESET_B  preset         negative_unate  -                        16  yes
-  SCE      CLK      setup_rising   -               SCD&!D | !SCD&D           2  yes
-  SCE      CLK      hold_rising    -               SCD&!D | !SCD&D           2  yes
-  SCD      CLK      setup_rising   -               SCE                       2  yes
-  SCD      CLK      hold_rising    -               SCE                       2  yes
-  D        CLK      setup_rising   -               !SCE                      2  yes
-  D        CLK      hold_rising    -               !SCE                      2  yes
+  Q        SET_B    clear          negative_unate  !RESET_B                 16  yes
+  Q_N      SET_B    preset         positive_unate  !RESET_B                 16  yes
+  SCE      CLK      setup_rising   -               -                         2  yes
+  SCE      CLK      hold_rising    -               -                         2  yes
+  SCD      CLK      setup_rising   -               -                         2  yes
+  SCD      CLK      hold_rising    -               -                         2  yes
+  D        CLK      setup_rising   -               -                         2  yes
+  D        CLK      hold_rising    -               -                         2  yes
 ```
 
 ### Edge sweep
@@ -196,7 +200,7 @@ The run of `.venv/bin/ifsense discover --compare sg13g2_slgcp_1` at commit e68e5
 form: sg13g2_slgcp_1: the state group is latch (IQ, IQN) here and statetable (CLK GATE SCE : int_GATE) in the shipped library; the next state agrees on all 16 assignments of inputs and state; Yosys read_liberty reads this form and stops on the shipped one (ERROR: Missing function on output int_GATE of cell sg13g2_slgcp_1), and read_liberty -lib reads both
 ```
 
-The comparison at tt shows the discovered arcs of sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhrq_1 equal to the shipped ones apart from the step-5 arcs. sg13g2_sdfbbp_1 and sg13g2_slgcp_1 differ in the `when` of their constrained pins, which the shipped library leaves out, and in the shipped `when : "SCE"` clock arcs of the scan flip-flop, which the delay stage adds only where side states change a delay by more than the arc bound. The statetable of the clock gate differs in form only, as shown above. signoff/pending gives each other difference with its reason.
+The comparison at tt (`ifsense discover --compare`, run in this checkout on the arcs of commit affb425) shows the discovered arcs of the five cells equal to the shipped ones apart from the step-5 arcs and the release arcs, which only discovery writes: `Q/RESET_B preset when GATE&D` of sg13g2_dlhrq_1 and `Q/SET_B clear when !RESET_B` and `Q_N/SET_B preset when !RESET_B` of sg13g2_sdfbbp_1, which stand on signoff/pending with their ngspice figures. The statetable of the clock gate differs in form only, as shown above.
 
 ## Delay tables and Liberty
 
@@ -210,7 +214,7 @@ The comparison at tt shows the discovered arcs of sg13g2_dfrbp_2, sg13g2_dfrbpq_
 | delay | input at 50% to output at 50% of the swing |
 | transition | output between 20% and 80% of the swing, divided by slew_derate_from_library |
 | settled output | within 5% of its start rail at the edge and of its final rail at the end of the run, or the run stops |
-| simulator | reltol 1e-4, trtol 1 and a 50 ps largest step |
+| simulator | reltol 1e-4, trtol 1, and a largest step that each load's transient takes by its load: 5 ps up to 10 fF and 50 ps above; each load's transient ends once its output has settled after the edge. With 50 ps at every load the slew of sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 2.6 ps (6.5%) above that of a 2 ps step; with 5 ps it is within 0.4% of a 1 ps step, and at 23.4 fF the 50 ps step is within 0.9% (tests/test_delay_step.py) |
 
 The thresholds, the derate and the first grid are read from the header of the kit's Liberty of the corner. A side state in which the output cannot start at the other level has no edge and is recorded as such (a clear of sg13g2_dlhrq_1 while it is transparent with D low).
 
