@@ -468,4 +468,8 @@ tables. The first row is the change that review asked for in the search itself.
        delay of that point at 1 fF and 23.4 fF against a second simulation at
        1 ps, within 1%, where the 50 ps step was 6.5% high at 1 fF). Every
        committed file was written again from tables measured with the new
-       steps.
+       steps. Against the tables of the 50 ps step, the tt tables of that run
+       moved by up to 4.63 ps in slew (sg13g2_sdfbbp_1 Q_N from SET_B, 2.196 ns
+       input slew and 1 fF, 74.60 ps to 69.98 ps) and 4.03 ps in delay
+       (sg13g2_dfrbpq_1 Q from RESET_B, 2.507 ns and 1 fF, 713.62 ps to
+       717.66 ps), both at the lightest load.

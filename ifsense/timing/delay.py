@@ -14,9 +14,9 @@ MAX_STEP = "50p"
 # step) in order, and MAX_STEP above them. With the 50 ps step for every load, the 20-80% slew of
 # sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 42.25 ps against
 # 39.66 ps with a 2 ps step, 2.6 ps (6.5%) high, and with 5 ps it is 39.79 ps; at 23.4 fF the 50 ps step
-# gives 169.81 ps against 168.32 ps (0.9%). The delays moved by 0.2 ps at most (probe runs of
-# 2026-12-21 on commit affb425). The 5 ps step of the lightest load costs a deck of sg13g2_dfrbpq_1 at tt
-# with the header's seven loads about a fifth more CPU time.
+# gives 169.81 ps against 168.32 ps (0.9%), and the delays of that point moved by 0.2 ps at most (probe
+# runs of 2026-12-21 on commit affb425). The 5 ps step of the lightest load costs a deck of
+# sg13g2_dfrbpq_1 at tt with the header's seven loads about a fifth more CPU time.
 LOAD_STEPS = ((10e-15, "5p"),)
 SETTLED_SHARE = 0.05
 END_MARGIN = 10e-12
