@@ -90,6 +90,15 @@ class Cell:
         return states, None if difference == "1" else difference
 
 
+def _edge_stores(cell, levels_of):
+    """Vectors of a flip-flop that store 0, then 1 and 0 again by one clock edge each, from the data
+    levels of each stored value, and the value stored after each vector (None before the first edge)."""
+    clock, opened, closed = cell.clock, cell.active, 1 - cell.active
+    vectors = [{**cell.base, clock: closed, **levels_of[0]}, {clock: opened}, {clock: closed, **levels_of[1]},
+               {clock: opened}, {clock: closed, **levels_of[0]}, {clock: opened}]
+    return vectors, [None, 0, 0, 1, 1, 0]
+
+
 def _edge_arcs(cell, book):
     """Clock (or opening enable) edge to each output, from every data assignment."""
     found, clock = cell.found, cell.clock
@@ -103,9 +112,7 @@ def _edge_arcs(cell, book):
                    {clock: closed}, dict(levels_of[0]), {clock: opened}]
         stored = [0, 0, 0, 1, 1, 1, 0]
     else:
-        vectors = [{**cell.base, clock: closed, **levels_of[0]}, {clock: opened}, {clock: closed, **levels_of[1]},
-                   {clock: opened}, {clock: closed, **levels_of[0]}, {clock: opened}]
-        stored = [None, 0, 0, 1, 1, 0]
+        vectors, stored = _edge_stores(cell, levels_of)
     checks = [(step, port, cell.shown(port, value)) for port in cell.ports for step, value in enumerate(stored) if value is not None]
     name = book.add(f"{clock} {EDGE_WORD[edge]} edges store 1 and 0", clock, vectors, checks)
 
@@ -243,7 +250,6 @@ def _scan_edge_arcs(cell, book, edge_arcs):
     sequence of its own stores 1 and 0 through the scan data pin.
     """
     found, clock = cell.found, cell.clock
-    opened, closed = cell.active, 1 - cell.active
     edge = EDGE[cell.active]
     arcs = []
     for pin in found.pins("scan_select"):
@@ -251,9 +257,7 @@ def _scan_edge_arcs(cell, book, edge_arcs):
         when = pin if level else f"!{pin}"
         levels_of = {value: next(levels for levels in assignments(cell.names)
                                  if levels[pin] == level and cell.stored(levels) == value) for value in (0, 1)}
-        vectors = [{**cell.base, clock: closed, **levels_of[0]}, {clock: opened}, {clock: closed, **levels_of[1]},
-                   {clock: opened}, {clock: closed, **levels_of[0]}, {clock: opened}]
-        stored = [None, 0, 0, 1, 1, 0]
+        vectors, stored = _edge_stores(cell, levels_of)
         checks = [(step, port, cell.shown(port, value)) for port in cell.ports for step, value in enumerate(stored)
                   if value is not None]
         name = book.add(f"{clock} {EDGE_WORD[edge]} edges store 1 and 0 when {when}", clock, vectors, checks)
