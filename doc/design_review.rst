@@ -360,9 +360,9 @@ tables. The first row is the change that review asked for in the search itself.
        stands on signoff/pending as miss:ci-budget:release: the refined grids
        hold 159 points a table on average, so one latch and one clock-gate
        table add 22.7 CPU minutes to the sample, and the unseen points of every
-       arc class take 18.8. Over 100 again since the delay step of row step
-       below: the CI run of commit 326b209 counted 105.2 core-minutes, which
-       stands on signoff/pending as miss:ci-budget:core-minutes.
+       arc class take 18.8. Since the delay step of row step below, CI is
+       close to 100 again: the CI run of commit fd8ca7b counted 98.0
+       core-minutes, and that of commit 326b209, on the same decks, 105.2.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.

@@ -2,7 +2,7 @@
 
 This report is written by `ifsense report` from build/tables, the signoff reports of both criteria, the timed-path results and the CI cost file. Rerun that command to renew it.
 
-The tables come from the runs of ifsense characterise of the five cells on the grids of the committed files at tt, ss and ff, in a build folder of its own in this checkout on 2026-12-21 (13:25 to 14:27 UTC, 8 parallel runs on 8 cores), on the code of commit 9d0ea90, whose delay decks step each load's transient by its load, and ifsense liberty deciding the when splits over the three corners. The grids are those of the refined run of 2026-12-20, with the release arcs of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 and the clock arcs when SCE of sg13g2_sdfbbp_1 on the grids that their first runs refined from the header's grid. The setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 are carried unchanged from the committed files, which name their searches (reports/constraints.md and reports/constraints_dfrbp_2.md). The signoff figures come from the CI run of commit 326b209 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria.
+The tables come from the runs of ifsense characterise of the five cells on the grids of the committed files at tt, ss and ff, in a build folder of its own in this checkout on 2026-12-21 (13:25 to 14:27 UTC, 8 parallel runs on 8 cores), on the code of commit 9d0ea90, whose delay decks step each load's transient by its load, and ifsense liberty deciding the when splits over the three corners. The grids are those of the refined run of 2026-12-20, with the release arcs of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 and the clock arcs when SCE of sg13g2_sdfbbp_1 on the grids that their first runs refined from the header's grid. The setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 are carried unchanged from the committed files, which name their searches (reports/constraints.md and reports/constraints_dfrbp_2.md). The signoff figures come from the CI run of commit fd8ca7b on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria.
 
 ### tt
 
@@ -90,26 +90,26 @@ Worst timed-path error at ff: 2.05% (bound 10%).
 
 ## Cost of CI
 
-Measured in the CI run of commit 326b209 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria, as CPU minutes (user and system time of each item and its children) and wall minutes.
+Measured in the CI run of commit fd8ca7b on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria, as CPU minutes (user and system time of each item and its children) and wall minutes.
 
 The release column prices each item as it runs once all 30 Liberty files hold setup and hold. A search at release is priced at 10.5 trials of 0.42 CPU seconds, the CPU time a trial took over the searched tables of build/constraints. Unit tests, devices, discovery, sample tables, sample liberty, timed paths, mapping, corners and pending do not grow and keep their measured CPU minutes. Sample constraints adds to its measured time the searches of one latch table and one clock-gate table, each of 158.6 grid points, the mean of the flip-flop tables of build/constraints. Unseen points searches 2 listed points of every arc class (a setup or hold arc of the five cells at one edge) at each of 3 corners and in each side state of the arc, 264 searches in all, in place of its measured time. Each signoff run adds to its measured time the setup and hold tables that its files lack today. The files of a criterion hold 96 at release, both edges of every discovered setup and hold arc at each corner, less the tables that the files in build/lib hold now (72 to add under pass-fail at 0.2 s a table and 72 to add under pushout at 0.2 s a table). A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over its items), because the signoff report gives no CPU time for a check. The faults inside the pushout run keep their measured time.
 
 | item | CPU minutes | wall minutes | CPU minutes at release |
 | --- | --- | --- | --- |
-| unit tests | 4.5 | 4.0 | 4.5 |
-| devices | 1.8 | 0.8 | 1.8 |
-| discovery | 1.1 | 0.2 | 1.1 |
-| discovery sweep | 1.1 | 0.2 | 1.1 |
-| sample tables | 7.9 | 1.2 | 7.9 |
-| sample constraints | 20.2 | 4.8 | 43.2 |
-| sample liberty | 0.2 | 0.1 | 0.2 |
-| unseen points | 6.8 | 1.3 | 19.2 |
-| timed paths pass-fail tt | 0.5 | 0.5 | 0.5 |
-| timed paths pass-fail ss | 0.4 | 0.4 | 0.4 |
+| unit tests | 4.6 | 4.2 | 4.6 |
+| devices | 2.0 | 0.9 | 2.0 |
+| discovery | 1.1 | 0.3 | 1.1 |
+| discovery sweep | 1.2 | 0.3 | 1.2 |
+| sample tables | 10.2 | 1.8 | 10.2 |
+| sample constraints | 21.6 | 5.4 | 44.6 |
+| sample liberty | 0.2 | 0.2 | 0.2 |
+| unseen points | 6.9 | 1.3 | 19.2 |
+| timed paths pass-fail tt | 0.4 | 0.4 | 0.4 |
+| timed paths pass-fail ss | 0.5 | 0.4 | 0.5 |
 | timed paths pass-fail ff | 0.4 | 0.4 | 0.4 |
 | timed paths pushout tt | 0.1 | 0.0 | 0.1 |
 | timed paths pushout ss | 0.1 | 0.0 | 0.1 |
-| timed paths pushout ff | 0.0 | 0.0 | 0.0 |
+| timed paths pushout ff | 0.1 | 0.0 | 0.1 |
 | mapping pass-fail tt | 0.0 | 0.0 | 0.0 |
 | mapping pass-fail ss | 0.0 | 0.0 | 0.0 |
 | mapping pass-fail ff | 0.0 | 0.0 | 0.0 |
@@ -125,22 +125,22 @@ The release column prices each item as it runs once all 30 Liberty files hold se
 | corners pass-fail | 0.0 | 0.0 | 0.0 |
 | corners pushout | 0.0 | 0.0 | 0.0 |
 | pending | 0.0 | 0.0 | 0.0 |
-| signoff pass-fail | 12.9 | 1.9 | 13.1 |
-| signoff pushout | 45.9 | 9.2 | 46.2 |
-| all items | 104.0 | 25.4 | 139.9 |
+| signoff pass-fail | 11.2 | 1.5 | 11.4 |
+| signoff pushout | 36.2 | 6.6 | 36.4 |
+| all items | 96.9 | 24.0 | 132.6 |
 
-As measured the items take 104.0 core-minutes, not under 100. At release they take 139.9 core-minutes, not under 100.
+As measured the items take 96.9 core-minutes, under 100. At release they take 132.6 core-minutes, not under 100.
 
 Wall seconds of each check inside the two signoff runs, as their reports give them (the faults run in the pushout run only):
 
 | check | pass-fail | pushout |
 | --- | --- | --- |
 | lock | 0 | 0 |
-| logic | 65 | 104 |
-| liberty | 1 | 3 |
-| arcs | 113 | 135 |
-| reference | 6 | 8 |
-| spec | 17 | 60 |
+| logic | 60 | 86 |
+| liberty | 1 | 1 |
+| arcs | 90 | 97 |
+| reference | 6 | 5 |
+| spec | 10 | 50 |
 | rebuilt | 0 | 0 |
 | goals | 0 | 0 |
-| faults | 0 | 417 |
+| faults | 0 | 298 |
