@@ -361,8 +361,9 @@ tables. The first row is the change that review asked for in the search itself.
        hold 159 points a table on average, so one latch and one clock-gate
        table add 22.7 CPU minutes to the sample, and the unseen points of every
        arc class take 18.8. Since the delay step of row step below, CI is
-       close to 100 again: the CI run of commit fd8ca7b counted 98.0
-       core-minutes, and that of commit 326b209, on the same decks, 105.2.
+       at 100 again: the CI runs of commits 326b209, fd8ca7b and 48badc9,
+       on the same decks, counted 105.2, 98.0 and 101.1 core-minutes, which
+       stands on signoff/pending as miss:ci-budget:core-minutes.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.
