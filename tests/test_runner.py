@@ -142,3 +142,36 @@ def test_a_figure_followed_by_other_text_is_not_read():
     declared = runner.Declared(("delay",), (), ())
     with pytest.raises(runner.RunError, match="missing"):
         runner.check_log("delay = 1.0e-9 at= 2e-9 extra\n", declared)
+
+
+STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 6.25e-23: trouble with node "vsupply#branch"\n'
+
+
+def test_a_transient_stopped_at_its_stop_time_is_read():
+    # the message and stop time of a search deck of sg13g2_sdfbbp_1 at tt, whose 32 outcomes and delays
+    # were the same with the stop 10.5 ps earlier, where ngspice printed no such message
+    declared = runner.declarations("*@ figures: delay\ntran 50p 2.03435e-08\n")
+    assert declared.stops == (2.03435e-08,)
+    assert runner.check_log("delay = 1e-10\n" + STOPPED.format(time="2.03435e-08"), declared) == {"delay": 1e-10}
+
+
+def test_a_transient_stopped_before_its_stop_time_fails():
+    declared = runner.declarations("*@ figures: delay\ntran 50p 2.03435e-08\n")
+    for time in ("2.03434e-08", "1.0e-08", "2.03436e-08"):
+        with pytest.raises(runner.RunError, match="did not converge"):
+            runner.check_log("delay = 1e-10\n" + STOPPED.format(time=time), declared)
+
+
+def test_a_garbled_stop_message_or_a_deck_without_tran_fails():
+    declared = runner.declarations("*@ figures: delay\ntran 50p 2.03435e-08\n")
+    with pytest.raises(runner.RunError, match="did not converge"):
+        runner.check_log("delay = 1e-10\n" + STOPPED.format(time="2.03435e-08x"), declared)
+    bare = runner.declarations("*@ figures: delay\n")
+    assert bare.stops == ()
+    with pytest.raises(runner.RunError, match="did not converge"):
+        runner.check_log("delay = 1e-10\n" + STOPPED.format(time="2.03435e-08"), bare)
+
+
+def test_stop_times_with_a_suffix_are_read_in_seconds():
+    declared = runner.declarations("tran 0.01n 12n\ntran 50p 3e-09\n.tran 1p 5p\n")
+    assert declared.stops == pytest.approx((3e-09, 1.2e-08))

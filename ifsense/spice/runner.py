@@ -24,6 +24,13 @@ NO_CONVERGENCE = re.compile(
     re.IGNORECASE,
 )
 ERROR = re.compile(r"\berror\b|\bfatal\b|not available|unknown (?:model|subckt|device)|can't find", re.IGNORECASE)
+# ngspice can stop a transient with "Timestep too small" at its stop time, when the last step before it
+# rounds to almost nothing. The interval is then integrated whole, so that message alone is let pass,
+# where the time that it prints equals a stop time of the deck to the six digits that it prints.
+STOPPED_AT = re.compile(r"timestep too small; time = (\S+), timestep = \S+", re.IGNORECASE)
+PRINTED_DIGITS = 6
+TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class RunError(Exception):
@@ -39,22 +46,51 @@ class Declared:
     figures: tuple
     may_fail: tuple
     tables: tuple
+    stops: tuple = ()
+
+
+def _seconds(text):
+    """A time of a tran line in seconds, or None where it is no plain number with an optional suffix."""
+    scale = SUFFIX.get(text[-1:].lower(), 1.0)
+    try:
+        value = float(text[:-1] if scale != 1.0 else text) * scale
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def stopped_at_end(line, stops):
+    """Whether a line is ngspice's "Timestep too small" at one of the deck's stop times."""
+    match = STOPPED_AT.search(line)
+    if not match:
+        return False
+    time = _seconds(match.group(1))
+    if time is None:
+        return False
+    # half a unit of the last printed digit, with room for the float's own rounding
+    return any(abs(time - stop) <= 0.5 * 10 ** (math.floor(math.log10(stop)) - PRINTED_DIGITS + 1) * (1 + 1e-9)
+               for stop in stops if stop > 0)
 
 
 def declarations(text):
-    """Read the `*@ figures:`, `*@ may_fail:` and `*@ tables:` lines of a deck."""
+    """Read the `*@ figures:`, `*@ may_fail:` and `*@ tables:` lines of a deck, and the stop times of its
+    tran lines."""
     found = {"figures": [], "may_fail": [], "tables": []}
+    stops = []
     for line in text.splitlines():
         match = DECLARATION.match(line.strip())
         if match:
             found[match.group(1)].extend(match.group(2).split())
+        match = TRAN.match(line)
+        if match and _seconds(match.group(1)) is not None:
+            stops.append(_seconds(match.group(1)))
     overlap = set(found["figures"]) & set(found["may_fail"])
     if overlap:
         raise RunError(f"names declared both as figures and as measures that may fail: {sorted(overlap)}")
     for kind, names in found.items():
         if len(set(names)) != len(names):
             raise RunError(f"a {kind} name is declared twice")
-    return Declared(tuple(found["figures"]), tuple(found["may_fail"]), tuple(found["tables"]))
+    return Declared(tuple(found["figures"]), tuple(found["may_fail"]), tuple(found["tables"]), tuple(sorted(set(stops))))
 
 
 def prepare_folder(folder):
@@ -85,7 +121,7 @@ def check_log(log, declared, deck="deck.sp"):
             continue
         if "checkvalid" in line and any(name in line.split() for name in declared.may_fail):
             continue
-        if NO_CONVERGENCE.search(line):
+        if NO_CONVERGENCE.search(line) and not stopped_at_end(line, declared.stops):
             raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
         if ERROR.search(line):
             raise RunError(f"{deck}: ngspice error: {line.strip()}")

@@ -37,7 +37,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
 
-Every simulation is a deck rendered from a Jinja2 template in ifsense/spice/templates. The deck's first lines name the ngspice version and the hash of the model files, and results are cached by the deck text in build/cache, so a kit change misses the cache. Each worker runs one deck at a time in its own folder under build/runs, with the kit's .spiceinit copied beside the deck and one thread. The runner raises on a missing, repeated or non-finite figure, on any ngspice error or non-convergence, and on a failed measure that the deck has not declared as one that may fail.
+Every simulation is a deck rendered from a Jinja2 template in ifsense/spice/templates. The deck's first lines name the ngspice version and the hash of the model files, and results are cached by the deck text in build/cache, so a kit change misses the cache. Each worker runs one deck at a time in its own folder under build/runs, with the kit's .spiceinit copied beside the deck and one thread. The runner raises on a missing, repeated or non-finite figure, on any ngspice error or non-convergence, and on a failed measure that the deck has not declared as one that may fail. One message is let pass: "Timestep too small" at a time that equals a stop time of the deck's tran lines to the six digits that ngspice prints, where the last step before the stop rounds to almost nothing and the interval is integrated whole. A search deck of sg13g2_sdfbbp_1 at tt (D hold rise at 1.8852 and 2.5074 ns) stopped so in one of its 32 trials, at 20.3435 ns, and gave the same 32 outcomes and delays with its stop 10.5 ps earlier, where ngspice printed no such message (run in this checkout on commit b347242).
 
 ## Device figures
 
