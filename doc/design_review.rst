@@ -361,9 +361,12 @@ tables. The first row is the change that review asked for in the search itself.
        hold 159 points a table on average, so one latch and one clock-gate
        table add 22.7 CPU minutes to the sample, and the unseen points of every
        arc class take 18.8. Since the delay step of row step below, CI is
-       at 100 again: the CI runs of commits 326b209, fd8ca7b and 48badc9,
-       on the same decks, counted 105.2, 98.0 and 101.1 core-minutes, which
-       stands on signoff/pending as miss:ci-budget:core-minutes.
+       at 100 again: CI runs on the same decks counted 96.5 to 105.2
+       core-minutes (two runs of commit b347242 counted 96.5 and 104.0),
+       which stands on signoff/pending as miss:ci-budget:core-minutes.
+       .ci/budget judges the figure (tests/test_ci_budget.py): a run of 100
+       or more fails without the row, and a run under 95, past the spread of
+       those runs, fails with it.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.
