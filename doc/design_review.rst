@@ -365,8 +365,8 @@ tables. The first row is the change that review asked for in the search itself.
        core-minutes (two runs of commit b347242 counted 96.5 and 104.0),
        which stands on signoff/pending as miss:ci-budget:core-minutes.
        .ci/budget judges the figure (tests/test_ci_budget.py): a run of 100
-       or more fails without the row, and a run under 95, past the spread of
-       those runs, fails with it.
+       or more fails without the row, and a run under 91, more than the 8.7
+       between those runs under 100, fails with it.
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.

@@ -32,8 +32,8 @@ def minutes(value):
     (99.9, [OTHER], 0, "core-minutes used by this run: 99.9"),
     (100.0, [OTHER], 1, "holds no miss:ci-budget:core-minutes row"),
     (100.0, [ROW, OTHER], 0, "as miss:ci-budget:core-minutes"),
-    (95.0, [ROW], 0, "row of"),
-    (94.9, [ROW], 1, "must go"),
+    (91.0, [ROW], 0, "row of"),
+    (90.9, [ROW], 1, "must go"),
     (60.0, [OTHER], 0, "core-minutes used by this run: 60.0"),
 ])
 def test_the_budget_and_the_row_just_inside_and_past_each_limit(tmp_path, used, rows, status, said):

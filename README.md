@@ -296,7 +296,7 @@ Each corner's lib entry reads build/lib/CRITERION/CORNER/*.lib, so every run jud
 
 Today the sample holds the delay tables of sg13g2_dfrbpq_1 at tt, sg13g2_dlhrq_1 at ss and sg13g2_slgcp_1 at ff, and the one constraint table that the planted faults search again, D hold_rising fall of sg13g2_dfrbpq_1 at tt. The other setup and hold tables of a sampled flip-flop are carried unchanged from the committed files into build/constraints, and the first comment of each written file names them, so the constraint-unit fault (a fault of the writer) scales carried and searched tables alike. A sampled table is searched level by level of the committed grid's midpoints, each level's new lines in the phases that refinement uses. signoff rebuilt compares each sampled file with its committed copy (1% or 0.5 ps), so signoff judges what CI has just built wherever it built anything.
 
-CI is held under 100 core-minutes, which .ci/run counts over everything it runs and prints at its end. .ci/budget judges the count: a run of 100 or more fails unless signoff/pending lists miss:ci-budget:core-minutes, and a run under 95 fails while it does, because CI runs on the same decks counted 96.5 to 105.2 and a run just under 100 does not show that CI keeps within it. The cost table of reports/liberty.md gives each item of the CI run that it names, and prices the same items once all 30 files hold setup and hold.
+CI is held under 100 core-minutes, which .ci/run counts over everything it runs and prints at its end. .ci/budget judges the count: a run of 100 or more fails unless signoff/pending lists miss:ci-budget:core-minutes, and a run under 91 fails while it does, because CI runs on the same decks counted 96.5 to 105.2, 8.7 apart, so only a run that far under 100 shows that CI keeps within it. The cost table of reports/liberty.md gives each item of the CI run that it names, and prices the same items once all 30 files hold setup and hold.
 
 `make test` sets IFSENSE_CACHE to the deck cache of the project it runs in. signoff builds each planted fault in a copy of the project, and the variable lets those builds read and write that one cache, keyed by deck text, so the hold-pick fault finds the sample's decks. signoff runs the fault builds side by side, so a lock on each deck's text in the cache folder lets one build run a deck while another that asks for it waits and then recalls it, and the two XN6 entries search their table once between them.
 
