@@ -194,10 +194,20 @@ given, and its reason carries the rule that the part must keep.
        rise before the latch settles at 0. The pass-fail criterion only asks that
        the output settles before the next edge, so a setup or hold can be written
        at which GCLK still carries a pulse that clocks downstream flip-flops.
-     - Holds for the plan. Not built yet, listed as
-       unbuilt:3:criterion:clock-gate. A gate storing 0 must keep GCLK within
-       10% of ground over the whole CLK-high phase, and a gate storing 1 must
-       rise once and stay high until CLK falls.
+     - Fixed in the search deck; the clock gate's tables are not searched
+       yet (unbuilt:3:constraints:sg13g2_slgcp_1). The trial holds CLK high
+       to the end of its transient, which is the CLK-high phase. A gate
+       storing 0 passes only if GCLK stays within 10% of ground from the
+       start of the clock's rise to the end, and a gate storing 1 only if
+       GCLK reaches 90% of the rail after the clock's 50% crossing and never
+       falls below it again (the judges gate-zero and gate-one of
+       constraint_judge.sp). tests/test_judges.py runs the deck's own macro
+       in ngspice on synthetic GCLK waveforms: a runt pulse while storing 0,
+       a pulse late in the phase while storing 0, a pulse that falls back
+       and one that dips and rises again while storing 1, a runt while
+       storing 1, and a clean pass of each. tests/test_judge_confirm.py finds
+       a plain transient of the kit's sg13g2_slgcp_1 passing at the searched
+       GATE setup of each stored value and failing two brackets short.
    * - S2
      - If the central difference is divided by the step instead of twice the
        step, or the sign of every pMOS sensitivity is swapped, the half-step
@@ -290,8 +300,16 @@ These rows concern the delay part and the sign-off of the written files.
    * - V4
      - For clock-gate arcs that store 0, pass-fail and pushout test the same
        GCLK excursion.
-     - Holds for the plan. The clock-gate criteria are not built yet
-       (unbuilt:3:criterion:clock-gate).
+     - Fixed in the search deck. Pushout of a gate storing 0 judges the
+       stored enable node that discovery finds (int_GATE of sg13g2_slgcp_1),
+       which must lie within p of the level that it holds for 0 from the
+       clock's 50% crossing to the end of the CLK-high phase; the level comes
+       from the switch-level run of the trial's sequence.
+       tests/test_judges.py::test_gclk_at_8_percent_and_the_stored_node_at_30_percent_pass_pass_fail_and_fail_pushout
+       decides that trial in the deck's macro, and the node just inside and
+       just past p passes and fails. A search of GATE setup storing 0 at the
+       smallest slews at tt (a probe in this checkout, not committed) gave
+       92.5 ps under pass-fail and 175.75 ps under pushout.
    * - V5
      - The constraint median goal came a step after the flip-flop constraint
        tables.

@@ -14,6 +14,10 @@ from ifsense.timing import characterise, search, search_deck, tables
 
 FLIP_FLOPS = ("sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+# The cells whose setup and hold are searched, and the timing types searched: the latch's constraints
+# lie on the falling (closing) edge of its gate
+KINDS = ("flip-flop", "latch", "clock-gate")
+SEARCHED_TYPES = CONSTRAINT_TYPES + ("setup_falling", "hold_falling")
 EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 FULL_START = ((0, 0), (1, 0), (0, 1))
 # Setup and hold grow like the square root of slew near the smallest slews and cross zero, where
@@ -40,15 +44,27 @@ def netlist_copy(cell):
 
 
 def points(cell, corner, header, arcs_dir=None):
-    """The searches of every setup and hold arc of a flip-flop."""
+    """The searches of every setup and hold arc of a flip-flop, a latch or a clock gate. The judged
+    output is the one whose function is the stored variable, or a clock gate's gated clock, and a
+    clock gate storing 0 is judged for pushout on the state node that discovery found."""
     entry, found, facts, description = characterise.discovered(cell, arcs_dir)
-    if entry["kind"] != "flip-flop":
-        raise ConstraintsError(f"{cell} is a {entry['kind']}; the search covers flip-flops only")
-    port = next(name for name, pin in entry["pins"].items() if pin.get("function") == description["group"]["variables"][0])
+    if entry["kind"] not in KINDS:
+        raise ConstraintsError(f"{cell} is a {entry['kind']}; the search covers {', '.join(KINDS)} cells")
+    if entry["kind"] == "clock-gate":
+        port = next((name for name, pin in entry["pins"].items() if pin.get("clock_gate") == "out"), None)
+        node = entry.get("state_node")
+        if node is None:
+            raise ConstraintsError(f"{cell}: discovery found no stored enable node")
+    else:
+        port = next((name for name, pin in entry["pins"].items()
+                     if pin.get("function") == description["group"]["variables"][0]), None)
+        node = None
+    if port is None:
+        raise ConstraintsError(f"{cell}: no output shows the stored value")
     out = []
     for arc in entry["arcs"]:
-        if arc["timing_type"] in CONSTRAINT_TYPES:
-            out += [(arc, point) for point in search_deck.searches(found, facts, description, arc, port)]
+        if arc["timing_type"] in SEARCHED_TYPES:
+            out += [(arc, point) for point in search_deck.searches(found, facts, description, arc, port, node)]
     return found, out
 
 

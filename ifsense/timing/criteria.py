@@ -43,3 +43,23 @@ def pushout(times, values, expected, vdd, clock, end, reference, share):
         return False
     delay = clock_to_output(times, values, vdd, clock)
     return delay is not None and delay <= (1 + share) * reference
+
+
+def _window(times, values, start, end):
+    """The samples of a waveform from start to end, with its values at both ends."""
+    inside = [value for time, value in zip(times, values) if start < time < end]
+    return [_value_at(times, values, start), *inside, _value_at(times, values, end)]
+
+
+def gate_stores_one(times, values, vdd, clock, end):
+    """A clock gate storing 1: GCLK rises through 90% of the rail after the clock's 50% crossing and stays
+    at or above it until the end of the CLK-high phase."""
+    high = (1 - RAIL_SHARE) * vdd
+    risen = next((time for time, value in zip(times, values) if time > clock and value >= high), None)
+    return risen is not None and min(_window(times, values, risen, end)) >= high
+
+
+def gate_stores_zero(times, values, vdd, start, end):
+    """A clock gate storing 0: GCLK stays within 10% of ground from the start of the clock's rise until
+    the end of the CLK-high phase."""
+    return max(_window(times, values, start, end)) <= RAIL_SHARE * vdd

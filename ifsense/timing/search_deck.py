@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from ifsense import kit
 from ifsense.arcs.behaviour import _outputs
 from ifsense.arcs.emit import Cell
+from ifsense.netlist import simulate
 from ifsense.spice import deck
 from ifsense.timing import delay, search
 from ifsense.timing.stimulus import walk
@@ -28,7 +29,11 @@ class ConstraintError(Exception):
 
 @dataclass(frozen=True)
 class Search:
-    """One constraint point: a pin's edge against the clock edge in one side state."""
+    """One constraint point: a pin's edge against the clock edge in one side state.
+
+    judge names the criteria of the trial (JUDGES). node is the net that a clock gate storing 0 is
+    judged on for pushout, and node_level the level at which it holds that 0.
+    """
     cell: str
     pin: str
     clock: str
@@ -38,36 +43,79 @@ class Search:
     vectors: tuple
     expected: int
     output: str
+    judge: str = "flip-flop"
+    node: str = None
+    node_level: int = None
 
 
-def searches(found, facts, description, arc, port):
-    """The searches of a setup or hold arc: both edges of the pin at every side state."""
+# The criteria of a trial by cell kind and stored value (see constraint_judge.sp):
+#   flip-flop     the output settles at the stored value; pushout on the clock-to-output delay
+#   latch-setup   the output settles at the stored value; pushout on the delay from the data edge
+#   latch-hold    the output settles at the stored value; pushout on its peak excursion after the gate closes
+#   gate-one      a clock gate storing 1: GCLK rises once and stays high to the end of the CLK-high
+#                 phase; pushout on the CLK-to-GCLK delay
+#   gate-zero     a clock gate storing 0: GCLK never leaves 10% of ground over the CLK-high phase;
+#                 pushout on the stored enable node, which must stay within p of its level
+JUDGES = ("flip-flop", "latch-setup", "latch-hold", "gate-one", "gate-zero")
+
+
+def _chosen(found, cell, port, vectors_of, steps, before, after):
+    """The first preload whose vectors leave the output at `before` and whose steps move it to `after`."""
+    for preload in (cell.load(value) for value in (0, 1)):
+        vectors = vectors_of(preload)
+        seen = _outputs(found, vectors)
+        if before is not None and seen[-1][port] != str(before):
+            continue
+        if _outputs(found, vectors + steps)[-1][port] == str(after):
+            return vectors
+    return None
+
+
+def searches(found, facts, description, arc, port, node=None):
+    """The searches of a setup or hold arc: both edges of the pin at every side state.
+
+    A flip-flop and a clock gate wait with the clock inactive, and a latch with its gate open, for the
+    closing edge. The output of a flip-flop or a latch shows the other value before the edges, but
+    for the hold of a latch, which keeps the value that the output already shows. A clock gate's
+    GCLK is low before the clock rises. node is a clock gate's stored enable node (the state node
+    that discovery finds).
+    """
     cell = Cell(found, facts, description)
     pin, clock = arc["pin"], arc["related_pin"]
     kind = arc["timing_type"].split("_")[0]
+    waiting = cell.active if found.kind == "latch" else 1 - cell.active
     out = []
     for state in arc["side_states"]:
         side = dict(state["levels"])
         for edge, (old, new) in (("rise", (0, 1)), ("fall", (1, 0))):
             captured = cell.stored({**side, pin: old if kind == "hold" else new})
-            other = 1 - captured
-            chosen = None
-            for preload in (cell.load(value) for value in (0, 1)):
-                vectors = preload + [{**side, pin: old, clock: 1 - cell.active}]
-                if walk(vectors).get(pin) != old:
-                    continue
-                seen = _outputs(found, vectors)
-                if seen[-1][port] != str(cell.shown(port, other)):
-                    continue
-                steps = [{pin: new}, {clock: cell.active}] if kind == "setup" else [{clock: cell.active}, {pin: new}]
-                after = _outputs(found, vectors + steps)
-                if after[-1][port] == str(cell.shown(port, captured)):
-                    chosen = vectors
-                    break
-            if chosen is None:
+            shown = cell.shown(port, captured)
+            steps = [{pin: new}, {clock: 1 - waiting}] if kind == "setup" else [{clock: 1 - waiting}, {pin: new}]
+
+            def vectors_of(preload):
+                return preload + [{**side, pin: old, clock: waiting}]
+
+            judge, before, level = "flip-flop", cell.shown(port, 1 - captured), None
+            if found.kind == "latch":
+                judge = f"latch-{kind}"
+                before = shown if kind == "hold" else before
+            elif found.kind == "clock-gate":
+                judge, before = ("gate-one" if captured else "gate-zero"), None
+                if not captured:
+                    if node is None:
+                        raise ConstraintError(f"{found.cell}: a clock gate storing 0 needs its stored enable node")
+                    chosen = _chosen(found, cell, port, vectors_of, steps, before, shown)
+                    if chosen is not None:
+                        settled = simulate.run(found.circuit, found.stages, list(chosen) + steps)[-1]
+                        if settled.get(node) not in ("0", "1"):
+                            raise ConstraintError(f"{found.cell}: the stored enable node {node} is "
+                                                  f"{settled.get(node, 'missing')} at switch level")
+                        level = int(settled[node])
+            chosen = _chosen(found, cell, port, vectors_of, steps, before, shown)
+            if chosen is None or walk(chosen).get(pin) != old:
                 raise ConstraintError(f"{found.cell}: no sequence shows {pin} {kind} {edge} at {side} on {port}")
             out.append(Search(found.cell, pin, clock, kind, edge, tuple(sorted(side.items())), tuple(chosen),
-                              cell.shown(port, captured), port))
+                              shown, port, judge, node if judge == "gate-zero" else None, level))
     return out
 
 
@@ -91,11 +139,16 @@ class Edge:
 
 @dataclass(frozen=True)
 class Timing:
+    """The times of a search's trials: the related pin's 50% crossing (clock), the end of the judged
+    window, the half width of the offset range, the constrained pin's edge, the earliest time at which
+    an edge of the trial starts (start) and the related pin's 0-100% ramp."""
     sources: list
     clock: float
     end: float
     width: float
     edge: Edge
+    start: float = None
+    ramp: float = None
 
     def pwl_at(self, offset):
         """The constrained pin's PWL with its edge at an offset in seconds."""
@@ -201,14 +254,14 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     """
     circuit = found.circuit
     vdd = corner.vdd
-    pin_ramp = delay.full_ramp(constrained_slew, header, point.edge)
-    clock_ramp = delay.full_ramp(related_slew, header, "rise")
-    width = WINDOW + pin_ramp / 2 + clock_ramp / 2
-    least = -width if least is None else max(-width, least)
-
-    # preload with one vector a step, then the pin's edge at the offset and the clock edge
+    # preload with one vector a step, then the pin's edge at the offset and the clock edge, which rises
+    # but for the closing edge of a latch
     vectors = list(point.vectors)
     corners, current = delay.preload(vectors)
+    pin_ramp = delay.full_ramp(constrained_slew, header, point.edge)
+    clock_ramp = delay.full_ramp(related_slew, header, "fall" if current[point.clock] else "rise")
+    width = WINDOW + pin_ramp / 2 + clock_ramp / 2
+    least = -width if least is None else max(-width, least)
     points = {name: [(time, f"{level * vdd:g}") for time, level in series] for name, series in corners.items()}
     loaded = (len(vectors) - 1) * delay.VECTOR_STEP + delay.SET_RAMP
     clock = loaded + LEAD + width + pin_ramp / 2 + clock_ramp / 2
@@ -230,7 +283,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     values = [item for time, value in points[point.pin] for item in (f"{time:.9g}", value)]
     times = {len(values): (clock, sign, -pin_ramp / 2), len(values) + 2: (clock, sign, pin_ramp / 2)}
     values += ["0", f"{old * vdd:g}", "0", f"{(1 - old) * vdd:g}"]
-    timing = Timing(sources, clock, end, width, Edge(point.pin, values, times))
+    timing = Timing(sources, clock, end, width, Edge(point.pin, values, times), loaded + LEAD, clock_ramp)
     far = round(width / search.RESOLUTION)
     for source in sources:
         if source["pin"] == point.pin:
@@ -242,6 +295,14 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
     ports = found.circuit.instance_ports()
     vdd = corner.vdd
     settled = f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}"
+    if point.judge not in JUDGES:
+        raise ConstraintError(f"{found.cell}: unknown criteria {point.judge!r}")
+    judged = {"flip-flop": {}, "latch-setup": {"since": f"{timing.start:.9g}"}, "gate-one": {},
+              "latch-hold": {"excursion": f"{vdd:g} - q_low" if point.expected else "q_high"},
+              "gate-zero": {"rise_start": f"{timing.clock - timing.ramp / 2:.9g}", "node": f"x1.{point.node}",
+                            "node_excursion": f"{vdd:g} - n_low" if point.node_level else "n_high"}}[point.judge]
+    may_fail = {"flip-flop": "t_last", "latch-setup": "t_last", "latch-hold": "", "gate-one": "t_last t_high g_min",
+                "gate-zero": ""}[point.judge]
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     return dict(
         kind=point.kind, cell=found.cell, corner_lib=str(kit.corner_lib()), section=corner.section,
@@ -251,6 +312,8 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
         stop=f"{timing.end + 0.1e-9:.9g}", half=f"{corner.vdd / 2:.6g}", end=f"{timing.end:.9g}",
         clock=f"{timing.clock:.9g}", quantum=f"{search.RESOLUTION:.9g}", edge=timing.edge,
         moves=timing.moves(f"{search.RESOLUTION:.9g}"), settled=settled, limit=f"{1 + PUSHOUT:g}",
+        rule=point.judge, may_fail=may_fail, high_level=f"{(1 - RAIL_SHARE) * vdd:.6g}",
+        low_level=f"{RAIL_SHARE * vdd:.6g}", excursion_limit=f"{PUSHOUT * vdd:.6g}", **judged,
     )
 
 

@@ -1,7 +1,7 @@
 * ifsense {{ kind }} search of {{ cell }}: {{ name }}
 *@ figures: {% for trial in trials %}{{ trial }}_offset {{ trial }}_passfail {{ trial }}_pushout {{ trial }}_delay {{ trial }}_low {{ trial }}_high {% endfor %}
 
-*@ may_fail: t_last
+*@ may_fail: {{ may_fail }}
 * Offsets are counted in steps of {{ quantum }} s, so every trial lies on one lattice and the final
 * bracket of a bisection does not depend on where the search started. Each trial moves the edge of
 * v{{ edge.pin }} by altering its PWL vector, so the models are loaded once for the whole search. The

@@ -1,7 +1,7 @@
 * ifsense {{ kind }} trial {{ label }} of {{ cell }} in its own deck: {{ name }}
 *@ figures: {{ label }}_offset {{ label }}_passfail {{ label }}_pushout {{ label }}_delay {{ label }}_low {{ label }}_high
 
-*@ may_fail: t_last
+*@ may_fail: {{ may_fail }}
 {% from "constraint_judge.sp" import judge with context %}
 * The edge of v{{ edge.pin }} is placed in the netlist at the trial's offset, and the trial is judged by the
 * search deck's own macro. The reference delay is passed in as ngspice printed it in the reference

@@ -241,7 +241,7 @@ The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL
 
 ## Setup and hold search
 
-`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The latch and the clock gate are not searched yet.
+`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The search deck also judges the latch and the clock gate (below), but their tables are not searched or written yet.
 
 Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. A trial moves that edge by altering the PWL vector of the pin's source (`alter @vD[pwl] = pwl_edge`, its two edge times set with `let` from the trial's lattice count), so the deck never calls `reset` or `alterparam` and parses the models once. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started, where the outcomes are monotone on the lattice. Close to metastability they are not: at the largest slews the clock-to-output delay varies by up to 0.9 ps from one lattice step to the next, and the pass-fail outcome of a hold can fail one step above a pass, so over a band of a few lattice steps the bracket depends on the trials that the search happened to run (reports/constraints.md lists the grid points where that moved a committed value by more than 0.5 ps). The deck's control loop runs these trials:
 
@@ -256,6 +256,17 @@ Each search is one deck and one model load (ifsense/spice/templates/constraint.s
 | --- | --- |
 | pass-fail | the output lies within 10% of the rail of the value that should be stored at the end of the window, 2 ns after the latest edge |
 | pushout | pass-fail holds and the delay from the clock's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference |
+
+Those are the criteria of a flip-flop. The latch and the clock gate have their own, each decided by the judge macro of ifsense/spice/templates/constraint_judge.sp, whose name the search carries (search_deck.JUDGES). A latch waits with its gate open for the closing edge, and a clock gate with CLK low; the transient of a clock-gate trial ends with CLK still high, so its end closes the CLK-high phase.
+
+| judge | pass-fail passes when | pushout passes when pass-fail holds and |
+| --- | --- | --- |
+| latch-setup | the output lies within 10% of the stored rail at the end | the delay from the data edge's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference, with the data edge far ahead of the closing edge |
+| latch-hold | the output lies within 10% of the stored rail at the end | the output's peak excursion from that rail after the gate closes is at most 10% of the swing |
+| gate-one (a clock gate storing 1) | GCLK reaches 90% of the rail after the clock's 50% crossing and never falls below it to the end | the delay from the clock's 50% crossing to GCLK's last 50% crossing is at most 1.1 times the reference |
+| gate-zero (a clock gate storing 0) | GCLK stays within 10% of ground from the start of the clock's rise to the end | the stored enable node that discovery finds (int_GATE) lies within 10% of the swing of the level that it holds for 0, from the clock's 50% crossing to the end |
+
+tests/test_judges.py runs each judge in ngspice on synthetic waveforms: a runt GCLK pulse, a pulse that falls back, GCLK at 8% with int_GATE at 30%, a latch output that droops after the gate closes, and each bound just inside and just past. tests/test_judge_confirm.py searches one latch setup and the clock gate's GATE setup of both stored values at tt and checks them against plain transients, as below for the flip-flop.
 
 The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A trial of the search deck gives the same outcome and delay, to the printed digits, as the same trial in a deck of its own with the edge written into the netlist (tests/test_search_deck.py).
 

@@ -70,3 +70,7 @@ unseen_points.toml is read by the unseen-point check in ifsense/checks/unseen.py
 ## Reset of dff_reset_buffered
 
 The master of dff_reset_buffered is cleared by its clocked NAND feedback, and the rb pull-up of that NAND sits behind the clock device. While CLK is low, the master transmission gate drives the same node from D, and D is not gated by the reset, so an unclocked pull-up would fight the gate whenever D is high. In a copy of the cell with that pull-up moved to VDD, the supply drew 87 µA with RESET_B low, D high and CLK low, against 8 nA in this cell. The slave is cleared at every phase by its static NAND with rb, and Q is driven from that NAND, so Q stays low while RESET_B is low whatever CLK does. The master holds 0 by the time CLK has risen, so Q stays low when RESET_B is released with CLK high.
+
+## Judge probe
+
+judge_probe.sp is a deck template that runs the search deck's judge macro (constraint_judge.sp, copied beside it by the test) on PWL waveforms that tests/test_judges.py chooses for the output, the constrained pin and a stored node inside a small subcircuit, so that each criterion of the latch and the clock gate is decided by ngspice on waveforms whose outcome is known.
