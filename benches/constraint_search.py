@@ -452,9 +452,9 @@ def parse(argv=None):
         if len(set(args.max_step)) != len(args.max_step):
             raise BenchError("a largest step is given twice")
     if args.mode == "table":
-        if args.cell not in constraint_tables.FLIP_FLOPS:
-            raise BenchError(f"{args.cell} is no flip-flop with constraint tables "
-                             f"({', '.join(constraint_tables.FLIP_FLOPS)})")
+        if args.cell not in constraint_tables.CELLS:
+            raise BenchError(f"{args.cell} is no cell with constraint tables "
+                             f"({', '.join(constraint_tables.CELLS)})")
         if args.type not in constraint_tables.CONSTRAINT_TYPES:
             raise BenchError(f"{args.type} is no constraint timing type "
                              f"({', '.join(constraint_tables.CONSTRAINT_TYPES)})")

@@ -199,13 +199,18 @@ given, and its reason carries the rule that the part must keep.
        to the end of its transient, which is the CLK-high phase. A gate
        storing 0 passes only if GCLK stays within 10% of ground from the
        start of the clock's rise to the end, and a gate storing 1 only if
-       GCLK reaches 90% of the rail after the clock's 50% crossing and never
-       falls below it again (the judges gate-zero and gate-one of
-       constraint_judge.sp). tests/test_judges.py runs the deck's own macro
-       in ngspice on synthetic GCLK waveforms: a runt pulse while storing 0,
-       a pulse late in the phase while storing 0, a pulse that falls back
-       and one that dips and rises again while storing 1, a runt while
-       storing 1, and a clean pass of each. tests/test_judge_confirm.py finds
+       GCLK rises through 90% of the rail after the clock's 50% crossing and
+       never falls back through 90% or 10% (the judges gate-zero and gate-one
+       of constraint_judge.sp). tests/test_judges.py runs the deck's own
+       macro in ngspice on synthetic GCLK waveforms: a runt pulse, a pulse
+       while the clock rises and a pulse late in the phase while storing 0,
+       a pulse that falls back, one that dips and rises again, a runt, and a
+       runt before a full rise while storing 1, and a clean pass of each. A
+       second reading of the first form of gate-one found that it passed a
+       runt before a full rise and that it measured the lowest GCLK from the
+       90% crossing as ngspice printed it, six digits, which could open the
+       window a few femtoseconds early and fail a clean rise; both have a
+       test that fails on that form. tests/test_judge_confirm.py finds
        a plain transient of the kit's sg13g2_slgcp_1 passing at the searched
        GATE setup of each stored value and failing two brackets short.
    * - S2

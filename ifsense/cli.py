@@ -57,7 +57,7 @@ def _constraints(args):
 
     committed = kit.ROOT / "liberty" / args.committed if args.committed else None
     for name in args.corner or list(kit.corners()):
-        constraint_tables.run(args.cells or list(constraint_tables.FLIP_FLOPS), name, args.jobs, committed_dir=committed,
+        constraint_tables.run(args.cells or list(constraint_tables.CELLS), name, args.jobs, committed_dir=committed,
                         only=args.only, edge=args.edge)
     return 0
 
@@ -89,7 +89,7 @@ def _run(args):
     discover.run(kit.CELLS, args.jobs, compare_corner="tt")
     for name in kit.corners():
         characterise.run(kit.CELLS, name, args.jobs)
-        constraint_tables.run(list(constraint_tables.FLIP_FLOPS), name, args.jobs)
+        constraint_tables.run(list(constraint_tables.CELLS), name, args.jobs)
 
     # the when splits are decided over the tables of every corner, so the files are written last
     for name in kit.corners():
@@ -172,8 +172,8 @@ def main(argv=None):
                            help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
     measuring.set_defaults(handler=_characterise)
 
-    bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops and refine their grids")
-    bounding.add_argument("cells", nargs="*", help="flip-flops (default: the three flip-flops)")
+    bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops, the latch and the clock gate and refine their grids")
+    bounding.add_argument("cells", nargs="*", help="cells (default: the five cells)")
     bounding.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
     bounding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     bounding.add_argument("--committed", metavar="CRITERION",

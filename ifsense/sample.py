@@ -243,10 +243,9 @@ def sampled_tables(cell, corner, tables, jobs=None, build=pool.BUILD):
     A flip-flop without table lines is carried whole, so that its Liberty can be written, unless
     signoff/pending lists its setup and hold as not built and the writer leaves them out.
     """
-    if cell not in constraint_tables.FLIP_FLOPS:
+    if cell not in constraint_tables.CELLS:
         if tables:
-            raise SampleError(f"{tables[0].where}: {cell} is no flip-flop, and only the setup and hold of "
-                              "flip-flops are searched")
+            raise SampleError(f"{tables[0].where}: the setup and hold of {cell} are not searched")
         return
     rows = writer.unbuilt_rows(cell)
     if rows:

@@ -315,8 +315,8 @@ def test_the_table_mode_parses_its_defaults():
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["--cell", "sg13g2_inv_1"], "sg13g2_inv_1 is no flip-flop"),
-    (["--type", "setup_falling"], "setup_falling is no constraint timing type"),
+    (["--cell", "sg13g2_inv_1"], "sg13g2_inv_1 is no cell with constraint tables"),
+    (["--type", "recovery_rising"], "recovery_rising is no constraint timing type"),
     (["--edge", "up"], "'up' is neither rise nor fall"),
     (["--jobs", "0"], "at least 1"),
 ])

@@ -1,6 +1,7 @@
 # The criteria of the latch and the clock gate, decided by the search deck's own judge macro in
 # ngspice on synthetic waveforms
 
+import dataclasses
 import shutil
 
 import pytest
@@ -283,3 +284,68 @@ def test_a_waveform_that_ends_before_the_high_phase_does_fails():
         criteria.gate_stores_zero([0, 1e-9], [0, 0], 1.2, 0.5e-9, 2e-9)
     with pytest.raises(ValueError, match="ends"):
         criteria.gate_stores_one([0, 1e-9, 1.5e-9], [0, 1.2, 1.2], 1.2, 0.5e-9, 2e-9)
+
+
+# cases of a second reading: a runt before a full rise, a crossing that ngspice would print rounded, a
+# pulse at the start of the clock's rise, and the other branches of the excursions
+
+def test_a_runt_gclk_pulse_before_a_full_rise_while_storing_one_fails_both(tmp_path, corner, gate):
+    found, points = gate
+    point = pick(points, "GATE", "setup", "rise")
+    clock, end, _ = times_of(found, corner, point)
+    runt_then_rise = [(0, 0), (clock + 20e-12, 0), (clock + 40e-12, 0.5), (clock + 60e-12, 0.05),
+                      (clock + REFERENCE - 20e-12, 0.05), (clock + REFERENCE + 20e-12, 1.2), (end + 1e-9, 1.2)]
+    trial = probe(tmp_path, corner, found, point, runt_then_rise)
+    assert (trial["passfail"], trial["pushout"]) == (0.0, 0.0)
+    times, values = zip(*runt_then_rise)
+    assert not criteria.gate_stores_one(list(times), list(values), 1.2, clock, end)
+
+
+def test_a_clean_rise_through_90_percent_at_a_time_of_many_digits_passes(tmp_path, corner, gate):
+    found, points = gate
+    point = pick(points, "GATE", "setup", "rise")
+    clock, end, _ = times_of(found, corner, point)
+    # ngspice prints a time to six digits, so a window that starts at the printed crossing would open
+    # 4 fs early and take in the sample 2 fs before the crossing
+    crossing = float(f"{clock + REFERENCE:.6g}") + 4e-15
+    slope = 1.2 / 40e-12
+    start = crossing - 1.08 / slope
+    rise_at = [(0, 0), (start, 0), (crossing - 2e-15, 1.08 - 2e-15 * slope), (start + 40e-12, 1.2), (end + 1e-9, 1.2)]
+    trial = probe(tmp_path, corner, found, point, rise_at)
+    assert (trial["passfail"], trial["pushout"]) == (1.0, 1.0)
+
+
+def test_a_gclk_pulse_while_the_clock_rises_and_storing_zero_fails(tmp_path, corner, gate):
+    found, points = gate
+    point = pick(points, "GATE", "setup", "fall")
+    clock, end, rise_start = times_of(found, corner, point)
+    assert clock - rise_start > 4e-12
+    middle = (rise_start + clock) / 2
+    early = [(0, 0), (middle - 1e-12, 0), (middle, 0.3), (middle + 1e-12, 0), (end + 1e-9, 0)]
+    level = point.node_level * 1.2
+    trial = probe(tmp_path, corner, found, point, early, [(0, level), (end + 1e-9, level)])
+    assert (trial["passfail"], trial["pushout"]) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("excursion, passes", [(0.119, 1.0), (0.121, 0.0)])
+def test_a_latch_hold_of_one_just_inside_and_just_past_p(tmp_path, corner, latch, excursion, passes):
+    found, points = latch
+    point = pick(points, "D", "hold", "fall")
+    assert point.expected == 1
+    clock, end, _ = times_of(found, corner, point)
+    q = [(0, 1.2), (clock + 100e-12, 1.2), (clock + 150e-12, 1.2 - excursion), (clock + 200e-12, 1.2),
+         (end + 1e-9, 1.2)]
+    trial = probe(tmp_path, corner, found, point, q)
+    assert (trial["passfail"], trial["pushout"]) == (1.0, passes)
+
+
+@pytest.mark.parametrize("excursion, passes", [(0.119, 1.0), (0.121, 0.0)])
+def test_a_stored_node_that_holds_zero_at_the_high_rail_just_inside_and_just_past_p(tmp_path, corner, gate,
+                                                                                  excursion, passes):
+    found, points = gate
+    point = dataclasses.replace(pick(points, "GATE", "setup", "fall"), node_level=1)
+    clock, end, _ = times_of(found, corner, point)
+    node = [(0, 1.2), (clock + 50e-12, 1.2), (clock + 150e-12, 1.2 - excursion), (clock + 250e-12, 1.2),
+            (end + 1e-9, 1.2)]
+    trial = probe(tmp_path, corner, found, point, [(0, 0), (end + 1e-9, 0)], node)
+    assert (trial["passfail"], trial["pushout"]) == (1.0, passes)

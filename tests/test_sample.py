@@ -44,7 +44,7 @@ def test_a_table_line_is_read_beside_its_cell_line(tmp_path):
     ("sg13g2_dfrbpq_1 tt D hold_rising fall rise", "expected CELL CORNER"),
     ("sg13g2_nand2_1 tt", "none of the five cells"),
     ("sg13g2_dfrbpq_1 nokit", "unknown corner 'nokit'"),
-    ("sg13g2_dfrbpq_1 tt D hold_falling fall", "unknown timing type 'hold_falling'"),
+    ("sg13g2_dfrbpq_1 tt D recovery_rising fall", "unknown timing type 'recovery_rising'"),
     ("sg13g2_dfrbpq_1 tt D hold_rising up", "unknown edge 'up'"),
     ("sg13g2_dfrbpq_1 tt D; hold_rising fall", "'D;' is no pin name"),
     (CELL_LINE, "given on line 2 already"),
@@ -300,7 +300,7 @@ def test_a_table_searched_with_an_unlisted_pin_fails():
         sample.searches("sg13g2_sdfbbp_1", "tt", [table], record)
 
 
-def test_a_table_line_of_a_latch_fails(tmp_path):
-    table = sample.Table("sg13g2_dlhrq_1", "ss", "D", "setup_rising", "rise", "sample:3")
-    with pytest.raises(sample.SampleError, match="sg13g2_dlhrq_1 is no flip-flop"):
+def test_a_table_line_of_a_latch_listed_as_unbuilt_fails(tmp_path):
+    table = sample.Table("sg13g2_dlhrq_1", "ss", "D", "setup_falling", "rise", "sample:3")
+    with pytest.raises(sample.SampleError, match="lists the setup and hold of sg13g2_dlhrq_1 as not built"):
         sample.sampled_tables("sg13g2_dlhrq_1", "ss", [table], build=tmp_path)

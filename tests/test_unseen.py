@@ -71,11 +71,11 @@ def header_grids():
 
 @pytest.fixture(scope="module")
 def netlist_classes():
-    """The setup and hold classes of the three flip-flops, from the kit's netlist, as the generator takes them."""
+    """The setup and hold classes of the searched cells, from the kit's netlist, as the generator takes them."""
     path = kit.cell_netlist()
     subckts = spice.read(path)
     found = []
-    for cell in constraint_tables.FLIP_FLOPS:
+    for cell in constraint_tables.CELLS:
         circuit, _, facts = discover.analyse(subckts[cell], path)
         _, arcs, _ = discover.timing(circuit, facts)
         found += [{"cell": cell, "pin": arc["pin"], "related_pin": arc["related_pin"],
@@ -160,7 +160,7 @@ def test_a_small_list_is_read(tmp_path):
     ("index_2 = 2.4", "index_two = 2.4"),
     ('edge = "rise"', 'edge = "up"'),
     ('when = ""\n', ""),
-    ('timing_type = "setup_rising"', 'timing_type = "setup_falling"'),
+    ('timing_type = "setup_rising"', 'timing_type = "recovery_rising"'),
     ("{ corner = \"tt\", index_1 = 2.3, index_2 = 2.4 },", ""),
 ])
 def test_a_garbled_list_line_fails(tmp_path, garbled):

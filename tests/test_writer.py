@@ -251,11 +251,29 @@ def test_the_groups_follow_the_discovery_order(tmp_path):
     assert swapped.index("timing_type : hold_rising") < swapped.index("timing_type : setup_rising")
 
 
-def test_a_latch_writes_no_setup_or_hold_group(tmp_path):
+def test_a_latch_listed_as_unbuilt_writes_no_setup_or_hold_group(tmp_path):
     arcs = {**ARCS, "kind": "latch"}
     header = headers.read(header_file(tmp_path))
-    text = writer.cell_library("pushout", "tt", header, arcs, tables_entry(), 12.5, "written by a test")
+    text = writer.cell_library("pushout", "tt", header, arcs, tables_entry(), 12.5, "written by a test",
+                               unbuilt=["unbuilt:3:constraints:ff_test"])
     assert "setup_rising" not in text and "hold_rising" not in text and "_constraint" not in text
+
+
+def test_a_latch_without_a_constraint_record_fails(tmp_path):
+    header = headers.read(header_file(tmp_path))
+    with pytest.raises(writer.WriterError, match="ff_test: no constraint record"):
+        writer.cell_library("pushout", "tt", header, {**ARCS, "kind": "latch"}, tables_entry(), 12.5, "written by a test")
+
+
+def test_a_latch_writes_its_setup_and_hold_on_the_falling_gate(tmp_path):
+    falling = {"setup_rising": "setup_falling", "hold_rising": "hold_falling"}
+    arcs = {**ARCS, "kind": "latch", "arcs": [{**arc, "timing_type": falling.get(arc["timing_type"], arc["timing_type"])}
+                                              for arc in ARCS["arcs"]]}
+    entries = [{**constraint_entry(timing_type, edge), "timing_type": falling[timing_type]} for timing_type, edge in FIRST]
+    text = write(tmp_path, record=constraint_record(entries), arcs=arcs).read_text()
+    assert "setup_rising" not in text and "hold_rising" not in text
+    assert text.count("timing_type : setup_falling;") == 1 and text.count("timing_type : hold_falling;") == 1
+    assert text.count("rise_constraint (") == 2 and text.count("fall_constraint (") == 2
 
 
 # setup and hold failures
@@ -266,9 +284,9 @@ def test_a_flip_flop_without_a_constraint_record_fails(tmp_path):
         writer.cell_library("pushout", "tt", header, ARCS, tables_entry(), 12.5, "written by a test")
 
 
-def test_a_constraint_record_for_a_latch_fails(tmp_path):
-    with pytest.raises(writer.WriterError, match="ff_test: a constraint record is given for a latch"):
-        write(tmp_path, arcs={**ARCS, "kind": "latch"})
+def test_a_constraint_record_for_a_combinational_cell_fails(tmp_path):
+    with pytest.raises(writer.WriterError, match="ff_test: a constraint record is given for a combinational"):
+        write(tmp_path, arcs={**ARCS, "kind": "combinational"})
 
 
 def test_a_discovery_record_without_a_kind_fails(tmp_path):

@@ -346,7 +346,7 @@ def unbuilt_rows(cell, corner, pending=PENDING):
 def written_cells(cells, criteria, lib_dir, corner, pending=PENDING):
     """The cells whose written Liberty at this corner holds setup and hold tables.
 
-    A flip-flop whose setup and hold are not measured yet at some corner has none in either
+    A cell whose setup and hold are not measured yet at some corner has none in either
     variant at any corner, and must stand on the pending list as unbuilt:3:constraints:CELL or
     CELL/CORNER.
     Tables in one variant and not in the other fail.
@@ -530,8 +530,8 @@ def main(argv=None):
                                      description="Compare the written setup and hold tables with direct searches at "
                                                  "the listed slew pairs off every grid line.")
     parser.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
-    parser.add_argument("--cell", action="append", choices=constraint_tables.FLIP_FLOPS,
-                        help="flip-flop (repeat; default all three)")
+    parser.add_argument("--cell", action="append", choices=constraint_tables.CELLS,
+                        help="cell (repeat; default every cell whose setup and hold are searched)")
     parser.add_argument("--criterion", action="append", choices=list(CRITERIA),
                         help="criterion of the written Liberty (repeat; default both)")
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
@@ -542,7 +542,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="seed of the drawn points (default 1)")
     args = parser.parse_args(argv)
     corners = list(dict.fromkeys(args.corner or kit.corners()))
-    cells = list(dict.fromkeys(args.cell or constraint_tables.FLIP_FLOPS))
+    cells = list(dict.fromkeys(args.cell or constraint_tables.CELLS))
     criteria = list(dict.fromkeys(args.criterion or CRITERIA))
 
     # score freshly drawn points

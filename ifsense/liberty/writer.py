@@ -20,7 +20,9 @@ PUSHOUT = 0.10
 DIRECTIONS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 FIGURES = {"pass-fail": "passfail", "pushout": "pushout"}
 PENDING = kit.ROOT / "signoff" / "pending"
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+# The kinds of cell whose setup and hold are measured
+CONSTRAINED_KINDS = ("flip-flop", "latch", "clock-gate")
 CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 RECORD_FIELDS = ("pin", "related_pin", "timing_type", "when", "edge", "table", "index_1", "index_2", *FIGURES.values())
 
@@ -287,16 +289,17 @@ def check_record(cell, corner, record):
 
 
 def constraint_groups(criterion, corner, arcs_entry, record, templates, header, unbuilt=None):
-    """The setup_rising and hold_rising timing groups of a flip-flop, one for each discovered arc,
-    with the record's rise and fall tables of the criterion's figure. A flip-flop whose setup and hold
+    """The setup and hold timing groups of a flip-flop, a latch or a clock gate, one for each discovered
+    arc, with the record's rise and fall tables of the criterion's figure. A cell whose setup and hold
     are not measured yet has none, and unbuilt names its row of signoff/pending."""
     cell = arcs_entry["cell"]
     kind = arcs_entry.get("kind")
     if kind is None:
         raise WriterError(f"{cell}: the discovery record names no kind of cell")
-    if kind != "flip-flop":
+    if kind not in CONSTRAINED_KINDS:
         if record is not None:
-            raise WriterError(f"{cell}: a constraint record is given for a {kind}, and only flip-flops are measured")
+            raise WriterError(f"{cell}: a constraint record is given for a {kind}, and only the setup and hold of "
+                              f"{', '.join(CONSTRAINED_KINDS)} cells are measured")
         return []
     if record is None and unbuilt:
         return []
@@ -483,7 +486,7 @@ def _constraint_record(build, corner, cell, arcs_entry, pending=PENDING):
     none yet. A flip-flop that signoff/pending lists as unbuilt at any corner is written without setup
     and hold at every corner, and its record, where one is built, is left out. Otherwise a missing
     record fails."""
-    if arcs_entry.get("kind") != "flip-flop":
+    if arcs_entry.get("kind") not in CONSTRAINED_KINDS:
         return None, None
     path = build / "constraints" / corner / f"{cell}.json"
     rows = unbuilt_rows(cell, pending)

@@ -1,4 +1,4 @@
-# Setup and hold tables of the flip-flops at one corner
+# Setup and hold tables of the flip-flops, the latch and the clock gate at one corner
 
 import datetime
 import json
@@ -13,11 +13,11 @@ from ifsense.spice import pool
 from ifsense.timing import characterise, search, search_deck, tables
 
 FLIP_FLOPS = ("sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1")
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
-# The cells whose setup and hold are searched, and the timing types searched: the latch's constraints
-# lie on the falling (closing) edge of its gate
+# The cells whose setup and hold are searched, the flip-flops first, and their timing types: the
+# latch's constraints lie on the falling (closing) edge of its gate
+CELLS = FLIP_FLOPS + ("sg13g2_dlhrq_1", "sg13g2_slgcp_1")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 KINDS = ("flip-flop", "latch", "clock-gate")
-SEARCHED_TYPES = CONSTRAINT_TYPES + ("setup_falling", "hold_falling")
 EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 FULL_START = ((0, 0), (1, 0), (0, 1))
 # Setup and hold grow like the square root of slew near the smallest slews and cross zero, where
@@ -63,7 +63,7 @@ def points(cell, corner, header, arcs_dir=None):
         raise ConstraintsError(f"{cell}: no output shows the stored value")
     out = []
     for arc in entry["arcs"]:
-        if arc["timing_type"] in SEARCHED_TYPES:
+        if arc["timing_type"] in CONSTRAINT_TYPES:
             out += [(arc, point) for point in search_deck.searches(found, facts, description, arc, port, node)]
     return found, out
 

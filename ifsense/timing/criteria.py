@@ -51,12 +51,21 @@ def _window(times, values, start, end):
     return [_value_at(times, values, start), *inside, _value_at(times, values, end)]
 
 
+def _falls_through(times, values, level, after, end):
+    """Whether the waveform falls through a level between after and end."""
+    window = [(time, value) for time, value in zip(times, values) if after < time <= end]
+    return any(earlier >= level > later for (_, earlier), (_, later) in zip(window, window[1:]))
+
+
 def gate_stores_one(times, values, vdd, clock, end):
-    """A clock gate storing 1: GCLK rises through 90% of the rail after the clock's 50% crossing and stays
-    at or above it until the end of the CLK-high phase."""
-    high = (1 - RAIL_SHARE) * vdd
-    risen = next((time for time, value in zip(times, values) if time > clock and value >= high), None)
-    return risen is not None and min(_window(times, values, risen, end)) >= high
+    """A clock gate storing 1: GCLK rises once, through 90% of the rail after the clock's 50% crossing,
+    and stays high until the end of the CLK-high phase. It may never fall back through 90%, nor
+    through 10%, which a runt pulse before the rise would."""
+    high, low = (1 - RAIL_SHARE) * vdd, RAIL_SHARE * vdd
+    _value_at(times, values, end)
+    risen = any(clock < time <= end and value >= high for time, value in zip(times, values))
+    return (risen and not _falls_through(times, values, high, clock, end)
+            and not _falls_through(times, values, low, clock, end))
 
 
 def gate_stores_zero(times, values, vdd, start, end):

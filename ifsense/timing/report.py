@@ -358,7 +358,7 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
     if committed is not None and not committed_run:
         raise ReportError("name the run of the tables given by --moved-from (--moved-from-run)")
     records = {key: record for key, record in liberty_report.constraint_records(build).items()
-               if key[0] in constraint_tables.FLIP_FLOPS}
+               if key[0] in constraint_tables.CELLS}
     if not records:
         raise ReportError(f"{build / 'constraints'}: no constraint record")
     earlier = Before(before) if before is not None else None

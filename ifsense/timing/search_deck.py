@@ -301,7 +301,7 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
               "latch-hold": {"excursion": f"{vdd:g} - q_low" if point.expected else "q_high"},
               "gate-zero": {"rise_start": f"{timing.clock - timing.ramp / 2:.9g}", "node": f"x1.{point.node}",
                             "node_excursion": f"{vdd:g} - n_low" if point.node_level else "n_high"}}[point.judge]
-    may_fail = {"flip-flop": "t_last", "latch-setup": "t_last", "latch-hold": "", "gate-one": "t_last t_high g_min",
+    may_fail = {"flip-flop": "t_last", "latch-setup": "t_last", "latch-hold": "", "gate-one": "t_last t_high t_drop t_back",
                 "gate-zero": ""}[point.judge]
     state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
     return dict(

@@ -21,9 +21,9 @@ FIRST = (0.3, 0.4, 0.6, 0.7)
 
 
 def arc_classes(arcs_dir):
-    """Setup and hold classes of the flip-flops' discovered arcs, one for each edge of the pin."""
+    """Setup and hold classes of the discovered arcs of each searched cell, one for each edge of the pin."""
     found = []
-    for cell in constraint_tables.FLIP_FLOPS:
+    for cell in constraint_tables.CELLS:
         path = Path(arcs_dir) / f"{cell}.json"
         if not path.is_file():
             raise SystemExit(f"{path}: no discovered arcs; run ifsense discover first")

@@ -44,17 +44,21 @@ end
 tran {{ step }} {{ stop }}
 let t_high = -1
 let t_last = 1
-let g_min = 0
+let t_drop = -1
+let t_back = -1
 meas tran t_high when v({{ output }})={{ high_level }} rise=1 td={{ clock }}
+meas tran t_drop when v({{ output }})={{ high_level }} fall=1 td={{ clock }}
+meas tran t_back when v({{ output }})={{ low_level }} fall=1 td={{ clock }}
 meas tran t_last when v({{ output }})={{ half }} cross=LAST td={{ clock }}
 meas tran q_low min v({{ output }}) from={{ clock }} to={{ end }}
 meas tran q_high max v({{ output }}) from={{ clock }} to={{ end }}
 let delay = t_last - {{ clock }}
 let passfail = 0
 if t_high > 0
-  meas tran g_min min v({{ output }}) from=$&t_high to={{ end }}
-  if g_min >= {{ high_level }}
-    let passfail = 1
+  if t_drop < 0
+    if t_back < 0
+      let passfail = 1
+    end
   end
 end
 let pushout = 0

@@ -23,7 +23,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
 | `ifsense discover --sweep [CELL ...] [--netlist FILE] [--jobs N]` | tries every single-pin edge from every reachable state of each cell, confirms each output move in ngspice and checks that an arc of build/arcs/CELL.json covers it |
 | `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
-| `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
+| `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE]]` | searches setup and hold of the flip-flops, the latch and the clock gate (default: all five cells) under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, and --only and --edge search one table again |
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K] [--committed K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints, with the when splits decided over the tables of every corner, or with `--committed` those of the committed files |
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled setup and hold tables with the others carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
@@ -237,11 +237,11 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-The setup and hold groups of a flip-flop come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A flip-flop that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other flip-flop without its record fails. The latch and the clock gate are written without them until their search exists. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them. The setup and hold of sg13g2_dfrbp_2 at ss and ff come from a later run of their own, which reports/constraints_dfrbp_2.md gives (written with `ifsense report --constraints --out reports/constraints_dfrbp_2.md` while the other tables were carried from the committed files).
+The setup and hold groups of a flip-flop, the latch and the clock gate come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A cell that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other such cell without its record fails. The latch's groups are setup_falling and hold_falling, on the closing edge of its gate. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them. The setup and hold of sg13g2_dfrbp_2 at ss and ff come from a later run of their own, which reports/constraints_dfrbp_2.md gives (written with `ifsense report --constraints --out reports/constraints_dfrbp_2.md` while the other tables were carried from the committed files).
 
 ## Setup and hold search
 
-`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup_rising and hold_rising groups (rise_constraint and fall_constraint) of both criteria. The search deck also judges the latch and the clock gate (below), but their tables are not searched or written yet.
+`ifsense constraints [CELL ...] [--corner C]` searches the setup and hold of the flip-flops, the latch and the clock gate, refines each table's grid and writes build/constraints/CORNER/CELL.json, from which `ifsense liberty` writes the setup and hold groups (rise_constraint and fall_constraint) of both criteria. The latch's and the clock gate's tables have not been searched in a run yet: signoff/pending lists them, and their files hold no setup and hold.
 
 Each search is one deck and one model load (ifsense/spice/templates/constraint.sp). The flip-flop is first loaded with the value opposite to the one the trial must store, by vectors checked at switch level. The constrained pin then changes at the offset before the clock edge (setup) or after it (hold), measured between 50% crossings. A trial moves that edge by altering the PWL vector of the pin's source (`alter @vD[pwl] = pwl_edge`, its two edge times set with `let` from the trial's lattice count), so the deck never calls `reset` or `alterparam` and parses the models once. Offsets are whole counts of a 0.25 ps lattice, so the final bracket of a bisection is the lattice interval that holds the boundary wherever the search started, where the outcomes are monotone on the lattice. Close to metastability they are not: at the largest slews the clock-to-output delay varies by up to 0.9 ps from one lattice step to the next, and the pass-fail outcome of a hold can fail one step above a pass, so over a band of a few lattice steps the bracket depends on the trials that the search happened to run (reports/constraints.md lists the grid points where that moved a committed value by more than 0.5 ps). The deck's control loop runs these trials:
 
@@ -263,10 +263,10 @@ Those are the criteria of a flip-flop. The latch and the clock gate have their o
 | --- | --- | --- |
 | latch-setup | the output lies within 10% of the stored rail at the end | the delay from the data edge's 50% crossing to the output's last 50% crossing is at most 1.1 times the reference, with the data edge far ahead of the closing edge |
 | latch-hold | the output lies within 10% of the stored rail at the end | the output's peak excursion from that rail after the gate closes is at most 10% of the swing |
-| gate-one (a clock gate storing 1) | GCLK reaches 90% of the rail after the clock's 50% crossing and never falls below it to the end | the delay from the clock's 50% crossing to GCLK's last 50% crossing is at most 1.1 times the reference |
+| gate-one (a clock gate storing 1) | GCLK rises through 90% of the rail after the clock's 50% crossing and never falls back through 90%, nor through 10% as a runt pulse before the rise would, to the end | the delay from the clock's 50% crossing to GCLK's last 50% crossing is at most 1.1 times the reference |
 | gate-zero (a clock gate storing 0) | GCLK stays within 10% of ground from the start of the clock's rise to the end | the stored enable node that discovery finds (int_GATE) lies within 10% of the swing of the level that it holds for 0, from the clock's 50% crossing to the end |
 
-tests/test_judges.py runs each judge in ngspice on synthetic waveforms: a runt GCLK pulse, a pulse that falls back, GCLK at 8% with int_GATE at 30%, a latch output that droops after the gate closes, and each bound just inside and just past. tests/test_judge_confirm.py searches one latch setup and the clock gate's GATE setup of both stored values at tt and checks them against plain transients, as below for the flip-flop.
+tests/test_judges.py runs each judge in ngspice on synthetic waveforms: a runt GCLK pulse, a runt before a full rise, a pulse that falls back, a pulse while the clock rises, GCLK at 8% with int_GATE at 30%, a latch output that droops after the gate closes, and each bound just inside and just past. The judges never pass a measured time back to ngspice, which prints it to six digits only. tests/test_judge_confirm.py searches one latch setup and the clock gate's GATE setup of both stored values at tt and checks them against plain transients, as below for the flip-flop.
 
 The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A trial of the search deck gives the same outcome and delay, to the printed digits, as the same trial in a deck of its own with the edge written into the netlist (tests/test_search_deck.py).
 
@@ -287,7 +287,7 @@ A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edg
 
 ### Unseen points
 
-`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A flip-flop without setup and hold tables is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL` or CELL/CORNER for any corner, tables written while such a row stands fail, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
+`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) of the flip-flops, the latch and the clock gate at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A cell without setup and hold tables is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL` or CELL/CORNER for any corner, tables written while such a row stands fail, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
 
 ## Sign-off
 
