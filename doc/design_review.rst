@@ -484,7 +484,8 @@ tables. The first row is the change that review asked for in the search itself.
    * - step
      - Every delay deck ran its transients with a largest step of 50 ps. In
        a local signoff run of --only liberty,arcs on the files with the scan
-       clock arcs of sg13g2_sdfbbp_1, the slew of Q_N from CLK when SCE at ss
+       clock arcs of sg13g2_sdfbbp_1 (characterised on commit affb425 in this
+       checkout), the slew of Q_N from CLK when SCE at ss
        (1.263 ns input slew, 1 fF) read 42.24 ps in the table against 39.89 ps
        in signoff's ngspice, 2.35 ps apart against the bound of 5% or 2 ps.
        The same deck gave 42.25 ps at a 50 ps step and 39.66 ps at 2 ps, so

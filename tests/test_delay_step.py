@@ -3,7 +3,7 @@
 import pytest
 
 from ifsense import kit
-from ifsense.arcs import discover, functions
+from ifsense.arcs import discover
 from ifsense.liberty import header as liberty_header
 from ifsense.netlist import spice
 from ifsense.spice import runner
@@ -24,10 +24,10 @@ def test_the_step_of_each_load(load, step):
     assert delay.max_step(load) == step
 
 
-def test_each_load_of_a_deck_runs_at_its_own_step_and_ends_once_its_output_settles():
+def test_each_load_of_a_deck_runs_at_its_own_step_and_ends_once_its_output_settles(scan_edge):
     corner = kit.corner(CORNER)
     header = liberty_header.read(kit.shipped_liberty(corner))
-    found, edge = scan_edge()
+    found, edge = scan_edge
     text = delay.render(CELL, found.circuit, spice.subckt_text(kit.cell_netlist(), CELL), corner, header, edge, SLEW,
                         [300e-15, 1e-15])
     trans = [line.split()[1:] for line in text.splitlines() if line.startswith("tran ")]
@@ -38,6 +38,7 @@ def test_each_load_of_a_deck_runs_at_its_own_step_and_ends_once_its_output_settl
     assert ends == pytest.approx([stop - delay.END_MARGIN for stop in stops], rel=1e-9)
 
 
+@pytest.fixture(scope="module")
 def scan_edge():
     """The edge of Q_N from the rising CLK, storing 0 through SCD with SCE high, as discovery gives it."""
     netlist = kit.cell_netlist()
@@ -51,10 +52,10 @@ def scan_edge():
 
 
 @pytest.fixture(scope="module")
-def slews(tmp_path_factory, monkeypatch_module):
+def slews(tmp_path_factory, monkeypatch_module, scan_edge):
     corner = kit.corner(CORNER)
     header = liberty_header.read(kit.shipped_liberty(corner))
-    found, edge = scan_edge()
+    found, edge = scan_edge
     netlist = spice.subckt_text(kit.cell_netlist(), CELL)
     out = {}
     for name in ("rule", "fine"):
