@@ -9,7 +9,6 @@ from ifsense.arcs.emit import Cell
 from ifsense.netlist import simulate
 from ifsense.spice import deck
 from ifsense.timing import delay, search
-from ifsense.timing.stimulus import walk
 
 SCAN = 16
 SEED_WINDOW = 2e-12
@@ -101,19 +100,17 @@ def searches(found, facts, description, arc, port, node=None):
                 before = shown if kind == "hold" else before
             elif found.kind == "clock-gate":
                 judge, before = ("gate-one" if captured else "gate-zero"), None
-                if not captured:
-                    if node is None:
-                        raise ConstraintError(f"{found.cell}: a clock gate storing 0 needs its stored enable node")
-                    chosen = _chosen(found, cell, port, vectors_of, steps, before, shown)
-                    if chosen is not None:
-                        settled = simulate.run(found.circuit, found.stages, list(chosen) + steps)[-1]
-                        if settled.get(node) not in ("0", "1"):
-                            raise ConstraintError(f"{found.cell}: the stored enable node {node} is "
-                                                  f"{settled.get(node, 'missing')} at switch level")
-                        level = int(settled[node])
             chosen = _chosen(found, cell, port, vectors_of, steps, before, shown)
-            if chosen is None or walk(chosen).get(pin) != old:
+            if chosen is None:
                 raise ConstraintError(f"{found.cell}: no sequence shows {pin} {kind} {edge} at {side} on {port}")
+            if judge == "gate-zero":
+                if node is None:
+                    raise ConstraintError(f"{found.cell}: a clock gate storing 0 needs its stored enable node")
+                settled = simulate.run(found.circuit, found.stages, list(chosen) + steps)[-1]
+                if settled.get(node) not in ("0", "1"):
+                    raise ConstraintError(f"{found.cell}: the stored enable node {node} is "
+                                          f"{settled.get(node, 'missing')} at switch level")
+                level = int(settled[node])
             out.append(Search(found.cell, pin, clock, kind, edge, tuple(sorted(side.items())), tuple(chosen),
                               shown, port, judge, node if judge == "gate-zero" else None, level))
     return out
