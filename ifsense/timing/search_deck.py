@@ -18,6 +18,15 @@ SETTLE = 2e-9
 LEAD = 0.5e-9
 PUSHOUT = 0.10
 MAX_STEP = "50p"
+# A latch's decks step at most 25 ps: at 50 ps the hold of D falling of sg13g2_dlhrq_1 at ss was not
+# monotone on the lattice (a plain transient kept 1 at 44.0 and 44.5 ps and lost it at 44.25 ps, at
+# slews 0.17415 and 0.60969 ns), where at 25, 20 and 10 ps it was, with the same waveforms
+LATCH_STEP = "25p"
+
+
+def step_of(point):
+    """The largest transient step of a point's decks."""
+    return LATCH_STEP if point.judge.startswith("latch") else MAX_STEP
 RAIL_SHARE = 0.1
 UNSET = -1
 
@@ -288,7 +297,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     return timing
 
 
-def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step=MAX_STEP):
+def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step=None):
     ports = found.circuit.instance_ports()
     vdd = corner.vdd
     settled = f"q_end >= {(1 - RAIL_SHARE) * vdd:.6g}" if point.expected else f"q_end <= {RAIL_SHARE * vdd:.6g}"
@@ -305,7 +314,7 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
         kind=point.kind, cell=found.cell, corner_lib=str(kit.corner_lib()), section=corner.section,
         name=f"{point.pin} {point.edge} against {point.clock} at {state}, slews {constrained_slew:.6g} s and "
         f"{related_slew:.6g} s", temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{corner.vdd:g}",
-        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step,
+        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step or step_of(point),
         stop=f"{timing.end + 0.1e-9:.9g}", half=f"{corner.vdd / 2:.6g}", end=f"{timing.end:.9g}",
         clock=f"{timing.clock:.9g}", quantum=f"{search.RESOLUTION:.9g}", edge=timing.edge,
         moves=timing.moves(f"{search.RESOLUTION:.9g}"), settled=settled, limit=f"{1 + PUSHOUT:g}",
@@ -350,12 +359,13 @@ class Resume:
     windows: dict
 
 
-def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=MAX_STEP,
+def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=None,
            resume=None):
     """A search deck: a reference trial, then a fixed-count bisection for each criterion.
 
     Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
-    from its window. step is the transient's largest time step. A deck that resumes a seeded search
+    from its window. step is the transient's largest time step (step_of the point where it is not
+    given). A deck that resumes a seeded search
     runs on the timing that its seeds planned, with the search's reference delay and no reference or
     anchor trial, and bisects the windows of resume alone. Returns the deck and the bisection steps
     of each criterion.
@@ -379,7 +389,7 @@ def render(found, netlist, corner, header, point, constrained_slew, related_slew
 
 
 def render_single(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds, label, count,
-                  reference, step=MAX_STEP):
+                  reference, step=None):
     """One trial of a search in a deck of its own: the pin's edge written in the netlist at count
     lattice steps, on the timing of the search planned with seeds, judged by the search deck's own
     text against the reference delay as ngspice printed it."""
