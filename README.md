@@ -281,7 +281,7 @@ The per-axis prediction sees a saddle, whose errors along the two axes cancel at
 
 The points of new grid lines are searched in phases along each line. The middle point of a line is seeded from a cubic through the grid before the addition. The cubic misses where the table bends across the line, which is why the line was added, and that miss changes little along the line, so the two ends are then seeded from the cubic plus the middle point's miss, and every later point from the cubic plus the miss interpolated between the searched points on either side. A point where two new lines cross is searched last, with the misses of both lines added. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty.
 
-A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 50 ps. `benches/constraint_search.py --max-step 50p 100p 200p` compares that step with larger ones on eight points of sg13g2_dfrbpq_1 at tt, and at 100 ps and 200 ps trial outcomes changed and a bracket moved by up to 6.25 ps (reports/constraints.md names the run).
+A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 50 ps, and 25 ps in a latch's decks: at 50 ps the hold of D falling of sg13g2_dlhrq_1 at ss (slews 0.17415 and 0.60969 ns) was not monotone on the lattice, a plain transient keeping 1 at 44.0 and 44.5 ps and losing it at 44.25 ps, so the search stopped there, while at 25, 20 and 10 ps the waveforms were the same and monotone (probes in this checkout on commit 8b38773; the search that stopped ran on commit f2f657d). `benches/constraint_search.py --max-step 50p 100p 200p` compares that step with larger ones on eight points of sg13g2_dfrbpq_1 at tt, and at 100 ps and 200 ps trial outcomes changed and a bracket moved by up to 6.25 ps (reports/constraints.md names the run).
 
 A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck and with one ngspice process a trial, and prints the ratio of CPU time and of simulator starts; with `--table` it times one whole refined table in a build folder of its own.
 
