@@ -503,3 +503,17 @@ tables. The first row is the change that review asked for in the search itself.
        input slew and 1 fF, 74.60 ps to 69.98 ps) and 4.03 ps in delay
        (sg13g2_dfrbpq_1 Q from RESET_B, 2.507 ns and 1 fF, 713.62 ps to
        717.66 ps), both at the lightest load.
+   * - stop
+     - ngspice ended one trial of a search deck of sg13g2_sdfbbp_1 at tt (D
+       hold rise at 1.8852 and 2.5074 ns) with "Timestep too small" at the
+       transient's own stop time, 20.3435 ns. The runner failed the deck as
+       not converged, the search ran it wide and with the full scan, which
+       hit the same stop time, and the run stopped.
+     - Fixed. The runner lets that one message pass where the time that it
+       prints equals a stop time of the deck's tran lines to the six digits
+       that ngspice prints, and fails it at any other time
+       (tests/test_runner.py: at the stop, 0.1 ps before and after it, a
+       garbled time and a deck without a tran line). The deck gave the same
+       32 outcomes and delays with its stop 10.5 ps earlier, where ngspice
+       printed no such message (probe on commit b347242), and the search
+       went past the point on commit 44be814.
