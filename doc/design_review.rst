@@ -517,3 +517,19 @@ tables. The first row is the change that review asked for in the search itself.
        32 outcomes and delays with its stop 10.5 ps earlier, where ngspice
        printed no such message (probe on commit b347242), and the search
        went past the point on commit 44be814.
+   * - latch
+     - Next to the offset where sg13g2_dlhrq_1 loses the value that it holds,
+       its hold outcomes at ss are not monotone on the 0.25 ps lattice. With
+       the 50 ps largest step of the flip-flops, pass-fail of D hold fall at
+       slews 0.17415 and 0.60969 ns held at 44.0 and 44.5 ps and failed at
+       44.25 ps. With a 25 ps step that point is monotone, and the waveforms
+       at 25, 20 and 10 ps are the same, but pushout of D hold fall at 1.263
+       and 0.0186 ns is not: the lowest Q after the gate closed was 0.9983,
+       0.9430, 0.9868 and 1.0065 V at -311.75, -311.5, -311.25 and -311.0 ps,
+       against the 0.972 V that p allows, while -312.0 ps loses the 1.
+     - Holds. A latch's decks step at most 25 ps (search_deck.LATCH_STEP,
+       tests/test_judges.py), the search stops at such a point with the
+       point named, as the specification asks, and the latch's tables are
+       written at no corner (unbuilt:3:constraints:sg13g2_dlhrq_1, which
+       names the runs). A rule for a band of outcomes narrower than the
+       bound next to the loss of the stored value is not decided.
