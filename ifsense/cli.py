@@ -172,7 +172,8 @@ def main(argv=None):
                            help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
     measuring.set_defaults(handler=_characterise)
 
-    bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops, the latch and the clock gate and refine their grids")
+    bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops, the latch and the "
+                                                       "clock gate and refine their grids")
     bounding.add_argument("cells", nargs="*", help="cells (default: the five cells)")
     bounding.add_argument("--corner", action="append", choices=sorted(kit.corners()), help="corner (repeat; default all)")
     bounding.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")

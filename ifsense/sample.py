@@ -238,9 +238,9 @@ def searches(cell, corner, tables, record, build=pool.BUILD):
 
 
 def sampled_tables(cell, corner, tables, jobs=None, build=pool.BUILD):
-    """Carry the committed setup and hold of a sampled flip-flop and search its sampled tables again.
+    """Carry the committed setup and hold of a sampled cell and search its sampled tables again.
 
-    A flip-flop without table lines is carried whole, so that its Liberty can be written, unless
+    A cell without table lines is carried whole, so that its Liberty can be written, unless
     signoff/pending lists its setup and hold as not built and the writer leaves them out.
     """
     if cell not in constraint_tables.CELLS:

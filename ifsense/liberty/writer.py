@@ -13,16 +13,14 @@ from ifsense.liberty import header as headers
 from ifsense.liberty import reader
 from ifsense.liberty import tables as liberty_tables
 from ifsense.spice import pool
-from ifsense.timing import tables
+from ifsense.timing import constraint_tables, tables
 
 CRITERIA = ("pass-fail", "pushout")
 PUSHOUT = 0.10
 DIRECTIONS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 FIGURES = {"pass-fail": "passfail", "pushout": "pushout"}
 PENDING = kit.ROOT / "signoff" / "pending"
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
-# The kinds of cell whose setup and hold are measured
-CONSTRAINED_KINDS = ("flip-flop", "latch", "clock-gate")
+CONSTRAINT_TYPES = constraint_tables.CONSTRAINT_TYPES
 CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 RECORD_FIELDS = ("pin", "related_pin", "timing_type", "when", "edge", "table", "index_1", "index_2", *FIGURES.values())
 
@@ -296,10 +294,10 @@ def constraint_groups(criterion, corner, arcs_entry, record, templates, header, 
     kind = arcs_entry.get("kind")
     if kind is None:
         raise WriterError(f"{cell}: the discovery record names no kind of cell")
-    if kind not in CONSTRAINED_KINDS:
+    if kind not in constraint_tables.KINDS:
         if record is not None:
             raise WriterError(f"{cell}: a constraint record is given for a {kind}, and only the setup and hold of "
-                              f"{', '.join(CONSTRAINED_KINDS)} cells are measured")
+                              f"{', '.join(constraint_tables.KINDS)} cells are measured")
         return []
     if record is None and unbuilt:
         return []
@@ -482,11 +480,11 @@ def unbuilt_rows(cell, pending=PENDING):
 
 
 def _constraint_record(build, corner, cell, arcs_entry, pending=PENDING):
-    """build/constraints/CORNER/CELL.json of a flip-flop, and None for a cell of another kind, which has
-    none yet. A flip-flop that signoff/pending lists as unbuilt at any corner is written without setup
-    and hold at every corner, and its record, where one is built, is left out. Otherwise a missing
-    record fails."""
-    if arcs_entry.get("kind") not in CONSTRAINED_KINDS:
+    """build/constraints/CORNER/CELL.json of a flip-flop, a latch or a clock gate, and None for a cell of
+    another kind, which has none. A cell that signoff/pending lists as unbuilt at any corner is written
+    without setup and hold at every corner, and its record, where one is built, is left out. Otherwise
+    a missing record fails."""
+    if arcs_entry.get("kind") not in constraint_tables.KINDS:
         return None, None
     path = build / "constraints" / corner / f"{cell}.json"
     rows = unbuilt_rows(cell, pending)
