@@ -82,8 +82,9 @@ def declarations(text):
         if match:
             found[match.group(1)].extend(match.group(2).split())
         match = TRAN.match(line)
-        if match and _seconds(match.group(1)) is not None:
-            stops.append(_seconds(match.group(1)))
+        stop = _seconds(match.group(1)) if match else None
+        if stop is not None:
+            stops.append(stop)
     overlap = set(found["figures"]) & set(found["may_fail"])
     if overlap:
         raise RunError(f"names declared both as figures and as measures that may fail: {sorted(overlap)}")

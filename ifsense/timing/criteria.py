@@ -62,6 +62,7 @@ def gate_stores_one(times, values, vdd, clock, end):
     and stays high until the end of the CLK-high phase. It may never fall back through 90%, nor
     through 10%, which a runt pulse before the rise would."""
     high, low = (1 - RAIL_SHARE) * vdd, RAIL_SHARE * vdd
+    # a waveform that ends before the CLK-high phase does raises here
     _value_at(times, values, end)
     risen = any(clock < time <= end and value >= high for time, value in zip(times, values))
     return (risen and not _falls_through(times, values, high, clock, end)
