@@ -84,6 +84,8 @@ def _project_problem(key, parts):
         figure = parts[1].replace("_", "-")
         if figure.startswith(MISSED_GATES):
             return f"{key}: parks a missed accuracy gate, which must fail CI"
+        if (figure, parts[2]) == ("ci-budget", "core-minutes"):
+            return f"{key}: the core-minutes of a CI run are a plain gate of .ci/budget, which no row stands for"
         return None
     if family in ARC_CHECKS and len(parts) >= 2:
         return None

@@ -73,6 +73,12 @@ def test_missed_accuracy_gate_fails(key):
     assert any("must fail CI" in problem for problem in problems_of(key))
 
 
+def test_a_row_for_the_core_minutes_of_a_run_fails_and_the_release_price_passes():
+    problems = check_rows([("miss:ci-budget:core-minutes", "CI counted 105.2 core-minutes"),
+                                   ("miss:ci-budget:release", "priced at 132.6 core-minutes")])
+    assert len(problems) == 1 and problems[0].startswith("miss:ci-budget:core-minutes: ")
+
+
 @pytest.mark.parametrize("key", ["ifsense:arcs", "ifsense:goals:area", "arcs:sg13g2_dfrbpq_1/tt/CLK", "miss:discovery:sg13g2_slgcp_1"])
 def test_other_known_keys_pass(key):
     assert problems_of(key) == []
