@@ -63,9 +63,9 @@ fault-build:
 	$(HERE) characterise $(CELL) --corner $(CORNER) --committed pushout
 	$(HERE) liberty $(CELL) --corner $(CORNER) --criterion pushout --committed pushout
 
-# Search one table of a flip-flop of the sample again and write both of its Liberty variants
+# Search the sampled points of one table of a flip-flop again and write both of its Liberty variants
 fault-constraints:
-	$(HERE) constraints $(CELL) --corner $(CORNER) --committed pushout --only $(TYPE) --edge $(EDGE)
+	$(HERE) constraints $(CELL) --corner $(CORNER) --committed pushout --only $(TYPE) --edge $(EDGE) --sampled
 	$(HERE) liberty $(CELL) --corner $(CORNER) --committed pushout
 
 # Write both Liberty variants of a cell of the sample again from its tables in build

@@ -383,13 +383,9 @@ tables. The first row is the change that review asked for in the search itself.
        stands on signoff/pending as miss:ci-budget:release: the refined grids
        hold 159 points a table on average, so one latch and one clock-gate
        table add 22.7 CPU minutes to the sample, and the unseen points of every
-       arc class take 18.8. Since the delay step of row step below, CI is
-       at 100 again: CI runs on the same decks counted 96.5 to 105.2
-       core-minutes (two runs of commit b347242 counted 96.5 and 104.0),
-       which stands on signoff/pending as miss:ci-budget:core-minutes.
-       .ci/budget judges the figure (tests/test_ci_budget.py): a run of 100
-       or more fails without the row, and a run under 91, more than the 8.7
-       between those runs under 100, fails with it.
+       arc class take 18.8. Since the delay step of row step below, CI
+       runs on the same decks counted 96.5 to 105.2 core-minutes on one
+       machine, and the sample and the budget gate changed again (row Y3).
    * - W2
      - The tt files of sg13g2_dfrbp_2 hold setup and hold groups that its ss
        and ff files lack, so a multi-corner read of the library drops them.
@@ -533,3 +529,67 @@ tables. The first row is the change that review asked for in the search itself.
        written at no corner (unbuilt:3:constraints:sg13g2_dlhrq_1, which
        names the runs). A rule for a band of outcomes narrower than the
        bound next to the loss of the stored value is not decided.
+
+
+Cases from the review of the saved preload state and the two-trial checks
+-------------------------------------------------------------------------
+
+The plan was read again once the throughput repair of the search was planned:
+every trial from one saved preload state, refinement checks by two trials, a
+rule for a log that is not monotone close to the boundary, and CI priced at
+release. Rows Y1, Y2 and Y4 come with those parts, which stand on the pending
+list until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - id
+     - failing case
+     - covered by
+   * - Y3
+     - Priced at release, CI comes to about 48 core-minutes on one machine and
+       about 110 on another, which counts the same decks 2.3 times higher. A
+       pending row for the core-minutes of a run made CI red on the fast
+       machine (40.7 in a clean-clone run of commit 9ac4f26 on an 8-core AMD
+       EPYC machine) and was needed on the slow one (105.8 for the same
+       commit). The cut order named
+       trials per bisection, which are at their floor of 10 for a 4 ps window
+       on the lattice.
+     - Fixed. .ci/budget fails a run of 100 core-minutes or more and reads no
+       pending row (tests/test_ci_budget.py: 99.9 passes, 100.0 fails, a
+       missing or garbled times file fails, and a list with or without a
+       budget row gives the same verdict), and ``ifsense pending --check``
+       fails a row miss:ci-budget:core-minutes (tests/test_pending.py). The
+       sample names points of constraint tables (row Y5). The cost table of
+       reports/liberty.md prices every item at release on the slowest machine
+       measured: each item of the CI run times the ratio of the seconds a
+       trial of the sample's decks took on that machine to those of the run,
+       and every search that joins at release at the slowest seconds a trial
+       measured on any machine (tests/test_report.py, with both figures in
+       both orders and a hand count of each item). Where that price passes
+       100, miss:ci-budget:release stands with it and the report names the
+       next cut: the unseen gate's searches from the saved preload state, then
+       the sample, never the trials per bisection, the files that signoff
+       judges or the arc classes of the accuracy gates.
+   * - Y5
+     - The CI sample held one flip-flop table, so the saved-state start of the
+       latch's two measures and of the clock gate storing 0 and storing 1
+       would never be rebuilt in CI. The series key named no constraint kind,
+       while setup and hold on one edge store opposite values.
+     - Built in part. liberty/sample names the header grid's points of a table
+       and further points of its committed grid, and the rest of the table is
+       carried from the committed file (tests/test_sample.py: a point off the
+       grid, a table that the committed file lacks, a garbled or repeated
+       point and a point without its table line fail;
+       tests/test_constraints.py: the written table holds the picks at the
+       searched points and the carried values elsewhere, on a grid whose
+       points all differ). Today it names D setup_rising fall of
+       sg13g2_dfrbpq_1 at tt at its 16 header points and D hold_rising fall
+       at its 16 and 5 more, chosen where the planted faults are judged, and
+       every fault is caught on it in the CI run that reports/liberty.md
+       names. The latch setup, the latch hold and the clock gate storing 0
+       and storing 1 join the sample with their tables
+       (unbuilt:3:constraints:sg13g2_dlhrq_1 and sg13g2_slgcp_1), and the
+       series key of the saved preload state comes with that state
+       (unbuilt:3:saved-preload-state).

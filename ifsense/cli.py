@@ -56,6 +56,17 @@ def _constraints(args):
     from ifsense.timing import constraint_tables
 
     committed = kit.ROOT / "liberty" / args.committed if args.committed else None
+    if args.sampled:
+        from ifsense import sample
+
+        if args.committed != sample.GRID_FROM or not args.edge:
+            raise constraint_tables.ConstraintsError(f"--sampled searches one table of the sample on its committed "
+                                                     f"grid: give --committed {sample.GRID_FROM}, --only and --edge")
+        listed = sample.read()
+        for name in args.corner or list(kit.corners()):
+            for cell in args.cells or list(constraint_tables.CELLS):
+                sample.search_points(cell, name, args.only, args.edge, listed.tables, args.jobs)
+        return 0
     for name in args.corner or list(kit.corners()):
         constraint_tables.run(args.cells or list(constraint_tables.CELLS), name, args.jobs, committed_dir=committed,
                         only=args.only, edge=args.edge)
@@ -118,14 +129,20 @@ def _report(args):
                                                                             "out") if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
+    trials = {name: report.Measured(seconds, run) if seconds is not None else None
+              for name, seconds, run in (("slowest", args.slowest_trial, args.slowest_trial_run),
+                                         ("machine", args.machine_trial, args.machine_trial_run))}
+    if cost and (None in trials.values() or not args.slowest_trial_run or not args.machine_trial_run):
+        raise report.ReportError("the cost of CI is priced at release on the slowest machine measured: give "
+                                 "--slowest-trial and --machine-trial with the run of each")
     if args.cost_only:
         if args.tables_run or args.signoff_run:
             raise report.ReportError("--cost-only keeps the tables and signoff figures as written; name only --cost-run")
-        report.renew_cost(cost=cost, cost_run=args.cost_run)
+        report.renew_cost(cost=cost, cost_run=args.cost_run, **trials)
         return 0
     if not args.tables_run or not args.signoff_run:
         raise report.ReportError("name the run that made the tables and the run that made the signoff reports")
-    report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run)
+    report.write(cost=cost, run_name=args.tables_run, signoff_run=args.signoff_run, cost_run=args.cost_run, **trials)
     return 0
 
 
@@ -182,6 +199,9 @@ def main(argv=None):
     bounding.add_argument("--only", choices=["setup_rising", "hold_rising"],
                           help="search this timing type again and keep the other tables of build/constraints")
     bounding.add_argument("--edge", choices=["rise", "fall"], help="with --only, search the tables of this edge only")
+    bounding.add_argument("--sampled", action="store_true",
+                          help="with --committed pushout, --only and --edge, search only the points that liberty/sample "
+                               "names for the table and keep the rest as build/constraints carries it")
     bounding.set_defaults(handler=_constraints)
 
     writing = commands.add_parser("liberty", help="write build/lib/CRITERION/CORNER/CELL.lib from the measured tables")
@@ -241,6 +261,12 @@ def main(argv=None):
     reporting.add_argument("--tables-run", default="", help="the run that made the tables, in words")
     reporting.add_argument("--signoff-run", default="", help="the run that made the signoff reports, in words")
     reporting.add_argument("--cost-run", default="", help="the run that made the cost file, in words")
+    reporting.add_argument("--slowest-trial", type=float, metavar="SECONDS",
+                           help="with --cost, the slowest CPU seconds a search trial took on any machine, of any cell")
+    reporting.add_argument("--slowest-trial-run", default="", help="the run that measured --slowest-trial, in words")
+    reporting.add_argument("--machine-trial", type=float, metavar="SECONDS",
+                           help="with --cost, the CPU seconds a trial of the sample's decks took on the slowest machine")
+    reporting.add_argument("--machine-trial-run", default="", help="the run that measured --machine-trial, in words")
     reporting.set_defaults(handler=_report)
 
     listing = commands.add_parser("pending", help="print signoff/pending and check its rows")

@@ -19,7 +19,7 @@ COMMITTED = kit.ROOT / "liberty"
 SAMPLE = COMMITTED / "sample"
 GRID_FROM = "pushout"
 PIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-FORMS = "CELL CORNER or CELL CORNER PIN TIMING_TYPE EDGE"
+FORMS = "CELL CORNER, CELL CORNER PIN TIMING_TYPE EDGE or CELL CORNER PIN TIMING_TYPE EDGE X Y"
 NO_COST = {"searches": 0, "trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 0}
 
 
@@ -29,13 +29,19 @@ class SampleError(Exception):
 
 @dataclass(frozen=True)
 class Table:
-    """One setup or hold table of the sample, searched again on its committed grid."""
+    """One setup or hold table of the sample, searched again at the header grid's points and at the
+    further points (x, y) that the sample names, on its committed grid."""
     cell: str
     corner: str
     pin: str
     timing_type: str
     edge: str
+    points: tuple = ()
     where: str = field(default="", compare=False)
+
+    @property
+    def key(self):
+        return self.cell, self.corner, self.pin, self.timing_type, self.edge
 
 
 @dataclass(frozen=True)
@@ -49,19 +55,52 @@ def _shown(path):
     return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
 
 
-def read(path=SAMPLE):
+def _point(words, where):
+    """The transitions (ns) of a point line, which must be positive and finite."""
+    try:
+        point = tuple(float(word) for word in words)
+    except ValueError:
+        raise SampleError(f"{where}: the point {' '.join(words)!r} is no pair of transitions in ns") from None
+    if not all(math.isfinite(value) and value > 0 for value in point):
+        raise SampleError(f"{where}: the point {' '.join(words)!r} holds a transition that is not a positive number")
+    return point
+
+
+def _on_axis(value, axis):
+    return any(abs(point - value) <= constraint_tables.TOLERANCE * max(1.0, abs(point)) for point in axis)
+
+
+def check_points(tables, committed=COMMITTED):
+    """Fail unless each sampled table is a table of its committed file and each of its points a point of
+    that table's grid."""
+    for table in tables:
+        path = committed / GRID_FROM / table.corner / f"{table.cell}.lib"
+        kind = writer.CONSTRAINT_TABLES[table.edge]
+        try:
+            index_1, index_2 = liberty_tables.constraint_grid(path, table.pin, table.timing_type, kind)
+        except (reader.LibertyError, OSError) as error:
+            raise SampleError(f"{table.where}: {table.pin} {table.timing_type} {kind} is no table of "
+                              f"{_shown(path)} ({error})") from None
+        for x, y in table.points:
+            if not (_on_axis(x, index_1) and _on_axis(y, index_2)):
+                raise SampleError(f"{table.where}: ({x:g}, {y:g}) ns is no point of the {len(index_1)} by "
+                                  f"{len(index_2)} grid of {table.pin} {table.timing_type} {kind} in {_shown(path)}")
+
+
+def read(path=SAMPLE, committed=COMMITTED):
     """The sampled cells, as (cell, corner) pairs whose delay tables are rebuilt, and the sampled
-    setup and hold tables. A table line needs the line of its cell and corner, because the Liberty
-    of a cell is not written without its delay tables."""
+    setup and hold tables, each with the further points that the sample names. A table line needs
+    the line of its cell and corner, because the Liberty of a cell is not written without its delay
+    tables, and a point line needs the line of its table."""
     if not path.is_file():
         raise SampleError(f"{path}: the sample list is missing")
-    cells, tables, seen = [], [], {}
+    cells, keys, points, seen = [], {}, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#")[0].split()
         if not words:
             continue
         where = f"{_shown(path)}:{number}"
-        if len(words) not in (2, 5):
+        if len(words) not in (2, 5, 7):
             raise SampleError(f"{where}: expected {FORMS}, found {line.strip()!r}")
         cell, corner, *rest = words
         if cell not in kit.CELLS:
@@ -70,7 +109,7 @@ def read(path=SAMPLE):
             raise SampleError(f"{where}: unknown corner {corner!r}; the corners are {', '.join(kit.corners())}")
         entry = (cell, corner)
         if rest:
-            pin, timing_type, edge = rest
+            pin, timing_type, edge, *point = rest
             if not PIN.fullmatch(pin):
                 raise SampleError(f"{where}: {pin!r} is no pin name")
             if timing_type not in writer.CONSTRAINT_TYPES:
@@ -78,17 +117,28 @@ def read(path=SAMPLE):
                                   f"{', '.join(writer.CONSTRAINT_TYPES)}")
             if edge not in writer.CONSTRAINT_TABLES:
                 raise SampleError(f"{where}: unknown edge {edge!r}; the edges are {', '.join(writer.CONSTRAINT_TABLES)}")
-            entry = Table(cell, corner, pin, timing_type, edge, where)
+            entry = (cell, corner, pin, timing_type, edge)
+            if point:
+                entry += _point(point, where)
+                points.setdefault(entry[:5], []).append((entry[5:], where))
+            else:
+                keys[entry] = where
         if entry in seen:
             raise SampleError(f"{where}: {line.strip()!r} is given on line {seen[entry]} already")
         seen[entry] = number
-        (tables if rest else cells).append(entry)
+        if not rest:
+            cells.append(entry)
     if not cells:
         raise SampleError(f"{path}: the sample list names no cell")
+    for key, found in points.items():
+        if key not in keys:
+            raise SampleError(f"{found[0][1]}: no line '{' '.join(key)}' names the table of the point")
+    tables = [Table(*key, tuple(point for point, _ in points.get(key, [])), where) for key, where in keys.items()]
     for table in tables:
         if (table.cell, table.corner) not in cells:
             raise SampleError(f"{table.where}: no line '{table.cell} {table.corner}' rebuilds the delay tables, "
                               "without which the Liberty of the table is not written")
+    check_points(tables, committed)
     return Sample(cells, tables)
 
 
@@ -257,9 +307,21 @@ def sampled_tables(cell, corner, tables, jobs=None, build=pool.BUILD):
         return
     record = carry(cell, corner, build)
     for timing_type, edge in searches(cell, corner, tables, record, build):
-        print(f"searching {cell} {timing_type} {edge} at {corner} again on its committed grid")
-        constraint_tables.run([cell], corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM,
-                              only=timing_type, edge=edge)
+        search_points(cell, corner, timing_type, edge, tables, jobs, build)
+
+
+def search_points(cell, corner, timing_type, edge, tables, jobs=None, build=pool.BUILD):
+    """Search the sampled points of a cell's tables of one timing type and edge again on their committed
+    grid, over the tables that build/constraints carries."""
+    points = {(cell, table.pin, timing_type, edge): table.points for table in tables
+              if (table.cell, table.corner, table.timing_type, table.edge) == (cell, corner, timing_type, edge)}
+    if not points:
+        raise SampleError(f"the sample names no {timing_type} {edge} table of {cell} at {corner}")
+    count = sum(len(extra) for extra in points.values())
+    print(f"searching {cell} {timing_type} {edge} at {corner} again at the header's points and {count} more "
+          "of its committed grid")
+    constraint_tables.run([cell], corner, jobs, build=build, committed_dir=COMMITTED / GRID_FROM,
+                          only=timing_type, edge=edge, sample_points=points)
 
 
 PARTS = ("tables", "constraints", "liberty")
@@ -269,7 +331,8 @@ def run(jobs=None, path=SAMPLE, build=pool.BUILD, parts=PARTS):
     """Rebuild the sample on its committed grids over the copies of the committed files.
 
     The parts run in order: the copies and the delay, slew and capacitance tables of each sampled
-    cell, the sampled setup and hold tables, and the Liberty files. CI times each part on its own.
+    cell, the sampled points of the setup and hold tables, and the Liberty files. CI times each part
+    on its own.
     """
     unknown = [part for part in parts if part not in PARTS]
     if unknown:

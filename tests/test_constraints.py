@@ -237,3 +237,83 @@ def test_the_cubic_takes_a_grid_line_as_it_is():
     index = [0.0, 1.0, 2.0, 4.0]
     values = [[surface(a, b) for b in index] for a in index]
     assert constraint_tables.polynomial(index, index, values, 2.0, 1.0, 4) == pytest.approx(surface(2.0, 1.0), abs=1e-12)
+
+
+# a table searched at the points of a sample
+
+INDEX_1, INDEX_2 = [0.0186, 0.26748, 0.51636], [0.0186, 0.20526, 0.3297, 0.51636]
+
+
+class Item:
+    """One side state of a sampled table, whose picks at a point (x, y) are 1000 x + y ps, and 1 ps
+    more under pushout."""
+    arc = {"related_pin": "CLK", "when": None}
+    point = type("Point", (), {"levels": (("RESET_B", 1),)})
+
+    def __init__(self, points):
+        self.results = {(x, y): {"picks": {"passfail": (1000 * x + y) * 1e-12, "pushout": (1000 * x + y + 1) * 1e-12},
+                                 "bounds": {"passfail": (0.0, 1e-12), "pushout": (0.0, 1e-12)},
+                                 "trials": 10, "cpu": 2.0, "simulated": 1e-7, "decks": 1} for x, y in points}
+
+
+def sampled_table(extra):
+    """A table of the header axes (the first and last point of each axis) whose sample adds extra."""
+    table = constraint_tables.Table(("sg13g2_dfrbpq_1", "D", "hold_rising", "fall"), [INDEX_1[0], INDEX_1[-1]],
+                                    [INDEX_2[0], INDEX_2[-1]], [])
+    table.levels = [{value: 0 if value in (axis[0], axis[-1]) else 1 for value in axis} for axis in (INDEX_1, INDEX_2)]
+    table.sampled = constraint_tables._sampled(table, extra, "sample")
+    table.series.append(Item(table.sampled))
+    return table
+
+
+def carried():
+    """The carried table, each value (row, column) in ns as -(100 row + column) ps, another under pushout."""
+    values = {figure: [[-(100 * row + column + shift) * 1e-12 for column in range(len(INDEX_2))]
+                       for row in range(len(INDEX_1))] for figure, shift in (("passfail", 0), ("pushout", 50))}
+    return {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": None, "edge": "fall",
+            "table": "fall_constraint", "index_1": INDEX_1, "index_2": INDEX_2, **values,
+            "carried": {"passfail": "pass-fail.lib", "pushout": "pushout.lib"},
+            "searched": {"passfail": "searches", "pushout": "searches"}, "cost": {}}
+
+
+def test_a_sampled_table_holds_the_picks_at_its_points_and_the_carried_values_elsewhere():
+    table = sampled_table([(0.26748, 0.0186)])
+    record = constraint_tables._sampled_record(table, carried(), "record")
+    print(record["passfail"])
+    assert sorted(map(tuple, record["sampled"])) == sorted(
+        [(0.0186, 0.0186), (0.0186, 0.51636), (0.51636, 0.0186), (0.51636, 0.51636), (0.26748, 0.0186)])
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            for figure, shift in (("passfail", 0), ("pushout", 1)):
+                wanted = (1000 * x + y + shift) * 1e-12 if [x, y] in record["sampled"] else carried()[figure][i][j]
+                assert record[figure][i][j] == pytest.approx(wanted, abs=1e-18), (figure, x, y)
+    assert record["carried"] == carried()["carried"] and record["cost"]["searches"] == 5
+
+
+def test_a_sampled_point_as_liberty_prints_it_takes_the_midpoint_as_refinement_computed_it():
+    table = constraint_tables.Table(("sg13g2_dfrbpq_1", "D", "hold_rising", "fall"), [0.0186, 0.51636], [0.0186], [])
+    middle = (0.0186 + 0.51636) / 2
+    table.levels = [{0.0186: 0, middle: 1, 0.51636: 0}, {0.0186: 0}]
+    found = constraint_tables._sampled(table, [(0.267480, 0.0186)], "sample")
+    assert found[-1] == (middle, 0.0186) and len(found) == 3
+
+
+def test_a_point_off_the_committed_grid_fails():
+    with pytest.raises(constraint_tables.ConstraintsError, match=r"sample: \(0.3, 0.0186\) is no point of the "
+                                                                 "committed grid"):
+        sampled_table([(0.3, 0.0186)])
+
+
+def test_a_point_off_the_carried_grid_or_a_table_carried_from_no_file_fails():
+    table = sampled_table([(0.26748, 0.20526)])
+    narrow = {**carried(), "index_2": [0.0186, 0.3297, 0.51636]}
+    with pytest.raises(constraint_tables.ConstraintsError, match="is no point of the carried D hold_rising"):
+        constraint_tables._sampled_record(table, narrow, "record")
+    searched = {key: value for key, value in carried().items() if key != "carried"}
+    with pytest.raises(constraint_tables.ConstraintsError, match="carries no D hold_rising fall_constraint"):
+        constraint_tables._sampled_record(table, searched, "record")
+
+
+def test_points_of_a_table_are_searched_only_on_its_committed_grid_within_a_timing_type():
+    with pytest.raises(constraint_tables.ConstraintsError, match="on its committed grid within a timing type"):
+        constraint_tables.run(["sg13g2_dfrbpq_1"], "tt", sample_points={})

@@ -43,11 +43,9 @@ def record(sizes, trials=20, cpu=30.0, carried=0):
     return {"tables": tables}
 
 
-def test_the_trial_price_and_grid_mean_come_from_the_records():
+def test_the_trial_price_comes_from_the_searched_tables_of_the_records():
     records = [record([(4, 4)], trials=20, cpu=30.0, carried=1)]
     assert report.trial_seconds(records) == pytest.approx(1.5)
-    # 16 searched and 8 carried grid points
-    assert report.grid_points(records) == pytest.approx(12.0)
     with pytest.raises(report.ReportError, match="no searched trial"):
         report.trial_seconds([record([], carried=2)])
 
@@ -67,9 +65,44 @@ def test_unseen_points_at_release_against_a_hand_count():
 
 def test_sample_constraints_at_release_against_a_hand_count():
     prices = report.release([record([(4, 4)], carried=1)], [arcs_entry("a", [1])])
-    # measured 5 minutes, and a latch and a clock-gate table of 12 points, each 10.5 trials of 1.5 s
-    assert prices.minutes("sample constraints", 5.0) == pytest.approx(5.0 + 2 * 12 * 10.5 * 1.5 / 60)
-    assert prices.minutes("sample constraints", 5.0) == pytest.approx(11.3)
+    # measured 5 minutes, and the 16 points of the header's grid of the latch setup, the latch hold and the
+    # clock gate storing 0 and storing 1, each 10.5 trials of 1.5 s
+    assert prices.header_points == 16
+    assert prices.minutes("sample constraints", 5.0) == pytest.approx(5.0 + 4 * 16 * 10.5 * 1.5 / 60)
+    assert prices.minutes("sample constraints", 5.0) == pytest.approx(21.8)
+
+
+SLOW = report.Measured(3.0, "a run on a slow machine")
+SLOWEST = report.Measured(4.0, "a search of a large cell")
+
+
+def test_every_item_is_priced_on_the_slowest_machine_and_every_search_at_the_slowest_trial():
+    reports = {"pass-fail": signoff_report(90.0, 30)}
+    prices = report.release([record([(4, 4)])], [arcs_entry("a", [2, 1])], reports, written={"pass-fail": 4},
+                            slowest=SLOWEST, machine=SLOW)
+    # a trial took 1.5 s here and 3.0 s on the slow machine: every item twice its measured minutes
+    assert prices.factor == pytest.approx(2.0)
+    assert prices.minutes("unit tests", 2.5) == pytest.approx(5.0)
+    assert prices.minutes("signoff pass-fail", 10.0) == pytest.approx((10.0 + 8 * 3.0 / 60) * 2)
+    # searches at 4.0 s a trial, the slowest measured: 2 edges x 3 corners x 2 points x 3 side states unseen
+    # and 64 sampled, each 10.5 trials
+    assert prices.search_seconds == pytest.approx(4.0)
+    assert prices.minutes("unseen points", 1.0) == pytest.approx(36 * 10.5 * 4.0 / 60)
+    assert prices.minutes("sample constraints", 5.0) == pytest.approx(10.0 + 64 * 10.5 * 4.0 / 60)
+    assert "(a run on a slow machine)" in prices.sentences()["search"]
+    assert "(a search of a large cell)" in prices.sentences()["search"]
+
+
+@pytest.mark.parametrize("machine, slowest, factor, seconds", [
+    (3.0, 4.0, 2.0, 4.0),
+    (3.0, 2.0, 2.0, 3.0),
+    (1.2, 1.0, 1.0, 1.5),
+    (1.2, 2.0, 1.0, 2.0),
+])
+def test_the_price_never_falls_below_this_run_and_takes_the_slower_of_the_two_trials(machine, slowest, factor, seconds):
+    prices = report.release([record([(4, 4)])], [arcs_entry("a", [1])], slowest=report.Measured(slowest, "one run"),
+                            machine=report.Measured(machine, "another run"))
+    assert (prices.factor, prices.search_seconds) == (pytest.approx(factor), pytest.approx(seconds))
 
 
 def test_items_that_do_not_grow_keep_their_minutes_and_an_unknown_item_fails():
@@ -148,11 +181,11 @@ def test_the_cost_section_sums_both_columns(tmp_path):
     text = "\n".join(lines)
     print(text)
     # 5 cells x 2 arcs x 2 edges x 3 corners = 60 tables, none written; 2 edges x 3 corners x 2 points x 10 arcs
-    assert "| sample constraints | 5.0 | 1.7 | 11.3 |" in text
+    assert "| sample constraints | 5.0 | 1.7 | 21.8 |" in text
     assert "| unseen points | 1.0 | 0.5 | 31.5 |" in text
     assert "| signoff pass-fail | 10.0 | 1.5 | 13.0 |" in text
     assert "| signoff pushout | 10.0 | 3.3 | 16.0 |" in text
-    assert "| all items | 27.0 | 8.0 | 72.8 |" in text
+    assert "| all items | 27.0 | 8.0 | 83.3 |" in text
     assert "As measured the items take 27.0 core-minutes, under 100." in text
 
 
@@ -162,7 +195,8 @@ def test_the_cost_section_is_written_again_and_the_rest_kept(tmp_path, monkeypat
     out = tmp_path / "liberty.md"
     out.write_text("# Liberty of the five cells\n\nThe tables come from an earlier run.\n\n## Cost of CI\n\n| old |\n")
     monkeypatch.setattr(report, "_load", lambda path, what: {"checks": {}})
-    monkeypatch.setattr(report, "cost_lines", lambda cost, cost_run, reports, build: ["## Cost of CI", "", "| new |", ""])
+    monkeypatch.setattr(report, "cost_lines", lambda cost, cost_run, reports, build, slowest, machine:
+                        ["## Cost of CI", "", "| new |", ""])
     report.renew_cost(tmp_path, tmp_path / "ci-cost.txt", out, "the CI run of commit abc")
     text = out.read_text()
     print(text)
@@ -183,3 +217,13 @@ def test_a_report_without_one_cost_section_is_not_renewed(tmp_path, monkeypatch,
     monkeypatch.setattr(report, "_load", lambda path, what: {"checks": {}})
     with pytest.raises(report.ReportError, match=message):
         report.renew_cost(tmp_path, tmp_path / "ci-cost.txt", out, "the CI run of commit abc")
+
+
+@pytest.mark.parametrize("given", [[], ["--slowest-trial", "0.7", "--slowest-trial-run", "a run"],
+                                   ["--slowest-trial", "0.7", "--slowest-trial-run", "a run", "--machine-trial", "0.42"]])
+def test_a_cost_table_without_both_measured_trials_and_their_runs_fails(tmp_path, capsys, given):
+    from ifsense import cli
+
+    status = cli.main(["report", "--cost", str(tmp_path / "ci-cost.txt"), "--cost-only", "--cost-run", "a run", *given])
+    assert status != 0
+    assert "give --slowest-trial and --machine-trial with the run of each" in capsys.readouterr().err

@@ -22,12 +22,15 @@ def sample_file(tmp_path, *lines):
 
 # the sample list
 
-def test_the_committed_sample_names_the_table_that_the_faults_search():
+def test_the_committed_sample_names_the_tables_that_the_faults_search():
     listed = sample.read()
     print("cells:", listed.cells)
     print("tables:", listed.tables)
     assert ("sg13g2_dfrbpq_1", "tt") in listed.cells
-    assert listed.tables == [sample.Table("sg13g2_dfrbpq_1", "tt", "D", "hold_rising", "fall")]
+    assert [table.key for table in listed.tables] == [("sg13g2_dfrbpq_1", "tt", "D", "setup_rising", "fall"),
+                                                      ("sg13g2_dfrbpq_1", "tt", "D", "hold_rising", "fall")]
+    assert listed.tables[0].points == ()
+    assert (0.26748, 0.20526) in listed.tables[1].points and len(listed.tables[1].points) == 5
 
 
 def test_a_table_line_is_read_beside_its_cell_line(tmp_path):
@@ -35,6 +38,13 @@ def test_a_table_line_is_read_beside_its_cell_line(tmp_path):
     assert listed.cells == [("sg13g2_dfrbpq_1", "tt")]
     assert listed.tables == [sample.Table("sg13g2_dfrbpq_1", "tt", "D", "hold_rising", "fall")]
     assert listed.tables[0].where.endswith("sample:2")
+
+
+def test_point_lines_join_the_table_of_their_line_in_the_order_given(tmp_path):
+    listed = sample.read(sample_file(tmp_path, CELL_LINE, TABLE_LINE + " 0.39192 0.26748", TABLE_LINE,
+                                     TABLE_LINE + " 0.0186 0.20526"))
+    assert listed.tables == [sample.Table(*TABLE_LINE.split(), ((0.39192, 0.26748), (0.0186, 0.20526)))]
+    assert listed.tables[0].where.endswith("sample:4")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -48,6 +58,10 @@ def test_a_table_line_is_read_beside_its_cell_line(tmp_path):
     ("sg13g2_dfrbpq_1 tt D hold_rising up", "unknown edge 'up'"),
     ("sg13g2_dfrbpq_1 tt D; hold_rising fall", "'D;' is no pin name"),
     (CELL_LINE, "given on line 2 already"),
+    (TABLE_LINE + " 0.26748", "expected CELL CORNER"),
+    (TABLE_LINE + " 0.26748 0.2O526", "'0.26748 0.2O526' is no pair of transitions in ns"),
+    (TABLE_LINE + " 0.26748 -0.20526", "not a positive number"),
+    (TABLE_LINE + " nan 0.20526", "not a positive number"),
 ])
 def test_a_garbled_line_fails_with_its_file_and_line(tmp_path, line, message):
     path = sample_file(tmp_path, CELL_LINE, line)
@@ -55,6 +69,46 @@ def test_a_garbled_line_fails_with_its_file_and_line(tmp_path, line, message):
         sample.read(path)
     print(failed.value)
     assert f"{path}:3: " in str(failed.value) and message in str(failed.value)
+
+
+def test_a_point_given_twice_fails(tmp_path):
+    path = sample_file(tmp_path, CELL_LINE, TABLE_LINE, TABLE_LINE + " 0.39192 0.26748", TABLE_LINE + " 0.39192 0.26748")
+    with pytest.raises(sample.SampleError, match=f"{path}:5: .* is given on line 4 already"):
+        sample.read(path)
+
+
+def test_a_point_without_the_line_of_its_table_fails(tmp_path):
+    path = sample_file(tmp_path, CELL_LINE, "sg13g2_dfrbpq_1 tt D setup_rising fall", TABLE_LINE + " 0.39192 0.26748")
+    with pytest.raises(sample.SampleError, match=f"{path}:4: no line '{TABLE_LINE}' names the table of the point"):
+        sample.read(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    (TABLE_LINE + " 0.39192 0.3", r"\(0.39192, 0.3\) ns is no point of the 14 by 15 grid of D hold_rising "
+                                  "fall_constraint in liberty/pushout/tt/sg13g2_dfrbpq_1.lib"),
+    (TABLE_LINE + " 0.3 0.26748", r"\(0.3, 0.26748\) ns is no point"),
+    (TABLE_LINE + " 3.0 0.26748", r"\(3, 0.26748\) ns is no point"),
+])
+def test_a_point_off_the_grid_of_the_committed_table_fails(tmp_path, line, message):
+    path = sample_file(tmp_path, CELL_LINE, TABLE_LINE, line)
+    with pytest.raises(sample.SampleError, match=f"{path}:3: {message}"):
+        sample.read(path)
+
+
+@pytest.mark.parametrize("line", ["sg13g2_dfrbpq_1 tt Q hold_rising fall", "sg13g2_dfrbpq_1 tt D setup_falling rise",
+                                  "sg13g2_dfrbpq_1 tt RESET_B hold_rising fall"])
+def test_a_table_that_the_committed_file_lacks_fails(tmp_path, line):
+    path = sample_file(tmp_path, CELL_LINE, line)
+    pin, timing_type, edge = line.split()[2:]
+    with pytest.raises(sample.SampleError, match=f"{path}:3: {pin} {timing_type} {edge}_constraint is no table of "
+                                                 "liberty/pushout/tt/sg13g2_dfrbpq_1.lib"):
+        sample.read(path)
+
+
+def test_a_table_of_a_missing_committed_file_fails(tmp_path):
+    path = sample_file(tmp_path, CELL_LINE, TABLE_LINE)
+    with pytest.raises(sample.SampleError, match="is no table of .*pushout/tt/sg13g2_dfrbpq_1.lib"):
+        sample.read(path, committed=tmp_path / "nothing")
 
 
 @pytest.mark.parametrize("cell_line", ["sg13g2_dlhrq_1 ss", "sg13g2_dfrbpq_1 ss"])
@@ -211,6 +265,23 @@ def test_the_comment_names_the_carried_tables_and_the_file_of_the_criterion(tmp_
     assert {"passfail": "0.09175", "pushout": "0.1235"}[figure] in text
 
 
+@pytest.mark.parametrize("criterion", writer.CRITERIA)
+def test_the_comment_names_the_tables_searched_again_at_the_points_of_the_sample(tmp_path, criterion):
+    record, files = carried_record(tmp_path)
+    record["tables"][3]["sampled"] = [[0.02, 0.02]]
+    text, head = written(tmp_path, criterion, record)
+    print(head)
+    figure = writer.FIGURES[criterion]
+    assert (f"and D hold_rising rise_constraint are carried unchanged from the committed file {files[figure]}, where "
+            f"they are the {criterion} boundaries of {SEARCHES}.") in head
+    assert (f"Setup and hold table D hold_rising fall_constraint is carried from the committed file {files[figure]}, "
+            f"where the values are the {criterion} boundaries of {SEARCHES}, but for the points that the sample "
+            "names.") in head
+    assert (f"The points that the sample names are the {criterion} boundaries of ngspice searches at commit abc "
+            "(today)") in head
+    assert "The other setup and hold tables" not in head
+
+
 def test_a_record_of_carried_tables_alone_names_the_searches_of_the_committed_file_only(tmp_path):
     record, files = carried_record(tmp_path)
     _, head = written(tmp_path, "pushout", record)
@@ -277,30 +348,36 @@ def test_a_sampled_flip_flop_is_carried_whole_and_its_table_searched_again(tmp_p
     (build / "arcs" / "sg13g2_dfrbpq_1.json").write_text(json.dumps({**ARCS, "cell": "sg13g2_dfrbpq_1"}))
     calls = []
     monkeypatch.setattr(sample.constraint_tables, "run", lambda *args, **options: calls.append((args, options)))
-    sample.sampled_tables("sg13g2_dfrbpq_1", "tt", sample.read().tables, jobs=2, build=build)
+    tables = sample.read().tables
+    sample.sampled_tables("sg13g2_dfrbpq_1", "tt", tables, jobs=2, build=build)
 
     record = json.loads((build / "constraints" / "tt" / "sg13g2_dfrbpq_1.json").read_text())
     writer.check_record("sg13g2_dfrbpq_1", "tt", record)
     assert [table["carried"]["pushout"] for table in record["tables"]] == ["liberty/pushout/tt/sg13g2_dfrbpq_1.lib"] * 4
-    assert calls == [((["sg13g2_dfrbpq_1"], "tt", 2), {"build": build, "committed_dir": sample.COMMITTED / "pushout",
-                                                       "only": "hold_rising", "edge": "fall"})]
+    common = {"build": build, "committed_dir": sample.COMMITTED / "pushout"}
+    assert calls == [((["sg13g2_dfrbpq_1"], "tt", 2), {**common, "only": "setup_rising", "edge": "fall",
+                                                       "sample_points": {("sg13g2_dfrbpq_1", "D", "setup_rising",
+                                                                          "fall"): ()}}),
+                     ((["sg13g2_dfrbpq_1"], "tt", 2), {**common, "only": "hold_rising", "edge": "fall",
+                                                       "sample_points": {("sg13g2_dfrbpq_1", "D", "hold_rising",
+                                                                          "fall"): tables[1].points}})]
 
 
 def test_a_table_of_no_arc_fails():
     record = {"tables": [{"pin": "D", "timing_type": "hold_rising", "edge": "fall"}]}
-    table = sample.Table("sg13g2_dfrbpq_1", "tt", "SE", "hold_rising", "fall", "sample:3")
+    table = sample.Table("sg13g2_dfrbpq_1", "tt", "SE", "hold_rising", "fall", where="sample:3")
     with pytest.raises(sample.SampleError, match="sample:3: .* holds no SE hold_rising arc"):
         sample.searches("sg13g2_dfrbpq_1", "tt", [table], record)
 
 
 def test_a_table_searched_with_an_unlisted_pin_fails():
     record = {"tables": [{"pin": pin, "timing_type": "hold_rising", "edge": "fall"} for pin in ("D", "SCD", "SCE")]}
-    table = sample.Table("sg13g2_sdfbbp_1", "tt", "D", "hold_rising", "fall", "sample:3")
+    table = sample.Table("sg13g2_sdfbbp_1", "tt", "D", "hold_rising", "fall", where="sample:3")
     with pytest.raises(sample.SampleError, match="are searched together, so list SCD, SCE too"):
         sample.searches("sg13g2_sdfbbp_1", "tt", [table], record)
 
 
 def test_a_table_line_of_a_latch_listed_as_unbuilt_fails(tmp_path):
-    table = sample.Table("sg13g2_dlhrq_1", "ss", "D", "setup_falling", "rise", "sample:3")
+    table = sample.Table("sg13g2_dlhrq_1", "ss", "D", "setup_falling", "rise", where="sample:3")
     with pytest.raises(sample.SampleError, match="lists the setup and hold of sg13g2_dlhrq_1 as not built"):
         sample.sampled_tables("sg13g2_dlhrq_1", "ss", [table], build=tmp_path)

@@ -72,6 +72,7 @@ def test_each_table_that_a_fault_searches_again_is_a_sampled_table():
         assert found, f"the build of {fault['name']} searches nothing"
         for options in found:
             assert "--only" in options and "--edge" in options, f"{fault['name']} searches more than one table"
+            assert "--sampled" in options, f"{fault['name']} searches more than the points of the sample"
             corner = options[options.index("--corner") + 1]
             timing_type, edge = options[options.index("--only") + 1], options[options.index("--edge") + 1]
             for cell in [word for word in options if word in kit.CELLS]:

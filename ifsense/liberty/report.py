@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ifsense import kit
+from ifsense.liberty import header as headers
 from ifsense.liberty import reader, writer
 from ifsense.spice import pool
 
@@ -17,6 +18,8 @@ RELEASE_CORNERS = 3
 BUDGET = 100
 UNCHANGED = ("unit tests", "devices", "discovery", "sample tables", "sample liberty", "timed paths", "mapping",
              "corners", "pending")
+# The tables that join the sample at release, one of each deck kind but the flip-flop, which it holds
+RELEASE_SAMPLE = ("latch setup", "latch hold", "clock gate storing 0", "clock gate storing 1")
 
 
 class ReportError(Exception):
@@ -88,14 +91,6 @@ def trial_seconds(records):
     return sum(point["cpu"] for point in points) / trials
 
 
-def grid_points(records):
-    """Mean grid points of the flip-flop tables of the records, carried or searched."""
-    sizes = [len(table["index_1"]) * len(table["index_2"]) for record in records for table in record["tables"]]
-    if not sizes:
-        raise ReportError("build/constraints holds no table, so a latch or clock-gate table cannot be priced")
-    return sum(sizes) / len(sizes)
-
-
 def unseen_searches(arcs_entries):
     """Searches of every listed point of every arc class (a setup or hold arc at one edge) at every
     corner, in each side state of the arc."""
@@ -139,50 +134,87 @@ def arcs_item_seconds(report, where):
     return seconds / len(items)
 
 
+@dataclass(frozen=True)
+class Measured:
+    """CPU seconds a trial, and the run that measured them."""
+    seconds: float
+    run: str
+
+
 @dataclass
 class Release:
-    """Prices of the CI items that grow once every Liberty file holds setup and hold."""
+    """Prices of the CI items once every Liberty file holds setup and hold, on the slowest machine measured.
+
+    machine gives the CPU seconds a trial of the sample's decks took on that machine, so every item of
+    this run is scaled by the ratio of those to this run's own (never below 1). slowest gives the
+    slowest seconds a trial measured on any machine and of any cell, at which every search that
+    joins at release is priced.
+    """
     trial_seconds: float
-    grid_points: float
+    header_points: int
     unseen_searches: int
     release_tables: int = 0
+    slowest: Measured = None
+    machine: Measured = None
     missing: dict = field(default_factory=dict)
     item_seconds: dict = field(default_factory=dict)
 
     @property
+    def factor(self):
+        return max(1.0, self.machine.seconds / self.trial_seconds) if self.machine else 1.0
+
+    @property
+    def search_seconds(self):
+        return max(self.slowest.seconds if self.slowest else 0.0, self.trial_seconds * self.factor)
+
+    @property
+    def sample_searches(self):
+        return len(RELEASE_SAMPLE) * self.header_points
+
+    @property
     def sample_minutes(self):
-        """The searches of one latch table and one clock-gate table."""
-        return 2 * self.grid_points * RELEASE_TRIALS * self.trial_seconds / 60
+        """The searches of the header's points of one table of each deck kind that joins the sample."""
+        return self.sample_searches * RELEASE_TRIALS * self.search_seconds / 60
 
     @property
     def unseen_minutes(self):
-        return self.unseen_searches * RELEASE_TRIALS * self.trial_seconds / 60
+        return self.unseen_searches * RELEASE_TRIALS * self.search_seconds / 60
 
     def minutes(self, name, measured):
         """CPU minutes of a CI item at release from its measured CPU minutes."""
         if any(name == item or name.startswith(f"{item} ") for item in UNCHANGED):
-            return measured
+            return measured * self.factor
         if name == "sample constraints":
-            return measured + self.sample_minutes
+            return measured * self.factor + self.sample_minutes
         if name == "unseen points":
             return self.unseen_minutes
         criterion = name.removeprefix("signoff ")
         if criterion in self.missing:
-            return measured + self.missing[criterion] * self.item_seconds[criterion] / 60
+            return (measured + self.missing[criterion] * self.item_seconds[criterion] / 60) * self.factor
         raise ReportError(f"CI item {name!r} has no release price")
 
     def sentences(self):
-        """The pricing in words, by part: the searches, sample constraints, unseen points and signoff."""
+        """The pricing in words, by part: the machines, the unchanged items, sample constraints, unseen
+        points and signoff."""
         files = len(writer.CRITERIA) * RELEASE_CORNERS * len(kit.CELLS)
         unchanged = f"{', '.join(UNCHANGED[:-1])} and {UNCHANGED[-1]}"
+        if self.machine:
+            scaled = (f"Each item is priced on the slowest machine measured, where a trial of the sample's decks took "
+                      f"{self.machine.seconds:.2f} CPU seconds ({self.machine.run}) against "
+                      f"{self.trial_seconds:.2f} in this run, so its CPU minutes here are multiplied by "
+                      f"{self.factor:.2f}.")
+        else:
+            scaled = f"Each item is priced on this machine, where a trial took {self.trial_seconds:.2f} CPU seconds."
+        slowest = f" ({self.slowest.run})" if self.slowest and self.slowest.seconds >= self.search_seconds else ""
         found = {
             "search": f"The release column prices each item as it runs once all {files} Liberty files hold setup and "
-                      f"hold. A search at release is priced at {RELEASE_TRIALS:g} trials of {self.trial_seconds:.2f} "
-                      "CPU seconds, the CPU time a trial took over the searched tables of build/constraints.",
-            "unchanged": f"{unchanged[0].upper()}{unchanged[1:]} do not grow and keep their measured CPU minutes.",
-            "sample": "Sample constraints adds to its measured time the searches of one latch table and one "
-                      f"clock-gate table, each of {self.grid_points:.1f} grid points, the mean of the flip-flop tables "
-                      "of build/constraints.",
+                      f"hold. {scaled} A search that joins at release is priced at {RELEASE_TRIALS:g} trials of "
+                      f"{self.search_seconds:.2f} CPU seconds, the slowest seconds a trial measured on any machine"
+                      f"{slowest}.",
+            "unchanged": f"{unchanged[0].upper()}{unchanged[1:]} do not grow.",
+            "sample": f"Sample constraints adds the searches of the header's {self.header_points} points of one "
+                      f"table of each deck kind that joins the sample ({', '.join(RELEASE_SAMPLE[:-1])} and "
+                      f"{RELEASE_SAMPLE[-1]}), {self.sample_searches} searches.",
             "unseen": f"Unseen points searches {UNSEEN_POINTS} listed points of every arc class (a setup or hold arc "
                       f"of the five cells at one edge) at each of {RELEASE_CORNERS} corners and in each side state of "
                       f"the arc, {self.unseen_searches} searches in all, in place of its measured time.",
@@ -200,13 +232,15 @@ class Release:
         return found
 
 
-def release(records, arcs_entries, reports=None, build=pool.BUILD, written=None):
+def release(records, arcs_entries, reports=None, build=pool.BUILD, written=None, slowest=None, machine=None):
     """The release prices from the constraint records, the discovery records of the five cells and,
     for the signoff items, the signoff report of each criterion. written gives the setup and hold
-    tables of each criterion's files today, counted from build/lib where it is not given."""
+    tables of each criterion's files today, counted from build/lib where it is not given. slowest and
+    machine are the Measured trials of Release."""
     records = list(records)
-    found = Release(trial_seconds(records), grid_points(records), unseen_searches(arcs_entries),
-                    release_tables(arcs_entries))
+    template = headers.read(kit.shipped_liberty(kit.corner("tt"))).template(headers.CONSTRAINT_TEMPLATE)
+    found = Release(trial_seconds(records), len(template["index_1"]) * len(template["index_2"]),
+                    unseen_searches(arcs_entries), release_tables(arcs_entries), slowest, machine)
     for criterion, report in (reports or {}).items():
         where = build / "signoff" / f"ifsense-{criterion}" / "report.json"
         now = written[criterion] if written is not None else written_tables(build, criterion)
@@ -255,16 +289,18 @@ def corner_lines(corner, tables, reports, paths, build):
     return lines
 
 
-def cost_lines(cost, cost_run, reports, build=pool.BUILD):
+def cost_lines(cost, cost_run, reports, build=pool.BUILD, slowest=None, machine=None):
     """The cost section: each CI item measured and priced at release, and the checks inside signoff."""
     rows = cost_rows(cost)
     arcs_entries = [_load(build / "arcs" / f"{cell}.json", "run ifsense discover") for cell in kit.CELLS]
-    prices = release(constraint_records(build).values(), arcs_entries, reports, build)
+    prices = release(constraint_records(build).values(), arcs_entries, reports, build, slowest=slowest,
+                     machine=machine)
     sentences = prices.sentences()
     priced = [(name, cpu, wall, prices.minutes(name, cpu)) for name, cpu, wall in rows]
     lines = ["## Cost of CI", "", f"Measured in {cost_run}, as CPU minutes (user and system time of each item and "
              "its children) and wall minutes.", "",
-             " ".join(sentences[part] for part in ("search", "unchanged", "sample", "unseen", "signoff")), "",
+             " ".join(sentences[part] for part in ("search", "unchanged", "sample", "unseen", "signoff")
+                      if part in sentences), "",
              "| item | CPU minutes | wall minutes | CPU minutes at release |", "| --- | --- | --- | --- |"]
     lines += [f"| {name} | {cpu:.1f} | {wall:.1f} | {later:.1f} |" for name, cpu, wall, later in priced]
     totals = [sum(row[column] for row in priced) for column in (1, 2, 3)]
@@ -279,7 +315,7 @@ def cost_lines(cost, cost_run, reports, build=pool.BUILD):
     return lines + [""]
 
 
-def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", cost_run=""):
+def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", cost_run="", slowest=None, machine=None):
     tables = {corner: {cell: _load(build / "tables" / corner / f"{cell}.json", "run ifsense characterise")
                        for cell in kit.CELLS} for corner in kit.corners()}
     reports = {criterion: _load(build / "signoff" / f"ifsense-{criterion}" / "report.json",
@@ -294,7 +330,7 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
         paths = _load(paths_file, "run ifsense check paths") if paths_file.is_file() else None
         lines += corner_lines(corner, tables[corner], reports, paths, build)
     if cost is not None:
-        lines += cost_lines(cost, cost_run, reports, build)
+        lines += cost_lines(cost, cost_run, reports, build, slowest, machine)
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")
 
@@ -302,7 +338,7 @@ def write(build=pool.BUILD, cost=None, out=REPORT, run_name="", signoff_run="", 
 COST_HEADING = "## Cost of CI"
 
 
-def renew_cost(build=pool.BUILD, cost=None, out=REPORT, cost_run=""):
+def renew_cost(build=pool.BUILD, cost=None, out=REPORT, cost_run="", slowest=None, machine=None):
     """Write the cost section of an existing report again from a CI run, and keep the rest as written.
 
     The delay tables of every cell and corner are made by a characterisation run outside CI, so a
@@ -322,7 +358,7 @@ def renew_cost(build=pool.BUILD, cost=None, out=REPORT, cost_run=""):
     opening = "The cost of CI below was written again from "
     kept = "\n".join(line for line in text[:text.index(COST_HEADING)].splitlines() if not line.startswith(opening))
     note = f"{opening}{cost_run}, after the rest of this report, which its first lines name."
-    lines = [kept.rstrip("\n"), "", note, ""] + cost_lines(cost, cost_run, reports, build)
+    lines = [kept.rstrip("\n"), "", note, ""] + cost_lines(cost, cost_run, reports, build, slowest, machine)
     path.write_text("\n".join(lines))
     print(f"wrote {path}")
 

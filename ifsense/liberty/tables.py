@@ -92,6 +92,18 @@ def _grid(library, timing, kind, path, where):
     return axes[0], axes[1], rows
 
 
+def constraint_grid(path, pin, timing_type, kind):
+    """index_1 and index_2 of the rise_constraint or fall_constraint table of the one timing group of a
+    pin with this timing type, whatever its related pin and when."""
+    library, timings = _timings(path, pin)
+    found = [timing for timing, fields in timings if fields["timing_type"] == timing_type]
+    where = f"{path}: {pin} {timing_type}"
+    if len(found) != 1:
+        raise reader.LibertyError(f"{where}: {len(found)} timing groups, not one")
+    index_1, index_2, _ = _grid(library, found[0], kind, path, where)
+    return index_1, index_2
+
+
 def table(path, arc, kind):
     """index_1, index_2 and value rows of one table of an arc's unconditional timing group."""
     library, timing = _timing(path, arc)

@@ -233,6 +233,7 @@ class Table:
     predictions: list = field(default_factory=list)
     finished: bool = False
     levels: list = None
+    sampled: list = None
 
     def values(self, criterion, x, y):
         """The written value at a point: the largest over the side states."""
@@ -314,7 +315,21 @@ def committed_grid(path, arc, edge):
     return list(index_1), list(index_2)
 
 
-def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, only=None, edge=None):
+def _sampled(table, extra, where):
+    """The header's points of a table and the further points of its committed grid that a sample
+    names, each as the committed levels key it."""
+    found = [(x, y) for x in table.index_1 for y in table.index_2]
+    for x, y in extra:
+        keys = [[point for point in axis if abs(point - value) <= TOLERANCE * max(1.0, abs(point))]
+                for axis, value in zip(table.levels, (x, y))]
+        if not all(keys):
+            raise ConstraintsError(f"{where}: ({x:g}, {y:g}) is no point of the committed grid")
+        if (keys[0][0], keys[1][0]) not in found:
+            found.append((keys[0][0], keys[1][0]))
+    return found
+
+
+def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, only=None, edge=None, sample_points=None):
     """Search setup and hold and write build/constraints/CORNER/CELL.json.
 
     The points of the header's grid are searched in rounds. The first three of a table run the full
@@ -323,9 +338,16 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
     are, level by level of their midpoints and without the checks, each point seeded from the cubic
     through the levels below it. only names one timing type, and edge one edge of it, whose tables
     are searched again while the other tables of the cell's record stay.
+
+    sample_points gives, by (cell, pin, timing type, edge), further points of the committed grid of each
+    table searched: then only the header's points and those are searched, each further point seeded
+    from the cubic through the header's grid, and the rest of the table stays as the cell's record
+    carries it from the committed file.
     """
     if edge and not only:
         raise ConstraintsError("an edge is searched again only within a timing type (only)")
+    if sample_points is not None and (committed_dir is None or not only):
+        raise ConstraintsError("points of a table are searched on its committed grid within a timing type (only)")
     corner = kit.corner(corner_name)
     header = headers.read(kit.shipped_liberty(corner))
     template = header.template(headers.CONSTRAINT_TEMPLATE)
@@ -349,6 +371,12 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
                     tables_[key].levels = [levels(axis, base, f"{path}: {arc['pin']} {arc['timing_type']} "
                                                   f"{point.edge} index_{number + 1}")
                                            for number, (axis, base) in enumerate(zip(committed, (index_1, index_2)))]
+                if sample_points is not None:
+                    if key not in sample_points:
+                        raise ConstraintsError(f"{cell} {point.pin} {arc['timing_type']} {point.edge} at "
+                                               f"{corner.name}: no points are given for the table")
+                    tables_[key].sampled = _sampled(tables_[key], sample_points[key], f"{path}: {point.pin} "
+                                                    f"{arc['timing_type']} {point.edge}")
             tables_[key].series.append(Series(found, netlist, arc, point))
 
     def search_round(wanted, desc):
@@ -380,9 +408,16 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
         number += 1
         search_round(wanted, f"constraints {corner.name} grid round {number}")
 
+    # search the sampled points off the header's grid, seeded from the cubic through it
+    if sample_points is not None:
+        wanted = [(item, x, y, _check_seeds(item, table, x, y)) for table in tables_.values()
+                  for x, y in table.sampled for item in table.series if (x, y) not in item.results]
+        if wanted:
+            searched(wanted, search_round, f"constraints {corner.name} sampled points")
+
     # rebuild a committed grid level by level of its midpoints, each level's lines searched as refinement
     # searches new lines
-    if committed_dir is not None:
+    elif committed_dir is not None:
         deepest = max(level for table in tables_.values() for axis in table.levels for level in axis.values())
         for depth in range(1, deepest + 1):
             lines = []
@@ -626,19 +661,58 @@ def _table_record(table):
     return record
 
 
+def _on_grid(axis, value):
+    return next((number for number, point in enumerate(axis)
+                 if abs(point - value) <= TOLERANCE * max(1.0, abs(point))), None)
+
+
+def _sampled_record(table, carried, where):
+    """A table searched at its sampled points: the carried table of the committed file with the picks
+    of those points in place of its values."""
+    searched = _table_record(table)
+    if not carried.get("carried"):
+        raise ConstraintsError(f"{where}: the record carries no {searched['pin']} {searched['timing_type']} "
+                               f"{searched['table']} from the committed files, so its sampled points have no table")
+    record = {**carried, "states": searched["states"], "cost": searched["cost"],
+              "sampled": [[x, y] for x, y in table.sampled]}
+    for criterion in search.CRITERIA:
+        record[criterion] = [list(row) for row in carried[criterion]]
+        for x, y in table.sampled:
+            i, j = _on_grid(carried["index_1"], x), _on_grid(carried["index_2"], y)
+            if i is None or j is None:
+                raise ConstraintsError(f"{where}: ({x:g}, {y:g}) is no point of the carried "
+                                       f"{searched['pin']} {searched['timing_type']} {searched['table']}")
+            record[criterion][i][j] = table.values(criterion, x, y)
+    return record
+
+
 def write(tables_, cells, corner, build, committed_dir, only=None, edge=None):
     out = build / "constraints" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     for cell in cells:
-        mine = [_table_record(table) for key, table in tables_.items() if key[0] == cell]
+        mine = [table for key, table in tables_.items() if key[0] == cell]
         path = out / f"{cell}.json"
-        if only:
+        if not only:
+            mine = [_table_record(table) for table in mine]
+        else:
             if not path.is_file():
                 raise ConstraintsError(f"{path}: missing, so the {only} tables cannot be put beside the others")
-            kept = [table for table in json.loads(path.read_text())["tables"]
-                    if table["timing_type"] != only or edge and table["edge"] != edge]
-            mine = kept + mine
+            before = json.loads(path.read_text())["tables"]
+            kept = [table for table in before if table["timing_type"] != only or edge and table["edge"] != edge]
+            found = []
+            for table in mine:
+                if table.sampled is None:
+                    found.append(_table_record(table))
+                    continue
+                _, pin, kind, side = table.key
+                twins = [entry for entry in before if (entry["pin"], entry["timing_type"], entry["edge"]) ==
+                         (pin, kind, side) and entry.get("when") == table.series[0].arc.get("when")]
+                if len(twins) != 1:
+                    raise ConstraintsError(f"{path}: {len(twins)} {pin} {kind} {side} tables, not one, to take "
+                                           "the sampled points")
+                found.append(_sampled_record(table, twins[0], path))
+            mine = kept + found
         record = {"cell": cell, "corner": corner.name, "pushout": search_deck.PUSHOUT, "units": {"time": "s"},
                   "grid": "committed" if committed_dir else "refined", "tables": mine, "commit": kit.commit(),
                   "date": date, "ngspice": kit.ngspice_version(), "models": kit.models_hash()}
