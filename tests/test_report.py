@@ -160,10 +160,14 @@ def test_the_written_tables_are_counted_from_the_liberty_files(tmp_path):
     assert report.written_tables(tmp_path, "pass-fail") == 0
 
 
-def test_the_budget_line_judges_each_sum():
+def test_the_budget_line_judges_each_sum_and_names_the_next_cut_at_release_only_past_the_budget():
     line = report.budget_line(99.9, 100.0)
-    assert line == ("As measured the items take 99.9 core-minutes, under 100. "
-                    "At release they take 100.0 core-minutes, not under 100.")
+    assert line.startswith("As measured the items take 99.9 core-minutes, under 100. "
+                           "At release they take 100.0 core-minutes, not under 100. The next cut of the plan is the "
+                           "unseen gate's searches from the saved preload state on the kit's netlist, then the sample, "
+                           "never the trials per bisection")
+    assert report.budget_line(100.0, 99.9) == ("As measured the items take 100.0 core-minutes, not under 100. "
+                                               "At release they take 99.9 core-minutes, under 100.")
 
 
 def test_the_cost_section_sums_both_columns(tmp_path):

@@ -228,7 +228,7 @@ class Release:
                 f"setup and hold arc at each corner, less the tables that the files in build/lib hold now ({counts}). "
                 "A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over "
                 "its items), because the signoff report gives no CPU time for a check. The faults inside the "
-                "pushout run keep their measured time.")
+                "pushout run do not grow.")
         return found
 
 
@@ -252,10 +252,18 @@ def release(records, arcs_entries, reports=None, build=pool.BUILD, written=None,
     return found
 
 
+# The cuts of the plan where CI at release passes the budget, in their order
+NEXT_CUTS = ("the unseen gate's searches from the saved preload state on the kit's netlist", "the sample")
+NEVER_CUT = "the trials per bisection, the files that signoff judges or the arc classes of the accuracy gates"
+
+
 def budget_line(measured, at_release):
     def judged(minutes):
         return f"{minutes:.1f} core-minutes, {'under' if minutes < BUDGET else 'not under'} {BUDGET}"
-    return f"As measured the items take {judged(measured)}. At release they take {judged(at_release)}."
+    line = f"As measured the items take {judged(measured)}. At release they take {judged(at_release)}."
+    if at_release >= BUDGET:
+        line += (f" The next cut of the plan is {NEXT_CUTS[0]}, then {NEXT_CUTS[1]}, never {NEVER_CUT}.")
+    return line
 
 
 def corner_lines(corner, tables, reports, paths, build):

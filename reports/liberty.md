@@ -88,28 +88,30 @@ Timed paths on sg13g2_dfrbp_2.lib, sg13g2_dfrbpq_1.lib, sg13g2_dlhrq_1.lib, sg13
 
 Worst timed-path error at ff: 2.05% (bound 10%).
 
+The cost of CI below was written again from the CI run of commit c496d53 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-22, 8 cores, AMD EPYC), which ended SIGNOFF PASS for both criteria with 7 of 7 faults caught and counted 27.2 core-minutes, after the rest of this report, which its first lines name.
+
 ## Cost of CI
 
-Measured in the CI run of commit fd8ca7b on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria, as CPU minutes (user and system time of each item and its children) and wall minutes.
+Measured in the CI run of commit c496d53 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-22, 8 cores, AMD EPYC), which ended SIGNOFF PASS for both criteria with 7 of 7 faults caught and counted 27.2 core-minutes, as CPU minutes (user and system time of each item and its children) and wall minutes.
 
-The release column prices each item as it runs once all 30 Liberty files hold setup and hold. A search at release is priced at 10.5 trials of 0.42 CPU seconds, the CPU time a trial took over the searched tables of build/constraints. Unit tests, devices, discovery, sample tables, sample liberty, timed paths, mapping, corners and pending do not grow and keep their measured CPU minutes. Sample constraints adds to its measured time the searches of one latch table and one clock-gate table, each of 158.6 grid points, the mean of the flip-flop tables of build/constraints. Unseen points searches 2 listed points of every arc class (a setup or hold arc of the five cells at one edge) at each of 3 corners and in each side state of the arc, 264 searches in all, in place of its measured time. Each signoff run adds to its measured time the setup and hold tables that its files lack today. The files of a criterion hold 96 at release, both edges of every discovered setup and hold arc at each corner, less the tables that the files in build/lib hold now (72 to add under pass-fail at 0.2 s a table and 72 to add under pushout at 0.2 s a table). A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over its items), because the signoff report gives no CPU time for a check. The faults inside the pushout run keep their measured time.
+The release column prices each item as it runs once all 30 Liberty files hold setup and hold. Each item is priced on the slowest machine measured, where a trial of the sample's decks took 0.42 CPU seconds (the sample's searches of D hold_rising fall of sg13g2_dfrbpq_1 at tt in the CI run of commit fd8ca7b on that machine, whose cost table reports/liberty.md gave until commit 9ac4f26) against 0.17 in this run, so its CPU minutes here are multiplied by 2.54. A search that joins at release is priced at 10.5 trials of 0.70 CPU seconds, the slowest seconds a trial measured on any machine (a trial of the search of sg13g2_sdfbbp_1 at tt, 12.6 ns simulated, on the code of commits 44be814 and 9647da1 in a build folder of its own on the 8-core machine of the runs before 2026-12-22). Unit tests, devices, discovery, sample tables, sample liberty, timed paths, mapping, corners and pending do not grow. Sample constraints adds the searches of the header's 16 points of one table of each deck kind that joins the sample (latch setup, latch hold, clock gate storing 0 and clock gate storing 1), 64 searches. Unseen points searches 2 listed points of every arc class (a setup or hold arc of the five cells at one edge) at each of 3 corners and in each side state of the arc, 264 searches in all, in place of its measured time. Each signoff run adds to its measured time the setup and hold tables that its files lack today. The files of a criterion hold 96 at release, both edges of every discovered setup and hold arc at each corner, less the tables that the files in build/lib hold now (72 to add under pass-fail at 0.1 s a table and 72 to add under pushout at 0.1 s a table). A table is priced at the seconds of one item of the run's arcs check (the check's wall seconds over its items), because the signoff report gives no CPU time for a check. The faults inside the pushout run do not grow.
 
 | item | CPU minutes | wall minutes | CPU minutes at release |
 | --- | --- | --- | --- |
-| unit tests | 4.6 | 4.2 | 4.6 |
-| devices | 2.0 | 0.9 | 2.0 |
-| discovery | 1.1 | 0.3 | 1.1 |
-| discovery sweep | 1.2 | 0.3 | 1.2 |
-| sample tables | 10.2 | 1.8 | 10.2 |
-| sample constraints | 21.6 | 5.4 | 44.6 |
-| sample liberty | 0.2 | 0.2 | 0.2 |
-| unseen points | 6.9 | 1.3 | 19.2 |
-| timed paths pass-fail tt | 0.4 | 0.4 | 0.4 |
-| timed paths pass-fail ss | 0.5 | 0.4 | 0.5 |
-| timed paths pass-fail ff | 0.4 | 0.4 | 0.4 |
-| timed paths pushout tt | 0.1 | 0.0 | 0.1 |
-| timed paths pushout ss | 0.1 | 0.0 | 0.1 |
-| timed paths pushout ff | 0.1 | 0.0 | 0.1 |
+| unit tests | 1.8 | 1.6 | 4.6 |
+| devices | 0.8 | 0.3 | 2.0 |
+| discovery | 0.4 | 0.1 | 1.1 |
+| discovery sweep | 0.4 | 0.1 | 1.1 |
+| sample tables | 3.8 | 0.6 | 9.5 |
+| sample constraints | 2.5 | 0.9 | 14.1 |
+| sample liberty | 0.1 | 0.1 | 0.2 |
+| unseen points | 2.4 | 0.5 | 32.3 |
+| timed paths pass-fail tt | 0.2 | 0.2 | 0.4 |
+| timed paths pass-fail ss | 0.2 | 0.2 | 0.4 |
+| timed paths pass-fail ff | 0.2 | 0.2 | 0.4 |
+| timed paths pushout tt | 0.0 | 0.0 | 0.1 |
+| timed paths pushout ss | 0.0 | 0.0 | 0.1 |
+| timed paths pushout ff | 0.0 | 0.0 | 0.1 |
 | mapping pass-fail tt | 0.0 | 0.0 | 0.0 |
 | mapping pass-fail ss | 0.0 | 0.0 | 0.0 |
 | mapping pass-fail ff | 0.0 | 0.0 | 0.0 |
@@ -122,25 +124,25 @@ The release column prices each item as it runs once all 30 Liberty files hold se
 | mapping pushout tt without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
 | mapping pushout ss without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
 | mapping pushout ff without sg13g2_dfrbpq_1 | 0.0 | 0.0 | 0.0 |
-| corners pass-fail | 0.0 | 0.0 | 0.0 |
-| corners pushout | 0.0 | 0.0 | 0.0 |
+| corners pass-fail | 0.0 | 0.0 | 0.1 |
+| corners pushout | 0.0 | 0.0 | 0.1 |
 | pending | 0.0 | 0.0 | 0.0 |
-| signoff pass-fail | 11.2 | 1.5 | 11.4 |
-| signoff pushout | 36.2 | 6.6 | 36.4 |
-| all items | 96.9 | 24.0 | 132.6 |
+| signoff pass-fail | 4.5 | 0.6 | 11.6 |
+| signoff pushout | 9.4 | 1.7 | 24.1 |
+| all items | 26.8 | 7.0 | 102.4 |
 
-As measured the items take 96.9 core-minutes, under 100. At release they take 132.6 core-minutes, not under 100.
+As measured the items take 26.8 core-minutes, under 100. At release they take 102.4 core-minutes, not under 100. The next cut of the plan is the unseen gate's searches from the saved preload state on the kit's netlist, then the sample, never the trials per bisection, the files that signoff judges or the arc classes of the accuracy gates.
 
 Wall seconds of each check inside the two signoff runs, as their reports give them (the faults run in the pushout run only):
 
 | check | pass-fail | pushout |
 | --- | --- | --- |
 | lock | 0 | 0 |
-| logic | 60 | 86 |
-| liberty | 1 | 1 |
-| arcs | 90 | 97 |
-| reference | 6 | 5 |
-| spec | 10 | 50 |
+| logic | 30 | 32 |
+| liberty | 1 | 0 |
+| arcs | 38 | 40 |
+| reference | 2 | 2 |
+| spec | 6 | 11 |
 | rebuilt | 0 | 0 |
 | goals | 0 | 0 |
-| faults | 0 | 298 |
+| faults | 0 | 62 |
