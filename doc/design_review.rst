@@ -537,8 +537,8 @@ Cases from the review of the saved preload state and the two-trial checks
 The plan was read again once the throughput repair of the search was planned:
 every trial from one saved preload state, refinement checks by two trials, a
 rule for a log that is not monotone close to the boundary, and CI priced at
-release. Rows Y1, Y2 and Y4 come with those parts, which stand on the pending
-list until they are built.
+release. Rows Y2 and Y4 come with the saved preload state and the drift study,
+which stand on the pending list until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -547,6 +547,29 @@ list until they are built.
    * - id
      - failing case
      - covered by
+   * - Y1
+     - A band of 2 ps was accepted at first. A latch hold under 40 ps with
+       passes inside its band lets a check pass an interpolation that misses,
+       and a CI rebuild whose bisection lands elsewhere in the band moves the
+       written value by up to 2 ps against the 0.5 ps of signoff rebuilt.
+     - Fixed. A band is accepted only where every pass at or below the
+       greatest failing trial lies within two lattice steps (0.5 ps) of it.
+       A band deck on the same timing then runs every lattice offset from the
+       lowest such pass to four steps above that trial, its trials replace
+       the log's at the same offsets, and the written value is the greatest
+       failing trial plus one step (tests/test_search.py: a monotone log is
+       unchanged, a pocket of passes is accepted in both orders of its
+       trials, a band of two steps is accepted and one of three fails, a band
+       swept short of four steps above is not accepted;
+       tests/test_constraints.py: two bisections that visit different trials
+       of one band write the same value after the sweep, a sweep that misses
+       an offset fails, and a sweep that finds a wider band runs again wide;
+       tests/test_search_deck.py: the band deck runs every count on the
+       search's timing). Each search keeps its band in build/constraints, and
+       reports/constraints.md lists every banded search. Every refinement
+       check is a full search today, so a check next to a banded point is one
+       too; the checks by two trials must keep that
+       (unbuilt:3:two-trial-checks).
    * - Y3
      - Priced at release, CI comes to about 48 core-minutes on one machine and
        about 110 on another, which counts the same decks 2.3 times higher. A

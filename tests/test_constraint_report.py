@@ -113,6 +113,8 @@ def test_the_smallest_slews_value_is_the_first_of_each_figure_in_ps():
 def test_a_report_without_a_named_run_or_a_record_fails(tmp_path):
     with pytest.raises(report.ReportError, match="name the run"):
         report.write(build=tmp_path, out=tmp_path / "out.md", run_name="", signoff_run="x")
+    with pytest.raises(report.ReportError, match="name its run"):
+        report.write(build=tmp_path, out=tmp_path / "out.md", run_name="a run", cost=tmp_path / "ci-cost.txt")
     with pytest.raises(report.ReportError, match="no constraint record"):
         report.write(build=tmp_path, out=tmp_path / "out.md", run_name="a run", signoff_run="a run")
     with pytest.raises(report.ReportError, match="--before-run"):
@@ -306,3 +308,26 @@ def test_a_table_missing_from_the_committed_files_fails(tmp_path):
     record[("constraint_cell", "tt")]["tables"][0]["pin"] = "SI"
     with pytest.raises(report.ReportError, match="no SI setup_rising"):
         report.moved_lines(record, committed_folder(tmp_path), "the earlier run")
+
+
+def test_each_banded_search_is_listed_with_its_band_and_a_monotone_one_is_not():
+    banded = {**point(13, 4.0, ("seeded", "band")), "x": 1.263, "y": 0.0186,
+              "bands": {"passfail": 0.0, "pushout": 0.25e-12}, "picks": {"passfail": -350e-12, "pushout": -311.25e-12}}
+    plain = {**point(11, 3.0), "bands": {"passfail": 0.0, "pushout": 0.0}, "picks": {"passfail": 1e-12, "pushout": 2e-12}}
+    records = {("sg13g2_dlhrq_1", "ss"): {"tables": [table([plain, banded], timing_type="hold_falling", edge="fall")]}}
+    lines = report.band_lines(records)
+    print("\n".join(lines))
+    rows = [line for line in lines if line.startswith("| sg13g2_dlhrq_1")]
+    assert rows == ["| sg13g2_dlhrq_1 | ss | D hold_falling fall_constraint | RESET_B=1 | 1.263, 0.0186 | pushout | "
+                    "0.25 | -311.25 |"]
+    assert "No search of these tables was banded." in report.band_lines({("c", "tt"): {"tables": [table([plain])]}})
+
+
+def test_a_report_of_tables_that_no_signoff_run_judged_says_so(tmp_path):
+    build(tmp_path)
+    (tmp_path / "signoff" / "ifsense-pushout" / "report.json").unlink()
+    out = tmp_path / "out.md"
+    report.write(build=tmp_path, out=out, run_name="a run")
+    text = out.read_text()
+    assert "No signoff run has judged them" in text and "No signoff run has judged these tables." in text
+    assert "| tt | not given |" not in text

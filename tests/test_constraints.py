@@ -148,8 +148,8 @@ def faked(monkeypatch):
                 results[label] = {"figures": logs.get(label, log)(), "tables": {}, "cpu": 1.0}
         return results, failures
 
-    def render(*arguments, resume=None, **keywords):
-        rendered.append(resume)
+    def render(*arguments, resume=None, sweep=None, **keywords):
+        rendered.append(resume or sweep)
         return "deck", {"passfail": 1, "pushout": 1}
 
     fake_failures, logs = set(), {}
@@ -215,6 +215,82 @@ def test_a_seeded_deck_that_fails_every_stage_stops_the_run(faked):
     with pytest.raises(constraint_tables.pool.DecksFailed, match="point full scan"):
         constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
     assert ran == ["point", "point wide", "point full scan"]
+
+
+# a log that is not monotone within a band of its boundary
+
+def outcomes(count):
+    """Pass-fail at a lattice count of a point whose outcomes flip over the counts 364 to 366 (a pass at
+    365 below the failure at 366); pushout closes at 493 to 494 throughout."""
+    return 0 if count < 364 or count in (364, 366) else 1
+
+
+def bisected(counts):
+    """Figures of a seeded log whose pass-fail bisection visited counts."""
+    trials = {"r": (1440, 1, 1), "a": (-1000, 0, 0), "o0": (493, 1, 0), "o1": (494, 1, 1)}
+    trials.update({f"f{number}": (count, outcomes(count), 0) for number, count in enumerate(counts)})
+    return figures(trials)
+
+
+def swept(low=365, high=370, leave_out=None):
+    return figures({f"b{number}": (count, outcomes(count), 0)
+                    for number, count in enumerate(range(low, high + 1)) if count != leave_out})
+
+
+@pytest.mark.parametrize("visited", [[368, 366, 365], [364, 366, 365, 367]])
+def test_two_bisections_through_one_band_write_the_same_value_after_its_sweep(faked, visited):
+    ran, _, logs, rendered = faked
+    logs.update({"point": lambda: bisected(visited), "point band": swept})
+    found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+    assert ran == ["point", "point band"]
+    sweep = rendered[-1]
+    assert (sweep.low, sweep.high, sweep.reference) == (365, 366 + 4, "1.5e-10")
+    point = found["point"]
+    assert point["stages"] == ["seeded", "band"] and point["decks"] == 2
+    assert point["picks"]["passfail"] == pytest.approx(367 * 0.25e-12)
+    assert point["bounds"]["passfail"] == pytest.approx((366 * 0.25e-12, 367 * 0.25e-12))
+    assert point["bands"] == {"passfail": pytest.approx(0.25e-12), "pushout": 0.0}
+
+
+def test_a_sweep_that_misses_an_offset_fails(faked):
+    _, _, logs, _ = faked
+    logs.update({"point": lambda: bisected([368, 366, 365]), "point band": lambda: swept(leave_out=368)})
+    with pytest.raises(search.SearchError, match="ran the lattice counts .* not 365 to 370 once each"):
+        constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+
+
+def test_a_sweep_that_finds_a_failure_above_the_band_is_swept_again_up_to_four_steps_above_it(faked):
+    ran, _, logs, rendered = faked
+    rising = lambda low, high: figures({f"b{number}": (count, 0 if count in (364, 366, 367) else 1, 0)
+                                        for number, count in enumerate(range(low, high + 1))})
+    logs.update({"point": lambda: bisected([368, 366, 365]), "point band": lambda: rising(*sweeps[-1])})
+    sweeps = [(365, 370)]
+    real_render = constraint_tables.search_deck.render
+
+    def render(*arguments, sweep=None, **keywords):
+        if sweep is not None:
+            sweeps.append((sweep.low, sweep.high))
+        return real_render(*arguments, sweep=sweep, **keywords)
+
+    constraint_tables.search_deck.render = render
+    try:
+        found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+    finally:
+        constraint_tables.search_deck.render = real_render
+    assert ran == ["point", "point band", "point band"]
+    assert sweeps[1:] == [(365, 370), (365, 371)]
+    assert found["point"]["picks"]["passfail"] == pytest.approx(368 * 0.25e-12)
+    assert found["point"]["bands"]["passfail"] == pytest.approx(2 * 0.25e-12)
+
+
+def test_a_sweep_that_finds_a_wider_band_runs_again_wide(faked):
+    ran, _, logs, _ = faked
+    wider = lambda: figures({f"b{number}": (count, 0 if count in (364, 369) else 1, 0)
+                             for number, count in enumerate(range(365, 371))})
+    logs.update({"point": lambda: bisected([368, 366, 365]), "point band": wider})
+    found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
+    assert ran == ["point", "point band", "point wide"]
+    assert found["point"]["stages"] == ["seeded", "band", "wide"]
 
 
 # the cubic that seeds a check point

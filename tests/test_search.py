@@ -189,3 +189,62 @@ def test_a_bend_along_a_row_widens_the_uncertainty_by_twice_its_gap():
     guess, uncertainty = search_deck.predict(_done(surface), 2, 2, index, index)["pushout"]
     assert guess == pytest.approx(72e-12)
     assert uncertainty == pytest.approx(2 * 4e-12 + search_deck.PLANE_FLOOR)
+
+
+# a log that is not monotone within a band of its boundary
+
+STEP = search.RESOLUTION
+
+
+def banded(counts, failing, name="b"):
+    """Trials at lattice counts (offset count x 0.25 ps above 91 ps), failing at those of failing."""
+    return [trial(f"{name}{number}", 91e-12 + count * STEP, 0 if count in failing else 1)
+            for number, count in enumerate(counts)]
+
+
+# a pocket: a pass at count 2 below the failure at count 3
+POCKET = {0, 1, 3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_pocket_within_two_steps_is_swept_and_written_as_the_greatest_failing_trial_plus_one_step(order):
+    log = [trial("a", -100e-12, 0), trial("r", 300e-12, 1)] + banded(range(0, 9), POCKET)
+    log = log[::order]
+    assert search.boundary(log, "passfail", WHERE) == pytest.approx((91.75e-12, 92e-12), abs=1e-18)
+    assert search.pick(log, "passfail", WHERE) == pytest.approx(92e-12, abs=1e-18)
+    assert search.band_width(log, "passfail", WHERE) == pytest.approx(STEP, abs=1e-18)
+    assert search.band_width(LOG, "passfail", WHERE) == 0.0
+
+
+def test_a_monotone_log_is_unchanged_by_the_band_rule():
+    trials = search.trial_log(figures(LOG), WHERE)
+    assert search.band(trials, "passfail", WHERE) is None
+    assert search.boundary(trials, "passfail", WHERE) == pytest.approx((91.5e-12, 91.75e-12), abs=1e-18)
+
+
+def test_a_band_that_is_not_swept_names_the_counts_to_sweep():
+    # a bisection that visited counts 4, 2 and 3: the pass at 2 lies below the failure at 3
+    log = [trial("a", -100e-12, 0), trial("r", 300e-12, 1)] + banded([4, 2, 3], POCKET, "f")
+    with pytest.raises(search.Band) as found:
+        search.boundary(log, "passfail", WHERE)
+    print(found.value)
+    origin = round(91e-12 / STEP)
+    assert (found.value.low, found.value.high) == (origin + 2, origin + 3 + search.BAND_ABOVE)
+
+
+@pytest.mark.parametrize("failing, widest", [({0, 3}, 2), ({0, 4}, 3)])
+def test_a_band_just_inside_two_steps_is_accepted_and_one_just_past_fails(failing, widest):
+    log = [trial("a", -100e-12, 0), trial("r", 300e-12, 1)] + banded(range(0, 10), failing)
+    if widest <= search.BAND_STEPS:
+        assert search.pick(log, "passfail", WHERE) == pytest.approx(91e-12 + (widest + 2) * STEP, abs=1e-18)
+        assert search.band_width(log, "passfail", WHERE) == pytest.approx(widest * STEP, abs=1e-18)
+    else:
+        with pytest.raises(search.SearchError, match="not monotone over 3 lattice steps, more than the 2") as found:
+            search.boundary(log, "passfail", WHERE)
+        assert not isinstance(found.value, search.Band)
+
+
+def test_a_band_swept_short_of_four_steps_above_its_failure_is_not_accepted():
+    log = [trial("a", -100e-12, 0), trial("r", 300e-12, 1)] + banded(range(0, 7), POCKET)
+    with pytest.raises(search.Band):
+        search.boundary(log, "passfail", WHERE)

@@ -59,6 +59,29 @@ def test_the_search_deck_loads_the_models_once_and_moves_the_edge_by_its_pwl_vec
             assert sum(line == f"alter @v{point.pin}[pwl] = pwl_edge" for line in lines) == trials
 
 
+def test_a_sweep_deck_runs_every_count_of_its_band_on_the_timing_of_its_search(setting):
+    corner, header, found, netlist, points = setting
+    point = points[0]
+    sweep = search_deck.Sweep("1.5e-10", 361, 366)
+    text, steps = search_deck.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD, seeds_of(point),
+                                     sweep=sweep)
+    seeded, _ = search_deck.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD, seeds_of(point))
+    lines = [line.strip() for line in text.splitlines()]
+    names = sorted({name.rsplit("_", 1)[0] for name in runner.declarations(text).figures})
+    assert names == sorted(f"b{number}" for number in range(6)) and steps == {}
+    assert [line for line in lines if line.startswith("set n_now")] == [f"set n_now = {count}" for count in sweep.counts]
+    assert 'set reference = "1.5e-10"' in lines
+    assert sum(line.startswith("tran ") for line in lines) == 6
+    # the same sources and transient as the search it sweeps
+    def sources(deck):
+        return {line.strip() for line in deck.splitlines() if line.strip().startswith(("v", "tran ", "let pwl_edge"))}
+
+    assert sources(text) == sources(seeded)
+    with pytest.raises(search_deck.ConstraintError, match="either resumes a search or sweeps its band"):
+        search_deck.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD, seeds_of(point), sweep=sweep,
+                           resume=search_deck.Resume("1.5e-10", {"passfail": (0, 4)}))
+
+
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_a_trial_of_the_search_deck_equals_the_same_trial_in_a_deck_of_its_own(setting, tmp_path, kind, edge):

@@ -81,8 +81,10 @@ class Request:
 
 # The decks of a search, by stage: a seeded search whose bracket does not close is resumed on its own
 # timing for the criteria still open, and one whose deck fails or whose log is not monotone runs
-# again in a window WIDER times as wide. Either ends with the full scan where it does not close.
-ATTEMPTS = {"seeded": "", "scan": "", "resumed": " resumed", "wide": " wide", "full": " full scan"}
+# again in a window WIDER times as wide. Either ends with the full scan where it does not close. A log
+# that is not monotone only within a band of its boundary is swept there on the same timing.
+ATTEMPTS = {"seeded": "", "scan": "", "resumed": " resumed", "wide": " wide", "full": " full scan", "band": " band"}
+LATER = {"seeded": "wide", "resumed": "full", "wide": "full"}
 WIDER = 8
 # A resumed window reaches this many seeded windows from the end that the seeded window found: in
 # the first refined tables a seeded window missed by one or two lattice steps, rarely by more than
@@ -126,6 +128,35 @@ def resume_windows(trials, windows, where):
     return out
 
 
+def _bounds(log, where):
+    """The boundaries of both criteria of a log, or the error of the first that fails. A band that is
+    not swept yet is named only where every other criterion holds a boundary or a band too."""
+    bounds, bands, error = {}, [], None
+    for criterion in search.CRITERIA:
+        try:
+            bounds[criterion] = search.boundary(log, criterion, where)
+        except search.Band as found:
+            bands.append(found)
+        except search.SearchError as found:
+            error = error or found
+    if error is not None:
+        raise error
+    if bands:
+        raise search.Band("; ".join(str(found) for found in bands), min(found.low for found in bands),
+                          max(found.high for found in bands))
+    return bounds
+
+
+def _swept(before, trials, sweep, where):
+    """The log of a search after the deck that swept its band: the trials of the sweep in place of
+    those of the log before it at the same offsets. The sweep must hold each of its counts once."""
+    counts = sorted(round(trial["offset"] / search.RESOLUTION) for trial in trials)
+    if counts != sweep.counts:
+        raise search.SearchError(f"{where}: the band deck ran the lattice counts {counts}, not {sweep.low} to "
+                                 f"{sweep.high} once each")
+    return [trial for trial in before if round(trial["offset"] / search.RESOLUTION) not in counts] + trials
+
+
 def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="constraints"):
     """Run search decks and validate their logs.
 
@@ -133,24 +164,29 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
     whose trials join the first deck's log (resume_windows). A seeded search whose deck fails (a
     transient that does not converge near a metastable offset) or whose log is not monotone runs
     again in a window WIDER times as wide. A resumed or wide search that does not close runs the
-    full scan, and a full scan that fails stops the run. Returns, by label, the boundaries and picks
-    of both criteria, the stages run and the cost.
+    full scan, and a full scan that fails stops the run. A log that is not monotone only within a band
+    of search.BAND_STEPS below its greatest failing trial is swept at every offset of the band in a
+    deck on the same timing (search.boundary), and a sweep that does not settle it goes on as the log
+    before it would. Returns, by label, the boundaries, picks and bands of both criteria, the stages
+    run and the cost.
     """
     scale = header.scale("time")
     pending = {request.label: request for request in requests}
     stage = {label: "seeded" if request.seeds is not None else "scan" for label, request in pending.items()}
     spent = {label: {"trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 0} for label in pending}
     stages = {label: [] for label in pending}
-    first, resumes = {}, {}
+    first, resumes, sweeps = {}, {}, {}
     results = {}
     while pending:
         decks, steps = [], {}
         for label, request in pending.items():
             now = stage[label]
+            timed = sweeps[label][0] if now == "band" else now
             text, steps[label] = search_deck.render(
                 request.found, request.netlist, corner, header, request.point, request.x * scale,
-                request.y * scale, load, _seeds(request.seeds, now),
-                resume=resumes.get(label) if now == "resumed" else None)
+                request.y * scale, load, _seeds(request.seeds, timed),
+                resume=resumes.get(label) if now == "resumed" else None,
+                sweep=sweeps[label][2] if now == "band" else None)
             decks.append((label + ATTEMPTS[now], text))
         counts = {name: sum(stage[label] == name for label in pending) for name in ATTEMPTS}
         shown = ", ".join(f"{count} {name}" for name, count in counts.items() if count and name not in ("seeded", "scan"))
@@ -162,9 +198,10 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
         for label in list(steps):
             request, now = pending[label], stage[label]
             name = label + ATTEMPTS[now]
+            timed = sweeps[label][0] if now == "band" else now
             stages[label].append(now)
             spent[label]["decks"] += 1
-            later = {"seeded": "wide", "resumed": "full", "wide": "full"}.get(now)
+            later = LATER.get(timed)
             if name in failed:
                 if later is None:
                     raise pool.DecksFailed([(name, failed[name])])
@@ -174,15 +211,35 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
             result = ran[name]
             trials = search.trial_log(result["figures"], name)
             timing = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
-                                      request.y * scale, _seeds(request.seeds, now)
+                                      request.y * scale, _seeds(request.seeds, timed)
                                       ).timing
             cost = spent[label]
             cost["trials"] += len(trials)
             cost["cpu"] += result["cpu"]
             cost["simulated"] += len(trials) * (timing.end + 0.1e-9)
-            log = first.get(label, []) + trials if now == "resumed" else trials
+            if now == "band":
+                log = _swept(sweeps[label][1], trials, sweeps[label][2], name)
+            else:
+                log = first.get(label, []) + trials if now == "resumed" else trials
             try:
-                bounds = {criterion: search.boundary(log, criterion, label) for criterion in search.CRITERIA}
+                bounds = _bounds(log, label)
+            except search.Band as band:
+                # A sweep that finds a failure above the band's greatest failing trial is swept again up to
+                # four steps above it. The band stays within BAND_STEPS of its lowest pass, so the failure
+                # can rise BAND_STEPS times at most.
+                if stages[label].count("band") > search.BAND_STEPS:
+                    raise search.SearchError(f"{name}: {stages[label].count('band')} sweeps left the band "
+                                             f"unswept ({band})") from None
+                if now == "band":
+                    reference = sweeps[label][2].reference
+                elif now == "resumed":
+                    reference = resumes[label].reference
+                else:
+                    reference = f"{result['figures']['r_delay']:.6g}"
+                sweeps[label] = (timed, log, search_deck.Sweep(reference, band.low, band.high))
+                print(f"note: {band}, so it is swept")
+                stage[label] = "band"
+                continue
             except search.SearchError as error:
                 if later is None:
                     raise
@@ -201,6 +258,8 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
                 continue
             results[label] = {"bounds": bounds, "picks": {criterion: search.pick(log, criterion, label)
                                                           for criterion in search.CRITERIA},
+                              "bands": {criterion: search.band_width(log, criterion, label)
+                                        for criterion in search.CRITERIA},
                               "steps": steps[label], "seeded": request.seeds is not None, "attempt": now,
                               "stages": stages[label], "seeds": request.seeds, **cost}
             del pending[label]

@@ -125,9 +125,12 @@ def searches(found, facts, description, arc, port, node=None):
     return out
 
 
-def trial_names(scan, steps, resumed=False):
+def trial_names(scan, steps, resumed=False, swept=0):
     """Trial names of a deck: the reference, the scan or else the anchor, and the bisection steps of each
-    criterion. A deck that resumes a search has the bisection steps alone, with their own prefix."""
+    criterion. A deck that resumes a search has the bisection steps alone, with their own prefix, and
+    a deck that sweeps a band its swept offsets alone."""
+    if swept:
+        return [f"{search.SWEPT}{number}" for number in range(swept)]
     if resumed:
         return [f"{search.RESUMED}{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA
                 for step in range(steps.get(criterion, 0))]
@@ -359,17 +362,33 @@ class Resume:
     windows: dict
 
 
+@dataclass(frozen=True)
+class Sweep:
+    """Every lattice count from low to high, run on the timing of a search whose log was not monotone
+    within a band, against the reference delay of that search as ngspice printed it."""
+    reference: str
+    low: int
+    high: int
+
+    @property
+    def counts(self):
+        return list(range(self.low, self.high + 1))
+
+
 def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=None,
-           resume=None):
+           resume=None, sweep=None):
     """A search deck: a reference trial, then a fixed-count bisection for each criterion.
 
     Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
     from its window. step is the transient's largest time step (step_of the point where it is not
     given). A deck that resumes a seeded search
     runs on the timing that its seeds planned, with the search's reference delay and no reference or
-    anchor trial, and bisects the windows of resume alone. Returns the deck and the bisection steps
-    of each criterion.
+    anchor trial, and bisects the windows of resume alone. A deck that sweeps a band runs on the
+    timing of the search with the seeds given, against its reference delay, and runs every count of
+    sweep in turn. Returns the deck and the bisection steps of each criterion.
     """
+    if resume is not None and sweep is not None:
+        raise ConstraintError(f"{found.cell}: a deck either resumes a search or sweeps its band")
     planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds)
     timing = planned.timing
     windows, steps, prefixes = planned.windows, planned.steps, search.PREFIXES
@@ -379,11 +398,16 @@ def render(found, netlist, corner, header, point, constrained_slew, related_slew
         windows = dict(resume.windows)
         steps = {criterion: _steps(high - low) for criterion, (low, high) in windows.items()}
         prefixes = {criterion: search.RESUMED + prefix for criterion, prefix in search.PREFIXES.items()}
+    if sweep is not None:
+        windows, steps = {}, {}
+    reference = resume.reference if resume else sweep.reference if sweep else None
+    swept = sweep.counts if sweep else []
     text = deck.render(
         "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step),
-        trials=trial_names(len(planned.scan), steps, resume is not None), far=round(timing.width / search.RESOLUTION),
-        unset=UNSET, scan=planned.scan, windows=windows, anchor=planned.anchor, steps=steps,
-        criteria=search.CRITERIA, prefixes=prefixes, reference=resume.reference if resume else None,
+        trials=trial_names(len(planned.scan), steps, resume is not None, len(swept)),
+        far=round(timing.width / search.RESOLUTION), unset=UNSET, scan=[] if sweep else planned.scan,
+        windows=windows, anchor=planned.anchor, steps=steps, criteria=search.CRITERIA, prefixes=prefixes,
+        reference=reference, swept=swept, swept_prefix=search.SWEPT,
     )
     return text, steps
 

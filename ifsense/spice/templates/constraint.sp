@@ -41,7 +41,13 @@ set n_now = {{ far }}
 set reference = "$&delay"
 {% endif %}
 
-{% if scan %}
+{% if swept %}
+* every offset of the band of a search that was not monotone close to its boundary
+{% for offset in swept %}
+set n_now = {{ offset }}
+{{ trial(swept_prefix ~ loop.index0) }}
+{% endfor %}
+{% elif scan %}
 * fixed scan, then the bracket of each criterion: the greatest failing offset and the next above it
 {% for criterion in criteria %}
 set lo_{{ criterion }} = {{ unset }}

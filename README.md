@@ -32,7 +32,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT --slowest-trial S --slowest-trial-run TEXT --machine-trial S --machine-trial-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release on the slowest machine measured too; `--cost-only` writes the cost section alone again |
-| `ifsense report --constraints --tables-run TEXT --signoff-run TEXT [--out FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report, the benchmarks and the CI cost file, with the figures of an earlier report and the grid points that moved from earlier committed tables |
+| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--out FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -271,6 +271,8 @@ tests/test_judges.py runs each judge in ngspice on synthetic waveforms: a runt G
 The deck prints every trial (offset, both outcomes, delay, lowest and highest output) and decides nothing that is written. Python reads the log, checks that each criterion's outcomes are monotone in the offset and that its final bracket is one lattice step wide (ifsense/timing/search.py), and writes the greatest failing offset plus the bracket width, which is the least passing offset. Hold uses the same rule with the offset counted after the clock edge. The largest value over the side states is kept. A trial of the search deck gives the same outcome and delay, to the printed digits, as the same trial in a deck of its own with the edge written into the netlist (tests/test_search_deck.py).
 
 Seeds, windows and refinement read the validated boundaries of the log (greatest failing and least passing trial) and never the written value, so a fault in the pick changes no deck (tests/test_pick_apart.py). A window is a power of two of lattice steps, 2 ps wide at least, around the predicted boundary with its uncertainty on either side. Where the bracket of a seeded search does not close, a second deck on the same timing, with the printed reference delay and no reference or anchor trial, bisects a window twice as wide from the end that the first window found (or the span between the log's greatest failing and least passing trial, where that is shorter), and the trials of both decks are validated as one log. A seeded deck that fails, or whose log is not monotone, runs again in a window eight times as wide. A search that still does not close runs the full scan.
+
+Close to the offset where the cell loses the value it stores, outcomes can flip over a step or two, so the trials that a bisection happens to visit would decide the bracket. Where every pass at or below the greatest failing trial lies within two lattice steps (0.5 ps) of it, a band deck on the same timing, with the printed reference delay, runs every lattice offset from the lowest such pass to four steps above the greatest failing trial. Its trials take the place of the log's at the same offsets, and the written value is the greatest failing trial plus one step, wherever the bisection landed. A band wider than two steps fails the search as a log that is not monotone does, and where the full scan fails too the run stops with the point named. Each search keeps the width of its band under each criterion in build/constraints, and reports/constraints.md lists every banded search (tests/test_search.py, tests/test_constraints.py).
 
 The grid starts from the header's CONSTRAINT_4x4 (constrained-pin transition by clock transition). The first three points run the full scan, and each later point of the header's grid is seeded from the points before it (the bilinear extension of its three neighbours, or the straight extension of the two before it on the first row or column). The grid is then refined in rounds:
 
