@@ -527,8 +527,10 @@ tables. The first row is the change that review asked for in the search itself.
        tests/test_judges.py), the search stops at such a point with the
        point named, as the specification asks, and the latch's tables are
        written at no corner (unbuilt:3:constraints:sg13g2_dlhrq_1, which
-       names the runs). A rule for a band of outcomes narrower than the
-       bound next to the loss of the stored value is not decided.
+       names the runs). The band rule of row Y1 settles both points: with
+       it the searches of every corner ran through, and the pushout of D
+       hold fall at 1.263 and 0.0186 ns at ss is written at -311.25 ps from
+       a band of one step (reports/constraints_dlhrq_1.md).
 
 
 Cases from the review of the saved preload state and the two-trial checks
