@@ -5,6 +5,7 @@ import contextlib
 import datetime
 import functools
 import json
+import math
 import os
 import re
 import shutil
@@ -21,15 +22,26 @@ from ifsense.timing import characterise, constraint_tables, report, search, sear
 OUT = kit.ROOT / "build" / "bench"
 GOAL = 3.0
 BUILD = {"point": Path("/tmp/ifsense-bench"), "max-step": Path("/tmp/ifsense-bench"),
-         "table": Path("/tmp/ifsense-bench-table")}
-DEFAULT_EDGE = {"point": "rise", "max-step": None, "table": "fall"}
+         "table": Path("/tmp/ifsense-bench-table"), "step-study": Path("/tmp/ifsense-step")}
+DEFAULT_EDGE = {"point": "rise", "max-step": None, "table": "fall", "step-study": None}
 # The deck pool takes its cache from this variable where it is set, instead of BUILD/cache
 CACHE_VARIABLE = "IFSENSE_CACHE"
 STEP = re.compile(r"^\d+(\.\d*)?(e[-+]?\d+)?[fpnu]?$", re.IGNORECASE)
-# Figures of tables built by the refinement rule of ecfe79a, as reports/constraints.md gave them
-OLD_TABLES = {("sg13g2_dfrbpq_1", "tt", "D", "hold_rising", "fall"):
-              {"commit": "ecfe79a", "grid": [11, 11], "searches": 441, "trials": None, "seeded_trials": 10.9,
-               "cpu_min": 48.9}}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+# Every step of the time-step study is compared with the search at this largest step
+REFERENCE_STEP = "2p"
+BOUND = 0.5e-12
+# The table of each deck kind that the study searches: cell, constrained pin, timing type and edge
+STUDY = {"flip-flop": ("sg13g2_dfrbpq_1", "D", "hold_rising", "fall"),
+         "latch-setup": ("sg13g2_dlhrq_1", "D", "setup_falling", "fall"),
+         "latch-hold": ("sg13g2_dlhrq_1", "D", "hold_falling", "fall"),
+         "gate-one": ("sg13g2_slgcp_1", "GATE", "setup_rising", "rise"),
+         "gate-zero": ("sg13g2_slgcp_1", "GATE", "setup_rising", "fall")}
+# Grid indices of the smallest, a middle and the largest slews of both axes of CONSTRAINT_4x4
+STUDY_SLEWS = (0, 1, 3)
+# The CPU time of a refined table under the saved rule, over that under the rule from time zero with
+# every check searched in full, at the same step on the same machine
+TABLE_GOAL = 0.45
 
 
 class BenchError(Exception):
@@ -119,14 +131,16 @@ class Trials:
 
 
 def compare(one_deck, per_trial):
-    """Final brackets of both ways, which must agree; also the trials whose offset or outcome differ."""
+    """Final brackets of both ways, which must lie within one lattice step of each other, as the deck
+    starts from the saved preload state and each trial of its own from time zero; also the trials whose
+    offset or outcome differ. Returns the brackets of the deck."""
     brackets = {}
     for criterion in search.CRITERIA:
         one = search.boundary(one_deck, criterion, "one deck")
         other = search.boundary(per_trial, criterion, "per trial")
-        if one != other:
-            raise BenchError(f"{criterion} brackets differ: one deck ({one[0]:.4g}, {one[1]:.4g}) s, "
-                             f"per trial ({other[0]:.4g}, {other[1]:.4g}) s")
+        if abs(one[0] - other[0]) > search.RESOLUTION * 1.001:
+            raise BenchError(f"{criterion} brackets differ by more than a lattice step: one deck ({one[0]:.4g}, "
+                             f"{one[1]:.4g}) s, per trial ({other[0]:.4g}, {other[1]:.4g}) s")
         brackets[criterion] = one
     mine = {trial["name"]: trial for trial in per_trial}
     differ = []
@@ -188,26 +202,29 @@ def point_bench(args):
     print(f"{args.cell} {point.pin} {args.kind} {args.edge} at {state}, {args.corner}, slews {x:g} ns and {y:g} ns, "
           f"load {load:.3g} F")
 
-    # render the search deck and plan its trials
-    text, steps = search_deck.render(found, netlist, corner, header, point, x * scale, y * scale, load, seeds=None)
+    # save the preload state, then render the search deck that starts from it and plan its trials
+    folder = args.build / "bench"
+    start = time.perf_counter()
+    preload = runner.run(search_deck.render_preload(found, netlist, corner, point, load), folder / "preload")
+    state = search_deck.saved_state(found, preload["figures"], "preload")
+    text, steps = search_deck.render(found, netlist, corner, header, point, x * scale, y * scale, load, seeds=None,
+                                     state=state)
     planned = search_deck.plan(found, corner, header, point, x * scale, y * scale)
     if planned.steps != steps:
         raise BenchError(f"the plan bisects {planned.steps} steps and the deck {steps}")
     far = round(planned.timing.width / search.RESOLUTION)
-    folder = args.build / "bench"
 
-    # run the search in one deck
-    print(f"one deck: 1 + {len(planned.scan)} + {' + '.join(str(steps[name]) for name in search.CRITERIA)} trials",
-          flush=True)
-    start = time.perf_counter()
+    # run the search in one deck from the saved state, counting its preload deck
+    print(f"one deck from the saved state: 1 + {len(planned.scan)} + "
+          f"{' + '.join(str(steps[name]) for name in search.CRITERIA)} trials, after its preload deck", flush=True)
     ran = runner.run(text, folder / "one-deck")
     wall = time.perf_counter() - start
     one_log = search.trial_log(ran["figures"], "one deck")
-    one_deck = {"trials": len(one_log), "starts": 1, "cpu": ran["cpu"], "wall": wall}
-    print(f"  {ran['cpu']:.2f} s CPU", flush=True)
+    one_deck = {"trials": len(one_log), "starts": 2, "cpu": ran["cpu"] + preload["cpu"], "wall": wall}
+    print(f"  {ran['cpu']:.2f} s CPU and {preload['cpu']:.2f} s for the preload", flush=True)
 
-    # run the search one trial a process
-    print(f"per trial, {args.jobs} job(s):", flush=True)
+    # run the search one trial a process from time zero
+    print(f"per trial from time zero, {args.jobs} job(s):", flush=True)
     render = single_render(found, netlist, corner, header, point, x * scale, y * scale, load)
     start = time.perf_counter()
     with ProcessPoolExecutor(args.jobs) if args.jobs > 1 else contextlib.nullcontext() as executor:
@@ -351,6 +368,199 @@ def max_step_bench(args):
     write(args.out or OUT / "constraint_max_step.json", record)
 
 
+def seconds(step):
+    """A SPICE time such as 50p or 2e-12 in seconds."""
+    if not isinstance(step, str) or not STEP.match(step):
+        raise BenchError(f"largest step {step!r} is no SPICE time (such as 50p)")
+    suffix = step[-1].lower()
+    if suffix in SUFFIXES:
+        return float(step[:-1]) * SUFFIXES[suffix]
+    return float(step)
+
+
+def worst(found):
+    """The (where, difference) of a list whose difference is the largest in size."""
+    return max(found, key=lambda probe: abs(probe[1]))
+
+
+def pick_step(probes, bound=BOUND):
+    """The largest step at which, and at every smaller step given, every probe lies within bound (s)
+    of its value at REFERENCE_STEP, so that a step that meets the bound by chance between two that
+    miss it is not picked.
+
+    probes maps each step to its (where, difference in seconds) pairs, and every step must hold the
+    same probes once each. Returns None where no step keeps every probe within the bound.
+    """
+    if not probes:
+        raise BenchError("no step to pick from")
+    values = {step: seconds(step) for step in probes}
+    if len(set(values.values())) != len(values):
+        raise BenchError(f"a largest step is given twice among {', '.join(probes)}")
+
+    # check that every step holds the same probes, each once and finite
+    names = {}
+    for step, found in probes.items():
+        names[step] = [where for where, _ in found]
+        twice = sorted(where for where in set(names[step]) if names[step].count(where) > 1)
+        if twice:
+            raise BenchError(f"probe {twice[0]} is given twice at {step}")
+        for where, difference in found:
+            number = isinstance(difference, (int, float)) and not isinstance(difference, bool)
+            if not number or not math.isfinite(difference):
+                raise BenchError(f"probe {where} at {step} has difference {difference!r}, not a number of seconds")
+    everywhere = set().union(*map(set, names.values()))
+    if not everywhere:
+        raise BenchError("no probe at any step")
+    for step in probes:
+        missing = sorted(everywhere - set(names[step]))
+        if missing:
+            raise BenchError(f"probe {missing[0]} is missing at {step}")
+
+    # Differences of lattice offsets carry rounding error, so a probe meets the bound within a
+    # millionth of it.
+    chosen = None
+    for step in sorted(probes, key=values.get):
+        if not all(abs(difference) <= bound * (1 + 1e-6) for _, difference in probes[step]):
+            break
+        chosen = step
+    return chosen
+
+
+def machine():
+    """Cores and CPU model of this machine, from /proc/cpuinfo."""
+    path = Path("/proc/cpuinfo")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    cores = sum(line.split(":", 1)[0].strip() == "processor" for line in lines)
+    models = [line.split(":", 1)[1].strip() for line in lines if line.split(":", 1)[0].strip() == "model name"]
+    if not cores or not models:
+        raise BenchError(f"{path}: {cores} processor and {len(models)} model name lines")
+    return {"cores": cores, "cpu": models[0]}
+
+
+def study_requests(corner, header, template):
+    """Full-scan requests of every deck kind at the study's slews, each with its kind, cell and table."""
+    if any(len(template[axis]) != 4 for axis in ("index_1", "index_2")):
+        raise BenchError(f"{headers.CONSTRAINT_TEMPLATE} at {corner.name} is no 4 by 4 grid")
+    missing = [judge for judge in search_deck.JUDGES if judge not in STUDY]
+    if missing:
+        raise BenchError(f"the study names no table of the deck kind {missing[0]}")
+    searched, requests = {}, []
+    for judge, (cell, pin, timing_type, edge) in STUDY.items():
+        if cell not in searched:
+            searched[cell] = constraint_tables.points(cell, corner, header)
+        found, searches = searched[cell]
+        chosen = [point for arc, point in searches if arc["timing_type"] == timing_type and point.pin == pin
+                  and point.edge == edge and point.judge == judge]
+        if len(chosen) != 1:
+            raise BenchError(f"{cell} at {corner.name} has {len(chosen)} {pin} {timing_type} {edge} searches judged "
+                             f"{judge}, not one")
+        netlist = constraint_tables.netlist_copy(cell)
+        for index in STUDY_SLEWS:
+            x, y = template["index_1"][index], template["index_2"][index]
+            request = constraint_tables.Request(f"{judge} ({x:g}, {y:g})", found, netlist, chosen[0], x, y, None)
+            requests.append((request, {"judge": judge, "cell": cell, "pin": pin, "timing_type": timing_type,
+                                       "edge": edge}))
+    return requests
+
+
+def study_lines(kinds, corners, steps, worst_of):
+    """One row a deck kind and corner of the worst difference (ps) at each step."""
+    lines = [f"{'deck kind':14}{'corner':>7}" + "".join(f"{step:>10}" for step in steps)]
+    for judge in kinds:
+        for corner in corners:
+            lines.append(f"{judge:14}{corner:>7}" + "".join(f"{worst_of[(judge, corner, step)] * 1e12:+10.2f}"
+                                                           for step in steps))
+    return lines
+
+
+def probe_name(probe):
+    slews = probe["slews_ns"]
+    return f"{probe['judge']} {probe['corner']} ({slews['constrained']:g}, {slews['related']:g}) {probe['criterion']}"
+
+
+def step_study(args):
+    steps = args.step_study
+    corners = list(kit.corners())
+    cpu = {step: 0.0 for step in [REFERENCE_STEP, *steps]}
+    wall = dict(cpu)
+    probes, failed, loads = [], [], {}
+    for corner_name in corners:
+        # set up the corner's searches
+        corner, header, template, load = setting(corner_name)
+        loads[corner_name] = load
+        requests = study_requests(corner, header, template)
+        print(f"{corner_name}: {len(requests)} full-scan searches at {REFERENCE_STEP} and at each of "
+              f"{', '.join(steps)}, {args.jobs} job(s)", flush=True)
+
+        # search at the reference step, then at every listed step
+        results = {}
+        for step in [REFERENCE_STEP, *steps]:
+            start = time.perf_counter()
+            try:
+                results[step] = constraint_tables.measure(
+                    [request for request, _ in requests], corner, header, load, args.jobs,
+                    args.build / corner_name / step, f"step study {corner_name} at {step}", saved=True, step=step)
+            except (search.SearchError, pool.DecksFailed, constraint_tables.ConstraintsError,
+                    search_deck.ConstraintError) as error:
+                first = str(error).splitlines()
+                failed.append(f"{corner_name} at {step}: {' '.join(line.strip() for line in first[:2])}")
+                print(f"  {corner_name} at {step}: failed", flush=True)
+                continue
+            spent, waited = sum(result["cpu"] for result in results[step].values()), time.perf_counter() - start
+            cpu[step] += spent
+            wall[step] += waited
+            print(f"  {corner_name} at {step}: {spent:.1f} s CPU, {waited:.1f} s wall", flush=True)
+        if REFERENCE_STEP not in results:
+            continue
+
+        # compare both criteria of every search with the reference
+        for request, table in requests:
+            for criterion in search.CRITERIA:
+                reference = results[REFERENCE_STEP][request.label]["bounds"][criterion][0]
+                for step in steps:
+                    if step not in results:
+                        continue
+                    found = results[step][request.label]["bounds"][criterion][0]
+                    probes.append({**table, "corner": corner_name, "criterion": criterion,
+                                   "slews_ns": {"constrained": request.x, "related": request.y}, "step": step,
+                                   "boundary_s": found, "reference_s": reference, "difference_s": found - reference})
+    if failed:
+        raise BenchError(f"{len(failed)} search run(s) failed, first {failed[0]}")
+
+    # pick the step and report
+    differences = {step: [(probe_name(probe), probe["difference_s"]) for probe in probes if probe["step"] == step]
+                   for step in steps}
+    chosen = pick_step(differences)
+    worst_of = {}
+    for probe in probes:
+        key = (probe["judge"], probe["corner"], probe["step"])
+        if abs(probe["difference_s"]) >= abs(worst_of.get(key, 0.0)):
+            worst_of[key] = probe["difference_s"]
+    print(f"worst difference of the greatest failing offset from {REFERENCE_STEP} (ps), either criterion:")
+    print("\n".join(study_lines(STUDY, corners, steps, worst_of)))
+    worst_at = {step: worst(differences[step]) for step in steps}
+    for step in steps:
+        name, difference = worst_at[step]
+        print(f"at {step}: worst {name} {difference * 1e12:+.2f} ps, {cpu[step]:.1f} s CPU")
+    print(f"at {REFERENCE_STEP}: {cpu[REFERENCE_STEP]:.1f} s CPU")
+    record = {"reference": REFERENCE_STEP, "steps": steps, "bound_s": BOUND, "chosen": chosen,
+              "current": search_deck.MAX_STEP,
+              "corners": corners, "loads_F": loads, "jobs": args.jobs, "cpu_s": cpu, "wall_s": wall,
+              "worst": {step: {"where": name, "difference_s": difference}
+                        for step, (name, difference) in worst_at.items()},
+              "probes": probes, "machine": machine(), **stamp()}
+    write(args.out or OUT / "constraint_step_study.json", record)
+    if chosen is None:
+        smallest = min(steps, key=seconds)
+        name, difference = worst_at[smallest]
+        raise BenchError(f"no step keeps every probe within {BOUND * 1e12:g} ps of {REFERENCE_STEP}: at {smallest} "
+                         f"{name} moves by {difference * 1e12:+.2f} ps")
+    print(f"chosen step {chosen}: every probe lies within {BOUND * 1e12:g} ps of {REFERENCE_STEP}")
+
+
 def table_figures(record, pin, kind, edge):
     """Grid, searches, trials, mean trials of a seeded search and CPU minutes of one table of a record."""
     chosen = [item for item in record["tables"]
@@ -360,22 +570,23 @@ def table_figures(record, pin, kind, edge):
     (item,) = chosen
     cost = item["cost"]
     return {"grid": [len(item["index_1"]), len(item["index_2"])], "searches": cost["searches"],
-            "trials": cost["trials"], "seeded_trials": report.table_cost(item)["seeded_trials"],
-            "cpu_min": cost["cpu"] / 60}
+            "checks": cost.get("checks", 0), "trials": cost["trials"],
+            "seeded_trials": report.table_cost(item)["seeded_trials"], "cpu_min": cost["cpu"] / 60}
 
 
-def figure_lines(new, old):
-    def shown(figures, key):
-        if figures is None or figures[key] is None:
-            return "-"
+def figure_lines(figures):
+    def shown(rule, key):
+        value = figures[rule][key]
         if key == "grid":
-            return " x ".join(str(size) for size in figures[key])
-        return f"{figures[key]:.1f}" if isinstance(figures[key], float) else str(figures[key])
+            return " x ".join(str(size) for size in value)
+        return "-" if value is None else f"{value:.1f}" if isinstance(value, float) else str(value)
 
-    rows = [("grid", "grid"), ("searches", "searches"), ("trials", "trials"),
-            ("mean trials of a seeded search", "seeded_trials"), ("CPU minutes", "cpu_min")]
-    lines = [f"{'':32}{'this run':>10}{(old or {}).get('commit', 'old rule'):>10}"]
-    lines += [f"{title:32}{shown(new, key):>10}{shown(old, key):>10}" for title, key in rows]
+    rows = [("grid", "grid"), ("searches", "searches"), ("checks by two trials", "checks"), ("trials", "trials"),
+            ("mean trials of a seeded search", "seeded_trials"), ("CPU minutes", "cpu_min"),
+            ("wall minutes", "wall_min")]
+    lines = [f"{'':32}" + "".join(f"{rule:>10}" for rule in constraint_tables.RULES)]
+    lines += [f"{title:32}" + "".join(f"{shown(rule, key):>10}" for rule in constraint_tables.RULES)
+              for title, key in rows]
     return lines
 
 
@@ -385,44 +596,46 @@ def table_bench(args):
     if not any(arc["timing_type"] == args.type and point.pin == args.pin and point.edge == args.edge
                for arc, point in searches):
         raise BenchError(f"{args.cell} has no {args.pin} {args.type} table of a {args.edge} edge")
-
-    # clear the folder's cache, so every deck of the table runs
     if os.environ.pop(CACHE_VARIABLE, None) is not None:
-        print(f"note: {CACHE_VARIABLE} is ignored, so the table's decks are cached in {args.build / 'cache'}")
-    shutil.rmtree(args.build / "cache", ignore_errors=True)
+        print(f"note: {CACHE_VARIABLE} is ignored, so the table's decks are cached in folders of their own")
 
-    # give run() a record to merge into; it reads the arcs from the project's build/arcs, not from here
-    path = args.build / "constraints" / corner.name / f"{args.cell}.json"
-    if not path.is_file():
+    # build the table from scratch under each rule, each in a folder with an empty cache
+    figures = {}
+    for rule in constraint_tables.RULES:
+        build = args.build / rule
+        shutil.rmtree(build / "cache", ignore_errors=True)
+        path = build / "constraints" / corner.name / f"{args.cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"tables": []}) + "\n")
+        print(f"{args.cell} {args.pin} {args.type} {args.edge} at {args.corner} under rule {rule} in {build}, "
+              f"{args.jobs} job(s)", flush=True)
+        start = time.perf_counter()
+        constraint_tables.run([args.cell], args.corner, args.jobs, build=build, only=args.type, edge=args.edge,
+                              rule=rule)
+        figures[rule] = table_figures(json.loads(path.read_text()), args.pin, args.type, args.edge)
+        figures[rule]["wall_min"] = (time.perf_counter() - start) / 60
 
-    # build the table from scratch
-    print(f"{args.cell} {args.pin} {args.type} {args.edge} at {args.corner} in {args.build}, {args.jobs} job(s)",
-          flush=True)
-    start = time.perf_counter()
-    constraint_tables.run([args.cell], args.corner, args.jobs, build=args.build, only=args.type, edge=args.edge)
-    wall = time.perf_counter() - start
-
-    # read the table's record and report
-    figures = table_figures(json.loads(path.read_text()), args.pin, args.type, args.edge)
-    figures["wall_min"] = wall / 60
-    old = OLD_TABLES.get((args.cell, args.corner, args.pin, args.type, args.edge))
-    print("\n".join(figure_lines(figures, old)))
-    print(f"wall minutes {wall / 60:.1f}")
+    # compare and report
+    ratio = figures["saved"]["cpu_min"] / figures["zero"]["cpu_min"]
+    print("\n".join(figure_lines(figures)))
+    print(f"the saved rule takes {ratio:.2f} of the CPU time of the rule from time zero (goal: {TABLE_GOAL:g} or less)")
     record = {"cell": args.cell, "corner": args.corner, "pin": args.pin, "timing_type": args.type,
-              "edge": args.edge, "jobs": args.jobs, "build": str(args.build), "figures": figures, "old": old,
-              **stamp()}
+              "edge": args.edge, "jobs": args.jobs, "build": str(args.build), "step": search_deck.MAX_STEP,
+              "figures": figures, "ratio": ratio, "goal": TABLE_GOAL, "machine": machine(), **stamp()}
     write(args.out or OUT / "constraint_table.json", record)
 
 
 def parse(argv=None):
     parser = argparse.ArgumentParser(description="Time the constraint search: one point as one deck against one "
                                                  "ngspice process a trial, the search at several largest time steps "
-                                                 "(--max-step), or one whole refined table (--table).")
+                                                 "(--max-step), one whole refined table (--table), or study the "
+                                                 f"largest step of every deck kind against {REFERENCE_STEP} "
+                                                 "(--step-study).")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--max-step", nargs="+", metavar="STEP", help="largest time steps, first the one compared with")
     mode.add_argument("--table", action="store_true", help="build one refined table from scratch")
+    mode.add_argument("--step-study", nargs="+", metavar="STEP",
+                      help=f"largest time steps, each compared with {REFERENCE_STEP} at every corner")
     parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--kind", choices=("setup", "hold"), default="setup", help="the point's kind")
@@ -431,19 +644,21 @@ def parse(argv=None):
     parser.add_argument("--pin", default="D", help="the table's constrained pin")
     parser.add_argument("--constrained-slew", type=float, help="ns, the template's smallest index_1 if not given")
     parser.add_argument("--related-slew", type=float, help="ns, the template's smallest index_2 if not given")
-    parser.add_argument("--build", type=Path, help="run folder, /tmp/ifsense-bench or for the table "
-                                                   "/tmp/ifsense-bench-table if not given")
+    parser.add_argument("--build", type=Path, help="run folder, /tmp/ifsense-bench, for the table "
+                                                   "/tmp/ifsense-bench-table and for the step study /tmp/ifsense-step "
+                                                   "if not given")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, help="result file, one of build/bench if not given")
     args = parser.parse_args(argv)
-    args.mode = "table" if args.table else "max-step" if args.max_step else "point"
+    args.mode = ("table" if args.table else "max-step" if args.max_step else "step-study" if args.step_study
+                 else "point")
 
     # check the arguments, each with one line
     if args.jobs < 1:
         raise BenchError("--jobs must be at least 1")
     args.edge = args.edge or DEFAULT_EDGE[args.mode]
     args.build = args.build or BUILD[args.mode]
-    if args.mode != "max-step" and args.edge not in constraint_tables.EDGES:
+    if args.mode not in ("max-step", "step-study") and args.edge not in constraint_tables.EDGES:
         raise BenchError(f"edge {args.edge!r} is neither rise nor fall")
     if args.mode == "max-step":
         bad = [step for step in args.max_step if not STEP.match(step)]
@@ -451,6 +666,12 @@ def parse(argv=None):
             raise BenchError(f"largest step {bad[0]!r} is no SPICE time (such as 50p)")
         if len(set(args.max_step)) != len(args.max_step):
             raise BenchError("a largest step is given twice")
+    if args.mode == "step-study":
+        values = [seconds(step) for step in args.step_study]
+        if len(set(values)) != len(values):
+            raise BenchError("a largest step is given twice")
+        if seconds(REFERENCE_STEP) in values:
+            raise BenchError(f"{REFERENCE_STEP} is the reference step, which every study runs")
     if args.mode == "table":
         if args.cell not in constraint_tables.CELLS:
             raise BenchError(f"{args.cell} is no cell with constraint tables "
@@ -465,7 +686,7 @@ def parse(argv=None):
 
 def main(argv=None):
     args = parse(argv)
-    {"point": point_bench, "max-step": max_step_bench, "table": table_bench}[args.mode](args)
+    {"point": point_bench, "max-step": max_step_bench, "table": table_bench, "step-study": step_study}[args.mode](args)
     return 0
 
 

@@ -539,8 +539,8 @@ Cases from the review of the saved preload state and the two-trial checks
 The plan was read again once the throughput repair of the search was planned:
 every trial from one saved preload state, refinement checks by two trials, a
 rule for a log that is not monotone close to the boundary, and CI priced at
-release. Rows Y2 and Y4 come with the saved preload state and the drift study,
-which stand on the pending list until they are built.
+release. Rows Y2 and Y4 come with the drift study, which stands on the pending
+list until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -568,10 +568,9 @@ which stand on the pending list until they are built.
        an offset fails, and a sweep that finds a wider band runs again wide;
        tests/test_search_deck.py: the band deck runs every count on the
        search's timing). Each search keeps its band in build/constraints, and
-       reports/constraints.md lists every banded search. Every refinement
-       check is a full search today, so a check next to a banded point is one
-       too; the checks by two trials must keep that
-       (unbuilt:3:two-trial-checks).
+       reports/constraints.md lists every banded search. A refinement check
+       in a grid cell with a banded corner point is a full search, never a
+       check by two trials (tests/test_refine.py).
    * - Y3
      - Priced at release, CI comes to about 48 core-minutes on one machine and
        about 110 on another, which counts the same decks 2.3 times higher. A
@@ -615,6 +614,63 @@ which stand on the pending list until they are built.
        every fault is caught on it in the CI run that reports/liberty.md
        names. The latch setup, the latch hold and the clock gate storing 0
        and storing 1 join the sample with their tables
-       (unbuilt:3:constraints:sg13g2_dlhrq_1 and sg13g2_slgcp_1), and the
-       series key of the saved preload state comes with that state
-       (unbuilt:3:saved-preload-state).
+       (unbuilt:3:constraints:sg13g2_dlhrq_1 and sg13g2_slgcp_1). The saved
+       preload state is keyed by the preload deck's own text, which holds the
+       series' vectors, so setup and hold on one edge, which store opposite
+       values, get preload decks of their own
+       (tests/test_saved_state.py).
+   * - start
+     - Every trial of a search ran its series' preload vectors again from
+       time zero. In a probe in this checkout on 2026-12-22 (8 cores, AMD
+       EPYC), 12 full-scan searches of sg13g2_dfrbpq_1 at tt took 0.201 CPU
+       seconds a trial from time zero and 0.111 from the saved state, 384
+       trials each way.
+     - Built. A preload deck of each series saves the voltage of the output
+       and every internal net 0.25 ns after the last preload vector, and
+       every search, band and check deck of the series starts there with
+       ``.ic`` on those nodes (tests/test_saved_state.py: the boundary of one
+       table of each deck kind within one lattice step of the search from
+       time zero, and its reference trial within 0.1 ps or 1 mV; a preload
+       with a missing or garbled voltage fails). At the smallest slews at tt
+       and the 5 ps step the two starts differ by more than that only for
+       the clock gate storing 0, both on the pending list: its pushout
+       boundary moved by two lattice steps, as the excursion of its stored
+       enable node falls by about 6 mV a half picosecond there, and a trial
+       5 ps past its pass-fail boundary by 1.05 mV. The unseen-point gate
+       keeps its searches from time zero.
+   * - window
+     - The window that a trial is judged over opens at the clock's 50%
+       crossing, where no time point had to lie. The peak excursion of the
+       stored enable node of a clock gate storing 0, still settling there,
+       was the first time point after the crossing, and it jumped by about
+       50 mV from one 0.5 ps offset to the next at every largest step from
+       50 ps to 2 ps, so the pushout boundary wandered over 5 ps (probe of
+       sg13g2_slgcp_1 at the smallest slews at tt, 2026-12-22).
+     - Fixed. The clock source holds a corner at its 50% crossing, so a time
+       point lies on the window's start, and the same probe falls smoothly
+       by about 6 mV a half picosecond.
+   * - checks
+     - More than half of the searches of a refined table were checks, which
+       need no value.
+     - Built. A check is a reference trial and two trials a criterion at the
+       table's value less and plus the bound, rounded inward
+       (tests/test_refine.py: a direct boundary just inside and just past the
+       bound on each side, a window across zero, the inward rounding, two
+       side states in both orders, a check deck that fails, and a check next
+       to a banded point, each of the last two searched in full).
+   * - step
+     - The search decks stepped at most 50 ps, and 25 ps in a latch's. Against
+       a 2 ps step, 50 ps moved boundaries by up to 5 ps and 25 ps by up to
+       2.5 ps, where the unseen-point gate, which runs at the same step,
+       cannot see it.
+     - Fixed. ``benches/constraint_search.py --step-study 50p 25p 10p 5p``
+       searches the smallest, middle and largest slews of one table of each
+       deck kind at each corner at every step and at 2 ps, and picks the
+       largest step at which, and at every smaller step given, every
+       boundary lies within 0.5 ps of its 2 ps value (tests/test_bench_search.py:
+       a probe just inside and just past the bound, steps in both orders, a
+       step that meets the bound above one that misses it, a missing probe
+       and a garbled step). In its run of 2026-12-22 in this checkout (8 cores,
+       AMD EPYC) 10 ps moved a clock gate storing 0 by 1.25 ps and 5 ps
+       moved no boundary by more than 0.25 ps, so every search deck steps at
+       most 5 ps (reports/constraints.md gives the study).

@@ -116,7 +116,7 @@ def _report(args):
 
     cost = Path(args.cost) if args.cost else None
     files = {name: Path(getattr(args, name)) if getattr(args, name) else None
-             for name in ("bench", "max_step_bench", "table_bench", "before", "moved_from")}
+             for name in ("bench", "max_step_bench", "step_study", "table_bench", "before", "moved_from")}
     if args.constraints:
         committed = files.pop("moved_from")
         where = {"out": kit.ROOT / args.out} if args.out else {}
@@ -238,6 +238,8 @@ def main(argv=None):
                            help="write reports/constraints.md from build/constraints and the unseen points instead")
     reporting.add_argument("--bench", metavar="FILE",
                            help="with --constraints, the one-point result of benches/constraint_search.py")
+    reporting.add_argument("--step-study", metavar="FILE",
+                           help="with --constraints, the time-step study of benches/constraint_search.py --step-study")
     reporting.add_argument("--max-step-bench", metavar="FILE",
                            help="with --constraints, the largest-step result of benches/constraint_search.py")
     reporting.add_argument("--table-bench", metavar="FILE",

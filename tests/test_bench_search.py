@@ -126,8 +126,15 @@ def test_equal_brackets_pass_and_name_no_difference():
 
 @pytest.mark.parametrize("one, other", [((300, 400), (301, 400)), ((301, 400), (300, 400)),
                                         ((300, 400), (300, 399)), ((300, 399), (300, 400))])
-def test_brackets_one_lattice_step_apart_stop_the_bench(one, other):
-    with pytest.raises(bench.BenchError, match="brackets differ"):
+def test_brackets_one_lattice_step_apart_pass_with_the_bracket_of_the_deck(one, other):
+    brackets, _ = bench.compare(log(*one), log(*other))
+    assert brackets["passfail"] == ((one[0] - 1) * search.RESOLUTION, one[0] * search.RESOLUTION)
+
+
+@pytest.mark.parametrize("one, other", [((300, 400), (302, 400)), ((302, 400), (300, 400)),
+                                        ((300, 400), (300, 398)), ((300, 398), (300, 400))])
+def test_brackets_two_lattice_steps_apart_stop_the_bench(one, other):
+    with pytest.raises(bench.BenchError, match="brackets differ by more than a lattice step"):
         bench.compare(log(*one), log(*other))
 
 
@@ -354,31 +361,32 @@ def test_the_table_figures_come_from_the_record():
     full = {**point, "trials": 31, "seeded": False}
     table = {"pin": "D", "timing_type": "hold_rising", "edge": "fall", "index_1": [1, 2, 3], "index_2": [1, 2],
              "states": [{"points": [full, point, point]}],
-             "cost": {"trials": 55, "cpu": 18.0, "simulated": 3e-8, "decks": 3, "searches": 3}}
+             "cost": {"trials": 55, "cpu": 18.0, "simulated": 3e-8, "decks": 3, "searches": 3, "checks": 2}}
     other = {**table, "edge": "rise"}
     figures = bench.table_figures({"tables": [other, table]}, "D", "hold_rising", "fall")
-    print("\n".join(bench.figure_lines(figures, bench.OLD_TABLES[("sg13g2_dfrbpq_1", "tt", "D", "hold_rising",
-                                                                  "fall")])))
-    assert figures == {"grid": [3, 2], "searches": 3, "trials": 55, "seeded_trials": 12.0, "cpu_min": 0.3}
+    print("\n".join(bench.figure_lines({"saved": {**figures, "wall_min": 1.0}, "zero": {**figures, "wall_min": 2.0}})))
+    assert figures == {"grid": [3, 2], "searches": 3, "checks": 2, "trials": 55, "seeded_trials": 12.0, "cpu_min": 0.3}
     with pytest.raises(bench.BenchError, match="0 D hold_rising fall tables"):
         bench.table_figures({"tables": [other]}, "D", "hold_rising", "fall")
 
 
-def test_the_table_mode_starts_from_an_empty_cache_and_record(monkeypatch, tmp_path):
+def test_the_table_mode_builds_the_table_under_both_rules_from_empty_caches_and_records(monkeypatch, tmp_path):
     build, out = tmp_path / "table", tmp_path / "constraint_table.json"
-    (build / "cache").mkdir(parents=True)
-    (build / "cache" / "old").write_text("a recalled deck")
+    for rule in ("saved", "zero"):
+        (build / rule / "cache").mkdir(parents=True)
+        (build / rule / "cache" / "old").write_text("a recalled deck")
     seen = {}
 
-    def run(cells, corner, jobs, build, only, edge):
+    def run(cells, corner, jobs, build, only, edge, rule):
         path = build / "constraints" / corner / f"{cells[0]}.json"
-        seen.update(cache=(build / "cache").exists(), record=json.loads(path.read_text()), jobs=jobs,
-                    shared=os.environ.get(bench.CACHE_VARIABLE))
-        point = {"trials": 12, "cpu": 60.0, "simulated": 1e-8, "decks": 1, "seeded": True, "attempt": 0,
+        seen[rule] = dict(cache=(build / "cache").exists(), record=json.loads(path.read_text()), jobs=jobs,
+                          shared=os.environ.get(bench.CACHE_VARIABLE), folder=build.name)
+        cpu = {"saved": 24.0, "zero": 60.0}[rule]
+        point = {"trials": 12, "cpu": cpu, "simulated": 1e-8, "decks": 1, "seeded": True, "attempt": 0,
                  "steps": {"passfail": 4, "pushout": 4}}
         table = {"pin": "D", "timing_type": only, "edge": edge, "index_1": [1, 2], "index_2": [1, 2],
                  "states": [{"points": [point] * 4}],
-                 "cost": {"trials": 48, "cpu": 240.0, "simulated": 4e-8, "decks": 4, "searches": 4}}
+                 "cost": {"trials": 48, "cpu": 4 * cpu, "simulated": 4e-8, "decks": 4, "searches": 4}}
         path.write_text(json.dumps({"tables": [table]}))
 
     # run the mode with the discovered arcs and the table run stood in for, and a shared cache named
@@ -389,7 +397,163 @@ def test_the_table_mode_starts_from_an_empty_cache_and_record(monkeypatch, tmp_p
     monkeypatch.setenv(bench.CACHE_VARIABLE, str(tmp_path / "shared"))
     bench.main(["--table", "--build", str(build), "--out", str(out), "--jobs", "3"])
     print(seen)
-    assert seen == {"cache": False, "record": {"tables": []}, "jobs": 3, "shared": None}
+    for rule in ("saved", "zero"):
+        assert seen[rule] == {"cache": False, "record": {"tables": []}, "jobs": 3, "shared": None, "folder": rule}
     written = json.loads(out.read_text())
-    assert written["figures"]["grid"] == [2, 2] and written["figures"]["cpu_min"] == 4.0
-    assert written["old"]["searches"] == 441 and written["timing_type"] == "hold_rising" and written["edge"] == "fall"
+    assert written["figures"]["zero"]["cpu_min"] == 4.0 and written["figures"]["saved"]["cpu_min"] == 1.6
+    # 1.6 against 4.0 CPU minutes
+    assert written["ratio"] == pytest.approx(0.4) and written["goal"] == 0.45
+    assert written["timing_type"] == "hold_rising" and written["edge"] == "fall"
+
+
+# the time-step study
+
+def test_a_spice_time_reads_in_seconds():
+    for text, value in (("50p", 50e-12), ("5P", 5e-12), ("2e-12", 2e-12), ("0.5n", 0.5e-9), ("1.5e1p", 15e-12)):
+        assert bench.seconds(text) == pytest.approx(value, rel=1e-12)
+    for text in ("fast", "50 p", "50ps", "", "-5p"):
+        with pytest.raises(bench.BenchError, match="no SPICE time"):
+            bench.seconds(text)
+
+
+# 0.5 ps as a difference of two lattice offsets, which rounds to a hair above it
+INSIDE = 7 * search.RESOLUTION - 5 * search.RESOLUTION
+
+
+@pytest.mark.parametrize("order", [("50p", "25p", "10p"), ("10p", "25p", "50p"), ("25p", "50p", "10p")])
+def test_the_largest_step_within_the_bound_is_picked_in_any_order(order):
+    probes = {"50p": [("a", 0.75e-12), ("b", 0.0)], "25p": [("a", INSIDE), ("b", -INSIDE)],
+              "10p": [("a", 0.25e-12), ("b", 0.0)]}
+    print(f"inside {INSIDE!r} s, steps in the order {order}")
+    assert INSIDE > 0.5e-12
+    assert bench.pick_step({step: probes[step] for step in order}) == "25p"
+
+
+@pytest.mark.parametrize("past", [0.5e-12 + search.RESOLUTION, 0.51e-12, -0.51e-12])
+def test_a_probe_just_past_the_bound_rules_its_step_out(past):
+    for order in (("50p", "5p"), ("5p", "50p")):
+        probes = {"50p": [("a", 0.0), ("b", past)], "5p": [("a", 0.5e-12), ("b", -0.5e-12)]}
+        assert bench.pick_step({step: probes[step] for step in order}) == "5p"
+    assert bench.pick_step({"50p": [("a", 0.0), ("b", past)]}) is None
+
+
+@pytest.mark.parametrize("order", [("50p", "25p", "10p", "5p"), ("5p", "10p", "25p", "50p")])
+def test_a_step_within_the_bound_above_a_smaller_step_that_misses_it_is_not_picked(order):
+    probes = {"50p": [("a", 0.25e-12)], "25p": [("a", 0.5e-12)], "10p": [("a", 0.75e-12)], "5p": [("a", 0.25e-12)]}
+    assert bench.pick_step({step: probes[step] for step in order}) == "5p"
+    probes["5p"] = [("a", 1e-12)]
+    assert bench.pick_step({step: probes[step] for step in order}) is None
+
+
+def test_steps_are_compared_by_value_not_as_text():
+    probes = {"5p": [("a", 0.0)], "10p": [("a", 0.0)], "2.5e-11": [("a", 0.0)]}
+    assert bench.pick_step(probes) == "2.5e-11"
+
+
+def test_a_probe_missing_at_one_step_fails():
+    probes = {"50p": [("a", 0.0), ("b", 0.0)], "25p": [("a", 0.0)]}
+    with pytest.raises(bench.BenchError, match="probe b is missing at 25p"):
+        bench.pick_step(probes)
+    with pytest.raises(bench.BenchError, match="probe a is given twice at 50p"):
+        bench.pick_step({"50p": [("a", 0.0), ("a", 0.0)]})
+    with pytest.raises(bench.BenchError, match="not a number of seconds"):
+        bench.pick_step({"50p": [("a", float("nan"))]})
+    with pytest.raises(bench.BenchError, match="no probe"):
+        bench.pick_step({"50p": []})
+
+
+def test_a_garbled_step_fails():
+    with pytest.raises(bench.BenchError, match="'25 ps' is no SPICE time"):
+        bench.pick_step({"50p": [("a", 0.0)], "25 ps": [("a", 0.0)]})
+    with pytest.raises(bench.BenchError, match="given twice"):
+        bench.pick_step({"50p": [("a", 0.0)], "5e-11": [("a", 0.0)]})
+
+
+def test_the_step_study_parses_its_steps():
+    args = bench.parse(["--step-study", "50p", "25p", "10p", "5p", "--jobs", "4"])
+    assert (args.mode, args.step_study, args.jobs) == ("step-study", ["50p", "25p", "10p", "5p"], 4)
+    assert args.build == Path("/tmp/ifsense-step")
+    for steps, message in ((["50p", "fast"], "'fast' is no SPICE time"), (["50p", "5e-11"], "given twice"),
+                           (["50p", "2e-12"], "2p is the reference step")):
+        with pytest.raises(bench.BenchError, match=message):
+            bench.parse(["--step-study", *steps])
+
+
+# Greatest failing offsets (s) at each step, by deck kind: the flip-flop's moves 0.75 ps at 50p and
+# 0.5 ps at 25p, every other kind stays put
+SHIFTS = {"50p": 0.75e-12, "25p": 0.5e-12, "10p": 0.0, "2p": 0.0}
+
+
+def study_points(cell, corner, header):
+    """Stands in for the discovered searches: the study's own and a decoy of another edge."""
+    searches = []
+    for judge, (table_cell, pin, timing_type, edge) in bench.STUDY.items():
+        if table_cell == cell:
+            point = type("Point", (), {"pin": pin, "edge": edge, "judge": judge})
+            searches.append(({"timing_type": timing_type}, point))
+    decoy = type("Point", (), {"pin": "D", "edge": "rise", "judge": "flip-flop"})
+    return f"found {cell}", searches + [({"timing_type": "hold_rising"}, decoy)]
+
+
+class Study:
+    """Stands in for the searches of the study: each returns its boundaries at once, shifted by SHIFTS
+    for the flip-flop at ss, and a (corner, step) in failing raises as a log that is not monotone."""
+
+    def __init__(self, out, build):
+        self.calls, self.failing, self.shifts, self.out = [], set(), dict(SHIFTS), out
+        self.argv = ["--step-study", "50p", "25p", "10p", "--jobs", "4", "--build", str(build), "--out", str(out)]
+
+    def measure(self, requests, corner, header, load, jobs, build, desc, saved, step):
+        self.calls.append((corner.name, step, jobs, saved))
+        if (corner.name, step) in self.failing:
+            raise search.SearchError(f"{requests[0].label}: passfail outcomes are not monotone in the offset")
+        out = {}
+        for request in requests:
+            shift = self.shifts[step] if request.point.judge == "flip-flop" and corner.name == "ss" else 0.0
+            bounds = {criterion: (-100e-12 + shift, -99.75e-12 + shift) for criterion in search.CRITERIA}
+            out[request.label] = {"bounds": bounds, "cpu": 2.0 if step == "2p" else 1.0}
+        return out
+
+
+@pytest.fixture
+def study(monkeypatch, tmp_path):
+    found = Study(tmp_path / "constraint_step_study.json", tmp_path / "runs")
+    monkeypatch.setattr(bench.constraint_tables, "points", study_points)
+    monkeypatch.setattr(bench.constraint_tables, "netlist_copy", lambda cell: f"netlist of {cell}")
+    monkeypatch.setattr(bench.constraint_tables, "measure", found.measure)
+    return found
+
+
+def test_the_step_study_picks_the_largest_step_and_writes_every_probe(study):
+    bench.main(study.argv)
+    record = json.loads(study.out.read_text())
+    print({key: value for key, value in record.items() if key != "probes"})
+
+    # every corner at the reference step and each listed one, from the saved state on four jobs
+    assert study.calls == [(corner, step, 4, True) for corner in ("tt", "ss", "ff")
+                           for step in ("2p", "50p", "25p", "10p")]
+
+    # five kinds, three slews, two criteria, three corners and three steps
+    assert len(record["probes"]) == 5 * 3 * 2 * 3 * 3
+    assert record["chosen"] == "25p" and record["reference"] == "2p"
+    assert record["worst"]["50p"]["difference_s"] == pytest.approx(0.75e-12)
+    assert record["worst"]["50p"]["where"] == "flip-flop ss (0.0186, 0.0186) passfail"
+    assert record["cpu_s"] == {"2p": 90.0, "50p": 45.0, "25p": 45.0, "10p": 45.0}
+    probe = record["probes"][0]
+    assert set(probe) >= {"cell", "corner", "judge", "slews_ns", "step", "criterion", "boundary_s", "reference_s",
+                          "difference_s"}
+    assert record["machine"]["cores"] >= 1 and record["machine"]["cpu"] and record["commit"] and record["date"]
+
+
+def test_a_step_study_without_a_step_in_the_bound_names_the_worst_probe(study):
+    study.shifts.update({"25p": 0.75e-12, "10p": -0.75e-12})
+    with pytest.raises(bench.BenchError, match=r"at 10p flip-flop ss \(0.0186, 0.0186\) passfail moves by -0.75 ps"):
+        bench.main(study.argv)
+    assert json.loads(study.out.read_text())["chosen"] is None
+
+
+def test_a_failed_search_stops_the_study_and_writes_nothing(study):
+    study.failing = {("ss", "10p"), ("ff", "2p")}
+    with pytest.raises(bench.BenchError, match="2 search run.s. failed, first ss at 10p: flip-flop"):
+        bench.main(study.argv)
+    assert not study.out.exists()

@@ -174,11 +174,14 @@ def written(tmp_path, **options):
     return out.read_text()
 
 
-def test_a_carried_table_is_passed_over_with_a_note(tmp_path):
-    build(tmp_path, tables=[carried(), table([point(11, 5.5), point(33, 15.0, stages=("scan",))])])
+def test_a_carried_or_sampled_table_is_passed_over_with_a_note(tmp_path):
+    sampled = {**carried("D", "setup_rising", "fall"), "states": [{"levels": {}, "points": [point(11, 5.5)]}],
+               "sampled": [[0.0186, 0.0186]]}
+    build(tmp_path, tables=[carried(), sampled, table([point(11, 5.5), point(33, 15.0, stages=("scan",))])])
     text = written(tmp_path)
     print(text)
-    assert f"not searched, so left out of the figures: {CELL} D hold_rising fall_constraint." in text
+    assert (f"searched at the sample's points alone, so left out of the figures: {CELL} D hold_rising "
+            f"fall_constraint, {CELL} D setup_rising fall_constraint.") in text
     rows = [line for line in text.splitlines() if line.startswith(f"| {CELL} | D ")]
     assert len(rows) == 1 and "D setup_rising rise_constraint" in rows[0]
     assert "over the 1 searched tables" in text
@@ -259,18 +262,24 @@ def test_the_benchmark_sections_name_their_commits(tmp_path):
                   {"step": "100p", "cpu": 85.8, "ratio": 0.83, "same": False, "shift_ps": 6.25}]}))
     table_file.write_text(json.dumps({
         "cell": CELL, "corner": "tt", "pin": "D", "timing_type": "hold_rising", "edge": "fall", "jobs": 8,
-        "figures": {"grid": [9, 9], "searches": 300, "trials": 3400, "seeded_trials": 10.4, "cpu_min": 30.2,
-                    "wall_min": 4.1},
-        "old": {"commit": "ecfe79a", "grid": [11, 11], "searches": 441, "trials": None, "seeded_trials": 10.9,
-                "cpu_min": 48.9}, "commit": "c00887a", "date": "d3"}))
+        "step": "10p", "ratio": 0.41, "goal": 0.45, "machine": "8 cores, AMD EPYC",
+        "figures": {"saved": {"grid": [9, 9], "searches": 200, "checks": 120, "trials": 3400, "seeded_trials": 10.4,
+                              "cpu_min": 12.4, "wall_min": 1.9},
+                    "zero": {"grid": [11, 11], "searches": 441, "checks": 0, "trials": None, "seeded_trials": 10.9,
+                             "cpu_min": 30.2, "wall_min": 4.1}},
+        "commit": "c00887a", "date": "d3"}))
     text = written(tmp_path, bench=point_file, max_step_bench=steps_file, table_bench=table_file)
     print(text)
     assert "2.83 times the CPU time and 28 times the simulator starts" in text
     assert "goal for the CPU ratio is 3 or more, which this run misses" in text
     assert "| 100p | 85.80 | 0.83 | no | 6.25 |" in text
     assert "| grid | 9 x 9 | 11 x 11 |" in text and "| trials | 3400 | - |" in text
+    assert "| checks by two trials | 120 | 0 |" in text and "took 0.41 of the CPU time of the other, within the 0.45" in text
     for commit in ("c008878", "c008879", "c00887a"):
         assert f"commit {commit}" in text
+    table_file.write_text(table_file.read_text().replace('"ratio": 0.41', '"ratio": 0.46'))
+    assert "took 0.46 of the CPU time of the other, over the 0.45" in written(
+        tmp_path, bench=point_file, max_step_bench=steps_file, table_bench=table_file)
 
 
 # the tables of the earlier committed files
@@ -331,3 +340,83 @@ def test_a_report_of_tables_that_no_signoff_run_judged_says_so(tmp_path):
     text = out.read_text()
     assert "No signoff run has judged them" in text and "No signoff run has judged these tables." in text
     assert "| tt | not given |" not in text
+
+
+# the time-step study
+
+def study_probe(judge, corner, step, difference, slews=(0.0186, 0.0186), criterion="passfail"):
+    return {"cell": "c", "judge": judge, "corner": corner, "criterion": criterion, "step": step,
+            "slews_ns": {"constrained": slews[0], "related": slews[1]}, "boundary_s": -99e-12 + difference,
+            "reference_s": -99e-12, "difference_s": difference}
+
+
+def study_file(tmp_path, **changes):
+    probes = [study_probe("flip-flop", "tt", "50p", 1.75e-12), study_probe("flip-flop", "tt", "25p", 0.25e-12),
+              study_probe("flip-flop", "tt", "50p", -0.5e-12, (2.5074, 2.5074), "pushout"),
+              study_probe("flip-flop", "tt", "25p", -0.5e-12, (2.5074, 2.5074), "pushout"),
+              study_probe("latch-hold", "tt", "50p", 0.25e-12), study_probe("latch-hold", "tt", "25p", 0.0)]
+    record = {"reference": "2p", "steps": ["50p", "25p"], "bound_s": 0.5e-12, "chosen": "25p", "probes": probes,
+              "cpu_s": {"2p": 410.5, "50p": 20.25, "25p": 35.0}, "machine": {"cores": 8, "cpu": "AMD EPYC"},
+              "commit": "c0ffee1", "date": "d4", **changes}
+    path = tmp_path / "step_study.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_the_step_study_gives_the_worst_difference_of_each_kind_and_the_chosen_step(tmp_path):
+    lines = report.step_study_lines(study_file(tmp_path))
+    text = "\n".join(lines)
+    print(text)
+    assert "| deck kind | corner | 50p | 25p |" in text
+    assert "| flip-flop | tt | +1.75 | -0.50 |" in lines
+    assert "| latch-hold | tt | +0.25 | +0.00 |" in lines
+    assert "| 2p | 410.5 |" in lines and "| 50p | 20.2 |" in lines
+    assert "The chosen step is 25p" in text and "within 0.5 ps of its value at 2p" in text
+    assert "commit c0ffee1 (d4) on a machine of 8 cores (AMD EPYC)" in text
+
+
+def test_a_step_study_without_a_chosen_step_says_so(tmp_path):
+    text = "\n".join(report.step_study_lines(study_file(tmp_path, chosen=None)))
+    assert "No listed step keeps every probe within 0.5 ps of its value at 2p." in text
+
+
+def test_the_step_study_section_goes_into_the_report(tmp_path):
+    build(tmp_path)
+    text = written(tmp_path, step_study=study_file(tmp_path))
+    assert "## Benchmarks" in text and "### Time-step study" in text and "The chosen step is 25p" in text
+
+
+def test_a_missing_or_garbled_step_study_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.step_study_lines(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"reference": "2p", "steps": ["50p"')
+    with pytest.raises(report.ReportError, match="cannot be read as JSON"):
+        report.step_study_lines(garbled)
+
+    # a probe with no number, a step with no probe, a field missing and a chosen step past the bound
+    path = study_file(tmp_path)
+    record = json.loads(path.read_text())
+    record["probes"][1]["difference_s"] = "small"
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match=r"probes\[1\].difference_s: 'small' is no number"):
+        report.step_study_lines(path)
+    record["probes"] = record["probes"][2:]
+    record["probes"][-1]["step"] = "50p"
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="no probe of latch-hold at tt at 25p"):
+        report.step_study_lines(path)
+    for changes, message in (({"cpu_s": {"2p": 1.0, "50p": 1.0}}, "no cpu_s.25p"),
+                             ({"chosen": "50p"}, "past the bound"), ({"chosen": "10p"}, "none of 50p, 25p"),
+                             ({"machine": {"cores": 8}}, "no machine.cpu")):
+        with pytest.raises(report.ReportError, match=message):
+            report.step_study_lines(study_file(tmp_path, **changes))
+
+
+def test_a_step_study_missing_a_kind_at_one_corner_fails(tmp_path):
+    path = study_file(tmp_path)
+    record = json.loads(path.read_text())
+    record["probes"] += [study_probe("flip-flop", "ss", step, 0.0) for step in ("50p", "25p")]
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="no probe of latch-hold at ss at 50p"):
+        report.step_study_lines(path)

@@ -153,9 +153,11 @@ def faked(monkeypatch):
         return "deck", {"passfail": 1, "pushout": 1}
 
     fake_failures, logs = set(), {}
+    monkeypatch.setattr(constraint_tables, "preload_states",
+                        lambda requests, *arguments: {request.label: (("x1.net1", "0.6"),) for request in requests})
     monkeypatch.setattr(constraint_tables.pool, "run_decks", run_decks)
     monkeypatch.setattr(search_deck, "render", render)
-    monkeypatch.setattr(search_deck, "plan", lambda *arguments: Plan)
+    monkeypatch.setattr(search_deck, "plan", lambda *arguments, saved=False: Plan)
     return ran, fake_failures, logs, rendered
 
 
@@ -327,6 +329,7 @@ class Item:
     point = type("Point", (), {"levels": (("RESET_B", 1),)})
 
     def __init__(self, points):
+        self.checks = {}
         self.results = {(x, y): {"picks": {"passfail": (1000 * x + y) * 1e-12, "pushout": (1000 * x + y + 1) * 1e-12},
                                  "bounds": {"passfail": (0.0, 1e-12), "pushout": (0.0, 1e-12)},
                                  "trials": 10, "cpu": 2.0, "simulated": 1e-7, "decks": 1} for x, y in points}

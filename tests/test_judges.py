@@ -351,12 +351,10 @@ def test_a_stored_node_that_holds_zero_at_the_high_rail_just_inside_and_just_pas
     assert (trial["passfail"], trial["pushout"]) == (1.0, passes)
 
 
-def test_a_latch_deck_steps_at_most_25_ps_and_the_others_at_50(corner, latch, gate):
-    assert search_deck.MAX_STEP == "50p" and search_deck.LATCH_STEP == "25p"
-    (_, latches), (_, gates) = latch, gate
-    assert {search_deck.step_of(point) for point in latches} == {"25p"}
-    assert {search_deck.step_of(point) for point in gates} == {"50p"}
-    found, points = latch
+def test_every_deck_kind_steps_at_most_5_ps(corner, latch, gate):
+    assert search_deck.MAX_STEP == "5p"
     corner_value, header = corner
-    text, _ = search_deck.render(found, [], corner_value, header, points[0], SLEW, SLEW, LOAD)
-    assert {line.split()[1] for line in text.splitlines() if line.startswith("tran ")} == {"25p"}
+    for found, points in (latch, gate):
+        for point in points:
+            text, _ = search_deck.render(found, [], corner_value, header, point, SLEW, SLEW, LOAD)
+            assert {line.split()[1] for line in text.splitlines() if line.startswith("tran ")} == {"5p"}

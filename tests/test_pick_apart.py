@@ -18,7 +18,7 @@ from ifsense.timing import constraint_tables, search, search_deck
 
 CELL = "sg13g2_dfrbpq_1"
 CORNER = "tt"
-LABEL = re.compile(r" (setup|hold) (rise|fall) at .* \((\S+), (\S+)\) \w+(?: wide| full scan)?$")
+LABEL = re.compile(r" (setup|hold) (rise|fall) at .* \((\S+), (\S+)\) \w+(?: wide| full scan| resumed| band| check)?$")
 BASE_DELAY = 120e-12
 PUSHED_DELAY = 1.5 * BASE_DELAY
 
@@ -264,8 +264,12 @@ class Emulator:
                     raise DecksDiffer(f"{desc}: deck {number} is {label!r} where the real pick ran "
                                       f"{other!r}{text_only}")
             self.decks.append((label, text))
-            figures = Deck(label, text).run()
-            self.logs[label] = search.trial_log(figures, label)
+            if label.endswith(" preload"):
+                # the model of the flip-flop has no state before its clock edge, so every node reads 0.6 V
+                figures = {name: 0.6 for name in runner.declarations(text).figures}
+            else:
+                figures = Deck(label, text).run()
+                self.logs[label] = search.trial_log(figures, label)
             out[label] = {"figures": figures, "tables": {}, "cpu": 0.0}
         print(f"{desc}: {len(out)} decks emulated")
         return (out, []) if keep_going else out

@@ -163,3 +163,107 @@ def test_a_missing_or_garbled_search_result_stops_the_refinement(damage):
 
     with pytest.raises(constraint_tables.ConstraintsError, match="no validated boundaries"):
         constraint_tables.refine([table], broken, "tt")
+
+
+# checks by two trials
+
+def checks_of(surface, failing=()):
+    """A check_round that runs the two trials of each point on the lattice boundary of a surface, and
+    counts the points it checked. A point of failing stands for a check deck that ngspice failed."""
+    checked = []
+
+    def check_round(wanted, desc):
+        passed = set()
+        for table, x, y, windows in wanted:
+            checked.append((x, y))
+            outcomes = []
+            for item in table.series:
+                found = {}
+                for criterion, (low, high) in windows.items():
+                    boundary = math.ceil(round(surface(criterion, x, y) / search.RESOLUTION, 9))
+                    found[criterion] = (low < boundary, high >= boundary)
+                outcomes.append(None if (x, y) in failing else found)
+            if constraint_tables.check_passed(outcomes):
+                passed.add((id(table), x, y))
+        print(f"{desc}: {len(wanted)} points checked, {len(passed)} passed")
+        return passed
+
+    return check_round, checked
+
+
+def bump(error):
+    """A plane through 10 ps at (1.5, 1.5) with a bump of error there that vanishes on the grid lines,
+    so linear interpolation misses by error at that centre alone."""
+    def surface(criterion, x, y):
+        plane = (4 + 2 * x + 2 * y + (20 if criterion == "pushout" else 0)) * PS
+        tent = max(0.0, 1 - 2 * abs(x - 1.5)) * max(0.0, 1 - 2 * abs(y - 1.5))
+        return plane + error * tent * (1 if criterion == "passfail" else 0)
+    return surface
+
+
+@pytest.mark.parametrize("error, searched", [(2.0 * PS, False), (2.25 * PS, True), (-1.75 * PS, False),
+                                             (-2.25 * PS, True)])
+def test_a_check_just_inside_the_bound_passes_and_one_just_past_runs_the_full_search(error, searched):
+    table = table_of()
+    search_round, asked = rounds(bump(error), lattice=True)
+    grid_searched(table, search_round)
+    check_round, checked = checks_of(bump(error))
+    constraint_tables.refine([table], search_round, "tt", check_round=check_round)
+    first = table.checks[0]
+    print(first)
+    assert (1.5, 1.5) in checked
+    assert any((x, y) == (1.5, 1.5) for x, y, _ in asked[16:]) == searched
+    assert first["by_two_trials"] == first["points"] - searched
+    assert bool(first["misses"]) == searched and (1.5 in table.index_1) == searched
+
+
+def test_a_check_deck_that_fails_runs_the_full_search():
+    table = table_of()
+    search_round, asked = rounds(bump(0.0), lattice=True)
+    grid_searched(table, search_round)
+    check_round, _ = checks_of(bump(0.0), failing={(0.5, 2.5)})
+    constraint_tables.refine([table], search_round, "tt", check_round=check_round)
+    assert [(x, y) for x, y, _ in asked[16:]] == [(0.5, 2.5)]
+    assert table.finished and table.checks[0]["by_two_trials"] == table.checks[0]["points"] - 1
+
+
+def test_a_check_next_to_a_banded_grid_point_runs_the_full_search():
+    table = table_of()
+    search_round, asked = rounds(bump(0.0), lattice=True)
+    grid_searched(table, search_round)
+    table.series[0].results[(2.0, 3.0)]["bands"] = {"passfail": 0.0, "pushout": 0.25e-12}
+    check_round, checked = checks_of(bump(0.0))
+    constraint_tables.refine([table], search_round, "tt", check_round=check_round)
+    near = {(x, y) for x, y, _ in asked[16:]}
+    print(sorted(near))
+    # the cell centre beside (2, 3) and the midpoints of the edge y = 3 either side of it
+    assert near == {(1.5, 2.5), (2.5, 2.5), (1.5, 3.0), (2.5, 3.0)}
+    assert not near & set(checked)
+
+
+@pytest.mark.parametrize("value, low, high", [(100 * PS, 381, 419), (10.1 * PS, 33, 48), (0.5 * PS, -6, 10),
+                                              (-300 * PS, -1257, -1143)])
+def test_the_check_window_takes_the_bound_of_its_smallest_magnitude_and_rounds_inward(value, low, high):
+    table = table_of([0.0, 1.0], [0.0, 1.0])
+    table.series[0].results = {(x, y): {"bounds": {name: (value - search.RESOLUTION, value) for name in search.CRITERIA}}
+                               for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    windows = constraint_tables._check_windows(table, 0.5, 0.5)
+    print(windows)
+    assert windows == {"passfail": (low, high), "pushout": (low, high)}
+    # every offset of the window lies within the bound of the table value
+    for count in (low, high):
+        assert tables.within(value, count * search.RESOLUTION)
+
+
+@pytest.mark.parametrize("outcomes, passed", [
+    ([{"passfail": (True, True), "pushout": (True, True)}], True),
+    ([{"passfail": (True, True), "pushout": (False, True)}], False),
+    ([{"passfail": (True, True), "pushout": (True, False)}], False),
+    ([{"passfail": (True, True), "pushout": (True, True)}, {"passfail": (False, True), "pushout": (False, True)}], True),
+    ([{"passfail": (False, True), "pushout": (False, True)}, {"passfail": (True, True), "pushout": (True, True)}], True),
+    ([{"passfail": (True, True), "pushout": (True, True)}, {"passfail": (False, False), "pushout": (False, True)}], False),
+    ([{"passfail": (True, True), "pushout": (True, True)}, None], False),
+    ([], False),
+])
+def test_a_point_passes_when_every_series_passes_high_and_one_fails_low(outcomes, passed):
+    assert constraint_tables.check_passed(outcomes) == passed

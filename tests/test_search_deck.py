@@ -77,7 +77,7 @@ def test_a_sweep_deck_runs_every_count_of_its_band_on_the_timing_of_its_search(s
         return {line.strip() for line in deck.splitlines() if line.strip().startswith(("v", "tran ", "let pwl_edge"))}
 
     assert sources(text) == sources(seeded)
-    with pytest.raises(search_deck.ConstraintError, match="either resumes a search or sweeps its band"):
+    with pytest.raises(search_deck.ConstraintError, match="resumes a search, sweeps its band or checks a point, one at most"):
         search_deck.render(found, netlist, corner, header, point, SLEW, SLEW, LOAD, seeds_of(point), sweep=sweep,
                            resume=search_deck.Resume("1.5e-10", {"passfail": (0, 4)}))
 

@@ -358,7 +358,8 @@ def test_each_point_is_searched_on_the_kit_netlist_at_every_side_state(tmp_path,
     found_classes = {SETUP_RISE.key: (SETUP_RISE, "analysis", [states[number] for number in order])}
     seen = []
 
-    def measure(requests, corner, header, load, jobs=None, build=None, desc=""):
+    def measure(requests, corner, header, load, jobs=None, build=None, desc="", saved=True):
+        assert not saved, "the unseen points are searched from a saved preload state"
         seen.extend(requests)
         return {request.label: {"picks": dict(zip(("passfail", "pushout"), picks[states.index(request.point)])),
                                 "trials": 5, "seeded": True} for request in requests}
@@ -509,7 +510,8 @@ def small_run(tmp_path, monkeypatch, built, rows, corners=("tt",), miss=0.0):
         classes = [arc_class for arc_class in (SETUP_RISE, SETUP_FALL, UNBUILT_RISE) if arc_class.cell in cells]
         return {arc_class.key: (arc_class, "analysis", [State(())]) for arc_class in classes}
 
-    def measure(requests, corner, header, load, jobs=None, build=None, desc=""):
+    def measure(requests, corner, header, load, jobs=None, build=None, desc="", saved=True):
+        assert not saved, "the unseen points are searched from a saved preload state"
         print(f"{desc}: {len(requests)} searches")
         found = {}
         for request in requests:

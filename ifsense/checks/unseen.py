@@ -297,9 +297,9 @@ def evaluate(points, corner, header, found_classes, criteria, lib_dir, runs, job
             owners[point].append(name)
         written.append((point, values))
 
-    # run the searches
+    # run the searches from time zero, never from a saved state that the characteriser's decks share
     results = constraint_tables.measure(list(requests.values()), corner, header, load, jobs, runs,
-                                  desc=f"unseen points {corner.name}")
+                                        desc=f"unseen points {corner.name}", saved=False)
 
     # compare with the largest pick over the side states
     rows = []

@@ -70,6 +70,7 @@ def points(cell, corner, header, arcs_dir=None):
 
 @dataclass(frozen=True)
 class Request:
+    """One search, or with check the lattice counts of a check by two trials a criterion."""
     label: str
     found: object
     netlist: list
@@ -77,6 +78,7 @@ class Request:
     x: float
     y: float
     seeds: dict = None
+    check: tuple = None
 
 
 # The decks of a search, by stage: a seeded search whose bracket does not close is resumed on its own
@@ -85,6 +87,7 @@ class Request:
 # that is not monotone only within a band of its boundary is swept there on the same timing.
 ATTEMPTS = {"seeded": "", "scan": "", "resumed": " resumed", "wide": " wide", "full": " full scan", "band": " band"}
 LATER = {"seeded": "wide", "resumed": "full", "wide": "full"}
+RULES = ("saved", "zero")
 WIDER = 8
 # A resumed window reaches this many seeded windows from the end that the seeded window found: in
 # the first refined tables a seeded window missed by one or two lattice steps, rarely by more than
@@ -157,7 +160,27 @@ def _swept(before, trials, sweep, where):
     return [trial for trial in before if round(trial["offset"] / search.RESOLUTION) not in counts] + trials
 
 
-def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="constraints"):
+def preload_states(requests, corner, load, jobs=None, build=pool.BUILD, desc="constraints", step=None):
+    """The saved preload state of each request's series, by label, from one preload deck a series.
+
+    A preload deck that fails, or prints a missing or garbled node voltage, stops the run naming the
+    first point of its series. Its CPU time, one short transient a series, is counted in no point.
+    """
+    series = {}
+    for request in requests:
+        text = search_deck.render_preload(request.found, request.netlist, corner, request.point, load, step)
+        series.setdefault(text, []).append(request)
+    named = [(f"{members[0].label} preload", text) for text, members in series.items()]
+    ran = pool.run_decks(named, jobs=jobs, desc=f"{desc} preloads", build=build)
+    states = {}
+    for (name, text) in named:
+        members = series[text]
+        state = search_deck.saved_state(members[0].found, ran[name]["figures"], name)
+        states.update({request.label: state for request in members})
+    return states
+
+
+def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="constraints", saved=True, step=None):
     """Run search decks and validate their logs.
 
     A seeded search whose bracket does not close is resumed in a second deck on the same timing,
@@ -167,10 +190,13 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
     full scan, and a full scan that fails stops the run. A log that is not monotone only within a band
     of search.BAND_STEPS below its greatest failing trial is swept at every offset of the band in a
     deck on the same timing (search.boundary), and a sweep that does not settle it goes on as the log
-    before it would. Returns, by label, the boundaries, picks and bands of both criteria, the stages
-    run and the cost.
+    before it would. With saved every trial starts from the state that the preload deck of its series
+    saved (preload_states), and without it from time zero. step is the largest time step of every
+    deck (search_deck.MAX_STEP where it is not given). Returns, by label, the boundaries,
+    picks and bands of both criteria, the stages run and the cost.
     """
     scale = header.scale("time")
+    states = preload_states(requests, corner, load, jobs, build, desc, step) if saved else {}
     pending = {request.label: request for request in requests}
     stage = {label: "seeded" if request.seeds is not None else "scan" for label, request in pending.items()}
     spent = {label: {"trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 0} for label in pending}
@@ -186,7 +212,7 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
                 request.found, request.netlist, corner, header, request.point, request.x * scale,
                 request.y * scale, load, _seeds(request.seeds, timed),
                 resume=resumes.get(label) if now == "resumed" else None,
-                sweep=sweeps[label][2] if now == "band" else None)
+                sweep=sweeps[label][2] if now == "band" else None, state=states.get(label), step=step)
             decks.append((label + ATTEMPTS[now], text))
         counts = {name: sum(stage[label] == name for label in pending) for name in ATTEMPTS}
         shown = ", ".join(f"{count} {name}" for name, count in counts.items() if count and name not in ("seeded", "scan"))
@@ -211,7 +237,7 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
             result = ran[name]
             trials = search.trial_log(result["figures"], name)
             timing = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
-                                      request.y * scale, _seeds(request.seeds, timed)
+                                      request.y * scale, _seeds(request.seeds, timed), saved=label in states
                                       ).timing
             cost = spent[label]
             cost["trials"] += len(trials)
@@ -266,14 +292,44 @@ def measure(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="c
     return results
 
 
+def check_points(requests, corner, header, load, jobs=None, build=pool.BUILD, desc="checks", step=None):
+    """Run the check deck of each request, on the timing that its seeds plan and from the saved state of
+    its series. Returns, by label, the trial log (None where the deck failed, which the caller takes
+    as a failed check) and the cost."""
+    scale = header.scale("time")
+    states = preload_states(requests, corner, load, jobs, build, desc, step)
+    decks = []
+    for request in requests:
+        text, _ = search_deck.render(request.found, request.netlist, corner, header, request.point,
+                                     request.x * scale, request.y * scale, load, request.seeds, step=step,
+                                     state=states[request.label], check=request.check)
+        decks.append((request.label, text))
+    ran, failures = pool.run_decks(decks, jobs=jobs, desc=desc, build=build, keep_going=True)
+    found = {}
+    for request in requests:
+        timing = search_deck.plan(request.found, corner, header, request.point, request.x * scale,
+                                  request.y * scale, request.seeds, saved=True).timing
+        if request.label not in ran:
+            print(f"note: {request.label} failed ({dict(failures)[request.label]}), so the point is searched")
+            found[request.label] = {"log": None, "trials": 0, "cpu": 0.0, "simulated": 0.0, "decks": 1}
+            continue
+        result = ran[request.label]
+        log = search.trial_log(result["figures"], request.label)
+        found[request.label] = {"log": log, "trials": len(log), "cpu": result["cpu"],
+                                "simulated": len(log) * (timing.end + 0.1e-9), "decks": 1}
+    return found
+
+
 @dataclass
 class Series:
-    """One search over the grid of its table: a pin's edge in one side state."""
+    """One search over the grid of its table: a pin's edge in one side state. checks holds the checks
+    by two trials at points that no search has reached."""
     found: object
     netlist: list
     arc: dict
     point: search_deck.Search
     results: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
 
     def label(self, x, y, corner):
         state = "&".join(f"{name}={level}" for name, level in self.point.levels)
@@ -388,7 +444,8 @@ def _sampled(table, extra, where):
     return found
 
 
-def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, only=None, edge=None, sample_points=None):
+def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, only=None, edge=None, sample_points=None,
+        rule="saved"):
     """Search setup and hold and write build/constraints/CORNER/CELL.json.
 
     The points of the header's grid are searched in rounds. The first three of a table run the full
@@ -402,7 +459,13 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
     table searched: then only the header's points and those are searched, each further point seeded
     from the cubic through the header's grid, and the rest of the table stays as the cell's record
     carries it from the committed file.
+
+    rule "saved" starts every trial from the saved preload state of its series and checks refinement
+    points by two trials. rule "zero", the rule before both, which benches/constraint_search.py times
+    against it, starts every trial from time zero and searches every check point in full.
     """
+    if rule not in RULES:
+        raise ConstraintsError(f"unknown rule {rule!r}; the rules are {', '.join(RULES)}")
     if edge and not only:
         raise ConstraintsError("an edge is searched again only within a timing type (only)")
     if sample_points is not None and (committed_dir is None or not only):
@@ -445,7 +508,8 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
             label = item.label(x, y, corner.name)
             requests.append(Request(label, item.found, item.netlist, item.point, x, y, seeds))
             owners[label] = (item, x, y)
-        for label, result in measure(requests, corner, header, load, jobs, build, desc=desc).items():
+        for label, result in measure(requests, corner, header, load, jobs, build, desc=desc,
+                                     saved=rule == "saved").items():
             item, x, y = owners[label]
             item.results[(x, y)] = result
 
@@ -489,23 +553,82 @@ def run(cells, corner_name, jobs=None, build=pool.BUILD, committed_dir=None, onl
                     lines.append(Lines(table, add_1, add_2))
             search_lines(lines, search_round, f"constraints {corner.name} committed level {depth}")
 
-    # refine: add the lines that the prediction asks for, then check centres and edge midpoints directly
+    def check_round(wanted, desc):
+        """Check (table, x, y, windows) by two trials a criterion in every series of the table, and return
+        the (id of the table, x, y) that pass: in every series the trial at the high end passes, and in one at
+        least the trial at the low end fails, so the largest boundary over the series lies between."""
+        requests, owners = [], {}
+        for table, x, y, windows in wanted:
+            counts = tuple(sorted({count for pair in windows.values() for count in pair}))
+            for item in table.series:
+                label = f"{item.label(x, y, corner.name)} check"
+                requests.append(Request(label, item.found, item.netlist, item.point, x, y,
+                                        _check_seeds(item, table, x, y), counts))
+                owners[label] = (table, item, x, y, windows)
+        ran = check_points(requests, corner, header, load, jobs, build, desc)
+        outcomes = {}
+        for label, result in ran.items():
+            table, item, x, y, windows = owners[label]
+            found = None if result["log"] is None else search.check_outcomes(result["log"], windows, label)
+            item.checks[(x, y)] = {"windows": {criterion: list(pair) for criterion, pair in windows.items()},
+                                   "outcomes": found, **{name: value for name, value in result.items() if name != "log"}}
+            outcomes.setdefault((id(table), x, y), []).append(found)
+        return {(id(table), x, y) for table, x, y, _ in wanted if check_passed(outcomes[(id(table), x, y)])}
+
+    # refine: add the lines that the prediction asks for, then check centres and edge midpoints
     if committed_dir is None:
-        refine(list(tables_.values()), search_round, corner.name)
+        refine(list(tables_.values()), search_round, corner.name, check_round=check_round if rule == "saved" else None)
 
     return write(tables_, cells, corner, build, committed_dir, only, edge)
 
 
-def refine(tables_, search_round, corner_name="", share=PREDICTED_SHARE):
+def check_passed(outcomes):
+    """Whether a point passes its check, from the check_outcomes of each series of its table (None for a
+    deck that failed): the table writes the largest boundary over the series, so under each criterion
+    every series must pass at the high end and one at least must fail at the low end."""
+    if not outcomes or any(found is None for found in outcomes):
+        return False
+    return all(all(found[criterion][1] for found in outcomes) and any(found[criterion][0] for found in outcomes)
+               for criterion in search.CRITERIA)
+
+
+def _check_windows(table, x, y):
+    """The lattice counts (low, high) of a check of each criterion at a point: the table's value
+    there, less and plus the bound, rounded inward to the lattice."""
+    windows = {}
+    for criterion in search.CRITERIA:
+        value = tables.interpolate(table.index_1, table.index_2, table.passing_grid(criterion), x, y)
+        low, high = tables.check_window(value)
+        windows[criterion] = (math.ceil(round(low / search.RESOLUTION, 6)), math.floor(round(high / search.RESOLUTION, 6)))
+    return windows
+
+
+def _banded_near(table, x, y):
+    """True where a grid point at a corner of the cell that holds (x, y) was banded under either criterion
+    in any series. A point on a grid line takes the points of that line either side of it."""
+    def around(axis, value):
+        below = max(point for point in axis if point <= value)
+        above = min(point for point in axis if point >= value)
+        return {below, above}
+
+    corners = [(a, b) for a in around(table.index_1, x) for b in around(table.index_2, y)]
+    return any(width > 0 for item in table.series for corner in corners
+               for width in item.results[corner].get("bands", {}).values())
+
+
+def refine(tables_, search_round, corner_name="", share=PREDICTED_SHARE, check_round=None):
     """Refine the grid of each table until interpolation meets the bound.
 
     A round first adds lines where the error of linear interpolation, which a cubic through the
     searched neighbours on each grid line predicts, passes share of the bound, and searches their
     points, until no prediction passes. Then every cell centre of the grid and every interval
-    midpoint on its four edges is searched directly, and a miss of either criterion adds its
-    coordinates off the grid. The prediction sees a saddle, whose errors along the two axes cancel at a
-    centre, and the centre search sees a kink that no fit through the grid points can.
+    midpoint on its four edges is checked, and a miss of either criterion adds its coordinates off
+    the grid. The prediction sees a saddle, whose errors along the two axes cancel at a centre, and
+    the centre check sees a kink that no fit through the grid points can.
     search_round(wanted, desc) searches (series, x, y, seeds) and keeps each result with its series.
+    check_round(wanted, desc) checks (table, x, y, windows) by two trials a criterion and returns
+    the (id of the table, x, y) that pass; a point that fails its check, or whose cell has a banded
+    corner, is searched in full. Without check_round every check is a full search.
     """
     number = 0
     while not all(table.finished for table in tables_):
@@ -528,12 +651,21 @@ def refine(tables_, search_round, corner_name="", share=PREDICTED_SHARE):
             predicted += 1
             search_lines(lines, search_round, f"constraints {corner_name} round {number} predicted lines {predicted}")
 
-        # search the centres and edge midpoints, and add the coordinates of each miss
-        wanted = [(item, x, y, _check_seeds(item, table, x, y)) for table in tables_ if not table.finished
-                  for x, y, _ in tables.edge_checks(table.index_1, table.index_2) for item in table.series
-                  if (x, y) not in item.results]
-        searched(wanted, search_round, f"constraints {corner_name} round {number} checks")
-        lines = [found for table in tables_ if not table.finished for found in [_decide(table, number)] if found]
+        # check the centres and edge midpoints, search those that fail, and add the coordinates of each miss
+        points = [(table, x, y) for table in tables_ if not table.finished
+                  for x, y, _ in tables.edge_checks(table.index_1, table.index_2)
+                  if any((x, y) not in item.results for item in table.series)]
+        passed = set()
+        if check_round is not None:
+            quick = [(table, x, y, _check_windows(table, x, y)) for table, x, y in points
+                     if not _banded_near(table, x, y)]
+            if quick:
+                passed = check_round(quick, f"constraints {corner_name} round {number} checks")
+        wanted = [(item, x, y, _check_seeds(item, table, x, y)) for table, x, y in points
+                  if (id(table), x, y) not in passed for item in table.series if (x, y) not in item.results]
+        searched(wanted, search_round, f"constraints {corner_name} round {number} searched checks")
+        lines = [found for table in tables_ if not table.finished
+                 for found in [_decide(table, number, {(x, y) for owner, x, y in passed if owner == id(table)})] if found]
         search_lines(lines, search_round, f"constraints {corner_name} round {number} missed lines")
         for table in tables_:
             for item in table.series:
@@ -681,16 +813,19 @@ def searched(wanted, search_round, desc):
             raise ConstraintsError(f"{item.label(x, y, '')}: {desc} gave no validated boundaries ({result!r})")
 
 
-def _decide(table, number):
-    """Compare the table with the direct searches at its centres and edge midpoints, and return the
-    lines that the misses add, or finish the table where none misses."""
+def _decide(table, number, passed=()):
+    """Compare the table with the direct searches at its centres and edge midpoints that no check by two
+    trials passed (passed), and return the lines that the misses add, or finish the table where none
+    misses."""
     checks = tables.edge_checks(table.index_1, table.index_2)
+    searched_points = [(x, y, kind) for x, y, kind in checks if (x, y) not in passed]
     grids = {criterion: table.passing_grid(criterion) for criterion in search.CRITERIA}
     direct = {(x, y): {criterion: table.passing(criterion, x, y) for criterion in search.CRITERIA}
-              for x, y, _ in checks}
-    found = tables.misses(table.index_1, table.index_2, grids, direct, checks)
+              for x, y, _ in searched_points}
+    found = tables.misses(table.index_1, table.index_2, grids, direct, searched_points)
     worst = max((abs(miss["table"] - miss["direct"]) for miss in found), default=0.0)
-    table.checks.append({"round": number, "points": len(direct), "misses": found, "worst_miss": worst})
+    table.checks.append({"round": number, "points": len(checks), "by_two_trials": len(checks) - len(direct),
+                         "misses": found, "worst_miss": worst})
     add_1, add_2 = tables.additions(table.index_1, table.index_2, found)
     if not add_1 and not add_2:
         table.finished = True
@@ -713,10 +848,12 @@ def _table_record(table):
         results = [{"x": x, "y": y, **{name: value for name, value in result.items() if name != "bounds"},
                     "bounds": {criterion: list(pair) for criterion, pair in result["bounds"].items()}}
                    for (x, y), result in sorted(item.results.items())]
-        record["states"].append({"levels": dict(item.point.levels), "points": results})
-    record["cost"] = {name: sum(point[name] for state in record["states"] for point in state["points"])
+        checks = [{"x": x, "y": y, **check} for (x, y), check in sorted(item.checks.items())]
+        record["states"].append({"levels": dict(item.point.levels), "points": results, "checks": checks})
+    record["cost"] = {name: sum(entry[name] for state in record["states"] for entry in state["points"] + state["checks"])
                       for name in ("trials", "cpu", "simulated", "decks")}
     record["cost"]["searches"] = sum(len(state["points"]) for state in record["states"])
+    record["cost"]["checks"] = sum(len(state["checks"]) for state in record["states"])
     return record
 
 

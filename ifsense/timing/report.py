@@ -171,7 +171,7 @@ def corner_lines(build, corner, records, before=None):
     for cell, record in records.items():
         for table in record["tables"]:
             name = table_name(table)
-            if "states" not in table:
+            if "states" not in table or table.get("sampled"):
                 carried.append(f"{cell} {name}")
                 continue
             cost = table_cost(table)
@@ -191,7 +191,8 @@ def corner_lines(build, corner, records, before=None):
             lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
     if carried:
-        lines += [f"Carried from the committed files and not searched, so left out of the figures: "
+        lines += [f"Carried from the committed files, or searched at the sample's points alone, so left out of "
+                  "the figures: "
                   f"{', '.join(carried)}.", ""]
     if costs:
         lines += [summary(f"At {corner}", costs), ""]
@@ -278,39 +279,103 @@ def max_step_lines(path):
     return lines + [""]
 
 
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{where}: {value!r} is no number")
+    return value
+
+
+def step_study_lines(path):
+    """The worst difference of each deck kind and corner at each largest step from the reference step,
+    and the step that the study chose."""
+    data = _load(path, "step-study result of benches/constraint_search.py")
+    reference, steps, chosen, probes = (_field(data, path, key) for key in ("reference", "steps", "chosen", "probes"))
+    bound = _number(_field(data, path, "bound_s"), f"{path}: bound_s")
+    cores, model = (_field(data, path, "machine", key) for key in ("cores", "cpu"))
+    if not isinstance(steps, list) or not steps or not all(isinstance(step, str) for step in steps):
+        raise ReportError(f"{path}: steps is no list of step texts")
+    if chosen is not None and chosen not in steps:
+        raise ReportError(f"{path}: the chosen step {chosen!r} is none of {', '.join(steps)}")
+    if not isinstance(probes, list) or not probes:
+        raise ReportError(f"{path}: no probe")
+    seconds = {step: _number(_field(data, path, "cpu_s", step), f"{path}: cpu_s.{step}")
+               for step in [reference, *steps]}
+
+    # the worst difference of each deck kind and corner at each step
+    worst, slews = {}, set()
+    for number, probe in enumerate(probes):
+        where = f"{path}: probes[{number}]"
+        judge, corner, step = (_field(probe, where, key) for key in ("judge", "corner", "step"))
+        difference = _number(_field(probe, where, "difference_s"), f"{where}.difference_s")
+        slews.add(tuple(_number(_field(probe, where, "slews_ns", axis), f"{where}.slews_ns.{axis}")
+                        for axis in ("constrained", "related")))
+        if step not in steps:
+            raise ReportError(f"{where}: step {step!r} is none of {', '.join(steps)}")
+        found = worst.setdefault((judge, corner), {})
+        if step not in found or abs(difference) > abs(found[step]):
+            found[step] = difference
+    judges, corners = ({key[side] for key in worst} for side in (0, 1))
+    for judge in judges:
+        for corner in corners:
+            missing = [step for step in steps if step not in worst.get((judge, corner), {})]
+            if missing:
+                raise ReportError(f"{path}: no probe of {judge} at {corner} at {missing[0]}")
+
+    # a chosen step must hold every probe within the bound
+    if chosen is not None:
+        moved = max(abs(found[chosen]) for found in worst.values())
+        if moved > bound * (1 + 1e-6):
+            raise ReportError(f"{path}: the chosen step {chosen} moves a probe by {moved * 1e12:.2f} ps, "
+                              f"past the bound of {bound * 1e12:g} ps")
+
+    shown = ", ".join(f"({x:g}, {y:g})" for x, y in sorted(slews))
+    lines = ["### Time-step study", "",
+             f"The bench searched every deck kind at every corner with the full scan at each largest time step and "
+             f"at {reference}, each trial from the saved preload state, at the slews {shown} ns. It ran on commit "
+             f"{_field(data, path, 'commit')} ({_field(data, path, 'date')}) on a machine of {cores} cores ({model}). "
+             f"A value is the difference, in ps, of the greatest failing offset from its value at {reference}, "
+             "the largest in size over both criteria and the slews.", "",
+             "| deck kind | corner | " + " | ".join(steps) + " |", "| --- | --- |" + " --- |" * len(steps)]
+    for (judge, corner), found in worst.items():
+        lines.append(f"| {judge} | {corner} | " + " | ".join(f"{found[step] * 1e12:+.2f}" for step in steps) + " |")
+    lines += ["", "| largest step | CPU seconds |", "| --- | --- |"]
+    lines += [f"| {step} | {seconds[step]:.1f} |" for step in [*steps, reference]]
+    lines.append("")
+    if chosen is None:
+        lines.append(f"No listed step keeps every probe within {bound * 1e12:g} ps of its value at {reference}.")
+    else:
+        lines.append(f"The chosen step is {chosen}, the largest listed step at which every probe lies within "
+                     f"{bound * 1e12:g} ps of its value at {reference}.")
+    return lines + [""]
+
+
 def table_bench_lines(path):
-    """One whole table built from scratch by the current rule, beside the figures of the old rule."""
+    """One whole table built from scratch under the saved rule and under the rule from time zero."""
     data = _load(path, "whole-table result of benches/constraint_search.py")
     figures = _field(data, path, "figures")
-    old = _field(data, path, "old")
-    rows = [("grid", "grid"), ("searches", "searches"), ("trials", "trials"),
+    rules = ("saved", "zero")
+    rows = [("grid", "grid"), ("searches", "searches"), ("checks by two trials", "checks"), ("trials", "trials"),
             ("mean trials of a seeded search", "seeded_trials"), ("CPU minutes", "cpu_min"),
             ("wall minutes", "wall_min")]
 
-    def shown(source, key):
-        if source is None or source.get(key) is None:
-            return "-"
-        value = source[key]
+    def shown(rule, key):
+        value = _field(figures, f"{path}: figures", rule, key)
         if key == "grid":
             return " x ".join(str(size) for size in value)
-        return f"{value:.1f}" if isinstance(value, float) else str(value)
+        return "-" if value is None else f"{value:.1f}" if isinstance(value, float) else str(value)
 
-    for key in ("grid", "searches", "trials", "seeded_trials", "cpu_min", "wall_min"):
-        _field(figures, f"{path}: figures", key)
     table = " ".join(str(_field(data, path, key)) for key in ("pin", "timing_type", "edge"))
-    old_name = old["commit"] if old else "old rule"
+    ratio, goal = _field(data, path, "ratio"), _field(data, path, "goal")
     lines = ["### One whole table", "",
              f"The bench built the {table} table of {_field(data, path, 'cell')} at {_field(data, path, 'corner')} "
-             f"from scratch with {_field(data, path, 'jobs')} parallel runs, on commit {_field(data, path, 'commit')} "
-             f"({_field(data, path, 'date')})."]
-    if old:
-        lines[-1] += (f" Beside it are the figures of the same table under the rule of {old_name}, as the report of "
-                      "that commit gave them. Its mean trials counted the seeded searches that closed in their first "
-                      "deck only.")
-    else:
-        lines[-1] += " The bench holds no figures of this table under an older rule."
-    lines += ["", f"| figure | this rule | {old_name} |", "| --- | --- | --- |"]
-    lines += [f"| {title} | {shown(figures, key)} | {shown(old, key)} |" for title, key in rows]
+             f"from scratch twice with {_field(data, path, 'jobs')} parallel runs and the largest step "
+             f"{_field(data, path, 'step')}, on commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}, "
+             f"{_field(data, path, 'machine')}): under the rule of today, from the saved preload state with checks "
+             "by two trials, and under the rule before it, from time zero with every check searched in full. "
+             f"The saved rule took {ratio:.2f} of the CPU time of the other, "
+             f"{'within' if ratio <= goal else 'over'} the {goal:g} asked for.",
+             "", "| figure | saved state, checks by two trials | time zero, checks searched |", "| --- | --- | --- |"]
+    lines += [f"| {title} | {shown('saved', key)} | {shown('zero', key)} |" for title, key in rows]
     return lines + [""]
 
 
@@ -372,7 +437,7 @@ def moved_lines(records, committed, committed_run, why=""):
 
 def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
           max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run="",
-          moved_why=""):
+          moved_why="", step_study=None):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
     signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name:
@@ -452,7 +517,8 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
               "full scan. Trials per CPU second and CPU minutes are measured on the ngspice processes of the run.", ""]
     lines += cost_lines(records)
 
-    benches = [(bench, bench_lines), (max_step_bench, max_step_lines), (table_bench, table_bench_lines)]
+    benches = [(bench, bench_lines), (max_step_bench, max_step_lines), (step_study, step_study_lines),
+               (table_bench, table_bench_lines)]
     if any(path for path, _ in benches):
         lines += ["## Benchmarks", ""]
         for path, render in benches:

@@ -10,9 +10,11 @@ RESUMED = "w"
 # Offsets are printed as counts of this lattice step, which is also the final bracket width
 RESOLUTION = 0.25e-12
 FIELDS = ("offset", "passfail", "pushout", "delay", "low", "high")
-# Trials of a deck that sweeps the band of a log that is not monotone carry this prefix
+# Trials of a deck that sweeps the band of a log that is not monotone carry this prefix, and those of
+# a deck that checks a point by two trials a criterion this one
 SWEPT = "b"
-TRIAL = re.compile(rf"^(r|a|s\d+|w?[fo]\d+|{SWEPT}\d+)$")
+CHECKED = "c"
+TRIAL = re.compile(rf"^(r|a|s\d+|w?[fo]\d+|{SWEPT}\d+|{CHECKED}\d+)$")
 # A log whose passes below its greatest failing trial lie within BAND_STEPS lattice steps of it is
 # swept at every offset of that band and BAND_ABOVE steps above, and written from the sweep. Close to
 # metastability the outcomes of the latch and the flip-flops flip over a step or two.
@@ -136,3 +138,20 @@ def pick(trials, criterion, where):
     width = least - greatest
     failing = [trial["offset"] for trial in trials if trial[criterion] == 0.0]
     return max(failing) + width
+
+
+def check_outcomes(trials, windows, where):
+    """Whether, for each criterion, the trial at the low count of its window (lattice counts) failed
+    and the one at the high count passed, as (low failed, high passed)."""
+    outcomes = {}
+    for trial in trials:
+        count = round(trial["offset"] / RESOLUTION)
+        for criterion in CRITERIA:
+            outcomes[(criterion, count)] = trial[criterion]
+    found = {}
+    for criterion, (low, high) in windows.items():
+        for count in (low, high):
+            if (criterion, count) not in outcomes:
+                raise SearchError(f"{where}: the check ran no trial at lattice count {count} for {criterion}")
+        found[criterion] = (outcomes[(criterion, low)] == 0.0, outcomes[(criterion, high)] == 1.0)
+    return found

@@ -17,16 +17,17 @@ WINDOW = 0.3e-9
 SETTLE = 2e-9
 LEAD = 0.5e-9
 PUSHOUT = 0.10
-MAX_STEP = "50p"
-# A latch's decks step at most 25 ps: at 50 ps the hold of D falling of sg13g2_dlhrq_1 at ss was not
-# monotone on the lattice (a plain transient kept 1 at 44.0 and 44.5 ps and lost it at 44.25 ps, at
-# slews 0.17415 and 0.60969 ns), where at 25, 20 and 10 ps it was, with the same waveforms
-LATCH_STEP = "25p"
+# The largest transient step of every search deck. At 5 ps every boundary of the time-step study (the
+# smallest, middle and largest slews of one table of each deck kind at each corner) lay within 0.25 ps
+# of its value at 2 ps, where 10 ps moved a clock gate storing 0 by 1.25 ps and 50 ps a flip-flop by 5 ps
+MAX_STEP = "5p"
 
 
-def step_of(point):
-    """The largest transient step of a point's decks."""
-    return LATCH_STEP if point.judge.startswith("latch") else MAX_STEP
+# A trial that starts from the saved preload state branches off this long after the last preload
+# vector, half the lead before the earliest edge of any trial
+BRANCH_LEAD = LEAD / 2
+
+
 RAIL_SHARE = 0.1
 UNSET = -1
 
@@ -125,12 +126,14 @@ def searches(found, facts, description, arc, port, node=None):
     return out
 
 
-def trial_names(scan, steps, resumed=False, swept=0):
+def trial_names(scan, steps, resumed=False, swept=0, checked=0):
     """Trial names of a deck: the reference, the scan or else the anchor, and the bisection steps of each
-    criterion. A deck that resumes a search has the bisection steps alone, with their own prefix, and
-    a deck that sweeps a band its swept offsets alone."""
+    criterion. A deck that resumes a search has the bisection steps alone, with their own prefix, a
+    deck that sweeps a band its swept offsets alone, and a check deck the reference and its trials."""
     if swept:
         return [f"{search.SWEPT}{number}" for number in range(swept)]
+    if checked:
+        return ["r", *[f"{search.CHECKED}{number}" for number in range(checked)]]
     if resumed:
         return [f"{search.RESUMED}{search.PREFIXES[criterion]}{step}" for criterion in search.CRITERIA
                 for step in range(steps.get(criterion, 0))]
@@ -249,11 +252,23 @@ def _line(points, values, value):
     return low + (high - low) * (value - first) / (second - first)
 
 
-def stimulus(found, corner, header, point, constrained_slew, related_slew, least=None):
+def _loaded(point):
+    """The time at which the preload vectors of a point have all been applied."""
+    return (len(point.vectors) - 1) * delay.VECTOR_STEP + delay.SET_RAMP
+
+
+def branch_time(point):
+    """The time of the preload at which every trial of a series that starts from the saved state branches off."""
+    return _loaded(point) + BRANCH_LEAD
+
+
+def stimulus(found, corner, header, point, constrained_slew, related_slew, least=None, saved=False):
     """Sources of a trial: the preload, then the pin's edge at the offset and the clock edge.
 
     The constrained pin's source is written at the reference offset, and its Edge gives the entries of
-    its PWL vector that a trial moves.
+    its PWL vector that a trial moves. A trial that starts from the saved preload state (saved) has
+    no preload: each source starts at the level that the preload leaves, and every time is counted
+    from the branch time.
 
     The reference trial sits at an offset of width, WINDOW plus half of both full ramps, where the two
     edges lie WINDOW apart. The other
@@ -272,7 +287,10 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     width = WINDOW + pin_ramp / 2 + clock_ramp / 2
     least = -width if least is None else max(-width, least)
     points = {name: [(time, f"{level * vdd:g}") for time, level in series] for name, series in corners.items()}
-    loaded = (len(vectors) - 1) * delay.VECTOR_STEP + delay.SET_RAMP
+    loaded = _loaded(point)
+    if saved:
+        points = {name: [(0.0, f"{level * vdd:g}")] for name, level in current.items()}
+        loaded -= branch_time(point)
     clock = loaded + LEAD + width + pin_ramp / 2 + clock_ramp / 2
     if point.kind == "setup":
         end = clock + max(clock_ramp / 2, -least + pin_ramp / 2) + SETTLE
@@ -280,7 +298,11 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
         end = clock + width + pin_ramp + SETTLE
     old = current[point.pin]
     sign = -1 if point.kind == "setup" else 1
+    # The judged window opens at the clock's 50% crossing, where a stored node can still be settling, so
+    # a corner there puts a time point on it. Without it the peak excursion of a clock gate's stored
+    # enable node was the first time point after the crossing and jumped by 50 mV between offsets.
     points[point.clock] += [(clock - clock_ramp / 2, f"{current[point.clock] * vdd:g}"),
+                            (clock, f"{vdd / 2:g}"),
                             (clock + clock_ramp / 2, f"{(1 - current[point.clock]) * vdd:g}")]
     sources = []
     for name in circuit.inputs:
@@ -300,6 +322,49 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
     return timing
 
 
+def state_nodes(found):
+    """The nodes whose voltages a preload deck saves: the cell's outputs and every internal net of its instance."""
+    circuit = found.circuit
+    nets = {net for device in circuit.transistors for net in (device.drain, device.gate, device.source)}
+    return list(circuit.outputs) + [f"x1.{net}" for net in sorted(nets - set(circuit.ports) - circuit.supplies)]
+
+
+def render_preload(found, netlist, corner, point, load, step=None):
+    """The preload deck of a series: its vectors alone, run to the branch time, printing the voltage of
+    every node of state_nodes there. It depends on neither slew, so one deck serves every grid point.
+    step is the transient's largest time step (MAX_STEP where it is not given)."""
+    vectors = list(point.vectors)
+    corners, _ = delay.preload(vectors)
+    vdd = corner.vdd
+    sources = [{"pin": name, "pwl": " ".join(f"{time:.9g} {level * vdd:g}" for time, level in corners[name])}
+               for name in found.circuit.inputs]
+    branch = branch_time(point)
+    state = "&".join(f"{name}={level}" for name, level in point.levels) or "no side pin"
+    return deck.render(
+        "constraint_preload.sp", kind=point.kind, cell=found.cell,
+        name=f"{point.pin} {point.edge} against {point.clock} at {state}, storing {point.expected}",
+        nodes=state_nodes(found), corner_lib=str(kit.corner_lib()), section=corner.section, temp=f"{corner.temp:g}",
+        netlist=netlist, vdd=f"{vdd:g}", sources=sources, ports=found.circuit.instance_ports(),
+        output=point.output, load=f"{load:.6g}", step=step or MAX_STEP, stop=f"{branch + 10e-12:.9g}",
+        branch=f"{branch:.9g}")
+
+
+def saved_state(found, figures, where):
+    """The (node, voltage) pairs of a preload deck's printed figures, every node of state_nodes once."""
+    nodes = state_nodes(found)
+    names = [f"node{number}" for number in range(len(nodes))]
+    if sorted(figures) != sorted(names):
+        raise ConstraintError(f"{where}: the preload deck printed {len(figures)} node voltages, not the {len(nodes)} "
+                              "of the cell")
+    state = []
+    for node, name in zip(nodes, names):
+        value = figures[name]
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise ConstraintError(f"{where}: the preload deck printed {value!r} for {node}")
+        state.append((node, f"{value:.6g}"))
+    return tuple(state)
+
+
 def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step=None):
     ports = found.circuit.instance_ports()
     vdd = corner.vdd
@@ -317,7 +382,7 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
         kind=point.kind, cell=found.cell, corner_lib=str(kit.corner_lib()), section=corner.section,
         name=f"{point.pin} {point.edge} against {point.clock} at {state}, slews {constrained_slew:.6g} s and "
         f"{related_slew:.6g} s", temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{corner.vdd:g}",
-        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step or step_of(point),
+        sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step or MAX_STEP,
         stop=f"{timing.end + 0.1e-9:.9g}", half=f"{corner.vdd / 2:.6g}", end=f"{timing.end:.9g}",
         clock=f"{timing.clock:.9g}", quantum=f"{search.RESOLUTION:.9g}", edge=timing.edge,
         moves=timing.moves(f"{search.RESOLUTION:.9g}"), settled=settled, limit=f"{1 + PUSHOUT:g}",
@@ -335,22 +400,24 @@ class Plan:
     anchor: int = None
 
 
-def plan(found, corner, header, point, constrained_slew, related_slew, seeds=None):
+def plan(found, corner, header, point, constrained_slew, related_slew, seeds=None, saved=False):
     """The trials of a search: without seeds a fixed scan, with seeds (a mapping of each criterion to
     its predicted boundary and uncertainty in seconds) a window for each criterion and an anchor
     trial WINDOW below the lowest window, and the transient that they need. The anchor must fail, so
-    the log of a seeded search is checked for monotone outcomes from there to the reference trial."""
+    the log of a seeded search is checked for monotone outcomes from there to the reference trial.
+    saved counts the times of a search that starts from the saved preload state from its branch time."""
     width = stimulus(found, corner, header, point, constrained_slew, related_slew).width
     if seeds is None:
         scan, step = full_scan(width)
-        return Plan(stimulus(found, corner, header, point, constrained_slew, related_slew), scan, {},
+        return Plan(stimulus(found, corner, header, point, constrained_slew, related_slew, saved=saved), scan, {},
                     {criterion: step for criterion in search.CRITERIA})
     windows, steps = {}, {}
     for criterion in search.CRITERIA:
         windows[criterion], steps[criterion] = window(*seeds[criterion])
     anchor = max(min(low for low, _ in windows.values()) - round(WINDOW / search.RESOLUTION),
                  math.ceil(-width / search.RESOLUTION))
-    timing = stimulus(found, corner, header, point, constrained_slew, related_slew, anchor * search.RESOLUTION)
+    timing = stimulus(found, corner, header, point, constrained_slew, related_slew, anchor * search.RESOLUTION,
+                      saved=saved)
     return Plan(timing, [], windows, steps, anchor)
 
 
@@ -376,20 +443,22 @@ class Sweep:
 
 
 def render(found, netlist, corner, header, point, constrained_slew, related_slew, load, seeds=None, step=None,
-           resume=None, sweep=None):
+           resume=None, sweep=None, state=None, check=None):
     """A search deck: a reference trial, then a fixed-count bisection for each criterion.
 
     Without seeds the bisections start from the brackets of a fixed scan, and with seeds each starts
-    from its window. step is the transient's largest time step (step_of the point where it is not
-    given). A deck that resumes a seeded search
+    from its window. step is the transient's largest time step (MAX_STEP where it is not given). A deck that resumes a seeded search
     runs on the timing that its seeds planned, with the search's reference delay and no reference or
     anchor trial, and bisects the windows of resume alone. A deck that sweeps a band runs on the
     timing of the search with the seeds given, against its reference delay, and runs every count of
-    sweep in turn. Returns the deck and the bisection steps of each criterion.
+    sweep in turn. A check deck runs the reference trial and then a trial at each lattice count of
+    check, on the timing that its seeds plan. With state, the (node, voltage) pairs that the series'
+    preload deck saved, every trial starts from that state at the branch time. Returns the deck and
+    the bisection steps of each criterion.
     """
-    if resume is not None and sweep is not None:
-        raise ConstraintError(f"{found.cell}: a deck either resumes a search or sweeps its band")
-    planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds)
+    if sum(given is not None for given in (resume, sweep, check)) > 1:
+        raise ConstraintError(f"{found.cell}: a deck resumes a search, sweeps its band or checks a point, one at most")
+    planned = plan(found, corner, header, point, constrained_slew, related_slew, seeds, saved=state is not None)
     timing = planned.timing
     windows, steps, prefixes = planned.windows, planned.steps, search.PREFIXES
     if resume is not None:
@@ -398,16 +467,18 @@ def render(found, netlist, corner, header, point, constrained_slew, related_slew
         windows = dict(resume.windows)
         steps = {criterion: _steps(high - low) for criterion, (low, high) in windows.items()}
         prefixes = {criterion: search.RESUMED + prefix for criterion, prefix in search.PREFIXES.items()}
-    if sweep is not None:
+    if sweep is not None or check is not None:
         windows, steps = {}, {}
     reference = resume.reference if resume else sweep.reference if sweep else None
-    swept = sweep.counts if sweep else []
+    swept = sweep.counts if sweep else list(check) if check else []
     text = deck.render(
         "constraint.sp", **_common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step),
-        trials=trial_names(len(planned.scan), steps, resume is not None, len(swept)),
-        far=round(timing.width / search.RESOLUTION), unset=UNSET, scan=[] if sweep else planned.scan,
+        trials=trial_names(len(planned.scan), steps, resume is not None, len(swept) if sweep else 0,
+                           len(swept) if check else 0),
+        far=round(timing.width / search.RESOLUTION), unset=UNSET, scan=[] if swept else planned.scan,
         windows=windows, anchor=planned.anchor, steps=steps, criteria=search.CRITERIA, prefixes=prefixes,
-        reference=reference, swept=swept, swept_prefix=search.SWEPT,
+        reference=reference, swept=swept, swept_prefix=search.SWEPT if sweep else search.CHECKED,
+        initial=state or (),
     )
     return text, steps
 

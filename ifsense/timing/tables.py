@@ -48,6 +48,15 @@ def within(table_value, direct, relative=RELATIVE_BOUND, absolute=ABSOLUTE_BOUND
     return abs(table_value - direct) <= max(relative * abs(direct), absolute)
 
 
+def check_window(table_value, relative=RELATIVE_BOUND, absolute=ABSOLUTE_BOUND):
+    """The span (low, high) around a table value in which any direct value lies within the bound of
+    within: the bound is taken of the smallest magnitude in the span, or the absolute bound where the
+    span crosses zero."""
+    magnitude = abs(table_value)
+    bound = max(absolute, relative * magnitude / (1 + relative))
+    return table_value - bound, table_value + bound
+
+
 def candidates(index_1, index_2):
     """Every interval midpoint on each grid line and the centre of every grid cell."""
     middles_1 = [(low + high) / 2 for low, high in zip(index_1, index_1[1:])]

@@ -19,6 +19,11 @@ v{{ source.pin }} {{ source.pin }} 0 pwl({{ source.pwl }})
 {% endfor %}
 x1 {{ ports }} {{ cell }}
 c{{ output }} {{ output }} 0 {{ load }}
+{% if initial %}
+* every trial starts from the state that the series' preload deck saved at its branch time
+.ic{% for node, value in initial %} v({{ node }})={{ value }}{% endfor %}
+
+{% endif %}
 {% from "constraint_judge.sp" import judge with context %}
 {% macro trial(prefix) %}
 {% for index, time in moves %}
@@ -42,7 +47,7 @@ set reference = "$&delay"
 {% endif %}
 
 {% if swept %}
-* every offset of the band of a search that was not monotone close to its boundary
+* every offset of the band of a search that was not monotone close to its boundary, or of a check
 {% for offset in swept %}
 set n_now = {{ offset }}
 {{ trial(swept_prefix ~ loop.index0) }}

@@ -32,7 +32,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT --slowest-trial S --slowest-trial-run TEXT --machine-trial S --machine-trial-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release on the slowest machine measured too; `--cost-only` writes the cost section alone again |
-| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--out FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
+| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--out FILE] [--step-study FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -277,15 +277,17 @@ Close to the offset where the cell loses the value it stores, outcomes can flip 
 The grid starts from the header's CONSTRAINT_4x4 (constrained-pin transition by clock transition). The first three points run the full scan, and each later point of the header's grid is seeded from the points before it (the bilinear extension of its three neighbours, or the straight extension of the two before it on the first row or column). The grid is then refined in rounds:
 
 1. Along every grid line of each axis, a cubic through the four nearest grid points predicts the error of linear interpolation at each interval midpoint. Where the predicted error of either criterion passes half the bound (5% or 2 ps, whichever is larger), the midpoint is added to its axis, the new points are searched and the prediction repeats.
-2. Every cell centre of the grid and every interval midpoint on its four edges is then searched directly. Where bilinear interpolation misses a direct value of either criterion by more than the bound, the point's coordinates off the grid are added, and the round starts again.
+2. Every cell centre of the grid and every interval midpoint on its four edges is then checked by two trials a criterion, after a reference trial, in one deck on the timing that its full search would have. The table's value there less and plus the bound, with the 5% taken of the smallest magnitude in that span, is rounded inward to the lattice. The lower trial must fail and the upper one pass, in one side state at least and in every side state, so that the largest boundary over the side states lies within the bound. A point whose check fails, whose check deck fails, or whose grid cell has a banded corner point is searched in full. Where bilinear interpolation misses the direct value of either criterion by more than the bound, the point's coordinates off the grid are added, and the round starts again (tests/test_refine.py).
 
 The per-axis prediction sees a saddle, whose errors along the two axes cancel at a cell centre, and the centre search sees a kink that no fit through the grid points can (tests/test_refine.py). A table that needs more than 16 added points on one axis stops the run. Setup and hold bend like the square root of slew near the smallest slews and cross zero, where the bound is 2 ps, so the refined grids are far denser than the delay grids (reports/constraints.md).
 
 The points of new grid lines are searched in phases along each line. The middle point of a line is seeded from a cubic through the grid before the addition. The cubic misses where the table bends across the line, which is why the line was added, and that miss changes little along the line, so the two ends are then seeded from the cubic plus the middle point's miss, and every later point from the cubic plus the miss interpolated between the searched points on either side. A point where two new lines cross is searched last, with the misses of both lines added. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty.
 
-A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 50 ps, and 25 ps in a latch's decks: at 50 ps the hold of D falling of sg13g2_dlhrq_1 at ss (slews 0.17415 and 0.60969 ns) was not monotone on the lattice, a plain transient keeping 1 at 44.0 and 44.5 ps and losing it at 44.25 ps, so the search stopped there, while at 25, 20 and 10 ps the waveforms were the same and monotone (probes in this checkout on commit 8b38773; the search that stopped ran on commit f2f657d). `benches/constraint_search.py --max-step 50p 100p 200p` compares that step with larger ones on eight points of sg13g2_dfrbpq_1 at tt, and at 100 ps and 200 ps trial outcomes changed and a bracket moved by up to 6.25 ps (reports/constraints.md names the run).
+Every trial of a table starts from one saved preload state of its series (cell, corner, constrained pin, edge, side state, and setup or hold, which store opposite values). A preload deck runs the series' vectors alone to 0.25 ns after the last of them, half the lead before the earliest edge of any trial, and prints the voltage of the output and of every internal net of the cell there. Each search deck then starts at that time with `.ic` on every saved node and its own edges shifted to match, and still loads the models once. A preload deck that fails or prints a missing or garbled voltage stops the run naming its series. The unseen-point gate searches from time zero. At the smallest slews at tt, the saved state moved the boundaries of one table of each deck kind by one lattice step at most, and their reference trials by 0.01 ps or 0.01 mV at most (tests/test_saved_state.py), but for the clock gate storing 0, which stands on signoff/pending in the two rows miss:saved-state. The clock source holds a corner at its 50% crossing, where the judged window opens, so that a time point lies there: a node that is still settling at that moment is judged at the moment itself, not at whichever time point follows it.
 
-A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck and with one ngspice process a trial, and prints the ratio of CPU time and of simulator starts; with `--table` it times one whole refined table in a build folder of its own.
+A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 5 ps in every search deck, the step that the time-step study below picked: at 5 ps no boundary that it probed lay more than 0.25 ps from its value at 2 ps, while 10 ps moved a clock gate storing 0 by 1.25 ps and 50 ps a flip-flop by 5 ps (reports/constraints.md names the run).
+
+A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck from the saved preload state (its preload deck counted) and with one ngspice process a trial from time zero, and prints the ratio of CPU time and of simulator starts. With `--table` it builds one refined table from scratch twice in folders of its own, under the saved state with checks by two trials and under time zero with every check searched in full, and prints the ratio of their CPU time. With `--step-study STEP ...` it searches the smallest, middle and largest slews of one table of each deck kind at each corner at every step given and at 2 ps, and picks the largest step at which, and at every smaller step given, every boundary lies within 0.5 ps of its 2 ps value.
 
 ### Unseen points
 
