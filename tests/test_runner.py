@@ -1,5 +1,6 @@
 # Runner, deck and pool tests
 
+import os
 from pathlib import Path
 
 import jinja2
@@ -175,3 +176,51 @@ def test_a_garbled_stop_message_or_a_deck_without_tran_fails():
 def test_stop_times_with_a_suffix_are_read_in_seconds():
     declared = runner.declarations("tran 0.01n 12n\ntran 50p 3e-09\n.tran 1p 5p\n")
     assert declared.stops == pytest.approx((3e-09, 1.2e-08))
+
+
+# what ngspice prints after a stop at the stop time in batch mode, as in a search deck of
+# sg13g2_dfrbpq_1 at tt (D hold rise, slews 1.263 and 2.5074 ns) whose last transient stopped so
+AFTER_STOP = ("\n\ntran simulation(s) aborted\nError: incomplete or empty netlist\n"
+              '       or no ".plot", ".print", or ".fourier" lines in batch mode;\nno simulations run!\n')
+
+
+def test_the_lines_after_a_stop_at_the_stop_time_are_read_past():
+    declared = runner.declarations("*@ figures: delay\ntran 5p 1.4481e-08\n")
+    log = STOPPED.format(time="1.4481e-08") + AFTER_STOP + "delay = 1e-10\n"
+    assert runner.check_log(log, declared) == {"delay": 1e-10}
+    assert runner.stopped_only(log, declared)
+
+
+def test_the_same_lines_without_a_stop_or_out_of_order_fail():
+    declared = runner.declarations("*@ figures: delay\ntran 5p 1.4481e-08\n")
+    with pytest.raises(runner.RunError, match="ngspice error: Error: incomplete or empty netlist"):
+        runner.check_log("delay = 1e-10\n" + AFTER_STOP, declared)
+    swapped = AFTER_STOP.replace("tran simulation(s) aborted\n", "").replace("no simulations run!\n",
+                                                                             "no simulations run!\ntran simulation(s) aborted\n")
+    with pytest.raises(runner.RunError, match="ngspice error"):
+        runner.check_log(STOPPED.format(time="1.4481e-08") + swapped + "delay = 1e-10\n", declared)
+
+
+def test_an_exit_status_is_let_pass_only_after_a_stop_at_the_stop_time_alone():
+    declared = runner.declarations("*@ figures: delay\ntran 5p 1.4481e-08\n")
+    assert not runner.stopped_only("delay = 1e-10\n", declared)
+    early = STOPPED.format(time="1.0e-08") + STOPPED.format(time="1.4481e-08")
+    assert not runner.stopped_only(early, declared)
+    assert not runner.stopped_only(STOPPED.format(time="1.4481e-08") + "singular matrix\n", declared)
+
+
+@pytest.mark.parametrize("status, read", [(1, True), (2, False)])
+def test_a_deck_whose_last_transient_stops_at_its_stop_time_is_read(tmp_path, monkeypatch, status, read):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    log = STOPPED.format(time="1.4481e-08") + AFTER_STOP + "delay = 1e-10\n"
+    script = fake / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{log}END\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    deck_text = "* stopped\n*@ figures: delay\ntran 5p 1.4481e-08\n"
+    if read:
+        assert runner.run(deck_text, tmp_path / "run")["figures"] == {"delay": 1e-10}
+    else:
+        with pytest.raises(runner.RunError, match="ngspice exited with 2"):
+            runner.run(deck_text, tmp_path / "run")

@@ -29,6 +29,10 @@ ERROR = re.compile(r"\berror\b|\bfatal\b|not available|unknown (?:model|subckt|d
 # where the time that it prints equals a stop time of the deck to the six digits that it prints.
 STOPPED_AT = re.compile(r"timestep too small; time = (\S+), timestep = \S+", re.IGNORECASE)
 PRINTED_DIGITS = 6
+# What ngspice prints in batch mode after such a stop, and it then exits with status 1 where the stop
+# came in the deck's last transient
+AFTER_STOP = ("tran simulation(s) aborted", "Error: incomplete or empty netlist",
+              'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -107,10 +111,23 @@ def prepare_folder(folder):
     (folder / ".spiceinit").write_text(text)
 
 
+def stopped_only(log, declared):
+    """Whether a log holds a transient stopped at its stop time and no other non-convergence."""
+    found = [line for line in log.splitlines() if NO_CONVERGENCE.search(line)]
+    return bool(found) and all(stopped_at_end(line, declared.stops) for line in found)
+
+
 def check_log(log, declared, deck="deck.sp"):
     """Return the declared figures of an ngspice log, raising on anything untrusted."""
     values = {}
+    after_stop = []
     for number, line in enumerate(log.splitlines(), start=1):
+        # pass over the lines that ngspice prints after a stop at the stop time, in their order
+        if after_stop and line.strip() == after_stop[0]:
+            after_stop.pop(0)
+            continue
+        if line.strip():
+            after_stop = []
         failed = None
         for pattern in FAILED_MEASURE:
             match = pattern.match(line)
@@ -122,8 +139,11 @@ def check_log(log, declared, deck="deck.sp"):
             continue
         if "checkvalid" in line and any(name in line.split() for name in declared.may_fail):
             continue
-        if NO_CONVERGENCE.search(line) and not stopped_at_end(line, declared.stops):
-            raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
+        if NO_CONVERGENCE.search(line):
+            if not stopped_at_end(line, declared.stops):
+                raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
+            after_stop = list(AFTER_STOP)
+            continue
         if ERROR.search(line):
             raise RunError(f"{deck}: ngspice error: {line.strip()}")
         match = FIGURE.match(line)
@@ -185,7 +205,7 @@ def run(text, folder):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
-    if done.returncode != 0:
+    if done.returncode != 0 and not (done.returncode == 1 and stopped_only(log, declared)):
         tail = " | ".join(log.strip().splitlines()[-3:])
         raise RunError(f"{folder / 'deck.sp'}: ngspice exited with {done.returncode}: {tail}")
     figures = check_log(log, declared, deck=str(folder / "deck.sp"))
