@@ -512,7 +512,15 @@ tables. The first row is the change that review asked for in the search itself.
        garbled time and a deck without a tran line). The deck gave the same
        32 outcomes and delays with its stop 10.5 ps earlier, where ngspice
        printed no such message (probe on commit b347242), and the search
-       went past the point on commit 44be814.
+       went past the point on commit 44be814. Where the stop came in the
+       deck's last transient, ngspice also printed "tran simulation(s)
+       aborted" and its batch-mode "no simulations run!" lines and exited
+       with status 1, which stopped the search of sg13g2_dfrbpq_1 D hold
+       rise at tt (1.263 and 2.5074 ns) at every stage on the 5 ps step. The
+       runner now reads past exactly those lines after a stop at the stop
+       time, and takes status 1 only where that stop is the log's one
+       non-convergence (tests/test_runner.py, with a stand-in ngspice that
+       exits 1 and 2).
    * - latch
      - Next to the offset where sg13g2_dlhrq_1 loses the value that it holds,
        its hold outcomes at ss are not monotone on the 0.25 ps lattice. With
@@ -674,3 +682,12 @@ list until it is built.
        AMD EPYC) 10 ps moved a clock gate storing 0 by 1.25 ps and 5 ps
        moved no boundary by more than 0.25 ps, so every search deck steps at
        most 5 ps (reports/constraints.md gives the study).
+   * - shunt
+     - On the 5 ps step, a trial of sg13g2_dfrbp_2 D setup fall at ss (slews
+       1.8852 and 2.1963 ns, 348.25 ps, next to the boundary) stopped with
+       "Timestep too small" where the clock ramp ends, in the seeded, wide
+       and full-scan decks alike, which stopped the run.
+     - Fixed. Every search, preload and trial deck puts 1 Tohm from each node
+       to ground (``rshunt``). The same deck then runs through, its other
+       trials moved by 0.06 ps at most and the trial next to the boundary
+       flipped, one lattice step (probe in this checkout on 2026-12-22).

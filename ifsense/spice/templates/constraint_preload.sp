@@ -5,7 +5,7 @@
 * voltage of each node there is the state that every trial of the series starts from.
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 rshunt=1e12
 {% for line in netlist %}
 {{ line }}
 {% endfor %}

@@ -3,7 +3,7 @@
 
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 rshunt=1e12
 {% for line in netlist %}
 {{ line }}
 {% endfor %}
