@@ -8,6 +8,8 @@
 * trial.
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
+* A 1 Tohm shunt on every node lets a trial next to metastability converge: without it one trial of
+* sg13g2_dfrbp_2 D setup fall at ss stopped with Timestep too small where the clock ramp ends.
 .option reltol=1e-4 trtol=1 rshunt=1e12
 {% for line in netlist %}
 {{ line }}
