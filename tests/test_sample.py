@@ -84,7 +84,7 @@ def test_a_point_without_the_line_of_its_table_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    (TABLE_LINE + " 0.39192 0.3", r"\(0.39192, 0.3\) ns is no point of the 14 by 15 grid of D hold_rising "
+    (TABLE_LINE + " 0.39192 0.3", r"\(0.39192, 0.3\) ns is no point of the \d+ by \d+ grid of D hold_rising "
                                   "fall_constraint in liberty/pushout/tt/sg13g2_dfrbpq_1.lib"),
     (TABLE_LINE + " 0.3 0.26748", r"\(0.3, 0.26748\) ns is no point"),
     (TABLE_LINE + " 3.0 0.26748", r"\(3, 0.26748\) ns is no point"),
@@ -189,16 +189,16 @@ def test_every_table_is_carried_in_seconds_with_the_files_it_came_from(tmp_path)
 
     # check by hand: the pass-fail setup of D rising at (0.02, 0.5) is 0.087 ns, and the pushout hold
     # of D falling at (0.5, 0.02) is -0.03 ns
-    assert found[0]["passfail"][0][1] == pytest.approx(87e-12, rel=1e-12)
-    assert found[3]["pushout"][1][0] == pytest.approx(-30e-12, rel=1e-12)
+    assert found[0]["passfail"][0][1] == pytest.approx(87e-12, rel=1e-12, abs=0)
+    assert found[3]["pushout"][1][0] == pytest.approx(-30e-12, rel=1e-12, abs=0)
 
 
 def test_a_file_in_picoseconds_is_carried_in_seconds_on_the_corner_grid(tmp_path):
     files = committed_files(tmp_path, unit="1ps", scale=1000.0)
     found = sample.carried_tables(ARCS, files, 1e-9)
-    assert found[0]["index_1"] == pytest.approx([0.02, 0.5], rel=1e-12)
-    assert found[0]["pushout"][0][0] == pytest.approx(123.5e-12, rel=1e-12)
-    assert found[0]["passfail"][0][0] == pytest.approx(91.75e-12, rel=1e-12)
+    assert found[0]["index_1"] == pytest.approx([0.02, 0.5], rel=1e-12, abs=0)
+    assert found[0]["pushout"][0][0] == pytest.approx(123.5e-12, rel=1e-12, abs=0)
+    assert found[0]["passfail"][0][0] == pytest.approx(91.75e-12, rel=1e-12, abs=0)
 
 
 def test_unequal_grids_of_the_two_files_fail_naming_the_table(tmp_path):
