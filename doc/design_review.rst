@@ -410,8 +410,9 @@ tables. The first row is the change that review asked for in the search itself.
        the release arcs of commit 9cc683b. `ifsense check corners` passed
        under both criteria on the files of both commits, in this checkout and
        in the CI run of commit c86fb3e. sg13g2_dfrbp_2, whose setup and hold
-       existed at tt only, gained its ss and ff tables in the same session
-       (reports/constraints_dfrbp_2.md).
+       existed at tt only, gained its ss and ff tables in the same session,
+       and all 24 tables of the two flip-flops were searched again in one run
+       with the saved preload state (reports/constraints.md).
    * - W3
      - The CI sample and every fault build rebuild one cell at one corner, where
        a split of timing groups decided over three corners cannot be made.

@@ -237,7 +237,7 @@ Input pin capacitance is the charge of one edge over one swing. Each input gets 
 | max_transition of inputs, max_capacitance of outputs | the largest index of the written grids |
 | first comment | the command, the commit, the date, the ngspice version, the model hash, the criterion and the pushout percentage |
 
-The setup and hold groups of a flip-flop, the latch and the clock gate come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A cell that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other such cell without its record fails. The latch's groups are setup_falling and hold_falling, on the closing edge of its gate. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them. The setup and hold of sg13g2_dfrbp_2 at ss and ff come from a later run of their own, which reports/constraints_dfrbp_2.md gives (written with `ifsense report --constraints --out reports/constraints_dfrbp_2.md` while the other tables were carried from the committed files).
+The setup and hold groups of a flip-flop, the latch and the clock gate come from build/constraints/CORNER/CELL.json, and are written at all three corners or at none. A cell that signoff/pending lists as `unbuilt:3:constraints:CELL`, or as `unbuilt:3:constraints:CELL/CORNER` for any corner, is written without them at every corner, with a note naming any record that is left out; any other such cell without its record fails. The latch's groups are setup_falling and hold_falling, on the closing edge of its gate. signoff liberty notes the groups left out. The committed files are liberty/CRITERION/CORNER/CELL.lib, copied from build/lib after `ifsense characterise`, `ifsense constraints` and `ifsense liberty` (the last stages of `make run`), and reports/liberty.md and reports/constraints.md name the runs that made them. The setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 at every corner come from one run, searched from the saved preload state with checks by two trials at the 5 ps step, which reports/constraints.md names. reports/constraints_dfrbp_2.md is the report of the earlier run of sg13g2_dfrbp_2 at ss and ff, whose tables these replace.
 
 ## Setup and hold search
 
@@ -291,7 +291,7 @@ A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edg
 
 ### Unseen points
 
-`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) of the flip-flops, the latch and the clock gate at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A cell without setup and hold tables is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL` or CELL/CORNER for any corner, tables written while such a row stands fail, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates.
+`ifsense check unseen` is the accuracy gate of the setup and hold tables. tests/cases/unseen_points.toml (written by tests/cases/unseen_points.py) lists slew pairs off every grid line that refinement by midpoints, quarters and eighths can make, with a point in the last interval of both axes for every arc class (cell, constrained pin, setup or hold, rise or fall) of the flip-flops, the latch and the clock gate at every corner. At each, a direct search on the kit's SPICE file as installed, never the characteriser's netlist copy, is compared with the written table of each criterion read by the project's own interpolation, and the worst error must lie within 5% or 2 ps, whichever is larger. The gate prints `unseen points: PASS` or `FAIL`, writes build/checks/unseen_CORNER.json, and fails CI when missed. A cell without setup and hold tables is passed over only while signoff/pending lists it as `unbuilt:3:constraints:CELL` or CELL/CORNER for any corner, tables written while such a row stands fail, and the gate names each cell it passes over. A corner at which no point is judged fails the gate with its reason, because a run that judges nothing is no pass. `ifsense check unseen --draw N --seed S` scores freshly drawn points and never gates. A draw of 3 points a class with seed 20261222 on the tables of commit 9ac4f26 put one of 144 comparisons outside the bound: sg13g2_dfrbpq_1 D hold_rising fall under pass-fail at ss, slews (0.62621, 2.06786) ns, -3.29 ps in the table against -1.25 ps direct. The same draw, replayed on the grids of the tables searched again (commit f3acfba), drew that point again; a search of that point alone through the gate's own comparison gave -0.37 ps in the table against 0.50 ps direct, an error of -0.87 ps (43% of the bound), and -0.52 ps under pushout (2026-12-22, 8-core AMD EPYC). The other drawn points were not searched again.
 
 ## Sign-off
 
