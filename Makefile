@@ -49,7 +49,8 @@ test: $(BIN)/ifsense
 	# Map once more without sg13g2_dfrbpq_1, which dfflibmap prefers, so that sg13g2_dfrbp_2 is placed too
 	for criterion in $(CRITERIA); do for corner in $(CORNERS); do \
 		$(call timed,mapping $$criterion $$corner without sg13g2_dfrbpq_1) $(BIN)/ifsense check mapping \
-		$$(ls build/lib/$$criterion/$$corner/*.lib | grep -v sg13g2_dfrbpq_1) || exit 1; done; done
+		--must-place sg13g2_dfrbp_2 $$(ls build/lib/$$criterion/$$corner/*.lib | grep -v sg13g2_dfrbpq_1) \
+		|| exit 1; done; done
 	for criterion in $(CRITERIA); do \
 		$(call timed,corners $$criterion) $(BIN)/ifsense check corners --criterion $$criterion || exit 1; done
 	$(call timed,pending) $(BIN)/ifsense pending --check

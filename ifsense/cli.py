@@ -122,11 +122,12 @@ def _report(args):
         where = {"out": kit.ROOT / args.out} if args.out else {}
         out = constraint_report.write(run_name=args.tables_run, signoff_run=args.signoff_run, cost=cost,
                                       cost_run=args.cost_run, before_run=args.before_run, committed=committed,
-                                      committed_run=args.moved_from_run, moved_why=args.moved_why, **where, **files)
+                                      committed_run=args.moved_from_run, moved_why=args.moved_why,
+                                      unseen_not_run=args.unseen_not_run, **where, **files)
         print(f"wrote {out.relative_to(kit.ROOT)}")
         return 0
     given = [name for name, path in files.items() if path] + [name for name in ("before_run", "moved_from_run", "moved_why",
-                                                                            "out") if getattr(args, name)]
+                                                                            "out", "unseen_not_run") if getattr(args, name)]
     if given:
         raise report.ReportError(f"--{given[0].replace('_', '-')} belongs to the report of --constraints")
     trials = {name: report.Measured(seconds, run) if seconds is not None else None
@@ -238,6 +239,9 @@ def main(argv=None):
                            help="write reports/constraints.md from build/constraints and the unseen points instead")
     reporting.add_argument("--bench", metavar="FILE",
                            help="with --constraints, the one-point result of benches/constraint_search.py")
+    reporting.add_argument("--unseen-not-run", default="", metavar="REASON",
+                           help="with --constraints, why the unseen-point gate has not run on the tables; without it "
+                                "a table without its unseen-point results fails the report")
     reporting.add_argument("--step-study", metavar="FILE",
                            help="with --constraints, the time-step study of benches/constraint_search.py --step-study")
     reporting.add_argument("--max-step-bench", metavar="FILE",

@@ -281,8 +281,8 @@ def test_a_differing_outcome_is_named_and_a_delay_gap_measured_where_both_pass()
     found = bench.compare_steps(trials_at(OUTCOMES), other, "D setup rise")
     print(found)
     assert found["differ"] == ["f0"]
-    assert found["delay"] == pytest.approx(1e-12) and found["reference"] == pytest.approx(1e-12)
-    assert found["shift"] == pytest.approx(128 * search.RESOLUTION)
+    assert found["delay"] == pytest.approx(1e-12, rel=1e-9, abs=0) and found["reference"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert found["shift"] == pytest.approx(128 * search.RESOLUTION, rel=1e-9, abs=0)
 
     # a failing trial's delay is no figure
     other = trials_at(OUTCOMES)
@@ -306,7 +306,7 @@ def test_the_step_rows_hold_cpu_ratio_and_the_worst_gaps():
     assert [row["same"] for row in rows] == [True, False]
     assert rows[1]["ratio"] == 0.5 and rows[1]["differ"] == {"a": ["s1"]}
     assert rows[1]["delay_ps"] == pytest.approx(2.0) and rows[1]["reference_ps"] == pytest.approx(2.0)
-    assert rows[1]["shift_ps"] == pytest.approx(128 * search.RESOLUTION * 1e12)
+    assert rows[1]["shift_ps"] == pytest.approx(128 * search.RESOLUTION * 1e12, rel=1e-9, abs=0)
     del runs["100p"]["b"]
     with pytest.raises(bench.BenchError, match="not those searched"):
         bench.summarise_steps(["50p", "100p"], runs)
@@ -410,7 +410,7 @@ def test_the_table_mode_builds_the_table_under_both_rules_from_empty_caches_and_
 
 def test_a_spice_time_reads_in_seconds():
     for text, value in (("50p", 50e-12), ("5P", 5e-12), ("2e-12", 2e-12), ("0.5n", 0.5e-9), ("1.5e1p", 15e-12)):
-        assert bench.seconds(text) == pytest.approx(value, rel=1e-12)
+        assert bench.seconds(text) == pytest.approx(value, rel=1e-12, abs=0)
     for text in ("fast", "50 p", "50ps", "", "-5p"):
         with pytest.raises(bench.BenchError, match="no SPICE time"):
             bench.seconds(text)
@@ -536,7 +536,7 @@ def test_the_step_study_picks_the_largest_step_and_writes_every_probe(study):
     # five kinds, three slews, two criteria, three corners and three steps
     assert len(record["probes"]) == 5 * 3 * 2 * 3 * 3
     assert record["chosen"] == "25p" and record["reference"] == "2p"
-    assert record["worst"]["50p"]["difference_s"] == pytest.approx(0.75e-12)
+    assert record["worst"]["50p"]["difference_s"] == pytest.approx(0.75e-12, rel=1e-9, abs=0)
     assert record["worst"]["50p"]["where"] == "flip-flop ss (0.0186, 0.0186) passfail"
     assert record["cpu_s"] == {"2p": 90.0, "50p": 45.0, "25p": 45.0, "10p": 45.0}
     probe = record["probes"][0]

@@ -170,6 +170,7 @@ def build(tmp_path, corners=("tt",), tables=None):
 
 def written(tmp_path, **options):
     out = tmp_path / "out.md"
+    options.setdefault("unseen_not_run", "the tests write no unseen-point results")
     report.write(build=tmp_path, out=out, run_name="a run", signoff_run="a run", **options)
     return out.read_text()
 
@@ -336,7 +337,7 @@ def test_a_report_of_tables_that_no_signoff_run_judged_says_so(tmp_path):
     build(tmp_path)
     (tmp_path / "signoff" / "ifsense-pushout" / "report.json").unlink()
     out = tmp_path / "out.md"
-    report.write(build=tmp_path, out=out, run_name="a run")
+    report.write(build=tmp_path, out=out, run_name="a run", unseen_not_run="the tables are not written yet")
     text = out.read_text()
     assert "No signoff run has judged them" in text and "No signoff run has judged these tables." in text
     assert "| tt | not given |" not in text
@@ -420,3 +421,38 @@ def test_a_step_study_missing_a_kind_at_one_corner_fails(tmp_path):
     path.write_text(json.dumps(record))
     with pytest.raises(report.ReportError, match="no probe of latch-hold at ss at 50p"):
         report.step_study_lines(path)
+
+
+def unseen_file(tmp_path, classes):
+    checks = tmp_path / "checks"
+    checks.mkdir(exist_ok=True)
+    entries = [{"cell": CELL, "pin": "D", "timing_type": timing_type, "edge": edge, "criterion": criterion,
+                "pass": True, "worst": {"error_s": -1.25e-12, "share": 0.5}}
+               for timing_type, edge in classes for criterion in ("pass-fail", "pushout")]
+    (checks / "unseen_tt.json").write_text(json.dumps({"classes": entries}))
+
+
+def test_a_table_without_its_unseen_points_fails_unless_a_reason_is_given(tmp_path):
+    build(tmp_path)
+    with pytest.raises(report.ReportError, match="unseen_tt.json: missing"):
+        written(tmp_path, unseen_not_run="")
+    unseen_file(tmp_path, [("setup_rising", "fall")])
+    with pytest.raises(report.ReportError, match="D setup_rising rise_constraint at tt: the unseen-point results hold "
+                                                 "no class of the table"):
+        written(tmp_path, unseen_not_run="")
+    unseen_file(tmp_path, [("setup_rising", "rise")])
+    text = written(tmp_path, unseen_not_run="")
+    assert "| -1.25, -1.25 |" in text and "did not run" not in text
+    (tmp_path / "checks" / "unseen_tt.json").unlink()
+    assert "The unseen-point gate did not run on these tables: a reason." in written(tmp_path, unseen_not_run="a reason")
+
+
+def test_a_cost_section_without_the_faults_of_the_pushout_run_fails(tmp_path):
+    build(tmp_path)
+    for cell in report.kit.CELLS:
+        (tmp_path / "arcs").mkdir(exist_ok=True)
+        (tmp_path / "arcs" / f"{cell}.json").write_text(json.dumps({"cell": cell, "arcs": []}))
+    cost = tmp_path / "ci-cost.txt"
+    cost.write_text("sample constraints|60|0|30\n")
+    with pytest.raises(report.ReportError, match="no checks.faults"):
+        written(tmp_path, cost=cost, cost_run="a run")

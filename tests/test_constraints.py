@@ -97,8 +97,8 @@ def test_a_check_point_is_seeded_from_the_cubic_through_the_grid():
 
     guess, uncertainty = constraint_tables._check_seeds(Item, Table, 1.5, 2.0)["passfail"]
     # the cubic is exact on x**3, and the quadratic through 0, 1 and 2 lies 3.75 ps above it there
-    assert guess == pytest.approx((10 * 1.5 ** 3 + 4) * 1e-12)
-    assert uncertainty == pytest.approx(constraint_tables.CHECK_SPREAD * 3.75e-12)
+    assert guess == pytest.approx((10 * 1.5 ** 3 + 4) * 1e-12, rel=1e-9, abs=0)
+    assert uncertainty == pytest.approx(constraint_tables.CHECK_SPREAD * 3.75e-12, rel=1e-9, abs=0)
 
 
 # retries of a failed or open deck
@@ -177,7 +177,7 @@ def test_a_seeded_deck_that_fails_runs_again_wide(faked):
     found = constraint_tables.measure([request(SEEDS)], None, HEADER, 1e-15)
     assert ran == ["point", "point wide"]
     assert found["point"]["stages"] == ["seeded", "wide"] and found["point"]["decks"] == 2
-    assert found["point"]["bounds"]["passfail"] == pytest.approx((91.5e-12, 91.75e-12))
+    assert found["point"]["bounds"]["passfail"] == pytest.approx((91.5e-12, 91.75e-12), rel=1e-9, abs=0)
 
 
 def test_an_open_bracket_is_resumed_on_the_seeded_timing_and_the_two_logs_joined(faked):
@@ -189,10 +189,10 @@ def test_an_open_bracket_is_resumed_on_the_seeded_timing_and_the_two_logs_joined
     assert resume.windows == {"passfail": (361 - 16, 361)} and resume.reference == "1.5e-10"
     point = found["point"]
     assert point["stages"] == ["seeded", "resumed"] and point["trials"] == 7 + 4
-    assert point["bounds"]["passfail"] == pytest.approx((349 * 0.25e-12, 350 * 0.25e-12))
-    assert point["bounds"]["pushout"] == pytest.approx((493 * 0.25e-12, 494 * 0.25e-12))
+    assert point["bounds"]["passfail"] == pytest.approx((349 * 0.25e-12, 350 * 0.25e-12), rel=1e-9, abs=0)
+    assert point["bounds"]["pushout"] == pytest.approx((493 * 0.25e-12, 494 * 0.25e-12), rel=1e-9, abs=0)
     # the pick reads the joined log: the greatest failing trial of the resumed deck, plus one step
-    assert point["picks"]["passfail"] == pytest.approx(350 * 0.25e-12)
+    assert point["picks"]["passfail"] == pytest.approx(350 * 0.25e-12, rel=1e-9, abs=0)
 
 
 def test_a_resumed_search_that_does_not_close_runs_the_full_scan(faked):
@@ -249,9 +249,9 @@ def test_two_bisections_through_one_band_write_the_same_value_after_its_sweep(fa
     assert (sweep.low, sweep.high, sweep.reference) == (365, 366 + 4, "1.5e-10")
     point = found["point"]
     assert point["stages"] == ["seeded", "band"] and point["decks"] == 2
-    assert point["picks"]["passfail"] == pytest.approx(367 * 0.25e-12)
-    assert point["bounds"]["passfail"] == pytest.approx((366 * 0.25e-12, 367 * 0.25e-12))
-    assert point["bands"] == {"passfail": pytest.approx(0.25e-12), "pushout": 0.0}
+    assert point["picks"]["passfail"] == pytest.approx(367 * 0.25e-12, rel=1e-9, abs=0)
+    assert point["bounds"]["passfail"] == pytest.approx((366 * 0.25e-12, 367 * 0.25e-12), rel=1e-9, abs=0)
+    assert point["bands"] == {"passfail": pytest.approx(0.25e-12, rel=1e-9, abs=0), "pushout": 0.0}
 
 
 def test_a_sweep_that_misses_an_offset_fails(faked):
@@ -281,8 +281,8 @@ def test_a_sweep_that_finds_a_failure_above_the_band_is_swept_again_up_to_four_s
         constraint_tables.search_deck.render = real_render
     assert ran == ["point", "point band", "point band"]
     assert sweeps[1:] == [(365, 370), (365, 371)]
-    assert found["point"]["picks"]["passfail"] == pytest.approx(368 * 0.25e-12)
-    assert found["point"]["bands"]["passfail"] == pytest.approx(2 * 0.25e-12)
+    assert found["point"]["picks"]["passfail"] == pytest.approx(368 * 0.25e-12, rel=1e-9, abs=0)
+    assert found["point"]["bands"]["passfail"] == pytest.approx(2 * 0.25e-12, rel=1e-9, abs=0)
 
 
 def test_a_sweep_that_finds_a_wider_band_runs_again_wide(faked):

@@ -34,7 +34,7 @@ def test_each_load_of_a_deck_runs_at_its_own_step_and_ends_once_its_output_settl
     ends = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran end_level_")]
     assert [step for step, _ in trans] == ["50p", "5p"]
     stops = [float(stop) for _, stop in trans]
-    assert stops[0] - stops[1] == pytest.approx(delay.settle(300e-15) - delay.settle(1e-15), rel=1e-6)
+    assert stops[0] - stops[1] == pytest.approx(delay.settle(300e-15) - delay.settle(1e-15), rel=1e-6, abs=0)
     assert ends == pytest.approx([stop - delay.END_MARGIN for stop in stops], rel=1e-9)
 
 

@@ -65,7 +65,7 @@ def test_fit_recovers_known_parameters(params, vdd, excess, bound):
     found = run_fit(params, vdd, sweeps)
     assert found.params.gain == read_gain
     for name in ("vth", "dibl", "ith", "length", "temp"):
-        assert getattr(found.params, name) == pytest.approx(getattr(params, name), rel=1e-12)
+        assert getattr(found.params, name) == pytest.approx(getattr(params, name), rel=1e-12, abs=0)
 
     for name in STRONG:
         error = getattr(found.params, name) / getattr(params, name) - 1

@@ -30,6 +30,12 @@ endmodule
 
 BROKEN_DESIGN = "module broken(input a, output b);\n  assign b = a\nendmodule\n"
 
+NO_REGISTER = """\
+module and2(input a, input b, output y);
+  assign y = a & b;
+endmodule
+"""
+
 
 @pytest.fixture(scope="module")
 def arcs_folder(tmp_path_factory):
@@ -75,6 +81,7 @@ def test_design_maps_onto_the_five_cells(arcs_folder):
     assert result.verdict() == "mapping: pass"
     assert result.cells == sorted(kit.CELLS)
     assert result.unmapped == [] and result.ungated == [] and result.unknown == []
+    assert result.registers == 8 and result.placed == 10
 
     # four enabled registers behind one clock gate, the rest on the reset flip-flop and the latch
     assert result.clock_gates == {"sg13g2_slgcp_1": 1}
@@ -122,6 +129,92 @@ def test_command_line_on_a_written_library(arcs_folder, tmp_path, monkeypatch, c
     assert "lacks sg13g2_dlhrq_1.lib" in output
     code = mapping.main(["--criterion", "pass-fail", "--corner", "tt"])
     assert code == 1 and "lacks sg13g2_dfrbp_2.lib" in capsys.readouterr().out
+
+
+# registers that must be placed
+
+def test_design_without_a_register_is_refused(arcs_folder, tmp_path, capsys):
+    design = tmp_path / "and2.v"
+    design.write_text(NO_REGISTER)
+    with pytest.raises(mapping.MappingError, match="and2.v: module and2 holds no register after synth"):
+        mapping.run([arcs_folder], design=design, top="and2")
+
+    # one line of refusal and no verdict of pass
+    code = mapping.main([str(arcs_folder), "--design", str(design), "--top", "and2"])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 1
+    assert [line for line in lines if "FAIL" in line or "pass" in line] == [lines[-1]]
+    assert lines[-1] == "mapping: FAIL and2.v: module and2 holds no register after synth, so there is nothing to map"
+
+
+def test_result_without_a_placed_register_fails():
+    empty = mapping.Result(libraries=[], design=Path("and2.v"), top="and2")
+    print(empty.verdict())
+    assert not empty.passed
+    assert empty.verdict() == "mapping: FAIL no register of the design was mapped onto a library cell"
+
+    # a clock gate alone serves no register
+    gate_only = mapping.Result(libraries=[], design=Path("mapping.v"), top="mapping", registers=4,
+                               mapped={"sg13g2_slgcp_1": 1}, clock_gates={"sg13g2_slgcp_1": 1}, gated=4)
+    print(gate_only.verdict())
+    assert gate_only.placed == 0 and not gate_only.passed
+
+    # one register on a flip-flop is enough
+    placed = mapping.Result(libraries=[], design=Path("mapping.v"), top="mapping", registers=1,
+                            mapped={"sg13g2_dfrbpq_1": 1})
+    assert placed.passed and placed.verdict() == "mapping: pass"
+
+
+def test_second_run_places_the_two_output_flip_flop(arcs_folder, tmp_path, capsys):
+    # the second run of make test leaves out sg13g2_dfrbpq_1, which dfflibmap prefers
+    folder = without(arcs_folder, tmp_path, "sg13g2_dfrbpq_1")
+    result = mapping.run([folder], must_place=["sg13g2_dfrbp_2"])
+    report(result)
+    assert result.passed and result.unplaced == []
+    assert result.mapped["sg13g2_dfrbp_2"] >= 1
+
+    code = mapping.main(["--must-place", "sg13g2_dfrbp_2", str(folder)])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 0 and lines[-1] == "mapping: pass"
+    assert "mapping: the run must place sg13g2_dfrbp_2" in lines
+
+
+def test_make_test_requires_the_two_output_flip_flop_in_its_second_run():
+    # join the continued lines of the recipe, then take the mapping run that leaves sg13g2_dfrbpq_1 out
+    text = (kit.ROOT / "Makefile").read_text().replace("\\\n", " ")
+    runs = [line for line in text.splitlines() if "ifsense check mapping" in line]
+    second = [line for line in runs if "grep -v sg13g2_dfrbpq_1" in line]
+    print("\n".join(second))
+    assert len(second) == 1
+    assert "--must-place sg13g2_dfrbp_2 " in second[0].split("ifsense check mapping", 1)[1]
+
+
+def test_cell_the_run_must_place_fails_when_left_unplaced(arcs_folder, capsys):
+    # with all five cells dfflibmap takes sg13g2_dfrbpq_1 for every flip-flop
+    result = mapping.run([arcs_folder], must_place=["sg13g2_dfrbp_2"])
+    report(result)
+    assert not result.passed
+    assert result.unplaced == ["sg13g2_dfrbp_2"]
+    assert result.unmapped == [] and result.ungated == [] and result.unknown == []
+    assert result.verdict() == "mapping: FAIL 1 cell that the run must place left unplaced (sg13g2_dfrbp_2)"
+
+    code = mapping.main([str(arcs_folder), "--must-place", "sg13g2_dfrbp_2"])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 1
+    assert "not placed: sg13g2_dfrbp_2, which the run must place" in lines
+    assert lines[-1].startswith("mapping: FAIL 1 cell that the run must place left unplaced")
+
+
+def test_cell_to_place_that_no_library_holds_fails(arcs_folder, capsys):
+    with pytest.raises(mapping.MappingError, match="the run must place nokit_dfrbp_2, which no given library holds"):
+        mapping.run([arcs_folder], must_place=["sg13g2_dfrbp_2", "nokit_dfrbp_2"])
+    code = mapping.main([str(arcs_folder), "--must-place", "nokit_dfrbp_2"])
+    last = capsys.readouterr().out.splitlines()[-1]
+    print(last)
+    assert code == 1 and last == "mapping: FAIL the run must place nokit_dfrbp_2, which no given library holds"
 
 
 # cells left unmapped

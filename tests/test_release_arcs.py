@@ -1,7 +1,8 @@
 # Release arcs of sg13g2_sdfbbp_1 against a second simulation
 #
 # signoff run --only arcs names these arcs as not simulated, since no allowed input sequence shows
-# them, so this deck of its own stands in for that check at the first grid point of the tt tables.
+# them, so this deck of its own stands in for that check of their delay and transition tables at the
+# first grid point of the tt tables.
 
 import dataclasses
 from dataclasses import dataclass
@@ -22,6 +23,7 @@ EDGES = {"Q": "fall", "Q_N": "rise"}
 LEVELS = {"CLK": 0, "D": 0, "SCD": 0, "SCE": 0, "RESET_B": 0}
 SENSE_EDGES = {"negative_unate": "fall", "positive_unate": "rise"}
 TABLE_EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+TRANSITIONS = {"rise": "rise_transition", "fall": "fall_transition"}
 TOLERANCE_SHARE = 0.05
 TOLERANCE_FLOOR = 2e-12
 SETTLED_SHARE = 0.05
@@ -39,6 +41,8 @@ class Committed:
     release: float | None
     conditional: float | None
     conditional_when: str | None
+    release_transition: float | None
+    conditional_transition: float | None
 
 
 def committed_release(library, timings, header):
@@ -58,9 +62,20 @@ def committed_release(library, timings, header):
             raise AssertionError(f"{LIBERTY}: the group when {fields['when']} holds {len(kinds)} delay tables")
         senses = timing.get_attributes("timing_sense")
         sense = reader.text(senses[0]) if senses else None
-        index_1, index_2, rows = tables._grid(library, timing, kinds[0], LIBERTY, f"{LIBERTY}: when {fields['when']}")
-        found.append((tables.bare(fields["when"]), TABLE_EDGES[kinds[0]], SENSE_EDGES.get(sense),
-                      index_1[0] * time, index_2[0] * capacitance, rows[0][0] * time))
+        where = f"{LIBERTY}: when {fields['when']}"
+        index_1, index_2, rows = tables._grid(library, timing, kinds[0], LIBERTY, where)
+        edge = TABLE_EDGES[kinds[0]]
+
+        # take the transition of the delay's own edge, on the same grid
+        transitions = [kind for kind in TRANSITIONS.values() if timing.get_groups(kind)]
+        if transitions != [TRANSITIONS[edge]]:
+            raise AssertionError(f"{where}: a {edge} delay table beside the transition tables {transitions}")
+        slews, loads, transition_rows = tables._grid(library, timing, TRANSITIONS[edge], LIBERTY, where)
+        if (slews[0], loads[0]) != (index_1[0], index_2[0]):
+            raise AssertionError(f"{where}: the transition table starts at {slews[0]}, {loads[0]}, the delay table "
+                                 f"at {index_1[0]}, {index_2[0]}")
+        found.append((tables.bare(fields["when"]), edge, SENSE_EDGES.get(sense), index_1[0] * time,
+                      index_2[0] * capacitance, rows[0][0] * time, transition_rows[0][0] * time))
     if not found:
         return None
 
@@ -74,7 +89,8 @@ def committed_release(library, timings, header):
         raise AssertionError(f"{LIBERTY}: the groups disagree on edge, sense or first grid point: {sorted(points)}")
     edge, sense, slew, load = points.pop()
     return Committed(edge, sense, slew, load, release[0][5] if release else None,
-                     conditional[0][5] if conditional else None, conditional[0][0] if conditional else None)
+                     conditional[0][5] if conditional else None, conditional[0][0] if conditional else None,
+                     release[0][6] if release else None, conditional[0][6] if conditional else None)
 
 
 def bound(value):
@@ -85,24 +101,26 @@ def release_problems(pin, measured, committed):
     """Compare one output's measured release with its committed tables, returning every mismatch."""
     if committed is None:
         return [f"{pin}: no release group from {RELATED_PIN} holds at {LEVELS}"]
-    problems = []
-    delay = measured["delay"]
-
-    # check the release group, the largest over the side states, and the sense
     if committed.release is None:
-        problems.append(f"{pin}: no release group when {RELEASE_WHEN}")
-    elif committed.release < delay - bound(delay):
-        problems.append(f"{pin}: release table {committed.release * 1e12:.2f} ps lies below the measured "
-                        f"{delay * 1e12:.2f} ps by more than {bound(delay) * 1e12:.2f} ps")
+        return [f"{pin}: no release group when {RELEASE_WHEN}"]
+    problems = []
     if measured["edge"] != committed.edge or measured["edge"] != committed.sense:
         problems.append(f"{pin}: the deck's output edge is {measured['edge']}, the table's {committed.edge} "
                         f"and its timing_sense gives {committed.sense}")
 
-    # compare with the group of the deck's side state, else with the release group
-    reference = committed.conditional if committed.conditional is not None else committed.release
-    if reference is not None and abs(delay - reference) > bound(reference):
-        problems.append(f"{pin}: measured {delay * 1e12:.2f} ps against the table's {reference * 1e12:.2f} ps, "
-                        f"more than {bound(reference) * 1e12:.2f} ps apart")
+    # check each figure against the release group, the largest over the side states, then against the
+    # group of the deck's side state, else the release group
+    tables_of = {"delay": (committed.release, committed.conditional),
+                 "transition": (committed.release_transition, committed.conditional_transition)}
+    for name, (release, conditional) in tables_of.items():
+        value = measured[name]
+        if release < value - bound(value):
+            problems.append(f"{pin}: release {name} table {release * 1e12:.2f} ps lies below the measured "
+                            f"{value * 1e12:.2f} ps by more than {bound(value) * 1e12:.2f} ps")
+        reference = conditional if conditional is not None else release
+        if abs(value - reference) > bound(reference):
+            problems.append(f"{pin}: measured {name} {value * 1e12:.2f} ps against the table's "
+                            f"{reference * 1e12:.2f} ps, more than {bound(reference) * 1e12:.2f} ps apart")
     return problems
 
 
@@ -117,13 +135,14 @@ def deck_text(slew, loads, header, corner):
     lower = header.fraction("slew_lower_threshold_pct_rise")
     upper = header.fraction("slew_upper_threshold_pct_rise")
     ramp = slew * header.slew_derate / (upper - lower)
+    kinds = ("delay", "transition", "start", "end")
     stop = START + ramp + SETTLE
     trig = header.fraction("input_threshold_pct_rise") * vdd
 
     # hold every other input and ramp SET_B
     lines = [
         f"* release of {CELL} from {RELATED_PIN} rising, slew {slew:.6g} s",
-        "*@ figures: " + " ".join(f"{kind}_{figure(pin)}" for pin in EDGES for kind in ("delay", "start", "end")),
+        "*@ figures: " + " ".join(f"{kind}_{figure(pin)}" for pin in EDGES for kind in kinds),
         f".lib {kit.corner_lib()} {corner.section}",
         f".include {kit.cell_netlist()}",
         f".temp {corner.temp:g}",
@@ -136,13 +155,18 @@ def deck_text(slew, loads, header, corner):
     ]
     lines += [f"c{pin} {pin} 0 {load:.6g}" for pin, load in loads.items()]
 
-    # measure the delays and both rails of each output
+    # measure the delays, the transitions between the slew thresholds and both rails of each output
     lines += [".control", f"tran 1p {stop:.9g}"]
     for pin, edge in EDGES.items():
         targ = header.fraction(f"output_threshold_pct_{edge}") * vdd
+        low = header.fraction(f"slew_lower_threshold_pct_{edge}") * vdd
+        high = header.fraction(f"slew_upper_threshold_pct_{edge}") * vdd
+        first, second = (low, high) if edge == "rise" else (high, low)
         lines += [
             f"meas tran delay_{figure(pin)} trig v({RELATED_PIN}) val={trig:.6g} rise=1 td={START:.9g} "
             f"targ v({pin}) val={targ:.6g} {edge}=1 td={START:.9g}",
+            f"meas tran transition_{figure(pin)} trig v({pin}) val={first:.6g} {edge}=1 td={START:.9g} "
+            f"targ v({pin}) val={second:.6g} {edge}=1 td={START:.9g}",
             f"meas tran start_{figure(pin)} find v({pin}) at={START:.9g}",
             f"meas tran end_{figure(pin)} find v({pin}) at={stop:.9g}",
         ]
@@ -182,40 +206,57 @@ def release(tmp_path_factory):
         for pin, found in committed.items():
             if found.slew == slew:
                 before, after = figures[f"start_{figure(pin)}"], figures[f"end_{figure(pin)}"]
-                measured[pin] = {"delay": figures[f"delay_{figure(pin)}"], "edge": rail_edge(before, after, corner.vdd)}
+                measured[pin] = {"delay": figures[f"delay_{figure(pin)}"], "edge": rail_edge(before, after, corner.vdd),
+                                 "transition": figures[f"transition_{figure(pin)}"] / header.slew_derate}
     return committed, measured
 
 
-def test_release_delays_match_the_committed_tables(release):
+def picoseconds(value):
+    return f"{value * 1e12:.2f} ps" if value is not None else "none"
+
+
+def test_release_delays_and_transitions_match_the_committed_tables(release):
     committed, measured = release
     for pin, found in committed.items():
-        print(f"{pin} {measured[pin]['edge']}: measured {measured[pin]['delay'] * 1e12:.2f} ps, release table "
-              f"{found.release * 1e12:.2f} ps, when {found.conditional_when} "
-              f"{found.conditional * 1e12 if found.conditional is not None else float('nan'):.2f} ps, "
-              f"slew {found.slew * 1e12:.1f} ps, load {found.load * 1e15:.1f} fF")
+        print(f"{pin} {measured[pin]['edge']} at slew {found.slew * 1e12:.1f} ps, load {found.load * 1e15:.1f} fF: "
+              f"delay measured {picoseconds(measured[pin]['delay'])}, release table {picoseconds(found.release)}, "
+              f"when {found.conditional_when} {picoseconds(found.conditional)}; transition measured "
+              f"{picoseconds(measured[pin]['transition'])}, release table {picoseconds(found.release_transition)}, "
+              f"when {found.conditional_when} {picoseconds(found.conditional_transition)}")
         assert measured[pin]["edge"] == EDGES[pin], f"{pin} moved {measured[pin]['edge']}, not {EDGES[pin]}"
         problems = release_problems(pin, measured[pin], found)
         assert not problems, "; ".join(problems)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("doubled", "apart"),
-    ("halved", "lies below"),
+    ("doubled", "measured delay"),
+    ("halved", "release delay table"),
     ("swapped", "output edge is rise"),
     ("swapped table", "the table's rise"),
+    ("transition doubled", "measured transition"),
+    ("transition halved", "release transition table"),
+    ("transition of Q_N", "measured transition"),
 ])
 def test_a_wrong_table_or_sense_fails(release, case, message):
     committed, measured = release
     found, seen = committed["Q"], dict(measured["Q"])
-    delay = seen["delay"]
+    delay, transition = seen["delay"], seen["transition"]
     if case == "doubled":
         found = dataclasses.replace(found, release=2 * delay, conditional=2 * delay)
     elif case == "halved":
         found = dataclasses.replace(found, release=delay / 2, conditional=delay / 2)
     elif case == "swapped":
         seen["edge"] = "rise"
-    else:
+    elif case == "swapped table":
         found = dataclasses.replace(found, edge="rise", sense="rise")
+    elif case == "transition doubled":
+        found = dataclasses.replace(found, release_transition=2 * transition, conditional_transition=2 * transition)
+    elif case == "transition halved":
+        found = dataclasses.replace(found, release_transition=transition / 2, conditional_transition=transition / 2)
+    else:
+        other = committed["Q_N"]
+        found = dataclasses.replace(found, release_transition=other.release_transition,
+                                    conditional_transition=other.conditional_transition)
     problems = release_problems("Q", seen, found)
     print(f"{case}: {problems}")
     assert any(message in problem for problem in problems)
@@ -236,3 +277,14 @@ def test_a_missing_release_group_fails(release):
     problems = release_problems("Q", measured["Q"], committed_release(library, kept, header))
     print(f"without any group from {RELATED_PIN}: {problems}")
     assert problems and "no release group from" in problems[0]
+
+
+def test_a_transition_table_of_the_other_edge_fails(tmp_path):
+    header = liberty_header.read(LIBERTY)
+    spoilt = tmp_path / LIBERTY.name
+    spoilt.write_text(LIBERTY.read_text().replace("fall_transition", "rise_transition"))
+    library, timings = tables._timings(spoilt, "Q")
+    with pytest.raises(AssertionError, match=r"a fall delay table beside the transition tables \['rise_transition'\]") \
+            as error:
+        committed_release(library, timings, header)
+    print(error.value)

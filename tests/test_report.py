@@ -32,12 +32,15 @@ def arcs_entry(cell, states):
     return {"cell": cell, "arcs": arcs}
 
 
-def record(sizes, trials=20, cpu=30.0, carried=0):
-    """A constraint record of searched tables of the given grid sizes, the first holding every trial,
-    and carried 2 by 4 tables."""
+def record(sizes, trials=21, cpu=31.5, carried=0):
+    """A constraint record of searched tables of the given grid sizes, the first holding every trial in
+    two seeded searches (10.5 trials each on average by default), and carried 2 by 4 tables."""
     tables = []
     for number, (rows, columns) in enumerate(sizes):
-        points = [{"trials": trials, "cpu": cpu}] if number == 0 else []
+        first = trials // 2
+        points = ([{"trials": first, "cpu": cpu * first / trials, "seeded": True},
+                   {"trials": trials - first, "cpu": cpu * (trials - first) / trials, "seeded": True}]
+                  if number == 0 else [])
         tables.append({"index_1": [0.0] * rows, "index_2": [0.0] * columns, "states": [{"points": points}]})
     tables += [{"index_1": [0.0] * 2, "index_2": [0.0] * 4, "carried": {}} for _ in range(carried)]
     return {"tables": tables}
@@ -48,6 +51,15 @@ def test_the_trial_price_comes_from_the_searched_tables_of_the_records():
     assert report.trial_seconds(records) == pytest.approx(1.5)
     with pytest.raises(report.ReportError, match="no searched trial"):
         report.trial_seconds([record([], carried=2)])
+
+
+def test_the_trials_of_a_search_are_the_mean_of_the_seeded_searches_alone():
+    seeded = [{"trials": 9, "cpu": 1.0, "seeded": True}, {"trials": 12, "cpu": 1.0, "seeded": True}]
+    scanned = {"trials": 40, "cpu": 1.0, "seeded": False}
+    for points in (seeded + [scanned], [scanned] + seeded[::-1]):
+        assert report.search_trials([{"tables": [{"states": [{"points": points}]}]}]) == pytest.approx(10.5)
+    with pytest.raises(report.ReportError, match="no seeded search"):
+        report.search_trials([{"tables": [{"states": [{"points": [scanned]}]}, {"carried": {}}]}])
 
 
 def test_unseen_points_at_release_against_a_hand_count():

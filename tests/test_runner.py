@@ -21,7 +21,7 @@ def run_case(name, folder):
 
 def test_declared_failed_measure_is_accepted(tmp_path):
     result = run_case("declared_failed_measure.sp", tmp_path / "run")
-    assert result["figures"] == {"half": pytest.approx(5e-10, rel=1e-6)}
+    assert result["figures"] == {"half": pytest.approx(5e-10, rel=1e-6, abs=0)}
 
 
 def test_undeclared_failed_measure_raises(tmp_path):
@@ -39,7 +39,7 @@ def test_stale_vector_is_never_read(tmp_path):
 
     # reset the sentinel before each trial
     figures = run_case("sentinel_before_each_run.sp", folder)["figures"]
-    assert figures == {"first": pytest.approx(5e-10, rel=1e-6), "second": -1.0}
+    assert figures == {"first": pytest.approx(5e-10, rel=1e-6, abs=0), "second": -1.0}
 
     # show the stale value a single sentinel leaves
     stale = run_case("sentinel_once.sp", folder)["figures"]
@@ -175,7 +175,7 @@ def test_a_garbled_stop_message_or_a_deck_without_tran_fails():
 
 def test_stop_times_with_a_suffix_are_read_in_seconds():
     declared = runner.declarations("tran 0.01n 12n\ntran 50p 3e-09\n.tran 1p 5p\n")
-    assert declared.stops == pytest.approx((3e-09, 1.2e-08))
+    assert declared.stops == pytest.approx((3e-09, 1.2e-08), rel=1e-9, abs=0)
 
 
 # what ngspice prints after a stop at the stop time in batch mode, as in a search deck of

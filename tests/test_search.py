@@ -140,15 +140,15 @@ def test_an_inner_point_takes_the_bilinear_extension_of_its_three_neighbours():
     done = _done({(0, 0): 90e-12, (1, 0): 250e-12, (0, 1): 30e-12})
     seeds = search_deck.predict(done, 1, 1, [0, 1], [0, 1])
     guess, uncertainty = seeds["passfail"]
-    assert guess == pytest.approx(190e-12)
-    assert uncertainty == pytest.approx(40e-12)
+    assert guess == pytest.approx(190e-12, rel=1e-9, abs=0)
+    assert uncertainty == pytest.approx(40e-12, rel=1e-9, abs=0)
 
 
 def test_a_first_row_point_extends_the_two_before_it_by_their_spacing():
     done = _done({(0, 0): 90e-12, (0, 1): 30e-12})
     guess, uncertainty = search_deck.predict(done, 0, 2, [0.0, 1.0], [0.0, 0.5, 2.0])["pushout"]
-    assert guess == pytest.approx(30e-12 - 180e-12)
-    assert uncertainty == pytest.approx(90e-12)
+    assert guess == pytest.approx(30e-12 - 180e-12, rel=1e-9, abs=0)
+    assert uncertainty == pytest.approx(90e-12, rel=1e-9, abs=0)
 
 
 def test_a_point_without_neighbours_has_no_prediction():
@@ -178,7 +178,7 @@ def test_a_plane_is_extended_with_the_floor_as_its_uncertainty():
     index = [0.0, 1.0, 3.0]
     surface = {(i, j): (90 + 60 * index[i] - 30 * index[j]) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
     guess, uncertainty = search_deck.predict(_done(surface), 2, 2, index, index)["passfail"]
-    assert guess == pytest.approx((90 + 180 - 90) * 1e-12)
+    assert guess == pytest.approx((90 + 180 - 90) * 1e-12, rel=1e-9, abs=0)
     assert uncertainty == pytest.approx(search_deck.PLANE_FLOOR)
 
 
@@ -187,8 +187,8 @@ def test_a_bend_along_a_row_widens_the_uncertainty_by_twice_its_gap():
     # the step from column 1 to 2 grows by 4 ps a row, so the bent extensions reach the true 76 ps, 4 ps above
     surface = {(i, j): (10 * i + 20 * j + 4 * i * j) * 1e-12 for i in range(3) for j in range(3) if (i, j) != (2, 2)}
     guess, uncertainty = search_deck.predict(_done(surface), 2, 2, index, index)["pushout"]
-    assert guess == pytest.approx(72e-12)
-    assert uncertainty == pytest.approx(2 * 4e-12 + search_deck.PLANE_FLOOR)
+    assert guess == pytest.approx(72e-12, rel=1e-9, abs=0)
+    assert uncertainty == pytest.approx(2 * 4e-12 + search_deck.PLANE_FLOOR, rel=1e-9, abs=0)
 
 
 # a log that is not monotone within a band of its boundary

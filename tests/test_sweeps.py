@@ -34,9 +34,13 @@ def test_save_then_load_round_trips(tmp_path):
 
 
 def test_save_then_load_round_trips_without_npz_suffix(tmp_path):
+    original = example()
     path = tmp_path / "n_w420_l130_ng1.sweep"
-    sweeps.save(path, example())
-    sweeps.load(path)
+    sweeps.save(path, original)
+    assert [item.name for item in tmp_path.iterdir()] == [path.name]
+    loaded = sweeps.load(path)
+    for name in FIELDS:
+        np.testing.assert_array_equal(getattr(loaded, name), getattr(original, name))
 
 
 def test_missing_file_raises(tmp_path):

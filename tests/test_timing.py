@@ -23,13 +23,13 @@ def header_file(tmp_path, unit="1ns"):
 
 def test_picoseconds_convert_to_the_declared_nanosecond(tmp_path):
     header = headers.read(header_file(tmp_path))
-    assert headers.convert(125e-12, "time", header) == pytest.approx(0.125, rel=1e-12)
-    assert headers.convert(2.5e-15, "capacitance", header) == pytest.approx(0.0025, rel=1e-12)
+    assert headers.convert(125e-12, "time", header) == pytest.approx(0.125, rel=1e-12, abs=0)
+    assert headers.convert(2.5e-15, "capacitance", header) == pytest.approx(0.0025, rel=1e-12, abs=0)
 
 
 def test_a_declared_picosecond_unit_is_honoured(tmp_path):
     header = headers.read(header_file(tmp_path, "1ps"))
-    assert headers.convert(125e-12, "time", header) == pytest.approx(125.0, rel=1e-12)
+    assert headers.convert(125e-12, "time", header) == pytest.approx(125.0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("unit", ["1 nanosecond", "ns", "1nV", ""])
@@ -48,7 +48,7 @@ def test_the_header_template_and_thresholds_are_read(tmp_path):
     header = headers.read(header_file(tmp_path))
     assert header.template("TIMING_DELAY_7x7ds1")["index_2"] == (0.001, 0.1)
     assert header.fraction("slew_upper_threshold_pct_rise") == 0.8
-    assert delay.full_ramp(60e-12, header, "rise") == pytest.approx(100e-12)
+    assert delay.full_ramp(60e-12, header, "rise") == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
 # interpolation

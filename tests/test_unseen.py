@@ -307,7 +307,7 @@ def test_the_bound_is_five_percent_or_two_picoseconds(table_value, direct, passe
 def test_one_miss_among_passing_points_fails_the_class():
     entry = unseen.summary([row(100e-12, 100e-12), row(110e-12, 100e-12, index_1=2.4), row(101e-12, 100e-12)])[0]
     assert not entry["pass"]
-    assert entry["worst"]["error_s"] == pytest.approx(10e-12)
+    assert entry["worst"]["error_s"] == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 # drawn points

@@ -164,9 +164,12 @@ def render(found, sweep_deck, corner, netlist_path):
 
 def step_figures(time, voltage, start, vdd):
     """Levels of an output over one step: at the edge, at the sample before the next, the extremes between (the
-    peak is the one toward the other rail), and the first crossing of half the supply after the middle of the
-    input ramp."""
+    peak is the one toward the other rail), and the delay to the first crossing of half the supply in the step,
+    timed from the middle of the input ramp."""
     end = start + confirm.STEP - confirm.SAMPLE_BEFORE_END
+    if start < time[0] or end > time[-1]:
+        raise SweepError(f"the table runs from {time[0] * 1e9:.4g} ns to {time[-1] * 1e9:.4g} ns, short of the step "
+                         f"from {start * 1e9:.4g} ns to {end * 1e9:.4g} ns")
     inside = (time > start) & (time < end)
     times = numpy.concatenate(([start], time[inside], [end]))
     values = numpy.concatenate((numpy.interp([start], time, voltage), voltage[inside], numpy.interp([end], time, voltage)))
@@ -268,7 +271,10 @@ def visits_of(graph, sweep_deck, result, vdd):
         position = sweep_deck["first"] + number
         entry = found.setdefault(step, {port: [] for port in graph.outputs})
         for port in graph.outputs:
-            figures = step_figures(time, columns[port], position * confirm.STEP, vdd)
+            try:
+                figures = step_figures(time, columns[port], position * confirm.STEP, vdd)
+            except SweepError as error:
+                raise SweepError(f"{sweep_deck['name']} step {position}, {port}: {error}") from None
             entry[port].append({**figures, "deck": sweep_deck["name"], "step": position})
     return found
 

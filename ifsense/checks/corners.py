@@ -1,6 +1,7 @@
 # Corners read together in OpenSTA
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -103,7 +104,7 @@ def read_reports(output, corners):
 
 
 def read_report(lines, corner):
-    """The min and max slack of one corner's report_checks."""
+    """The worst min and max slack of one corner's report_checks, over every path group it printed."""
     found = {}
     kind = named = None
     for line in lines:
@@ -114,7 +115,7 @@ def read_report(lines, corner):
         elif match := SLACK.match(line):
             if kind is None or named != corner:
                 raise CheckError(f"the report of corner {corner} holds a slack of no path of that corner: {line}")
-            found[kind] = float(match.group(1))
+            found[kind] = min(found.get(kind, math.inf), float(match.group(1)))
             kind = named = None
     missing = [kind for kind in ("min", "max") if kind not in found]
     if missing:

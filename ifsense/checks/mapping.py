@@ -45,6 +45,7 @@ class Result:
     libraries: list
     design: Path
     top: str
+    required: list = field(default_factory=list)
     version: str = ""
     seconds: float = 0.0
     cells: list = field(default_factory=list)
@@ -52,6 +53,7 @@ class Result:
     sources: dict = field(default_factory=dict)
     clock_gates: dict = field(default_factory=dict)
     gated: int = 0
+    registers: int = 0
     unmapped: list = field(default_factory=list)
     ungated: list = field(default_factory=list)
     unknown: list = field(default_factory=list)
@@ -61,8 +63,19 @@ class Result:
     log: str = ""
 
     @property
+    def placed(self):
+        """Library cells that serve registers of the design, clock gates left out."""
+        return sum(count for name, count in self.mapped.items() if name not in self.clock_gates)
+
+    @property
+    def unplaced(self):
+        return [name for name in self.required if not self.mapped.get(name)]
+
+    @property
     def passed(self):
-        return not (self.unmapped or self.ungated or self.unknown)
+        if not (self.registers and self.placed):
+            return False
+        return not (self.unmapped or self.ungated or self.unknown or self.unplaced)
 
     def lines(self):
         """One line for each mapped cell kind, then the notes and the problems."""
@@ -81,6 +94,7 @@ class Result:
         lines += [f"unmapped: {text}" for text in self.unmapped]
         lines += [f"not gated: {text}" for text in self.ungated]
         lines += [f"unknown cell: {text}" for text in self.unknown]
+        lines += [f"not placed: {name}, which the run must place" for name in self.unplaced]
         return lines
 
     def verdict(self):
@@ -94,6 +108,11 @@ class Result:
         if self.unknown:
             problems.append(f"{_count(self.unknown, 'cell')} of a type that no given library holds "
                             f"({', '.join(self.unknown)})")
+        if self.unplaced:
+            problems.append(f"{_count(self.unplaced, 'cell')} that the run must place left unplaced "
+                            f"({', '.join(self.unplaced)})")
+        if not problems:
+            problems.append("no register of the design was mapped onto a library cell")
         return "mapping: FAIL " + "; ".join(problems)
 
 
@@ -283,10 +302,18 @@ def check(output, gated_netlist, mapped_netlist, result):
     unknown_icg = selected - set(result.cells)
     if unknown_icg:
         raise MappingError(f"clockgate selected {', '.join(sorted(unknown_icg))}, which no given library holds")
+    absent = [name for name in result.required if name not in result.cells]
+    if absent:
+        raise MappingError(f"the run must place {', '.join(absent)}, which no given library holds")
 
-    # registers that still have an enable after clockgate
+    # refuse a design that synth left without a register
     names = _net_names(gated_top)
     cells = gated_top.get("cells", {})
+    result.registers = sum(1 for cell in cells.values() if STORAGE.fullmatch(cell["type"]))
+    if not result.registers:
+        raise MappingError(f"{result.design.name}: module {top} holds no register after synth, so there is nothing to map")
+
+    # registers that still have an enable after clockgate
     result.ungated = [_describe(name, cell, names) for name, cell in sorted(cells.items())
                       if ENABLED.fullmatch(cell["type"])]
 
@@ -324,8 +351,9 @@ def check(output, gated_netlist, mapped_netlist, result):
     return result
 
 
-def run(libraries, design=DESIGN, top=TOP, yosys="yosys", progress=print):
-    """Map the design with dfflibmap and clockgate over the given Liberty files and list what is left."""
+def run(libraries, design=DESIGN, top=TOP, yosys="yosys", progress=print, must_place=()):
+    """Map the design with dfflibmap and clockgate over the given Liberty files and list what is left.
+    Each cell of must_place has to serve at least one register."""
     files = liberty_files(libraries)
     design = Path(design).resolve()
     if not design.is_file():
@@ -334,7 +362,10 @@ def run(libraries, design=DESIGN, top=TOP, yosys="yosys", progress=print):
         raise MappingError(f"{top!r} is not a plain module name")
     progress(f"mapping: {len(files)} Liberty files: {', '.join(_shown(path) for path in files)}")
     progress(f"mapping: yosys on {_shown(design)}, top {top}")
-    result = Result(libraries=files, design=design, top=top)
+    required = list(dict.fromkeys(must_place))
+    if required:
+        progress(f"mapping: the run must place {', '.join(required)}")
+    result = Result(libraries=files, design=design, top=top, required=required)
     started = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="ifsense-mapping-") as temporary:
         folder = Path(temporary)
@@ -382,6 +413,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner of the written library (tt, ss or ff)")
     parser.add_argument("--design", default=str(DESIGN), help="Verilog design (default tests/cases/mapping.v)")
     parser.add_argument("--top", default=TOP, help=f"top module (default {TOP})")
+    parser.add_argument("--must-place", action="append", default=[], metavar="CELL",
+                        help="fail unless CELL serves a register of the design (repeat for more cells)")
     args = parser.parse_args(argv)
 
     try:
@@ -394,7 +427,8 @@ def main(argv=None):
             libraries = written_library(args.criterion, args.corner)
         else:
             raise MappingError("give Liberty files or folders, or --criterion and --corner")
-        result = run(libraries, args.design, args.top, progress=lambda line: print(line, flush=True))
+        result = run(libraries, args.design, args.top, progress=lambda line: print(line, flush=True),
+                     must_place=args.must_place)
     except (MappingError, kit.KitError) as error:
         print(f"mapping: FAIL {error}", flush=True)
         return 1

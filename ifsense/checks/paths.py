@@ -136,12 +136,19 @@ def liberty_files(corner, criterion, lib_dir=LIB_DIR):
 def check_conditions(files, corner):
     """Stop on a Liberty whose nominal voltage or temperature is not the corner's."""
     for path in files:
-        source = Path(path).read_text()
+        try:
+            source = Path(path).read_text()
+        except OSError as error:
+            raise CheckError(f"{path}: the Liberty can't be read ({error.strerror})") from None
         for name, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
             match = re.search(rf"^\s*{name}\s*:\s*([-+\d.eE]+)\s*;", source, re.M)
             if not match:
                 raise CheckError(f"{path}: no {name}")
-            if abs(float(match.group(1)) - wanted) > 1e-3:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise CheckError(f"{path}: {name} is garbled: {match.group(1)!r}") from None
+            if abs(value - wanted) > 1e-3:
                 raise CheckError(f"{path}: {name} is {match.group(1)}, corner {corner.name} has {wanted:g}")
 
 
@@ -449,7 +456,10 @@ def read_figures(figures, paths=PATHS):
             name = f"{path.name}_{edge.end}"
             if name not in figures:
                 raise CheckError(f"ngspice gave no figure {name}")
-            value = figures[name] * 1e9
+            try:
+                value = float(figures[name]) * 1e9
+            except (TypeError, ValueError):
+                raise CheckError(f"ngspice figure {name} is not a number: {figures[name]!r}") from None
             if not 0 < value < WINDOW:
                 raise CheckError(f"ngspice figure {name} is {value:.4g} ns, outside 0 to {WINDOW:g} ns after its start edge")
             arrivals[(path.name, edge.end)] = value

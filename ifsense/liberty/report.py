@@ -12,7 +12,6 @@ from ifsense.spice import pool
 REPORT = kit.ROOT / "reports" / "liberty.md"
 
 # Pricing of the CI items at release
-RELEASE_TRIALS = 10.5
 UNSEEN_POINTS = 2
 RELEASE_CORNERS = 3
 BUDGET = 100
@@ -79,6 +78,15 @@ def constraint_records(build):
 
 def _constraint_arcs(entry):
     return [arc for arc in entry["arcs"] if arc["timing_type"].startswith(("setup_", "hold_"))]
+
+
+def search_trials(records):
+    """Mean trials of a seeded search, with the trials of all its decks, over the searched tables of the records."""
+    points = [point for record in records for table in record["tables"] if "states" in table
+              for state in table["states"] for point in state["points"] if point.get("seeded")]
+    if not points:
+        raise ReportError("build/constraints holds no seeded search, so a search cannot be priced")
+    return sum(point["trials"] for point in points) / len(points)
 
 
 def trial_seconds(records):
@@ -151,6 +159,7 @@ class Release:
     joins at release is priced.
     """
     trial_seconds: float
+    search_trials: float
     header_points: int
     unseen_searches: int
     release_tables: int = 0
@@ -174,11 +183,11 @@ class Release:
     @property
     def sample_minutes(self):
         """The searches of the header's points of one table of each deck kind that joins the sample."""
-        return self.sample_searches * RELEASE_TRIALS * self.search_seconds / 60
+        return self.sample_searches * self.search_trials * self.search_seconds / 60
 
     @property
     def unseen_minutes(self):
-        return self.unseen_searches * RELEASE_TRIALS * self.search_seconds / 60
+        return self.unseen_searches * self.search_trials * self.search_seconds / 60
 
     def minutes(self, name, measured):
         """CPU minutes of a CI item at release from its measured CPU minutes."""
@@ -208,7 +217,8 @@ class Release:
         slowest = f" ({self.slowest.run})" if self.slowest and self.slowest.seconds >= self.search_seconds else ""
         found = {
             "search": f"The release column prices each item as it runs once all {files} Liberty files hold setup and "
-                      f"hold. {scaled} A search that joins at release is priced at {RELEASE_TRIALS:g} trials of "
+                      f"hold. {scaled} A search that joins at release is priced at {self.search_trials:.1f} trials, the mean of a "
+                      "seeded search over the searched tables of build/constraints, of "
                       f"{self.search_seconds:.2f} CPU seconds, the slowest seconds a trial measured on any machine"
                       f"{slowest}.",
             "unchanged": f"{unchanged[0].upper()}{unchanged[1:]} do not grow.",
@@ -239,7 +249,7 @@ def release(records, arcs_entries, reports=None, build=pool.BUILD, written=None,
     machine are the Measured trials of Release."""
     records = list(records)
     template = headers.read(kit.shipped_liberty(kit.corner("tt"))).template(headers.CONSTRAINT_TEMPLATE)
-    found = Release(trial_seconds(records), len(template["index_1"]) * len(template["index_2"]),
+    found = Release(trial_seconds(records), search_trials(records), len(template["index_1"]) * len(template["index_2"]),
                     unseen_searches(arcs_entries), release_tables(arcs_entries), slowest, machine)
     for criterion, report in (reports or {}).items():
         where = build / "signoff" / f"ifsense-{criterion}" / "report.json"

@@ -9,6 +9,13 @@ from ifsense.timing import delay
 
 PERIOD = 2e-9
 WINDOW = 1.5e-9
+# ngspice counts a source's current from its + node through it, so the charge that a rising pin draws
+# from its source integrates negative and the charge that a falling pin returns positive
+SIGNS = {"rise": -1.0, "fall": 1.0}
+
+
+class CapacitanceError(Exception):
+    pass
 
 
 def render(cell, circuit, netlist, corner, header, pin, levels, slew):
@@ -58,8 +65,12 @@ def run(cell_jobs, corner, header, jobs, build):
         entry = pins[cell].setdefault(pin, {"rise": None, "fall": None, "rise_state": None, "fall_state": None,
                                             "slew": slew, "states": 0})
         entry["states"] += 1
-        for edge in ("rise", "fall"):
-            value = abs(figures[f"charge_{edge}"]) / corner.vdd
+        for edge, sign in SIGNS.items():
+            charge = figures[f"charge_{edge}"]
+            if not charge * sign > 0:
+                raise CapacitanceError(f"{label}: charge_{edge} is {charge:.4g} C, where the pin's {edge} "
+                                       f"{'draws' if edge == 'rise' else 'returns'} charge")
+            value = abs(charge) / corner.vdd
             if entry[edge] is None or value > entry[edge]:
                 entry[edge], entry[f"{edge}_state"] = value, levels
     return pins

@@ -88,12 +88,16 @@ def _smallest(table, criterion):
     return table[criterion][0][0] * 1e12
 
 
-def _unseen(build, corner):
+def _unseen(build, corner, not_run=""):
+    """The worst unseen-point error of each arc class and criterion at a corner. A missing result fails
+    unless not_run gives the reason that the gate did not run."""
     path = build / "checks" / f"unseen_{corner}.json"
     if not path.is_file():
-        return {}
+        if not_run:
+            return {}
+        raise ReportError(f"{path}: missing; run ifsense check unseen, or give the reason that it did not run")
     found = {}
-    for entry in json.loads(path.read_text())["classes"]:
+    for entry in _field(_load(path, "unseen-point results"), path, "classes"):
         worst = entry["worst"]
         key = (entry["cell"], entry["pin"], entry["timing_type"], entry["edge"])
         found.setdefault(key, {})[entry["criterion"]] = (worst["error_s"] * 1e12, worst["share"], entry["pass"])
@@ -157,9 +161,10 @@ class Before:
 
 # Tables
 
-def corner_lines(build, corner, records, before=None):
-    """The table section of one corner, and the costs of its searched tables."""
-    unseen = _unseen(build, corner)
+def corner_lines(build, corner, records, before=None, unseen_not_run=""):
+    """The table section of one corner, and the costs of its searched tables. A table without its unseen
+    points fails unless unseen_not_run gives the reason."""
+    unseen = _unseen(build, corner, unseen_not_run)
     titles = ["cell", "table", "grid after refinement", "added (data, clock)", BEFORE_COLUMNS["searches"],
               "bound 2nm + 2(n + m)", "trials", BEFORE_COLUMNS["seeded_trials"], "resumed, wide, full scan",
               BEFORE_COLUMNS["cpu_min"]]
@@ -177,6 +182,8 @@ def corner_lines(build, corner, records, before=None):
             cost = table_cost(table)
             costs.append(cost)
             errors = unseen.get((cell, table["pin"], table["timing_type"], table["edge"]))
+            if not errors and not unseen_not_run:
+                raise ReportError(f"{cell} {name} at {corner}: the unseen-point results hold no class of the table")
             unseen_text = (", ".join(f"{errors[kind][0]:+.2f}" for kind in ("pass-fail", "pushout")) if errors
                            else "not run")
             cells = [cell, name, f"{len(table['index_1'])} x {len(table['index_2'])}",
@@ -190,6 +197,8 @@ def corner_lines(build, corner, records, before=None):
             cells += [f"{_smallest(table, 'passfail'):.2f}, {_smallest(table, 'pushout'):.2f}", unseen_text]
             lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
+    if unseen_not_run and any(line.endswith("| not run |") for line in lines):
+        lines += [f"The unseen-point gate did not run on these tables: {unseen_not_run}.", ""]
     if carried:
         lines += [f"Carried from the committed files, or searched at the sample's points alone, so left out of "
                   "the figures: "
@@ -437,7 +446,7 @@ def moved_lines(records, committed, committed_run, why=""):
 
 def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
           max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run="",
-          moved_why="", step_study=None):
+          moved_why="", step_study=None, unseen_not_run=""):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
     signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name:
@@ -483,7 +492,7 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
     for corner in kit.corners():
         mine = {cell: record for (cell, name), record in records.items() if name == corner}
         if mine:
-            found, costs = corner_lines(build, corner, mine, earlier)
+            found, costs = corner_lines(build, corner, mine, earlier, unseen_not_run)
             lines += found
             every += costs
     if every:
@@ -534,7 +543,8 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
                   + " ".join([sentences["search"], sentences["sample"], sentences["unseen"]]), "",
                   "| item | CPU minutes | wall minutes | CPU minutes at release |", "| --- | --- | --- | --- |"]
         lines += [f"| {name} | {cpu:.1f} | {wall:.1f} | {prices.minutes(name, cpu):.1f} |" for name, cpu, wall in rows]
-        faults = signoff["checks"].get("faults", {})
+        faults = _field(signoff, "the signoff report of the pushout run", "checks", "faults")
+        _field(faults, "the faults check of the pushout run", "seconds")
         lines += [f"| signoff faults (all faults of the pushout run, wall time only) | | "
                   f"{faults.get('seconds', 0) / 60:.1f} | |", ""]
     out.write_text("\n".join(lines) + "\n")

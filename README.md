@@ -27,12 +27,12 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K] [--committed K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints, with the when splits decided over the tables of every corner, or with `--committed` those of the committed files |
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled points of setup and hold tables with the rest carried from the committed files, then the Liberty |
 | `ifsense check paths --corner C [--criterion K]` | the timed paths of tests/cases/timed_paths.v in OpenSTA against ngspice, with the SPEF and SDF reads |
-| `ifsense check mapping --corner C --criterion K` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files |
+| `ifsense check mapping --corner C --criterion K [--must-place CELL]` | maps tests/cases/mapping.v with Yosys dfflibmap and clockgate on the five written files, and fails unless a register is placed and each cell of --must-place serves one; a design without a register is refused |
 | `ifsense check corners --criterion K [--lib-dir DIR]` | reads the Liberty of the three corners together in OpenSTA, reports the worst paths of tests/cases/timed_paths.v at each corner and fails on any warning |
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT --slowest-trial S --slowest-trial-run TEXT --machine-trial S --machine-trial-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release on the slowest machine measured too; `--cost-only` writes the cost section alone again |
-| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--out FILE] [--step-study FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
+| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--unseen-not-run REASON] [--out FILE] [--step-study FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -326,7 +326,7 @@ CI is held under 100 core-minutes, which .ci/run counts over everything it runs 
 | faults | the planted faults of signoff/ifsense-pushout.toml, in the pushout run only |
 | spec | the device figures of step 1 against the devices bench, at every corner |
 
-The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too.
+The devices bench (benches/devices.sp) measures Vth, Vth at VDD, DIBL, S, Ion and Ioff of the same sizes inside ngspice with a 0.5 mV step and the gate swept downward, and its post script compares them with build/devices/CORNER.json. Each figure must agree within 5% at every corner. The post script also reads build/devices/CORNER.fit.json, so that the S proof (ln(10) n kT/q against S, bound 5%) and the playback deviation (bound 0.1%) are judged by spec rows at every corner too. `ifsense devices` itself stops on either past its bound, naming the device, after it has written the file.
 
 | planted fault | patch | fails |
 | --- | --- | --- |
@@ -348,7 +348,7 @@ The project's own checks run in CI beside signoff:
 | --- | --- |
 | timed paths of tests/cases/timed_paths.v: OpenSTA arrival with the written Liberty and the project's SPEF against an ngspice transient of the same transistor path, at each corner | worst error 10% |
 | OpenSTA reads the SPEF and the SDF that it wrote for that design | no error or warning |
-| Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped |
+| Yosys dfflibmap and clockgate map tests/cases/mapping.v with the five files of each criterion and corner, and again without sg13g2_dfrbpq_1 so that sg13g2_dfrbp_2 is placed | no flip-flop, latch or enable left unmapped, a register placed on a library cell, and sg13g2_dfrbp_2 placed in the second run (a design without a register is refused) |
 | unseen points: the written setup and hold tables against direct searches on the kit's netlist at the slew pairs of tests/cases/unseen_points.toml | worst error 5% or 2 ps, whichever is larger, for every arc class |
 | OpenSTA reads the three corners of each criterion together and reports each | no error or warning |
 

@@ -12,6 +12,7 @@ Each good cell was run once in a throw-away ngspice deck at tt (mos_tt of corner
 | latch_clear.spice | latch_clear (Q D GATE RESET_B VDD VSS) | Written for tests/test_sweep.py. Latch transparent while GATE is high, of the topology of sg13g2_dlhrq_1: the loop of latch_high with store_n the NAND of store and RESET_B, so an active-low RESET_B clears Q while the data path into store stays open. | In the decks of `ifsense discover --sweep` (edges of 50 ps, 5 fF on Q), Q followed D while GATE was high (207 ps after D rose, 179 ps after it fell) and fell 83 ps after RESET_B fell. With GATE and D high, Q rose 100 ps after RESET_B was released. With GATE low, Q moved 1.3 mV at most when RESET_B was released. |
 | latch_high.spice | latch_high (Q D GATE VDD VSS) | Latch transparent while GATE is high, with one loop of two clocked inverters on the storage node and no reset. | With GATE high, Q followed D through three changes, and took D = 0 when GATE rose again. With GATE low, Q held 1 through three changes of D (lowest 1.19996 V) and held 0 through a rise of D (highest 0.05 mV). |
 | clock_gate_symmetric.spice | clock_gate_symmetric (GCLK CLK EN_A EN_B VDD VSS) | Integrated clock gate of the topology of sg13g2_slgcp_1. EN_A and EN_B enter one NOR. | GCLK followed CLK high in the cycles where EN_A alone, EN_B alone or both were high before CLK rose, and stayed high when the enable fell while CLK was high. With both enables low before the rising edge, GCLK stayed below 1 mV for the whole cycle, including two where EN_A or EN_B pulsed high while CLK was high. |
+| capacitance_network.spice | capacitance_network (A B VDD VSS) | Written for tests/test_capacitance.py. Two capacitors to ground (2 fF on A, 1 fF on B) with resistors from A to ground, from A to B and from B to VDD, so that the charge of each edge of A or B follows by hand from the levels alone and a rise draws more or less than a fall. | Not simulated apart from the test, which runs the project's capacitance deck on it and compares each pin and edge with the hand figure within 1%. |
 | no_loop.spice | no_loop (Y A B C VDD VSS) | Combinational Y = (A AND B) OR C as an AOI21 and an inverter, with no storage loop. | Y matched (A AND B) OR C for all eight input vectors. |
 | garbled_device.spice | garbled_device (Y A VDD VSS) | Inverter whose nMOS line has three nets and no model. | Not simulated. The reader must reject it. |
 | unknown_model.spice | unknown_model (Y A VDD VSS) | Inverter whose nMOS is of model sg13_lv_nfet, which the kit does not have. | Not simulated. The reader must reject it. |
