@@ -692,3 +692,27 @@ list until it is built.
        to ground (``rshunt``). The same deck then runs through, its other
        trials moved by 0.06 ps at most and the trial next to the boundary
        flipped, one lattice step (probe in this checkout on 2026-12-22).
+   * - retry
+     - With the shunt, a trial of sg13g2_dfrbpq_1 D hold fall at tt (slews
+       1.5741 and 2.1963 ns, next to the boundary) still stopped with
+       "Timestep too small" where the clock ramp ends, from time zero (the
+       rule of the unseen-point gate) and from the saved state, in the
+       full-scan deck of `benches/constraint_search.py --table`, which
+       stopped its run from time zero (commit e84d364, 2026-12-22). The
+       tables never searched that point in full, as its check by two trials
+       passed.
+     - Fixed. Each trial's transient runs again at 2 ps and then at 1 ps
+       while ngspice has stopped it short of the judged window's end; at 2 ps
+       both starts ran through, at 2.5 ps the one from time zero did not. The
+       deck prints a line for each retry, and the runner lets one "Timestep
+       too small" before a stop time pass for each such line, so a transient
+       that no step carries through still fails the deck
+       (tests/test_runner.py: one retry for one stop, fewer retries than
+       stops, another failure beside a retry, a garbled retry line;
+       tests/test_transient_retry.py: the deck of that point runs through
+       with its retries and fails without them). A trial that stops short
+       nowhere runs as before. In the run of the committed tables (commit
+       3c04c50) two check decks at ss and the seeded and wide decks of one
+       point of sg13g2_dfrbp_2 at ss failed so, and those points were
+       searched in full by the next stage instead; the tables stand as that
+       run wrote them.

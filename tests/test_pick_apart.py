@@ -52,6 +52,8 @@ def first_passing(kind, edge, criterion, x, y):
     return math.ceil(round(boundary_ps(kind, edge, criterion, x, y) / (search.RESOLUTION * 1e12), 9))
 
 
+# the time that a trial's transient reached, which the deck compares with the judged window's end
+REACHED = "time[length(time) - 1]"
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
              ast.Lt: operator.lt, ast.LtE: operator.le, ast.Gt: operator.gt, ast.GtE: operator.ge,
              ast.USub: operator.neg, ast.UAdd: operator.pos}
@@ -91,6 +93,7 @@ class Deck:
         self.captured, self.old = captured * self.vdd, (1 - captured) * self.vdd
         self.lattice = None
         self.pwl = None
+        self.reached = None
 
         self.variables, self.vectors, self.figures = {}, {}, {}
         self.switch = None
@@ -130,6 +133,11 @@ class Deck:
                 return float(OPERATORS[type(node.ops[0])](value(node.left), value(node.comparators[0])))
             raise EmulatorError(f"{self.label}: cannot evaluate {text!r}")
 
+        # an emulated transient always reaches its stop time, so a deck never retries it
+        if REACHED in text:
+            if self.reached is None:
+                raise EmulatorError(f"{self.label}: the reached time is read before a transient runs")
+            text = text.replace(REACHED, f"{self.reached:.15g}")
         return value(ast.parse(self.substitute(text), mode="eval").body)
 
     def transient(self):
@@ -217,8 +225,9 @@ class Deck:
                 self.pwl[int(match.group(1))] = self.evaluate(match.group(2))
             elif match := re.fullmatch(r"alter @v(\w+)\[pwl\] = pwl_edge", words):
                 self.lattice = self.placed()
-            elif re.fullmatch(r"tran \S+ \S+", words):
+            elif match := re.fullmatch(r"tran \S+ (\S+)", words):
                 self.transient()
+                self.reached = float(match.group(1))
             elif words.startswith("meas tran "):
                 self.measure(words.split())
             elif match := re.fullmatch(r'echo "(.*)"', words):

@@ -224,3 +224,38 @@ def test_a_deck_whose_last_transient_stops_at_its_stop_time_is_read(tmp_path, mo
     else:
         with pytest.raises(runner.RunError, match="ngspice exited with 2"):
             runner.run(deck_text, tmp_path / "run")
+
+
+# A stop short of the stop time, as ngspice printed it for a trial of sg13g2_dfrbpq_1 D hold fall at tt
+# (slews 1.5741 and 2.1963 ns) whose clock ramp ends at 11.93425 ns, and the line that the search deck
+# prints before it runs that transient again at a smaller step
+SHORT = STOPPED.format(time="1.19342e-08") + "\n\ntran simulation(s) aborted\n"
+RETRIED = "retry: tran 2p 1.82695e-08\n"
+DECK = "*@ figures: delay\ntran 5p 1.82695e-08\nif time[length(time) - 1] < 1.81695e-08\n  tran 2p 1.82695e-08\nend\n"
+
+
+def test_a_stop_short_of_the_stop_time_passes_where_the_deck_ran_it_again():
+    declared = runner.declarations(DECK)
+    log = RETRIED + "delay = 1e-10\n" + SHORT
+    assert runner.check_log(log, declared) == {"delay": 1e-10}
+    assert runner.stopped_only(log, declared)
+
+
+@pytest.mark.parametrize("log", [
+    "delay = 1e-10\n" + SHORT,
+    RETRIED + "delay = 1e-10\n" + SHORT + SHORT,
+    RETRIED + "delay = 1e-10\n" + "singular matrix\n",
+    "retry: tran 2p\ndelay = 1e-10\n" + SHORT,
+])
+def test_more_short_stops_than_retries_or_another_failure_fail(log):
+    declared = runner.declarations(DECK)
+    with pytest.raises(runner.RunError, match="did not converge"):
+        runner.check_log(log, declared)
+    assert not runner.stopped_only(log, declared)
+
+
+def test_two_retries_let_two_short_stops_pass_in_either_order_of_the_lines():
+    declared = runner.declarations(DECK)
+    retried = RETRIED + RETRIED.replace("2p", "1p")
+    for log in (retried + "delay = 1e-10\n" + SHORT + SHORT, SHORT + "delay = 1e-10\n" + SHORT + retried):
+        assert runner.check_log(log, declared) == {"delay": 1e-10}

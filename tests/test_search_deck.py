@@ -55,7 +55,9 @@ def test_the_search_deck_loads_the_models_once_and_moves_the_edge_by_its_pwl_vec
             print(f"{point.kind} {point.edge} {'seeded' if seeds else 'full scan'}: {trials} trials")
             assert sum(line.startswith(".lib ") for line in lines) == 1
             assert not [line for line in lines if re.match(r"(reset|alterparam|\.param)\b", line)]
-            assert sum(line.startswith("tran ") for line in lines) == trials
+            assert sum(line.startswith(f"tran {search_deck.MAX_STEP} ") for line in lines) == trials
+            # each trial runs its transient again at each smaller step where ngspice stopped it short
+            assert sum(line.startswith("tran ") for line in lines) == trials * (1 + len(search_deck.RETRY_STEPS))
             assert sum(line == f"alter @v{point.pin}[pwl] = pwl_edge" for line in lines) == trials
 
 
@@ -71,7 +73,7 @@ def test_a_sweep_deck_runs_every_count_of_its_band_on_the_timing_of_its_search(s
     assert names == sorted(f"b{number}" for number in range(6)) and steps == {}
     assert [line for line in lines if line.startswith("set n_now")] == [f"set n_now = {count}" for count in sweep.counts]
     assert 'set reference = "1.5e-10"' in lines
-    assert sum(line.startswith("tran ") for line in lines) == 6
+    assert sum(line.startswith(f"tran {search_deck.MAX_STEP} ") for line in lines) == 6
     # the same sources and transient as the search it sweeps
     def sources(deck):
         return {line.strip() for line in deck.splitlines() if line.strip().startswith(("v", "tran ", "let pwl_edge"))}

@@ -34,6 +34,10 @@ PRINTED_DIGITS = 6
 AFTER_STOP = ("tran simulation(s) aborted", "Error: incomplete or empty netlist",
               'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE)
+# A search deck runs a trial's transient again at a smaller step where ngspice stopped it short, and
+# prints this line for each such run. Each one lets one "Timestep too small" before the stop time pass,
+# so a log holding more such stops than retries still fails: its last transient did not run through.
+RETRY = re.compile(r"^retry: tran \S+ \S+$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -111,16 +115,25 @@ def prepare_folder(folder):
     (folder / ".spiceinit").write_text(text)
 
 
+def retries(log):
+    """The transients that the deck ran again after a stop short of its judged window."""
+    return sum(1 for line in log.splitlines() if RETRY.match(line.strip()))
+
+
 def stopped_only(log, declared):
-    """Whether a log holds a transient stopped at its stop time and no other non-convergence."""
+    """Whether a log holds transients stopped at their stop time, or short of it as often as the deck ran
+    one again, and no other non-convergence."""
     found = [line for line in log.splitlines() if NO_CONVERGENCE.search(line)]
-    return bool(found) and all(stopped_at_end(line, declared.stops) for line in found)
+    early = [line for line in found if not stopped_at_end(line, declared.stops)]
+    return (bool(found) and all(STOPPED_AT.search(line) for line in early)
+            and len(early) <= retries(log))
 
 
 def check_log(log, declared, deck="deck.sp"):
     """Return the declared figures of an ngspice log, raising on anything untrusted."""
     values = {}
     after_stop = []
+    retried = retries(log)
     for number, line in enumerate(log.splitlines(), start=1):
         # pass over the lines that ngspice prints after a stop at the stop time, in their order
         if after_stop and line.strip() == after_stop[0]:
@@ -141,7 +154,10 @@ def check_log(log, declared, deck="deck.sp"):
             continue
         if NO_CONVERGENCE.search(line):
             if not stopped_at_end(line, declared.stops):
-                raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
+                # a stop short of the stop time passes only where the deck ran that transient again
+                if not (STOPPED_AT.search(line) and retried > 0):
+                    raise RunError(f"{deck}: ngspice did not converge: {line.strip()}")
+                retried -= 1
             after_stop = list(AFTER_STOP)
             continue
         if ERROR.search(line):

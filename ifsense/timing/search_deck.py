@@ -21,6 +21,11 @@ PUSHOUT = 0.10
 # smallest, middle and largest slews of one table of each deck kind at each corner) lay within 0.25 ps
 # of its value at 2 ps, where 10 ps moved a clock gate storing 0 by 1.25 ps and 50 ps a flip-flop by 5 ps
 MAX_STEP = "5p"
+# The largest steps of a trial's transient run again, in turn, where ngspice stopped it short of the
+# judged window's end. A trial of sg13g2_dfrbpq_1 D hold fall at tt, slews 1.5741 and 2.1963 ns, next to
+# its boundary stopped with "Timestep too small" where the clock ramp ends, from time zero and from the
+# saved state; at 2 ps both ran through, at 2.5 ps the one from time zero did not.
+RETRY_STEPS = ("2p", "1p")
 
 
 # A trial that starts from the saved preload state branches off this long after the last preload
@@ -383,6 +388,7 @@ def _common(found, netlist, corner, point, constrained_slew, related_slew, load,
         name=f"{point.pin} {point.edge} against {point.clock} at {state}, slews {constrained_slew:.6g} s and "
         f"{related_slew:.6g} s", temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{corner.vdd:g}",
         sources=timing.sources, ports=ports, output=point.output, load=f"{load:.6g}", step=step or MAX_STEP,
+        retries=RETRY_STEPS,
         stop=f"{timing.end + 0.1e-9:.9g}", half=f"{corner.vdd / 2:.6g}", end=f"{timing.end:.9g}",
         clock=f"{timing.clock:.9g}", quantum=f"{search.RESOLUTION:.9g}", edge=timing.edge,
         moves=timing.moves(f"{search.RESOLUTION:.9g}"), settled=settled, limit=f"{1 + PUSHOUT:g}",

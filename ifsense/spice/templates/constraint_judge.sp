@@ -2,9 +2,22 @@
    criteria follow the judge of the search (search_deck.JUDGES). Each prints the offset, both outcomes,
    the quantity that pushout bounds (a delay in s, or for latch-hold and gate-zero an excursion in V)
    and the output's lowest and highest level over the judged window. #}
+{# The transient of one trial. Where ngspice stops it short of the judged window's end ("Timestep
+   too small" at a corner of a source, next to metastability), it runs again at each smaller largest
+   step in turn until it reaches that end; each retry prints a line that the runner counts against the
+   stops in the log, so a transient that no step carries through still fails the deck. #}
+{% macro transient() %}
+tran {{ step }} {{ stop }}
+{% for retry in retries %}
+if time[length(time) - 1] < {{ end }}
+  echo "retry: tran {{ retry }} {{ stop }}"
+  tran {{ retry }} {{ stop }}
+end
+{% endfor %}
+{% endmacro %}
 {% macro judge(prefix) %}
 {% if rule == "latch-setup" %}
-tran {{ step }} {{ stop }}
+{{ transient() }}
 let q_end = {{ half }}
 let t_last = 1
 meas tran q_end find v({{ output }}) at={{ end }}
@@ -24,7 +37,7 @@ if passfail > 0.5
   end
 end
 {% elif rule == "latch-hold" %}
-tran {{ step }} {{ stop }}
+{{ transient() }}
 let q_end = {{ half }}
 meas tran q_end find v({{ output }}) at={{ end }}
 meas tran q_low min v({{ output }}) from={{ clock }} to={{ end }}
@@ -41,7 +54,7 @@ if passfail > 0.5
   end
 end
 {% elif rule == "gate-one" %}
-tran {{ step }} {{ stop }}
+{{ transient() }}
 let t_high = -1
 let t_last = 1
 let t_drop = -1
@@ -68,7 +81,7 @@ if passfail > 0.5
   end
 end
 {% elif rule == "gate-zero" %}
-tran {{ step }} {{ stop }}
+{{ transient() }}
 meas tran q_low min v({{ output }}) from={{ rise_start }} to={{ end }}
 meas tran q_high max v({{ output }}) from={{ rise_start }} to={{ end }}
 meas tran n_low min v({{ node }}) from={{ clock }} to={{ end }}
@@ -85,7 +98,7 @@ if passfail > 0.5
   end
 end
 {% else %}
-tran {{ step }} {{ stop }}
+{{ transient() }}
 let q_end = {{ half }}
 let t_last = 1
 meas tran q_end find v({{ output }}) at={{ end }}

@@ -283,7 +283,7 @@ The per-axis prediction sees a saddle, whose errors along the two axes cancel at
 
 The points of new grid lines are searched in phases along each line. The middle point of a line is seeded from a cubic through the grid before the addition. The cubic misses where the table bends across the line, which is why the line was added, and that miss changes little along the line, so the two ends are then seeded from the cubic plus the middle point's miss, and every later point from the cubic plus the miss interpolated between the searched points on either side. A point where two new lines cross is searched last, with the misses of both lines added. A check point is seeded from a cubic through the nearest grid points on each axis, with twice the gap to the quadratic as the uncertainty.
 
-Every trial of a table starts from one saved preload state of its series (cell, corner, constrained pin, edge, side state, and setup or hold, which store opposite values). A preload deck runs the series' vectors alone to 0.25 ns after the last of them, half the lead before the earliest edge of any trial, and prints the voltage of the output and of every internal net of the cell there. Each search deck then starts at that time with `.ic` on every saved node and its own edges shifted to match, and still loads the models once. A preload deck that fails or prints a missing or garbled voltage stops the run naming its series. The unseen-point gate searches from time zero. At the smallest slews at tt, the saved state moved the boundaries of one table of each deck kind by one lattice step at most, and their reference trials by 0.01 ps or 0.01 mV at most (tests/test_saved_state.py), but for the clock gate storing 0, which stands on signoff/pending in the two rows miss:saved-state. Every search deck puts 1 Tohm from each node to ground, which lets a trial next to metastability converge where it stopped with "Timestep too small" without it. The clock source holds a corner at its 50% crossing, where the judged window opens, so that a time point lies there: a node that is still settling at that moment is judged at the moment itself, not at whichever time point follows it.
+Every trial of a table starts from one saved preload state of its series (cell, corner, constrained pin, edge, side state, and setup or hold, which store opposite values). A preload deck runs the series' vectors alone to 0.25 ns after the last of them, half the lead before the earliest edge of any trial, and prints the voltage of the output and of every internal net of the cell there. Each search deck then starts at that time with `.ic` on every saved node and its own edges shifted to match, and still loads the models once. A preload deck that fails or prints a missing or garbled voltage stops the run naming its series. The unseen-point gate searches from time zero. At the smallest slews at tt, the saved state moved the boundaries of one table of each deck kind by one lattice step at most, and their reference trials by 0.01 ps or 0.01 mV at most (tests/test_saved_state.py), but for the clock gate storing 0, which stands on signoff/pending in the two rows miss:saved-state. Every search deck puts 1 Tohm from each node to ground, which lets a trial next to metastability converge where it stopped with "Timestep too small" without it. Where ngspice still stops a trial's transient short of the judged window's end, the trial runs again at a 2 ps and then a 1 ps largest step, printing a `retry:` line each time, and the runner lets one such stop pass for each retry line, so a transient that no step carries through still fails its deck (tests/test_transient_retry.py). The clock source holds a corner at its 50% crossing, where the judged window opens, so that a time point lies there: a node that is still settling at that moment is judged at the moment itself, not at whichever time point follows it.
 
 A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 5 ps in every search deck, the step that the time-step study below picked: at 5 ps no boundary that it probed lay more than 0.25 ps from its value at 2 ps, while 10 ps moved a clock gate storing 0 by 1.25 ps and 50 ps a flip-flop by 5 ps (reports/constraints.md names the run).
 
