@@ -21,9 +21,9 @@ from ifsense.timing import characterise, constraint_tables, report, search, sear
 
 OUT = kit.ROOT / "build" / "bench"
 GOAL = 3.0
-BUILD = {"point": Path("/tmp/ifsense-bench"), "max-step": Path("/tmp/ifsense-bench"),
+BUILD = {"point": Path("/tmp/ifsense-bench"), "max-step": Path("/tmp/ifsense-bench"), "price": Path("/tmp/ifsense-price"),
          "table": Path("/tmp/ifsense-bench-table"), "step-study": Path("/tmp/ifsense-step")}
-DEFAULT_EDGE = {"point": "rise", "max-step": None, "table": "fall", "step-study": None}
+DEFAULT_EDGE = {"point": "rise", "max-step": None, "table": "fall", "step-study": None, "price": None}
 # The deck pool takes its cache from this variable where it is set, instead of BUILD/cache
 CACHE_VARIABLE = "IFSENSE_CACHE"
 STEP = re.compile(r"^\d+(\.\d*)?(e[-+]?\d+)?[fpnu]?$", re.IGNORECASE)
@@ -37,6 +37,8 @@ STUDY = {"flip-flop": ("sg13g2_dfrbpq_1", "D", "hold_rising", "fall"),
          "latch-hold": ("sg13g2_dlhrq_1", "D", "hold_falling", "fall"),
          "gate-one": ("sg13g2_slgcp_1", "GATE", "setup_rising", "rise"),
          "gate-zero": ("sg13g2_slgcp_1", "GATE", "setup_rising", "fall")}
+# The flip-flop whose trial the price of another cell's trial is measured against
+PRICE_BASE = "sg13g2_dfrbpq_1"
 # Grid indices of the smallest, a middle and the largest slews of both axes of CONSTRAINT_4x4
 STUDY_SLEWS = (0, 1, 3)
 # The CPU time of a refined table under the saved rule, over that under the rule from time zero with
@@ -625,6 +627,35 @@ def table_bench(args):
     write(args.out or OUT / "constraint_table.json", record)
 
 
+def price_bench(args):
+    """CPU seconds a trial of a cell against one of sg13g2_dfrbpq_1 at one corner: full-scan searches of the
+    cell's D setup rise at the four corners of the header's grid, in every side state."""
+    corner, header, template, load = setting(args.corner)
+    slews = [(x * header.scale("time"), y * header.scale("time")) for x in (template["index_1"][0], template["index_1"][-1])
+             for y in (template["index_2"][0], template["index_2"][-1])]
+    figures = {}
+    for cell in dict.fromkeys((PRICE_BASE, args.cell)):
+        found, searches = constraint_tables.points(cell, corner, header, args.arcs)
+        netlist = constraint_tables.netlist_copy(cell)
+        chosen = [point for arc, point in searches if arc["pin"] == "D" and point.kind == "setup" and point.edge == "rise"]
+        if not chosen:
+            raise BenchError(f"{cell}: no setup of D storing 1 to price")
+        requests = [constraint_tables.Request(f"{cell} {dict(point.levels)} ({x:g}, {y:g})", found, netlist, point, x, y,
+                                              None) for point in chosen for x, y in slews]
+        results = constraint_tables.measure(requests, corner, header, load, args.jobs, args.build / cell,
+                                            desc=f"{cell} price")
+        trials = sum(result["trials"] for result in results.values())
+        cpu = sum(result["cpu"] for result in results.values())
+        figures[cell] = {"searches": len(results), "trials": trials, "cpu": cpu, "seconds_per_trial": cpu / trials}
+        print(f"{cell}: {len(results)} searches, {trials} trials, {cpu:.1f} CPU seconds, "
+              f"{cpu / trials:.3f} CPU seconds a trial", flush=True)
+    ratio = figures[args.cell]["seconds_per_trial"] / figures[PRICE_BASE]["seconds_per_trial"]
+    print(f"a trial of {args.cell} takes {ratio:.2f} times the CPU time of one of {PRICE_BASE}")
+    write(args.out or OUT / "constraint_price.json",
+          {"cell": args.cell, "base": PRICE_BASE, "corner": args.corner, "jobs": args.jobs, "figures": figures,
+           "ratio": ratio, "machine": machine(), **stamp()})
+
+
 def parse(argv=None):
     parser = argparse.ArgumentParser(description="Time the constraint search: one point as one deck against one "
                                                  "ngspice process a trial, the search at several largest time steps "
@@ -636,6 +667,8 @@ def parse(argv=None):
     mode.add_argument("--table", action="store_true", help="build one refined table from scratch")
     mode.add_argument("--step-study", nargs="+", metavar="STEP",
                       help=f"largest time steps, each compared with {REFERENCE_STEP} at every corner")
+    mode.add_argument("--price", action="store_true",
+                      help=f"CPU seconds a trial of --cell against one of {PRICE_BASE}, at the four corner slews")
     parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--kind", choices=("setup", "hold"), default="setup", help="the point's kind")
@@ -647,18 +680,22 @@ def parse(argv=None):
     parser.add_argument("--build", type=Path, help="run folder, /tmp/ifsense-bench, for the table "
                                                    "/tmp/ifsense-bench-table and for the step study /tmp/ifsense-step "
                                                    "if not given")
+    parser.add_argument("--arcs", type=Path, default=pool.BUILD / "arcs",
+                        help="discovered arcs of the cells, for --price (default build/arcs)")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, help="result file, one of build/bench if not given")
     args = parser.parse_args(argv)
     args.mode = ("table" if args.table else "max-step" if args.max_step else "step-study" if args.step_study
-                 else "point")
+                 else "price" if args.price else "point")
 
     # check the arguments, each with one line
     if args.jobs < 1:
         raise BenchError("--jobs must be at least 1")
     args.edge = args.edge or DEFAULT_EDGE[args.mode]
     args.build = args.build or BUILD[args.mode]
-    if args.mode not in ("max-step", "step-study") and args.edge not in constraint_tables.EDGES:
+    if args.mode == "price" and args.cell not in constraint_tables.CELLS:
+        raise BenchError(f"{args.cell} is no cell with constraint tables ({', '.join(constraint_tables.CELLS)})")
+    if args.mode not in ("max-step", "step-study", "price") and args.edge not in constraint_tables.EDGES:
         raise BenchError(f"edge {args.edge!r} is neither rise nor fall")
     if args.mode == "max-step":
         bad = [step for step in args.max_step if not STEP.match(step)]
@@ -686,7 +723,8 @@ def parse(argv=None):
 
 def main(argv=None):
     args = parse(argv)
-    {"point": point_bench, "max-step": max_step_bench, "table": table_bench, "step-study": step_study}[args.mode](args)
+    {"point": point_bench, "max-step": max_step_bench, "table": table_bench, "step-study": step_study,
+     "price": price_bench}[args.mode](args)
     return 0
 
 

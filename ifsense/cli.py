@@ -116,7 +116,8 @@ def _report(args):
 
     cost = Path(args.cost) if args.cost else None
     files = {name: Path(getattr(args, name)) if getattr(args, name) else None
-             for name in ("bench", "max_step_bench", "step_study", "table_bench", "before", "moved_from")}
+             for name in ("max_step_bench", "step_study", "table_bench", "before", "moved_from", "price")}
+    files["bench"] = [Path(path) for path in args.bench] or None
     if args.constraints:
         committed = files.pop("moved_from")
         where = {"out": kit.ROOT / args.out} if args.out else {}
@@ -237,13 +238,16 @@ def main(argv=None):
                                     "signoff and the checks")
     reporting.add_argument("--constraints", action="store_true",
                            help="write reports/constraints.md from build/constraints and the unseen points instead")
-    reporting.add_argument("--bench", metavar="FILE",
-                           help="with --constraints, the one-point result of benches/constraint_search.py")
+    reporting.add_argument("--bench", metavar="FILE", action="append", default=[],
+                           help="with --constraints, the one-point result of benches/constraint_search.py "
+                                "(repeat for several runs of the bench)")
     reporting.add_argument("--unseen-not-run", default="", metavar="REASON",
                            help="with --constraints, why the unseen-point gate has not run on the tables; without it "
                                 "a table without its unseen-point results fails the report")
     reporting.add_argument("--step-study", metavar="FILE",
                            help="with --constraints, the time-step study of benches/constraint_search.py --step-study")
+    reporting.add_argument("--price", metavar="FILE",
+                           help="with --constraints, the price result of benches/constraint_search.py --price")
     reporting.add_argument("--max-step-bench", metavar="FILE",
                            help="with --constraints, the largest-step result of benches/constraint_search.py")
     reporting.add_argument("--table-bench", metavar="FILE",

@@ -283,6 +283,36 @@ def test_the_benchmark_sections_name_their_commits(tmp_path):
         tmp_path, bench=point_file, max_step_bench=steps_file, table_bench=table_file)
 
 
+def bench_run(tmp_path, name, ratio, one_deck=6.3, goal=3.0, edge="rise"):
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps({
+        "cell": CELL, "corner": "tt", "kind": "setup", "edge": edge, "goal": goal,
+        "one_deck": {"trials": 28, "starts": 2, "cpu": one_deck}, "per_trial": {"trials": 28, "starts": 28,
+                                                                               "cpu": one_deck * ratio},
+        "ratios": {"cpu": ratio, "starts": 14.0}, "commit": name, "date": f"{name} date"}))
+    return path
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_several_bench_runs_are_listed_and_counted_against_the_goal(tmp_path, order):
+    build(tmp_path)
+    runs = [bench_run(tmp_path, "e84d364", 3.18), bench_run(tmp_path, "e84d365", 2.69, 8.2),
+            bench_run(tmp_path, "e84d366", 3.0)]
+    text = written(tmp_path, bench=[runs[index] for index in order])
+    print(text)
+    assert "in 3 runs one after another" in text
+    assert "| commit e84d365 (e84d365 date) | 28 | 2, 28 | 8.20 | 22.06 | 2.69 |" in text
+    assert "lies between 2.69 and 3.18" in text and "which 2 of the 3 runs meet" in text
+
+
+def test_bench_runs_of_other_points_or_goals_fail(tmp_path):
+    build(tmp_path)
+    with pytest.raises(report.ReportError, match="different points or goals"):
+        written(tmp_path, bench=[bench_run(tmp_path, "a", 3.1), bench_run(tmp_path, "b", 3.1, edge="fall")])
+    with pytest.raises(report.ReportError, match="different points or goals"):
+        written(tmp_path, bench=[bench_run(tmp_path, "a", 3.1), bench_run(tmp_path, "b", 3.1, goal=2.0)])
+
+
 # the tables of the earlier committed files
 
 def committed_folder(tmp_path):
@@ -308,9 +338,29 @@ def test_a_grid_point_that_moved_past_half_a_picosecond_is_listed_and_one_inside
     lines = report.moved_lines(moved_record((0.6, -0.4)), committed_folder(tmp_path), "the earlier run")
     text = "\n".join(lines)
     print(text)
-    assert "| constraint_cell | tt | D setup_rising rise_constraint | 4 | 0.60, 0.60 |" in text
+    assert "| constraint_cell | tt | D setup_rising rise_constraint | 4 | 0.60, 0.60 | 1, 1 |" in text
     listed = [line for line in lines if line.startswith("- ")]
     assert len(listed) == 2 and all("(0.02, 0.02) ns: 110.00 ps before, 110.60 ps now" in line for line in listed)
+
+
+@pytest.mark.parametrize("moves", [(0.7, 0.9, 1.1, 1.3), (1.3, 1.1, 0.9, 0.7)])
+def test_only_the_largest_moves_of_a_table_are_listed_in_either_order_and_all_are_counted(tmp_path, moves):
+    record = moved_record((0.0, 0.0))
+    table = record[("constraint_cell", "tt")]["tables"][0]
+    base = [[0.11e-9, 0.12e-9], [0.13e-9, 0.14e-9]]
+    values = [[base[i][j] + moves[2 * i + j] * 1e-12 for j in range(2)] for i in range(2)]
+    table["passfail"], table["pushout"] = values, [list(row) for row in values]
+    lines = report.moved_lines(record, committed_folder(tmp_path), "the earlier run")
+    text = "\n".join(lines)
+    print(text)
+    assert "| 4 | 1.30, 1.30 | 4, 4 |" in text
+    listed = [line for line in lines if line.startswith("- ")]
+    assert len(listed) == 2 * report.LISTED
+    # the value now at the point of the smallest move, and at that of the largest
+    flat = [value for row in values for value in row]
+    smallest, largest = (f"{flat[moves.index(pick(moves))] * 1e12:.2f} ps now" for pick in (min, max))
+    assert not any(smallest in line for line in listed)
+    assert sum(largest in line for line in listed) == 2
 
 
 def test_a_table_missing_from_the_committed_files_fails(tmp_path):
@@ -456,3 +506,46 @@ def test_a_cost_section_without_the_faults_of_the_pushout_run_fails(tmp_path):
     cost.write_text("sample constraints|60|0|30\n")
     with pytest.raises(report.ReportError, match="no checks.faults"):
         written(tmp_path, cost=cost, cost_run="a run")
+
+
+# the price of a cell from the seconds a trial
+
+def price_file(tmp_path, cell_seconds=1.4, base_seconds=0.8, ratio=None):
+    path = tmp_path / "price.json"
+    path.write_text(json.dumps({
+        "cell": "sg13g2_sdfbbp_1", "base": "sg13g2_dfrbpq_1", "corner": "tt", "jobs": 2,
+        "figures": {"sg13g2_sdfbbp_1": {"seconds_per_trial": cell_seconds},
+                    "sg13g2_dfrbpq_1": {"seconds_per_trial": base_seconds}},
+        "ratio": cell_seconds / base_seconds if ratio is None else ratio, "commit": "p1", "date": "d"}))
+    return path
+
+
+def base_records():
+    # a table of 600 CPU seconds in one side state and one of 1800 in two: 2400 s over 3 series
+    one = table([point(11, 600.0)])
+    two = table([point(11, 900.0)], edge="fall")
+    two["states"].append({"levels": {"RESET_B": 0}, "points": [point(11, 900.0)]})
+    return {("sg13g2_dfrbpq_1", "tt"): {"tables": [one, two, carried()]}}
+
+
+def test_the_price_of_a_corner_against_a_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setattr(report.constraint_tables, "points", lambda cell, corner, header, arcs: (None, [None] * 24))
+    lines = report.price_lines(price_file(tmp_path), base_records(), tmp_path)
+    text = "\n".join(lines)
+    print(text)
+    # 2400 s / 3 series = 13.33 CPU minutes a series; 24 series at 1.75 times: 24 * 13.333 * 1.75 = 560 minutes
+    assert "took 1.400 CPU seconds against 0.800, 1.75 times as long" in text
+    assert "took 13.3 CPU minutes on average at tt" in text
+    assert "the 24 series of sg13g2_sdfbbp_1 at tt are priced at 560 CPU minutes (9.3 CPU hours)" in text
+
+
+def test_a_price_whose_ratio_disagrees_or_whose_base_has_no_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(report.constraint_tables, "points", lambda cell, corner, header, arcs: (None, [None] * 24))
+    with pytest.raises(report.ReportError, match="is not that of the seconds a trial"):
+        report.price_lines(price_file(tmp_path, ratio=1.5), base_records(), tmp_path)
+    with pytest.raises(report.ReportError, match="no constraint record to price"):
+        report.price_lines(price_file(tmp_path), {}, tmp_path)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "sg13g2_sdfbbp_1"')
+    with pytest.raises(report.ReportError, match="cannot be read as JSON"):
+        report.price_lines(garbled, base_records(), tmp_path)

@@ -248,22 +248,46 @@ def cost_lines(records):
 
 # Benchmarks
 
-def bench_lines(path):
-    """One point searched as one deck and with one ngspice process a trial."""
-    data = _load(path, "result of benches/constraint_search.py")
-    ways = {name: {key: _field(data, path, name, key) for key in ("trials", "starts", "cpu")}
-            for name in ("one_deck", "per_trial")}
-    ratio, starts, goal = (_field(data, path, *keys) for keys in (("ratios", "cpu"), ("ratios", "starts"), ("goal",)))
-    point = " ".join(str(_field(data, path, key)) for key in ("cell", "corner", "kind", "edge"))
+def bench_lines(paths):
+    """One point searched as one deck and with one ngspice process a trial, in one run or in several runs
+    of the same bench, each named by its commit and date."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
+    if not paths:
+        raise ReportError("no result of benches/constraint_search.py is given")
+    runs = []
+    for path in paths:
+        data = _load(path, "result of benches/constraint_search.py")
+        ways = {name: {key: _field(data, path, name, key) for key in ("trials", "starts", "cpu")}
+                for name in ("one_deck", "per_trial")}
+        ratio, starts, goal = (_field(data, path, *keys) for keys in (("ratios", "cpu"), ("ratios", "starts"), ("goal",)))
+        point = " ".join(str(_field(data, path, key)) for key in ("cell", "corner", "kind", "edge"))
+        runs.append((data, path, ways, ratio, starts, goal, point))
+    if len({run[6] for run in runs}) > 1 or len({run[5] for run in runs}) > 1:
+        raise ReportError(f"{', '.join(str(path) for path in paths)}: the runs bench different points or goals")
+    data, path, ways, ratio, starts, goal, point = runs[0]
+    if len(runs) == 1:
+        lines = ["### One point", "",
+                 f"`benches/constraint_search.py` searched one point ({point}) in one deck and again with one ngspice "
+                 f"process a trial, on commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}).", "",
+                 "| way | trials | simulator starts | CPU seconds |", "| --- | --- | --- | --- |"]
+        for name, way in ways.items():
+            lines.append(f"| {name.replace('_', ' ')} | {way['trials']} | {way['starts']} | {way['cpu']:.2f} |")
+        return lines + ["", f"One process a trial takes {ratio:.2f} times the CPU time and {starts:.0f} times the "
+                        f"simulator starts of the one-deck search. The bench's goal for the CPU ratio is {goal:g} or "
+                        f"more, which this run {'meets' if ratio >= goal else 'misses'}.", ""]
+    met = sum(run[3] >= goal for run in runs)
     lines = ["### One point", "",
              f"`benches/constraint_search.py` searched one point ({point}) in one deck and again with one ngspice "
-             f"process a trial, on commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}).", "",
-             "| way | trials | simulator starts | CPU seconds |", "| --- | --- | --- | --- |"]
-    for name, way in ways.items():
-        lines.append(f"| {name.replace('_', ' ')} | {way['trials']} | {way['starts']} | {way['cpu']:.2f} |")
-    return lines + ["", f"One process a trial takes {ratio:.2f} times the CPU time and {starts:.0f} times the "
-                    f"simulator starts of the one-deck search. The bench's goal for the CPU ratio is {goal:g} or "
-                    f"more, which this run {'meets' if ratio >= goal else 'misses'}.", ""]
+             f"process a trial, in {len(runs)} runs one after another.", "",
+             "| run | trials | simulator starts (one deck, a trial each) | CPU seconds, one deck | "
+             "CPU seconds, a process a trial | CPU ratio |", "| --- | --- | --- | --- | --- | --- |"]
+    for data, path, ways, ratio, starts, _, _ in runs:
+        lines.append(f"| commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}) | "
+                     f"{ways['one_deck']['trials']} | {ways['one_deck']['starts']}, {ways['per_trial']['starts']} | "
+                     f"{ways['one_deck']['cpu']:.2f} | {ways['per_trial']['cpu']:.2f} | {ratio:.2f} |")
+    ratios = sorted(run[3] for run in runs)
+    return lines + ["", f"The CPU ratio lies between {ratios[0]:.2f} and {ratios[-1]:.2f}. The bench's goal for it is "
+                    f"{goal:g} or more, which {met} of the {len(runs)} runs meet.", ""]
 
 
 def max_step_lines(path):
@@ -358,6 +382,13 @@ def step_study_lines(path):
     return lines + [""]
 
 
+def _machine(machine):
+    """A machine as the benches record it ({"cores": N, "cpu": MODEL}) in words; an older text as it is."""
+    if isinstance(machine, dict):
+        return f"{machine.get('cores', '?')} cores, {machine.get('cpu', 'CPU not given')}"
+    return str(machine)
+
+
 def table_bench_lines(path):
     """One whole table built from scratch under the saved rule and under the rule from time zero."""
     data = _load(path, "whole-table result of benches/constraint_search.py")
@@ -379,7 +410,7 @@ def table_bench_lines(path):
              f"The bench built the {table} table of {_field(data, path, 'cell')} at {_field(data, path, 'corner')} "
              f"from scratch twice with {_field(data, path, 'jobs')} parallel runs and the largest step "
              f"{_field(data, path, 'step')}, on commit {_field(data, path, 'commit')} ({_field(data, path, 'date')}, "
-             f"{_field(data, path, 'machine')}): under the rule of today, from the saved preload state with checks "
+             f"{_machine(_field(data, path, 'machine'))}): under the rule of today, from the saved preload state with checks "
              "by two trials, and under the rule before it, from time zero with every check searched in full. "
              f"The saved rule took {ratio:.2f} of the CPU time of the other, "
              f"{'within' if ratio <= goal else 'over'} the {goal:g} asked for.",
@@ -388,8 +419,41 @@ def table_bench_lines(path):
     return lines + [""]
 
 
-# A committed grid point that moves by more than this (s) is listed
+def price_lines(path, records, build):
+    """The price of one corner of a cell's setup and hold, from the CPU seconds a trial of it against one of
+    the bench's base flip-flop and the CPU minutes that a series (a table in one side state) of the base
+    flip-flop took at that corner in the records."""
+    data = _load(path, "price result of benches/constraint_search.py --price")
+    cell, base, corner = (_field(data, path, key) for key in ("cell", "base", "corner"))
+    ratio = _field(data, path, "ratio")
+    figures = _field(data, path, "figures")
+    seconds = {name: _field(figures, f"{path}: figures", name, "seconds_per_trial") for name in (cell, base)}
+    if abs(seconds[cell] / seconds[base] - ratio) > 1e-6 * ratio:
+        raise ReportError(f"{path}: the ratio {ratio:g} is not that of the seconds a trial of the two cells")
+    record = records.get((base, corner))
+    if record is None:
+        raise ReportError(f"{base} at {corner}: no constraint record to price {cell} from")
+    searched = [table for table in record["tables"] if "states" in table]
+    if not searched:
+        raise ReportError(f"{base} at {corner}: the record holds no searched table")
+    per_series = sum(table_cost(table)["cpu_min"] for table in searched) / sum(len(table["states"]) for table in searched)
+    kit_corner = kit.corner(corner)
+    header = headers.read(kit.shipped_liberty(kit_corner))
+    _, series = constraint_tables.points(cell, kit_corner, header, Path(build) / "arcs")
+    minutes = len(series) * per_series * ratio
+    return ["### Price of a cell", "",
+            f"`benches/constraint_search.py --price` searched D setup rise of {cell} and of {base} at {corner} with the "
+            f"full scan at the four corner slews of the header's grid, on commit {_field(data, path, 'commit')} "
+            f"({_field(data, path, 'date')}): a trial took {seconds[cell]:.3f} CPU seconds against {seconds[base]:.3f}, "
+            f"{ratio:.2f} times as long. A series of {base} (a table in one side state) took {per_series:.1f} CPU "
+            f"minutes on average at {corner} in the run above, so the {len(series)} series of {cell} at {corner} are "
+            f"priced at {minutes:.0f} CPU minutes ({minutes / 60:.1f} CPU hours) on that machine.", ""]
+
+
+# A committed grid point that moves by more than this (s) is counted, and the largest such moves of each
+# table and criterion, at most LISTED of them, are listed
 MOVED = 0.5e-12
+LISTED = 3
 
 
 def moved_lines(records, committed, committed_run, why=""):
@@ -400,15 +464,17 @@ def moved_lines(records, committed, committed_run, why=""):
     """
     lines = [f"## Against the committed tables of {committed_run}", "",
              f"Every grid point that a table shares with the committed table of {committed_run} is compared, under "
-             f"both criteria. A point that moved by more than {MOVED * 1e12:g} ps is listed below the table.", "",
-             "| cell | corner | table | shared points | largest move, pass-fail and pushout (ps) |",
-             "| --- | --- | --- | --- | --- |"]
+             f"both criteria. The points that moved by more than {MOVED * 1e12:g} ps are counted, and the {LISTED} "
+             "largest such moves of each table and criterion are listed below the table.", "",
+             "| cell | corner | table | shared points | largest move, pass-fail and pushout (ps) | "
+             f"points moved by more than {MOVED * 1e12:g} ps, pass-fail and pushout |",
+             "| --- | --- | --- | --- | --- | --- |"]
     listed = []
     for (cell, corner), record in records.items():
         for table in record["tables"]:
             if "carried" in table:
                 continue
-            largest, shared = {}, 0
+            largest, counted, shared = {}, {}, 0
             for criterion, name in (("pass-fail", "passfail"), ("pushout", "pushout")):
                 path = Path(committed) / criterion / corner / f"{cell}.lib"
                 try:
@@ -421,6 +487,7 @@ def moved_lines(records, committed, committed_run, why=""):
                        for y, value in zip(index_2, row)}
                 largest[name] = 0.0
                 shared = 0
+                moves = []
                 for x, row in zip(table["index_1"], table[name]):
                     for y, value in zip(table["index_2"], row):
                         key = (f"{x:.6g}", f"{y:.6g}")
@@ -430,13 +497,17 @@ def moved_lines(records, committed, committed_run, why=""):
                         move = value - old[key]
                         largest[name] = max(largest[name], abs(move))
                         if abs(move) > MOVED + 1e-15:
-                            listed.append(f"- {cell} {corner} {table_name(table)} {criterion} at ({x:g}, {y:g}) ns: "
-                                          f"{old[key] * 1e12:.2f} ps before, {value * 1e12:.2f} ps now")
+                            moves.append((abs(move), f"- {cell} {corner} {table_name(table)} {criterion} at "
+                                                     f"({x:g}, {y:g}) ns: {old[key] * 1e12:.2f} ps before, "
+                                                     f"{value * 1e12:.2f} ps now"))
+                counted[name] = len(moves)
+                listed += [line for _, line in sorted(moves, key=lambda item: -item[0])[:LISTED]]
             lines.append(f"| {cell} | {corner} | {table_name(table)} | {shared} | {largest['passfail'] * 1e12:.2f}, "
-                         f"{largest['pushout'] * 1e12:.2f} |")
+                         f"{largest['pushout'] * 1e12:.2f} | {counted['passfail']}, {counted['pushout']} |")
     lines.append("")
     if listed:
-        lines += [f"Points that moved by more than {MOVED * 1e12:g} ps:", ""] + listed + [""]
+        lines += [f"The largest moves past {MOVED * 1e12:g} ps, at most {LISTED} of each table and criterion:", ""]
+        lines += listed + [""]
         if why:
             lines += [why, ""]
     else:
@@ -446,7 +517,7 @@ def moved_lines(records, committed, committed_run, why=""):
 
 def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, cost_run="", bench=None,
           max_step_bench=None, table_bench=None, before=None, before_run="", committed=None, committed_run="",
-          moved_why="", step_study=None, unseen_not_run=""):
+          moved_why="", step_study=None, unseen_not_run="", price=None):
     """Write reports/constraints.md from build/constraints, the unseen-point results, the pushout
     signoff report, the benchmarks, a previous report and the CI cost file."""
     if not run_name:
@@ -528,11 +599,13 @@ def write(build=pool.BUILD, out=REPORT, run_name="", signoff_run="", cost=None, 
 
     benches = [(bench, bench_lines), (max_step_bench, max_step_lines), (step_study, step_study_lines),
                (table_bench, table_bench_lines)]
-    if any(path for path, _ in benches):
+    if any(path for path, _ in benches) or price:
         lines += ["## Benchmarks", ""]
         for path, render in benches:
             if path:
                 lines += render(path)
+        if price:
+            lines += price_lines(price, records, build)
 
     if cost:
         rows = [row for row in liberty_report.cost_rows(cost) if row[0] in COST_ITEMS]

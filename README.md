@@ -32,7 +32,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense check unseen [--corner C] [--cell CELL] [--criterion K] [--draw N --seed S]` | the unseen-point gate of the setup and hold tables, which fails at a corner where it judges no point, or with --draw a score at fresh points |
 | `ifsense run [--jobs N]` | devices, discovery, tables, setup and hold, and Liberty of the five cells at every corner |
 | `ifsense report --tables-run TEXT --signoff-run TEXT [--cost FILE --cost-run TEXT --slowest-trial S --slowest-trial-run TEXT --machine-trial S --machine-trial-run TEXT]` | writes reports/liberty.md from build/tables, the signoff reports of both criteria, the timed-path results and a CI cost file, whose table prices each item at release on the slowest machine measured too; `--cost-only` writes the cost section alone again |
-| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--unseen-not-run REASON] [--out FILE] [--step-study FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE] [--max-step-bench FILE] [--table-bench FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks and the CI cost file, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
+| `ifsense report --constraints --tables-run TEXT [--signoff-run TEXT] [--unseen-not-run REASON] [--out FILE] [--step-study FILE] [--before FILE --before-run TEXT] [--moved-from DIR --moved-from-run TEXT] [--bench FILE ...] [--max-step-bench FILE] [--table-bench FILE] [--price FILE] [--cost FILE --cost-run TEXT]` | writes reports/constraints.md from build/constraints, the unseen-point results, the pushout signoff report (where a signoff run has judged the tables), the benchmarks (`--bench` repeated for several runs of the one-point bench) and the CI cost file, the price of a corner of a cell from `--price`, with the figures of an earlier report, the banded searches and the grid points that moved from earlier committed tables |
 | `ifsense pending [--check]` | prints signoff/pending; with --check it fails on a garbled row, a parked accuracy gate or an unbuilt row of a gate whose part exists |
 
 A cell name that is missing from the kit is replaced by its nearest sibling (same family, nearest drive), and the substitution is printed and written into the report. A name of another kit fails.
@@ -287,7 +287,7 @@ Every trial of a table starts from one saved preload state of its series (cell, 
 
 A setup deck ends 2 ns after its last edge. Every other time of a deck is the same in every search of a point: when the clock edge of a hold deck was moved earlier in the transient, its boundary moved by up to 2.5 ps. The transient's largest time step is 5 ps in every search deck, the step that the time-step study below picked: at 5 ps no boundary that it probed lay more than 0.25 ps from its value at 2 ps, while 10 ps moved a clock gate storing 0 by 1.25 ps and 50 ps a flip-flop by 5 ps (reports/constraints.md names the run).
 
-A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck from the saved preload state (its preload deck counted) and with one ngspice process a trial from time zero, and prints the ratio of CPU time and of simulator starts. With `--table` it builds one refined table from scratch twice in folders of its own, under the saved state with checks by two trials and under time zero with every check searched in full, and prints the ratio of their CPU time. With `--step-study STEP ...` it searches the smallest, middle and largest slews of one table of each deck kind at each corner at every step given and at 2 ps, and picks the largest step at which, and at every smaller step given, every boundary lies within 0.5 ps of its 2 ps value.
+A plain transient of sg13g2_dfrbpq_1 at tt checks one searched setup of each edge. It stores the right value at the written setup and the wrong one two bracket widths short of it (tests/test_constraint_confirm.py). `benches/constraint_search.py` runs one point both ways, in one deck from the saved preload state (its preload deck counted) and with one ngspice process a trial from time zero, and prints the ratio of CPU time and of simulator starts. With `--table` it builds one refined table from scratch twice in folders of its own, under the saved state with checks by two trials and under time zero with every check searched in full, and prints the ratio of their CPU time. With `--price --cell CELL` it searches D setup rise of the cell and of sg13g2_dfrbpq_1 with the full scan at the four corner slews of the header's grid in every side state, and writes the CPU seconds a trial of each and their ratio, from which the report prices a corner of the cell. With `--step-study STEP ...` it searches the smallest, middle and largest slews of one table of each deck kind at each corner at every step given and at 2 ps, and picks the largest step at which, and at every smaller step given, every boundary lies within 0.5 ps of its 2 ps value.
 
 ### Unseen points
 
