@@ -1,6 +1,6 @@
 # ifsense
 
-ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. No table is copied from a shipped library, and no failed run is given a default.
+ifsense characterises the sequential cells of the IHP SG13G2 standard-cell library (sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1) from their transistors. It extracts the kit's low-voltage PSP devices by the method of the MOSFET DC Models handout, reads each cell's netlist to find its storage loops, pins and timing arcs, measures setup and hold by bisection under a pass-fail and a clock-to-Q pushout criterion, writes Liberty that OpenSTA and Yosys read, and ranks the devices of each cell by how far a threshold shift moves its constraints. Every number it writes comes from its own ngspice runs of the kit's models. The tables describe the kit's schematic netlist (sg13g2_stdcell.spice), which holds no layout parasitics, so they are not timing models of the laid-out cells. No table is copied from a shipped library, and no failed run is given a default.
 
 Built today: the extraction of Vth, Vth at VDD, DIBL, S, Ion and Ioff for every device size of the five cells at the corners tt, ss and ff, with the fit of the handout's piecewise drain-current model; the discovery of each cell's stages, storage loops, pin roles, state group, functions and timing arcs from its transistors, confirmed in ngspice; the delay, slew and pin capacitance tables of every delay arc, written as Liberty for each cell, corner and criterion and signed off; and the refined setup and hold tables of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 under both criteria at every corner, with the unseen-point gate. The other setup and hold tables and the drift study are listed in signoff/pending until they land, and where a file has no setup and hold its two Liberty variants hold the same tables.
 
