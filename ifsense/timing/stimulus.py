@@ -27,12 +27,35 @@ def _orders(cell, target, related_pin):
         yield [rest, {clock: target[clock]}, final] if rest else [{clock: target[clock]}, final]
 
 
-def sequence(found, facts, description, arc, levels, move):
-    """Vectors that leave the arc's output at its start level with the side state applied.
+def loads(cell):
+    """Every way to load a stored value before the side state is applied, as (name, vectors): the
+    clock or enable storing 0 and 1, and each asynchronous pin asserted and released at each level
+    of the clock or enable.
 
-    The measured edge of the related pin follows the last vector. Each candidate is run at switch
-    level and kept only if the output sits at the start level before the edge and moves after it.
-    None means that no sequence does, as for a clear while a transparent latch already shows 0.
+    The levels at the measured edge are the same after each, but the charge left on the nodes
+    between stacked devices of the clocked stages is not, and it moves the delay and transition of
+    the edge (sg13g2_sdfbbp_1 Q_N from SET_B at ff, after RESET_B released with CLK high).
+    """
+    found, clock = cell.found, cell.clock
+    ways = [(f"{clock} stores {value}", cell.load(value)) for value in (0, 1)]
+    for pin in found.pins("asynchronous"):
+        active = found.roles[pin]["active"]
+        for level in (0, 1):
+            ways.append((f"{pin} asserted and released at {clock}={level}",
+                         [{**cell.base, clock: level, pin: active}, {pin: 1 - active}]))
+    return ways
+
+
+def sequences(found, facts, description, arc, levels, move):
+    """Every history that leaves the arc's output at its start level with the side state applied, as
+    (name, vectors).
+
+    The measured edge of the related pin follows the last vector. A history is the side state set
+    at once, or one of the loads of a stored value followed by the side state set at once, clock
+    first or clock last. Each candidate is run at switch level and kept only if the output sits at
+    the start level before the edge and moves after it; each history keeps its first order that
+    does. An empty list means that none does, as for a clear while a transparent latch already
+    shows 0.
     """
     cell = Cell(found, facts, description)
     related_pin, port = arc["related_pin"], arc["pin"]
@@ -44,11 +67,11 @@ def sequence(found, facts, description, arc, levels, move):
     if unknown:
         raise StimulusError(f"{found.cell}: side state names pins {sorted(unknown)} that the cell does not have")
 
-    # try the plain state first, then each stored value loaded by the clock or enable
-    preloads = [[{**cell.base, **target}]]
+    preloads = [("set at once", [{**cell.base, **target}])]
     if found.kind != "combinational":
-        preloads += [cell.load(value) for value in (0, 1)]
-    for preload in preloads:
+        preloads += loads(cell)
+    found_ways = []
+    for name, preload in preloads:
         for order in _orders(cell, target, related_pin):
             vectors = preload + [step for step in order if step]
             levels_now = walk(vectors)
@@ -56,5 +79,12 @@ def sequence(found, facts, description, arc, levels, move):
                 continue
             seen = _outputs(found, vectors + [{related_pin: 1 - before}])
             if seen[-2][port] == str(start) and seen[-1][port] == str(1 - start):
-                return vectors
-    return None
+                found_ways.append((name, vectors))
+                break
+    return found_ways
+
+
+def sequence(found, facts, description, arc, levels, move):
+    """The vectors of the first history of sequences, or None where there is none."""
+    ways = sequences(found, facts, description, arc, levels, move)
+    return ways[0][1] if ways else None
