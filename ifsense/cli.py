@@ -46,9 +46,12 @@ def _discover(args):
 def _characterise(args):
     from ifsense.timing import characterise
 
+    if args.refine and not args.committed:
+        raise characterise.CharacteriseError("--refine refines the committed grids, so it needs --committed")
     committed = kit.ROOT / "liberty" / args.committed if args.committed else None
     for name in args.corner or list(kit.corners()):
-        characterise.run(args.cells or kit.CELLS, name, args.jobs, refine=committed is None, committed_dir=committed)
+        characterise.run(args.cells or kit.CELLS, name, args.jobs, refine=committed is None or args.refine,
+                         committed_dir=committed)
     return 0
 
 
@@ -189,6 +192,8 @@ def main(argv=None):
     measuring.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     measuring.add_argument("--committed", metavar="CRITERION",
                            help="measure on the grids of liberty/CRITERION/CORNER/CELL.lib, without refinement")
+    measuring.add_argument("--refine", action="store_true",
+                           help="with --committed, refine each table from its committed grid")
     measuring.set_defaults(handler=_characterise)
 
     bounding = commands.add_parser("constraints", help="search setup and hold of the flip-flops, the latch and the "

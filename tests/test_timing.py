@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from ifsense import kit
 from ifsense.liberty import header as headers
 from ifsense.liberty import reader, writer
 from ifsense.timing import characterise, delay, tables
@@ -171,3 +172,54 @@ def test_refinement_stops_after_the_fixed_count_with_the_table_named():
 
     with pytest.raises(tables.RefinementError, match="test table"):
         refine(step)
+
+
+# histories of one side state
+
+def history_table(values):
+    """A table of one side state D=0 after one history a value, and a second side state D=1."""
+    edges = [delay.Edge("CLK", "Q", "rise", "rise", (), "D=0", f"history {number}") for number in range(len(values))]
+    edges.append(delay.Edge("CLK", "Q", "rise", "rise", (), "D=1", "history 0"))
+    table = characterise.Table("test table", edges, (0.1, 0.2), (1.0, 2.0), False)
+    for number, value in enumerate(list(values) + [(90e-12, 10e-12)]):
+        for x in table.index_1:
+            for y in table.index_2:
+                table.values[(number, x, y)] = value
+    return table
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_side_state_is_written_with_the_largest_delay_and_transition_over_its_histories(order):
+    runs = [(100e-12, 42e-12), (103e-12, 39e-12)]
+    table = history_table([runs[number] for number in order])
+    assert list(table.groups()) == ["D=0", "D=1"]
+    assert table.groups()["D=0"] == [0, 1]
+    first = table.written(table.groups()["D=0"])
+    assert first["delay"] == [[103e-12] * 2] * 2
+    assert first["transition"] == [[42e-12] * 2] * 2
+    assert table.written(table.groups()["D=1"])["transition"] == [[10e-12] * 2] * 2
+
+
+def test_the_record_holds_one_table_a_side_state_and_one_a_history():
+    table = history_table([(100e-12, 42e-12), (103e-12, 39e-12)])
+    table.arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+                 "when": None}
+    table.arc_number, table.direction, table.still, table.refine = 0, "rise", [], False
+    arc = characterise.record("cell", kit.corner("tt"), "header.lib", {}, [table], {})["arcs"][0]
+    assert arc["states"] == ["D=0", "D=1"]
+    assert [rows["transition"][0][0] for rows in arc["per_state"]] == [42e-12, 10e-12]
+    assert arc["histories"] == [["history 0", "history 1"], ["history 0"]]
+    assert [rows["delay"][0][0] for rows in arc["per_history"][0]] == [100e-12, 103e-12]
+
+
+# the share of the bound that a check point of refinement must keep
+
+@pytest.mark.parametrize("error, added", [(0.99e-12, False), (1.01e-12, True)])
+def test_a_midpoint_just_inside_half_the_bound_adds_nothing_and_one_just_past_adds_its_line(error, added):
+    # linear in y but for a bump of `error` at y = 1.5, the midpoint of the last interval of index_2;
+    # the values stay under 40 ps, so the 2 ps floor is the bound and half of it 1 ps
+    def function(x, y):
+        return (10e-12 + 5e-12 * y + (error if y == 1.5 else 0.0), 10e-12)
+
+    table = refine(function)
+    assert (1.5 in table.index_2) == added

@@ -9,6 +9,8 @@ from ifsense.timing import delay
 
 PERIOD = 2e-9
 WINDOW = 1.5e-9
+# the largest step of the two pulses' transient
+STEP = "50p"
 # ngspice counts a source's current from its + node through it, so the charge that a rising pin draws
 # from its source integrates negative and the charge that a falling pin returns positive
 SIGNS = {"rise": -1.0, "fall": 1.0}
@@ -39,7 +41,7 @@ def render(cell, circuit, netlist, corner, header, pin, levels, slew):
     return deck.render(
         "capacitance.sp", cell=cell, name=f"{pin} at {state}, slew {slew:.6g} s", corner_lib=str(kit.corner_lib()),
         section=corner.section, temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{vdd:g}", sources=sources,
-        ports=ports, step=delay.MAX_STEP, stop=f"{times[3] + WINDOW:.9g}", pin=pin,
+        ports=ports, step=STEP, stop=f"{times[3] + WINDOW:.9g}", pin=pin,
         rise_from=f"{times[2]:.9g}", rise_to=f"{times[2] + WINDOW:.9g}",
         fall_from=f"{times[3]:.9g}", fall_to=f"{times[3] + WINDOW:.9g}",
     )

@@ -15,6 +15,13 @@ from ifsense.timing import capacitance, delay, stimulus, tables
 
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
 MAX_ADDED = 8
+# A check point passes refinement where interpolation lies within this share of the 5% / 2 ps bound.
+# Along a grid line the error of linear interpolation inside an interval is zero at both ends and,
+# where the figure bends one way only (convex or concave there), concave or convex itself, so its
+# largest value is at most twice its value at the midpoint: a midpoint within half the bound keeps
+# the whole interval within the bound. At ss the transition of sg13g2_dfrbp_2 Q_N from RESET_B
+# (0.6 ns) was -4.28% at the 12.2 fF midpoint of the 1 to 23.4 fF interval and -5.64% at 7 fF.
+CHECK_SHARE = 0.5
 
 
 class CharacteriseError(Exception):
@@ -30,7 +37,9 @@ def _bounds(index, value):
 
 
 class Table:
-    """The delay and slew of one arc for one output edge, over every side state that allows it."""
+    """The delay and slew of one arc for one output edge, over every side state that allows it and
+    every history that loads its starting state (stimulus.sequences). Each edge is one side state
+    after one history; the written table is the largest over them."""
 
     def __init__(self, name, edges, index_1, index_2, refine):
         self.name, self.edges = name, edges
@@ -67,6 +76,13 @@ class Table:
         runs = [self.values[(number, x, y)] for number in numbers]
         return {"delay": max(run[0] for run in runs), "transition": max(run[1] for run in runs)}
 
+    def groups(self):
+        """The side states in order, each with the numbers of its edges (one for each history)."""
+        groups = {}
+        for number, edge in enumerate(self.edges):
+            groups.setdefault(edge.state, []).append(number)
+        return groups
+
     def written(self, numbers=None):
         rows = {"delay": [], "transition": []}
         for x in self.index_1:
@@ -85,7 +101,7 @@ class Table:
         if self.needed():
             return
         direct = {(x, y): self.slowest(x, y, self.near(x, y)) for x, y, _ in tables.candidates(self.index_1, self.index_2)}
-        found = tables.misses(self.index_1, self.index_2, self.written(), direct)
+        found = tables.misses(self.index_1, self.index_2, self.written(), direct, share=CHECK_SHARE)
         self.checked.append(len(direct))
         if not found:
             self.done = True
@@ -102,17 +118,20 @@ class Table:
 
 
 def _edges(found, facts, description, arc, direction):
+    """The measured edges of an arc for one output edge: one for each side state and each history
+    that loads its starting state, and the side states that allow no edge."""
     edges, still = [], []
-    for number, state in enumerate(arc["side_states"]):
+    for state in arc["side_states"]:
         for move in state.get("moves", []):
             if move[1] != direction:
                 continue
-            vectors = stimulus.sequence(found, facts, description, arc, state["levels"], move)
+            ways = stimulus.sequences(found, facts, description, arc, state["levels"], move)
             text = "&".join(f"{pin}={level}" for pin, level in sorted(state["levels"].items()))
-            if vectors is None:
+            if not ways:
                 still.append(text)
                 continue
-            edges.append((number, delay.Edge(arc["related_pin"], arc["pin"], move[0], move[1], tuple(vectors), text)))
+            edges += [delay.Edge(arc["related_pin"], arc["pin"], move[0], move[1], tuple(vectors), text, name)
+                      for name, vectors in ways]
     if still and not edges:
         raise CharacteriseError(f"{found.cell}: {arc['pin']} never makes its {direction} edge from {arc['related_pin']} "
                                 f"in any side state")
@@ -147,9 +166,9 @@ def _committed_grid(committed, arc, direction, new_arcs):
 def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None, new_arcs=False):
     """The delay tables of one cell, with the decks' shared parts.
 
-    With committed (a Liberty file) each table is measured on the committed grid without
-    refinement. new_arcs lets an arc that the committed file lacks start from the header's grid
-    and be refined, for a run that adds arcs to the committed files.
+    With committed (a Liberty file) each table starts from the committed grid, refined where refine
+    is set. new_arcs lets an arc that the committed file lacks start from the header's grid and be
+    refined, for a run that adds arcs to the committed files.
     """
     entry, found, facts, description = discovered(cell, arcs_dir)
     template = header.template(headers.DELAY_TEMPLATE)
@@ -170,18 +189,39 @@ def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None, new_a
                     refined = True
             when = f" when {arc['when']}" if arc.get("when") else ""
             name = f"{cell} {arc['pin']}/{arc['related_pin']} {arc['timing_type']}{when} {direction} at {corner.name}"
-            table = Table(name, [edge for _, edge in edges], index_1, index_2, refined)
+            table = Table(name, edges, index_1, index_2, refined)
             table.arc, table.arc_number, table.direction = arc, number, direction
-            table.states = [state for state, _ in edges]
             table.still = still
             jobs.append(table)
     return entry, found, jobs
 
 
+def preload_states(cell_jobs, corner, jobs, build, netlists):
+    """Run the preload deck of every edge of every table, with the largest load of the table's grid on
+    the output, and give each table the saved states of its edges (table.saved)."""
+    decks, where = [], {}
+    for cell, (found, items) in cell_jobs.items():
+        for table in items:
+            load = max(table.index_2) * table.load_scale
+            for number, edge in enumerate(table.edges):
+                text = delay.render_preload(cell, found.circuit, netlists[cell], corner, edge, load)
+                label = f"{table.name} #{number} preload"
+                decks.append((label, text))
+                where[label] = (found, table, number)
+    results = pool.run_decks(decks, jobs=jobs, desc=f"delay preloads {corner.name}", build=build)
+    for label, (found, table, number) in where.items():
+        table.saved[number] = delay.node_voltages(delay.state_nodes(found.circuit), results[label]["figures"], label,
+                                                  CharacteriseError)
+
+
 def run_tables(cell_jobs, corner, header, jobs, build):
-    """Run every table of every cell in rounds on one pool, until each is complete."""
+    """Run the preload decks, then every table of every cell in rounds on one pool, until each is complete."""
     time_scale, load_scale = header.scale("time"), header.scale("capacitance")
     netlists = {cell: spice.subckt_text(kit.cell_netlist(), cell) for cell in cell_jobs}
+    for _, items in cell_jobs.values():
+        for table in items:
+            table.load_scale, table.saved = load_scale, {}
+    preload_states(cell_jobs, corner, jobs, build, netlists)
     rounds = 0
     while True:
         open_tables = [(cell, table) for cell, (found, items) in cell_jobs.items() for table in items if not table.done]
@@ -198,7 +238,7 @@ def run_tables(cell_jobs, corner, header, jobs, build):
                 loads = sorted(loads)
                 label = f"{table.name} #{number} slew {x:g}"
                 text = delay.render(cell, found.circuit, netlists[cell], corner, header, table.edges[number],
-                                    x * time_scale, [y * load_scale for y in loads])
+                                    x * time_scale, [y * load_scale for y in loads], table.saved[number])
                 decks.append((label, text))
                 where[label] = (table, number, x, loads)
         if decks:
@@ -219,8 +259,10 @@ def record(cell, corner, header_path, entry, items, pins):
             "arc": {key: table.arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense", "when")},
             "arc_number": table.arc_number, "direction": table.direction,
             "index_1": table.index_1, "index_2": table.index_2,
-            "states": [edge.state for edge in table.edges], "states_without_edge": table.still,
-            "per_state": [table.written([number]) for number in range(len(table.edges))],
+            "states": list(table.groups()), "states_without_edge": table.still,
+            "per_state": [table.written(numbers) for numbers in table.groups().values()],
+            "histories": [[table.edges[number].history for number in numbers] for numbers in table.groups().values()],
+            "per_history": [[table.written([number]) for number in numbers] for numbers in table.groups().values()],
             "slowest": table.written(),
             "added": table.added, "checked": table.checked, "refined": table.refine,
         })

@@ -1,5 +1,6 @@
 # Delay and slew decks of one arc at one table point
 
+import math
 from dataclasses import dataclass
 
 from ifsense import kit
@@ -9,15 +10,16 @@ VECTOR_STEP = 1e-9
 SET_RAMP = 20e-12
 SETTLE = 1e-9
 SETTLE_PER_FARAD = 20e-9 / 1e-12
-MAX_STEP = "50p"
-# The largest step of the transient of each load, finer where the output edge is fast: (largest load,
-# step) in order, and MAX_STEP above them. With the 50 ps step for every load, the 20-80% slew of
-# sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 42.25 ps against
-# 39.66 ps with a 2 ps step, 2.6 ps (6.5%) high, and with 5 ps it is 39.79 ps; at 23.4 fF the 50 ps step
-# gives 169.81 ps against 168.32 ps (0.9%), and the delays of that point moved by 0.2 ps at most (probe
-# runs of 2026-12-21 on commit affb425). The 5 ps step of the lightest load costs a deck of
-# sg13g2_dfrbpq_1 at tt with the header's seven loads about a fifth more CPU time.
+MAX_STEP = "20p"
+# The largest step of the transient of each load: (largest load, step) in order, and MAX_STEP above
+# them. The decks also set ngspice's charge tolerance (chgtol) to 1e-17 C, far below the 1 to 300 fC
+# that the output moves: at ngspice's default of 1e-14 C the step control left the 20-80% time of
+# sg13g2_dfrbpq_1 Q from CLK at ff (2.5074 ns input transition, 1 fF) 0.57 ps high and its delay
+# 0.49 ps low at a 50 ps step. tests/test_delay_step.py finds every figure of its decks within a
+# tenth of the 5% / 2 ps bound of the figure at a 0.5 ps step.
 LOAD_STEPS = ((10e-15, "5p"),)
+# The measured ramp of a deck that starts from a saved state begins this long after time zero.
+LEAD = 20e-12
 SETTLED_SHARE = 0.05
 END_MARGIN = 10e-12
 
@@ -35,6 +37,7 @@ class Edge:
     output_edge: str
     vectors: tuple
     state: str
+    history: str = ""
 
 
 def full_ramp(slew, header, edge):
@@ -62,48 +65,93 @@ def preload(vectors):
     return points, current
 
 
-def waveforms(vectors, pin, edge, ramp, vdd, settle_time):
-    """PWL sources: one vector a step with short ramps, then the measured ramp after the output settles."""
-    points, current = preload(vectors)
-    start = (len(vectors) - 1) * VECTOR_STEP + SET_RAMP + settle_time
-    final = 1 if edge == "rise" else 0
-    if current[pin] == final:
-        raise DelayError(f"{pin} already sits at {final} before its measured {edge} edge")
-    points[pin] += [(start, current[pin]), (start + ramp, final)]
-    text = {name: " ".join(f"{time:.9g} {value * vdd:.6g}" for time, value in series) for name, series in points.items()}
-    return text, start
-
-
 def max_step(load):
     """The largest transient step for an output load in farads."""
     return next((step for limit, step in LOAD_STEPS if load <= limit), MAX_STEP)
 
 
-def render(cell, circuit, netlist, corner, header, measured, slew, loads):
-    """A deck for one edge at one input slew and a list of output loads, in seconds and farads.
+def branch(measured, load):
+    """The time at which the measured ramp starts after the vectors of an edge, with the output settled
+    for load farads."""
+    return (len(measured.vectors) - 1) * VECTOR_STEP + SET_RAMP + settle(load)
 
-    The loads share one circuit and one model load, and the output settles for the largest of them
-    before the edge. Each load's transient ends once its own output has settled after the edge, with
-    its own largest step (max_step).
-    """
-    ramp = full_ramp(slew, header, measured.edge)
-    load = max(loads)
-    sources, start = waveforms(list(measured.vectors), measured.pin, measured.edge, ramp, corner.vdd, settle(load))
+
+def state_nodes(circuit):
+    """The nodes whose voltages a preload deck saves: the cell's outputs and every internal net of its instance."""
+    nets = {net for device in circuit.transistors for net in (device.drain, device.gate, device.source)}
+    return list(circuit.outputs) + [f"x1.{net}" for net in sorted(nets - set(circuit.ports) - circuit.supplies)]
+
+
+def node_voltages(nodes, figures, where, error):
+    """The (node, voltage) pairs of a preload deck's printed figures node0, node1, ..., every node once;
+    a missing, extra or non-finite figure raises error."""
+    names = [f"node{number}" for number in range(len(nodes))]
+    if sorted(figures) != sorted(names):
+        raise error(f"{where}: the preload deck printed {len(figures)} node voltages, not the {len(nodes)} of the cell")
+    state = []
+    for node, name in zip(nodes, names):
+        value = figures[name]
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise error(f"{where}: the preload deck printed {value!r} for {node}")
+        state.append((node, f"{value:.6g}"))
+    return tuple(state)
+
+
+def render_preload(cell, circuit, netlist, corner, measured, load):
+    """The preload deck of an edge: its vectors alone, with load farads on the output, run to the time
+    at which the measured ramp starts, printing there the voltage of every node of state_nodes. It
+    depends on neither the input transition nor the load of a table point, so one deck serves every
+    point of a table."""
+    corners, _ = preload(list(measured.vectors))
+    vdd = corner.vdd
+    sources = {name: " ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in series) for name, series in corners.items()}
     missing = [pin for pin in circuit.inputs if pin not in sources]
     if missing:
         raise DelayError(f"{cell}: the sequence never sets {', '.join(missing)}")
-    stops = [start + ramp + settle(value) for value in loads]
+    start = branch(measured, load)
+    return deck.render(
+        "delay_preload.sp", cell=cell, name=f"{measured.output} from {measured.pin} {measured.edge} at "
+        f"{measured.state}, {measured.history or 'history'}", nodes=state_nodes(circuit),
+        corner_lib=str(kit.corner_lib()), section=corner.section, temp=f"{corner.temp:g}", netlist=netlist,
+        vdd=f"{vdd:g}", sources=[{"pin": pin, "pwl": sources[pin]} for pin in circuit.inputs],
+        ports=circuit.instance_ports(), output=measured.output, load=f"{load:.6g}", step=MAX_STEP,
+        stop=f"{start + END_MARGIN:.9g}", branch=f"{start:.9g}")
+
+
+def render(cell, circuit, netlist, corner, header, measured, slew, loads, state):
+    """A deck for one edge at one input transition and a list of output loads, in seconds and farads,
+    from the state that the edge's preload deck saved: the (node, voltage) pairs of node_voltages.
+
+    Every input holds the level that the vectors leave, and the measured ramp starts LEAD after
+    time zero. The loads share one circuit and one model load. Each load's transient ends once its
+    own output has settled after the edge, with its own largest step (max_step).
+    """
+    ramp = full_ramp(slew, header, measured.edge)
+    _, levels = preload(list(measured.vectors))
+    final = 1 if measured.edge == "rise" else 0
+    missing = [pin for pin in circuit.inputs if pin not in levels]
+    if missing:
+        raise DelayError(f"{cell}: the sequence never sets {', '.join(missing)}")
+    if levels[measured.pin] == final:
+        raise DelayError(f"{measured.pin} already sits at {final} before its measured {measured.edge} edge")
+    if not state:
+        raise DelayError(f"{cell}: a delay deck needs the state that its preload deck saved")
     vdd = corner.vdd
+    sources = {pin: f"0 {level * vdd:.6g}" for pin, level in levels.items()}
+    sources[measured.pin] = (f"0 {levels[measured.pin] * vdd:.6g} {LEAD:.9g} {levels[measured.pin] * vdd:.6g} "
+                             f"{LEAD + ramp:.9g} {final * vdd:.6g}")
+    start = LEAD
+    stops = [start + ramp + settle(value) for value in loads]
     rising = measured.output_edge == "rise"
     lower = header.fraction(f"slew_lower_threshold_pct_{measured.output_edge}") * vdd
     upper = header.fraction(f"slew_upper_threshold_pct_{measured.output_edge}") * vdd
     ports = circuit.instance_ports()
     return deck.render(
         "delay.sp", cell=cell, name=f"{measured.output} from {measured.pin} {measured.edge} at {measured.state}, "
-        f"slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,
+        f"{measured.history or 'history'}, slew {slew:.6g} s", corner_lib=str(kit.corner_lib()), section=corner.section,
         temp=f"{corner.temp:g}", netlist=netlist, vdd=f"{vdd:g}",
         sources=[{"pin": pin, "pwl": sources[pin]} for pin in circuit.inputs], ports=ports, output=measured.output,
-        points=[f"{value:.6g}" for value in loads], steps=[max_step(value) for value in loads],
+        initial=state, points=[f"{value:.6g}" for value in loads], steps=[max_step(value) for value in loads],
         stops=[f"{stop:.9g}" for stop in stops], ends=[f"{stop - END_MARGIN:.9g}" for stop in stops],
         pin=measured.pin, edge=measured.edge,
         trig=f"{header.fraction(f'input_threshold_pct_{measured.edge}') * vdd:.6g}",

@@ -329,9 +329,7 @@ def stimulus(found, corner, header, point, constrained_slew, related_slew, least
 
 def state_nodes(found):
     """The nodes whose voltages a preload deck saves: the cell's outputs and every internal net of its instance."""
-    circuit = found.circuit
-    nets = {net for device in circuit.transistors for net in (device.drain, device.gate, device.source)}
-    return list(circuit.outputs) + [f"x1.{net}" for net in sorted(nets - set(circuit.ports) - circuit.supplies)]
+    return delay.state_nodes(found.circuit)
 
 
 def render_preload(found, netlist, corner, point, load, step=None):
@@ -356,18 +354,7 @@ def render_preload(found, netlist, corner, point, load, step=None):
 
 def saved_state(found, figures, where):
     """The (node, voltage) pairs of a preload deck's printed figures, every node of state_nodes once."""
-    nodes = state_nodes(found)
-    names = [f"node{number}" for number in range(len(nodes))]
-    if sorted(figures) != sorted(names):
-        raise ConstraintError(f"{where}: the preload deck printed {len(figures)} node voltages, not the {len(nodes)} "
-                              "of the cell")
-    state = []
-    for node, name in zip(nodes, names):
-        value = figures[name]
-        if not isinstance(value, float) or not math.isfinite(value):
-            raise ConstraintError(f"{where}: the preload deck printed {value!r} for {node}")
-        state.append((node, f"{value:.6g}"))
-    return tuple(state)
+    return delay.node_voltages(state_nodes(found), figures, where, ConstraintError)
 
 
 def _common(found, netlist, corner, point, constrained_slew, related_slew, load, timing, step=None):

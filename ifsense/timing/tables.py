@@ -43,9 +43,10 @@ RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12
 
 
-def within(table_value, direct, relative=RELATIVE_BOUND, absolute=ABSOLUTE_BOUND):
-    """True where a table value lies within 5% or 2 ps, whichever is larger, of a direct run."""
-    return abs(table_value - direct) <= max(relative * abs(direct), absolute)
+def within(table_value, direct, relative=RELATIVE_BOUND, absolute=ABSOLUTE_BOUND, share=1.0):
+    """True where a table value lies within 5% or 2 ps, whichever is larger, of a direct run, or
+    within share of that bound."""
+    return abs(table_value - direct) <= share * max(relative * abs(direct), absolute)
 
 
 def check_window(table_value, relative=RELATIVE_BOUND, absolute=ABSOLUTE_BOUND):
@@ -134,8 +135,9 @@ def predicted_lines(index_1, index_2, grids, order=4, share=0.5):
     return add_1, add_2, found
 
 
-def misses(index_1, index_2, grids, direct, points=None):
-    """Check points where interpolation misses the direct value, for each named grid of values.
+def misses(index_1, index_2, grids, direct, points=None, share=1.0):
+    """Check points where interpolation misses the direct value by more than share of the bound, for
+    each named grid of values.
 
     The points are every midpoint and centre (candidates) unless given.
     """
@@ -144,7 +146,7 @@ def misses(index_1, index_2, grids, direct, points=None):
         for name, values in grids.items():
             table_value = interpolate(index_1, index_2, values, x, y)
             value = direct[(x, y)][name]
-            if not within(table_value, value):
+            if not within(table_value, value, share=share):
                 found.append({"x": x, "y": y, "kind": kind, "figure": name, "table": table_value, "direct": value})
     return found
 

@@ -3,7 +3,7 @@
 
 .lib {{ corner_lib }} {{ section }}
 .temp {{ temp }}
-.option reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1 chgtol=1e-17 rshunt=1e12
 {% for line in netlist %}
 {{ line }}
 {% endfor %}
@@ -13,6 +13,9 @@ v{{ source.pin }} {{ source.pin }} 0 pwl({{ source.pwl }})
 {% endfor %}
 x1 {{ ports }} {{ cell }}
 c{{ output }} {{ output }} 0 {{ points[0] }}
+* every load starts from the state that the edge's preload deck saved
+.ic{% for node, value in initial %} v({{ node }})={{ value }}{% endfor %}
+
 .control
 {% for load in points %}
 alter c{{ output }} = {{ load }}
