@@ -223,3 +223,25 @@ def test_a_midpoint_just_inside_half_the_bound_adds_nothing_and_one_just_past_ad
 
     table = refine(function)
     assert (1.5 in table.index_2) == added
+
+
+def test_a_bend_along_the_load_axis_adds_load_points_alone():
+    # the transition bends along index_2 only, so the centres miss with the midpoints along index_2
+    table = refine(lambda x, y: (100e-12 + 10e-12 * x, 20e-12 + 80e-12 * (1 - math.exp(-y / 0.5))))
+    assert table.added[1] == []
+    assert table.added[2]
+
+
+@pytest.mark.parametrize("found, added", [
+    # a centre with a miss along index_2 at its y adds y alone
+    ([{"x": 0.5, "y": 1.5, "kind": "centre"}, {"x": 0.0, "y": 1.5, "kind": "midpoint"}], ([], [1.5])),
+    # a centre with a miss along index_1 at its x adds x alone
+    ([{"x": 0.5, "y": 1.5, "kind": "centre"}, {"x": 0.5, "y": 2.0, "kind": "midpoint"}], ([0.5], [])),
+    # a centre that no midpoint explains adds both
+    ([{"x": 0.5, "y": 1.5, "kind": "centre"}, {"x": 1.5, "y": 0.0, "kind": "midpoint"}], ([0.5, 1.5], [1.5])),
+])
+def test_a_missing_centre_adds_the_axis_of_the_midpoints_that_miss_beside_it(found, added):
+    assert tables.additions([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], found, by_lines=True) == added
+    # without by_lines every coordinate off a grid line is added
+    plain = tables.additions([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], found)
+    assert 0.5 in plain[0] and 1.5 in plain[1]

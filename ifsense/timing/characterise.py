@@ -106,7 +106,7 @@ class Table:
         if not found:
             self.done = True
             return
-        add_1, add_2 = tables.additions(self.index_1, self.index_2, found)
+        add_1, add_2 = tables.additions(self.index_1, self.index_2, found, by_lines=True)
         self.added[1] += add_1
         self.added[2] += add_2
         for axis, count in ((1, len(self.added[1])), (2, len(self.added[2]))):

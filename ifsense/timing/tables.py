@@ -151,8 +151,26 @@ def misses(index_1, index_2, grids, direct, points=None, share=1.0):
     return found
 
 
-def additions(index_1, index_2, found):
-    """Axis points to add: a miss off a grid line adds its coordinate on that axis."""
-    add_1 = sorted({miss["x"] for miss in found if miss["x"] not in index_1})
-    add_2 = sorted({miss["y"] for miss in found if miss["y"] not in index_2})
-    return add_1, add_2
+def additions(index_1, index_2, found, by_lines=False):
+    """Axis points to add: a miss off a grid line adds its coordinate on that axis.
+
+    With by_lines, a centre that misses adds its coordinate on an axis only where a midpoint along
+    that axis at the same coordinate misses too, and on both axes where none does. A bend along one
+    axis then adds points to that axis alone, and the centre, on a grid line of the new grid, is a
+    midpoint of the next check.
+    """
+    if not by_lines:
+        add_1 = sorted({miss["x"] for miss in found if miss["x"] not in index_1})
+        add_2 = sorted({miss["y"] for miss in found if miss["y"] not in index_2})
+        return add_1, add_2
+    along_1 = {miss["x"] for miss in found if miss["kind"] == "midpoint" and miss["x"] not in index_1}
+    along_2 = {miss["y"] for miss in found if miss["kind"] == "midpoint" and miss["y"] not in index_2}
+    add_1, add_2 = set(along_1), set(along_2)
+    for miss in found:
+        if miss["kind"] != "centre":
+            continue
+        explained = [(miss["x"] in along_1), (miss["y"] in along_2)]
+        if not any(explained):
+            add_1.add(miss["x"])
+            add_2.add(miss["y"])
+    return sorted(add_1), sorted(add_2)
