@@ -489,7 +489,8 @@ tables. The first row is the change that review asked for in the search itself.
        fast light-load slews of the tables were biased high by up to that
        much, where the earlier signoff runs had passed.
      - Fixed. Each load's transient takes its own largest step, 5 ps up to
-       10 fF and 50 ps above, and ends once its output has settled
+       10 fF and above that 50 ps (20 ps since row interval), and ends once
+       its output has settled
        (tests/test_delay_step.py: a load just inside and just past the
        limit, the steps and ends of a deck's transients, and the slew and
        delay of that point at 1 fF and 23.4 fF against a second simulation at
@@ -716,3 +717,13 @@ list until it is built.
        point of sg13g2_dfrbp_2 at ss failed so, and those points were
        searched in full by the next stage instead; the tables stand as that
        run wrote them.
+   * - history
+     - Tables came from states that a clock edge loads; at ff sg13g2_sdfbbp_1
+       Q_N fell 7.3% slower from SET_B after RESET_B released with CLK high.
+     - Fixed. Every history is measured from its saved state and the largest
+       written (tests/test_delay_history.py).
+   * - interval
+     - Midpoints judged at the full bound hid transition misses of up to
+       6.7% at 4 to 10 fF, and chgtol 1e-14 biased fast edges.
+     - Fixed. Checks at half the bound, chgtol 1e-17, 20 ps above 10 fF
+       (tests/test_delay_interval.py, tests/test_delay_step.py).

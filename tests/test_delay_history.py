@@ -99,8 +99,7 @@ def committed(criterion, figure, slew):
 
 @pytest.mark.parametrize("criterion", CRITERIA)
 @pytest.mark.parametrize("slew", SLEWS)
-@pytest.mark.parametrize("figure", [
-    "delay", pytest.param("transition", marks=pytest.mark.xfail(strict=True, reason="miss:delay-history:sg13g2_sdfbbp_1"))])
+@pytest.mark.parametrize("figure", ["delay", "transition"])
 def test_the_committed_table_holds_after_the_reset_released_with_the_clock_high(measured, criterion, slew, figure):
     table, value = committed(criterion, figure, slew), measured[slew][figure]
     bound = max(tables.RELATIVE_BOUND * abs(value), tables.ABSOLUTE_BOUND)

@@ -71,14 +71,8 @@ def committed(table, criterion, load):
     return tables.interpolate(list(index_1), list(index_2), rows, slew / time, load / capacitance) * time
 
 
-# the points at which the committed tables miss: (table number, load)
-MISSES = {(0, 4e-15), (0, 7e-15), (0, 10e-15), (1, 7e-15), (1, 10e-15), (2, 10e-15), (3, 7e-15), (3, 10e-15)}
-
-
 @pytest.mark.parametrize("criterion", ["pass-fail", "pushout"])
-@pytest.mark.parametrize("number, load", [
-    pytest.param(number, load, marks=pytest.mark.xfail(strict=True, reason="miss:delay-interval:transition"))
-    if (number, load) in MISSES else (number, load) for number in range(len(TABLES)) for load in LOADS])
+@pytest.mark.parametrize("number, load", [(number, load) for number in range(len(TABLES)) for load in LOADS])
 def test_the_committed_transition_holds_inside_the_first_load_interval(measured, criterion, number, load):
     table = TABLES[number]
     value, direct = committed(table, criterion, load), measured[(table, load)]

@@ -13,7 +13,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `make run` | makes the venv in .venv, installs ifsense and runs `ifsense run`: the devices at the three corners, the discovery of the five cells with its comparison, and their tables and Liberty at every corner |
 | `make test` | makes the venv, runs the unit tests, the extraction, the discovery with its comparison and edge sweep, the committed Liberty with its rebuilt sample, the timed paths, the Yosys mapping, the corners check and `signoff run signoff/ifsense.toml` for each criterion (what CI runs) |
 
-`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The refined characterisation of the three corners took 73 minutes of wall time and 414 CPU minutes with 6 parallel runs on 8 cores, in the run of 2026-12-20 whose grids the committed files keep. The committed files were last written from delay tables measured again on those grids at every corner, with the when splits decided over the three corners, in the run that reports/liberty.md names. You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
+`make run` writes build/devices/CORNER.json (figures), build/devices/CORNER.fit.json (fitted parameters, proofs and fit error), the sweeps in build/devices/sweeps/, the histograms in build/devices/histograms/, the committed report reports/devices.md, build/arcs/CELL.json, build/tables/CORNER/CELL.json and build/lib/CRITERION/CORNER/CELL.lib. The committed delay tables come from `ifsense characterise --committed pass-fail --refine` of each corner on the code of commit 8f71cd4, run in this checkout on 2026-12-22 (20:47 to 23:32 UTC, the three corners side by side on 8 cores, AMD EPYC), refined from the grids of the files before. ngspice counted 1195 CPU minutes over 48699 decks, which include the decks of refinement rounds that an earlier rule for cell centres decided and that its successor replayed from the deck cache. `ifsense liberty` then decided the when splits over the three corners, and kept every timing group of the files before. reports/liberty.md names the run. You then copy build/lib/ into liberty/ and commit it with reports/liberty.md.
 
 ## The command
 
@@ -22,7 +22,7 @@ You need Python 3.11 or newer, ngspice 45 with the kit's OSDI models, the IHP SG
 | `ifsense devices [--corner tt] [--jobs N] [--cells CELL ...]` | sweeps every device size of the cells, extracts its figures, fits the piecewise model and plays it back |
 | `ifsense discover [CELL ...] [--netlist FILE] [--jobs N] [--compare [--corner C] [--liberty FILE]]` | finds stages, storage loops, pin roles, functions and arcs of each cell, confirms them in ngspice, and with --compare prints them beside the arcs of the kit's Liberty of the corner (or of FILE) |
 | `ifsense discover --sweep [CELL ...] [--netlist FILE] [--jobs N]` | tries every single-pin edge from every reachable state of each cell, confirms each output move in ngspice and checks that an arc of build/arcs/CELL.json covers it |
-| `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib without refinement |
+| `ifsense characterise [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--refine]]` | measures the delay, slew and input capacitance tables of each delay arc in ngspice and refines the grids; with --committed it measures on the grids of liberty/CRITERION/CORNER/CELL.lib, refined from them with --refine and without refinement otherwise |
 | `ifsense constraints [CELL ...] [--corner C] [--jobs N] [--committed CRITERION [--only TYPE --edge EDGE [--sampled]]]` | searches setup and hold of the flip-flops, the latch and the clock gate (default: all five cells) under both criteria, refines each grid and writes build/constraints/CORNER/CELL.json; with --committed it searches the grids of liberty/CRITERION/CORNER/CELL.lib without refinement, --only and --edge search one table again, and --sampled only the points of that table that liberty/sample names |
 | `ifsense liberty [CELL ...] [--corner C] [--criterion K] [--committed K]` | writes build/lib/CRITERION/CORNER/CELL.lib from build/arcs, build/tables and build/constraints, with the when splits decided over the tables of every corner, or with `--committed` those of the committed files |
 | `ifsense sample [--jobs N] [--part P]` | copies every file of liberty/ into build/lib and rebuilds the tables of liberty/sample over the copies: delay tables, then the sampled points of setup and hold tables with the rest carried from the committed files, then the Liberty |
@@ -204,25 +204,28 @@ The comparison at tt (`ifsense discover --compare`, run in this checkout on the 
 
 ## Delay tables and Liberty
 
-`ifsense characterise` measures every delay arc of build/arcs/CELL.json (clock to output, clear and preset to output, latch data and enable to output, clock to GCLK) at one corner. One deck covers one side state, one output edge and one input transition, and runs one transient for each output load of that table row in a single model load (ifsense/spice/templates/delay.sp).
+`ifsense characterise` measures every delay arc of build/arcs/CELL.json (clock to output, clear and preset to output, latch data and enable to output, clock to GCLK) at one corner. An edge is one side state after one history that loads the arc's starting state. A preload deck runs the history's vectors alone and saves the voltage of every node where the measured ramp starts (ifsense/spice/templates/delay_preload.sp). One delay deck then covers one edge and one input transition: it starts from that state with `.ic` on every saved node and runs one transient for each output load of that table row in a single model load (ifsense/spice/templates/delay.sp).
 
 | part of the deck | how |
 | --- | --- |
 | cell | the kit's subcircuit from sg13g2_stdcell.spice, supply at the corner's VDD, the load capacitor on the measured output only |
-| stored state | the inputs step through vectors 1 ns apart with 20 ps edges that load a value and apply the side state. Each sequence is run at switch level first and kept only where the output sits at its start level before the measured edge and moves after it |
-| measured edge | after the output has settled (1 ns plus 20 ns per pF of load), a straight ramp whose 20-80% time is the table's input transition, so a full ramp of transition / 0.6 |
+| history | every way the cell allows to load the starting state: the clock (or enable) storing 0 and storing 1, each asynchronous pin asserted and released at each clock level, and the side state set at once where that alone sets the output. The side state follows, set at once, clock first or clock last. The inputs step through vectors 1 ns apart with 20 ps edges. Each sequence is run at switch level first and kept only where the output sits at its start level before the measured edge and moves after it (ifsense/timing/stimulus.py) |
+| preload | the vectors of the history, with the largest load of the table's grid on the output, run until the output has settled for that load (1 ns plus 20 ns per pF) after the last vector |
+| measured edge | from the saved state, with every other input at the level that the vectors leave, a straight ramp 20 ps after time zero whose 20-80% time is the table's input transition, so a full ramp of transition / 0.6 |
 | delay | input at 50% to output at 50% of the swing |
 | transition | output between 20% and 80% of the swing, divided by slew_derate_from_library |
 | settled output | within 5% of its start rail at the edge and of its final rail at the end of the run, or the run stops |
-| simulator | reltol 1e-4, trtol 1, and a largest step that each load's transient takes by its load: 5 ps up to 10 fF and 50 ps above; each load's transient ends once its output has settled after the edge. With 50 ps at every load the slew of sg13g2_sdfbbp_1 Q_N from CLK when SCE at ss, 1.263 ns input slew and 1 fF, came out 2.6 ps (6.5%) above that of a 2 ps step; with 5 ps it is within 0.4% of a 1 ps step, and at 23.4 fF the 50 ps step is within 0.9% (tests/test_delay_step.py) |
+| simulator | reltol 1e-4, trtol 1, chgtol 1e-17 C and a 1 Tohm shunt on every node, and a largest step that each load's transient takes by its load: 5 ps up to 10 fF and 20 ps above; each load's transient ends once its output has settled after the edge. At ngspice's default chgtol of 1e-14 C, more than the 1 to 300 fC that the output moves, the step control left the transition of sg13g2_dfrbpq_1 Q from CLK at ff (2.5074 ns, 1 fF) 0.57 ps high at a 50 ps step. tests/test_delay_step.py finds every delay and transition of three decks (a fast output at ff, the scan output and a preset at ss, 1 to 300 fF) within 0.039 of the 5% / 2 ps bound of the same deck at a 0.5 ps step |
 
 The thresholds, the derate and the first grid are read from the header of the kit's Liberty of the corner. A side state in which the output cannot start at the other level has no edge and is recorded as such (a clear of sg13g2_dlhrq_1 while it is transparent with D low).
+
+The levels at the measured edge are the same after every history, but the charge left on the nodes between stacked devices of the clocked stages is not. At ff (-40 C) it does not leak away before the edge: the fall transition of sg13g2_sdfbbp_1 Q_N from SET_B at 1 fF is 42.43 ps after RESET_B asserted and released with CLK high and 38.83 ps after a 0 captured by a clock edge (tests/test_delay_history.py). Each side state's table is the largest delay and the largest transition over its histories, and build/tables keeps the table of every history beside it.
 
 Each table is written with the slowest side state at every point, the largest delay and the largest transition. Where a faster side state lies further from that table than the arc bound (5% or 2 ps, whichever is larger), the side states are grouped and each group gets a timing group of its own with a `when` that holds in exactly those states, beside the unconditional one.
 
 The grouping is decided once over the three corners, so that the files of a cell hold the same timing groups in the same order at tt, ss and ff, as OpenSTA needs to carry an arc from one corner to the next in a multi-corner analysis. Two side states share a group only where they share one at every corner, so a split that one corner needs is written at all three, each corner with its own tables, and the groups follow the order of the side states. `ifsense liberty` decides it from build/tables of every corner and fails where one is missing. A rebuild of one corner (the CI sample and every planted fault) cannot decide it, so `ifsense liberty --committed CRITERION` writes the groups that liberty/CRITERION/CORNER/CELL.lib holds, reading each committed `when` back onto the side states, and fails where a committed `when` is not the condition of a group of them. A full run that decides otherwise rewrites every corner. `ifsense check corners` reads the three corners together.
 
-The grid starts from TIMING_DELAY_7x7ds1 (input_net_transition by total_output_net_capacitance). The midpoint of every interval on every grid line and the centre of every grid cell is then run directly, at the side states that are slowest at a corner of its grid cell, and compared with bilinear interpolation of the table. Where a delay or a transition misses by more than 5% or 2 ps, the point's coordinate off the grid is added to its axis, the original points are kept, and the check repeats on the new grid. A table that needs more than 8 added points on one axis stops the run with the table named. A table whose grid differs from the header's gets its own lu_table_template.
+The grid starts from TIMING_DELAY_7x7ds1 (input_net_transition by total_output_net_capacitance), or with `--committed CRITERION --refine` from the grid of the committed file. The midpoint of every interval on every grid line and the centre of every grid cell is then run directly, at the edges that are slowest at a corner of its grid cell, and compared with bilinear interpolation of the table. Where a delay or a transition misses by more than half the arc bound (5% or 2 ps, whichever is larger), the point's coordinate off the grid is added to its axis, the original points are kept, and the check repeats on the new grid. Half the bound covers the whole interval: along a grid line the error of linear interpolation is zero at both ends of an interval, and where the figure bends one way only there it is convex or concave, so its largest value is at most twice its value at the midpoint. Against the full bound at the midpoint alone, the transition of sg13g2_dfrbp_2 Q_N from RESET_B at ss (0.6 ns) passed at 12.2 fF (-4.28%) and missed at 7 fF (-5.64%). A table that needs more than 8 added points on one axis stops the run with the table named. A table whose grid differs from the header's gets its own lu_table_template.
 
 Input pin capacitance is the charge of one edge over one swing. Each input gets two pulses at the smallest transition of the template, with the other inputs held at each of their assignments in turn, and the charge through the pin's source over 1.5 ns after each edge of the second pulse, divided by VDD, gives rise_capacitance and fall_capacitance. The largest over the assignments is written, and capacitance is the mean of the two.
 
