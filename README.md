@@ -219,7 +219,7 @@ The comparison at tt (`ifsense discover --compare`, run in this checkout on the 
 
 The thresholds, the derate and the first grid are read from the header of the kit's Liberty of the corner. A side state in which the output cannot start at the other level has no edge and is recorded as such (a clear of sg13g2_dlhrq_1 while it is transparent with D low).
 
-The levels at the measured edge are the same after every history, but the charge left on the nodes between stacked devices of the clocked stages is not. At ff (-40 C) it does not leak away before the edge: the fall transition of sg13g2_sdfbbp_1 Q_N from SET_B at 1 fF is 42.43 ps after RESET_B asserted and released with CLK high and 38.83 ps after a 0 captured by a clock edge (tests/test_delay_history.py). Each side state's table is the largest delay and the largest transition over its histories, and build/tables keeps the table of every history beside it.
+The levels at the measured edge are the same after every history, but the charge left on the nodes between stacked devices of the clocked stages is not. At ff (-40 C) it does not leak away before the edge: in the run of the committed tables, the fall transition of sg13g2_sdfbbp_1 Q_N from SET_B (2.5074 ns, 1 fF, CLK, RESET_B high and the data pins low) is 42.37 ps after RESET_B asserted and released with CLK high and 38.60 ps after CLK stored 0, and a plain transient of the first history gives 42.43 ps (tests/test_delay_history.py). Each side state's table is the largest delay and the largest transition over its histories, and build/tables keeps the table of every history beside it.
 
 Each table is written with the slowest side state at every point, the largest delay and the largest transition. Where a faster side state lies further from that table than the arc bound (5% or 2 ps, whichever is larger), the side states are grouped and each group gets a timing group of its own with a `when` that holds in exactly those states, beside the unconditional one.
 
