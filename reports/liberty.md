@@ -2,93 +2,93 @@
 
 This report is written by `ifsense report` from build/tables, the signoff reports of both criteria, the timed-path results and the CI cost file. Rerun that command to renew it.
 
-The tables come from the runs of ifsense characterise of the five cells on the grids of the committed files at tt, ss and ff, in a build folder of its own in this checkout on 2026-12-21 (13:25 to 14:27 UTC, 8 parallel runs on 8 cores), on the code of commit 9d0ea90, whose delay decks step each load's transient by its load, and ifsense liberty deciding the when splits over the three corners. The grids are those of the refined run of 2026-12-20, with the release arcs of sg13g2_dlhrq_1 and sg13g2_sdfbbp_1 and the clock arcs when SCE of sg13g2_sdfbbp_1 on the grids that their first runs refined from the header's grid. The setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 are carried unchanged from the committed files, which name their searches (reports/constraints.md and reports/constraints_dfrbp_2.md). The signoff figures come from the CI run of commit fd8ca7b on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-21, 8 cores), which ended SIGNOFF PASS for both criteria.
+The tables come from the runs of ifsense characterise --committed pass-fail --refine of the five cells at tt, ss and ff on the code of commit 8f71cd4, in build folders of their own in this checkout on 2026-12-22 (20:47 to 23:32 UTC, the three corners side by side on 8 cores, AMD EPYC), each refined from the grid of the file before, with every history of each arc's starting state, and ifsense liberty deciding the when splits over the three corners, which kept every timing group. The setup and hold of sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 are carried unchanged from the committed files, which name their searches (reports/constraints.md and reports/constraints_dfrbp_2.md). The signoff figures come from the CI run of commit 22cfc0e on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-22 23:41 to 00:02 UTC, 8 cores, AMD EPYC), which ended SIGNOFF PASS for both criteria with 7 of 7 faults caught and counted 64.4 core-minutes.
 
 ### tt
 
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 | 10 (4) | 6 | 332 | 0, 0 | 47 of 47, 47 of 47 |
-| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
-| sg13g2_dlhrq_1 | 6 (3) | 6 | 326 | 0, 0 | 35 of 35, 35 of 35 |
-| sg13g2_sdfbbp_1 | 20 (14) | 14 | 782 | 0, 0 | 78 of 78, 78 of 78 |
-| sg13g2_slgcp_1 | 1 (0) | 2 | 98 | 0, 0 | 11 of 11, 11 of 11 |
+| sg13g2_dfrbp_2 | 10 (4) | 6 | 363 | 0, 4 | 47 of 47, 47 of 47 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 161 | 0, 2 | 27 of 27, 27 of 27 |
+| sg13g2_dlhrq_1 | 6 (3) | 6 | 386 | 3, 4 | 35 of 35, 35 of 35 |
+| sg13g2_sdfbbp_1 | 20 (14) | 14 | 915 | 1, 16 | 78 of 78, 78 of 78 |
+| sg13g2_slgcp_1 | 1 (0) | 2 | 170 | 3, 6 | 11 of 11, 11 of 11 |
 
-Kit median delay and slew error (signoff reference, pass-fail and pushout files): 2.16%, 2.16%.
+Kit median delay and slew error (signoff reference, pass-fail and pushout files): 2.43%, 2.43%.
 
 Timed paths on sg13g2_dfrbp_2.lib, sg13g2_dfrbpq_1.lib, sg13g2_dlhrq_1.lib, sg13g2_sdfbbp_1.lib, sg13g2_slgcp_1.lib:
 
 | timed path | edge | OpenSTA arrival (ps) | ngspice arrival (ps) | error |
 | --- | --- | --- | --- | --- |
-| launch_to_capture | rise | 228.9 | 228.2 | 0.33% |
-| launch_to_capture | fall | 217.5 | 218.2 | 0.29% |
-| latch_transparent | rise | 275.5 | 277.2 | 0.62% |
-| latch_transparent | fall | 242.1 | 242.4 | 0.13% |
-| clear_to_q | fall | 357.2 | 357.6 | 0.13% |
-| gated_clock | rise | 150.2 | 147.8 | 1.61% |
-| gated_clock | fall | 136.8 | 135.9 | 0.68% |
-| gated_clock_to_q | rise | 508.0 | 515.5 | 1.44% |
-| gated_clock_to_q | fall | 453.1 | 461.1 | 1.73% |
+| launch_to_capture | rise | 230.1 | 228.2 | 0.83% |
+| launch_to_capture | fall | 217.3 | 218.2 | 0.39% |
+| latch_transparent | rise | 275.7 | 277.2 | 0.55% |
+| latch_transparent | fall | 242.3 | 242.4 | 0.05% |
+| clear_to_q | fall | 355.7 | 357.6 | 0.53% |
+| gated_clock | rise | 152.8 | 147.8 | 3.35% |
+| gated_clock | fall | 139.5 | 135.9 | 2.64% |
+| gated_clock_to_q | rise | 510.7 | 515.5 | 0.91% |
+| gated_clock_to_q | fall | 454.7 | 461.1 | 1.39% |
 
-Worst timed-path error at tt: 1.73% (bound 10%).
+Worst timed-path error at tt: 3.35% (bound 10%).
 
 ### ss
 
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 | 10 (4) | 6 | 317 | 0, 0 | 47 of 47, 47 of 47 |
-| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
-| sg13g2_dlhrq_1 | 6 (3) | 6 | 301 | 0, 0 | 35 of 35, 35 of 35 |
-| sg13g2_sdfbbp_1 | 20 (14) | 14 | 773 | 0, 0 | 78 of 78, 78 of 78 |
-| sg13g2_slgcp_1 | 1 (0) | 2 | 98 | 0, 0 | 11 of 11, 11 of 11 |
+| sg13g2_dfrbp_2 | 10 (4) | 6 | 354 | 0, 5 | 47 of 47, 47 of 47 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 161 | 0, 2 | 27 of 27, 27 of 27 |
+| sg13g2_dlhrq_1 | 6 (3) | 6 | 356 | 2, 5 | 35 of 35, 35 of 35 |
+| sg13g2_sdfbbp_1 | 20 (14) | 14 | 923 | 3, 16 | 78 of 78, 78 of 78 |
+| sg13g2_slgcp_1 | 1 (0) | 2 | 170 | 4, 5 | 11 of 11, 11 of 11 |
 
-Kit median delay and slew error (signoff reference, pass-fail and pushout files): 1.96%, 1.96%.
+Kit median delay and slew error (signoff reference, pass-fail and pushout files): 2.24%, 2.24%.
 
 Timed paths on sg13g2_dfrbp_2.lib, sg13g2_dfrbpq_1.lib, sg13g2_dlhrq_1.lib, sg13g2_sdfbbp_1.lib, sg13g2_slgcp_1.lib:
 
 | timed path | edge | OpenSTA arrival (ps) | ngspice arrival (ps) | error |
 | --- | --- | --- | --- | --- |
-| launch_to_capture | rise | 334.1 | 332.5 | 0.48% |
-| launch_to_capture | fall | 320.9 | 320.9 | 0.01% |
-| latch_transparent | rise | 411.9 | 414.0 | 0.49% |
-| latch_transparent | fall | 365.1 | 363.9 | 0.32% |
-| clear_to_q | fall | 547.2 | 549.2 | 0.35% |
-| gated_clock | rise | 216.4 | 212.1 | 2.01% |
-| gated_clock | fall | 189.6 | 187.3 | 1.24% |
-| gated_clock_to_q | rise | 782.2 | 792.8 | 1.34% |
-| gated_clock_to_q | fall | 698.6 | 709.6 | 1.55% |
+| launch_to_capture | rise | 335.8 | 332.5 | 1.01% |
+| launch_to_capture | fall | 320.8 | 320.9 | 0.03% |
+| latch_transparent | rise | 412.4 | 414.0 | 0.38% |
+| latch_transparent | fall | 365.5 | 363.9 | 0.43% |
+| clear_to_q | fall | 547.4 | 549.2 | 0.31% |
+| gated_clock | rise | 220.2 | 212.1 | 3.81% |
+| gated_clock | fall | 193.2 | 187.3 | 3.17% |
+| gated_clock_to_q | rise | 786.0 | 792.8 | 0.86% |
+| gated_clock_to_q | fall | 701.2 | 709.6 | 1.18% |
 
-Worst timed-path error at ss: 2.01% (bound 10%).
+Worst timed-path error at ss: 3.81% (bound 10%).
 
 ### ff
 
 | cell | timing groups (with when) | delay tables | grid points after refinement | added points (transition, load) | signoff arcs items passed (pass-fail, pushout) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_2 | 10 (4) | 6 | 301 | 0, 0 | 47 of 47, 47 of 47 |
-| sg13g2_dfrbpq_1 | 6 (2) | 3 | 147 | 0, 0 | 27 of 27, 27 of 27 |
-| sg13g2_dlhrq_1 | 6 (3) | 6 | 359 | 0, 0 | 35 of 35, 35 of 35 |
-| sg13g2_sdfbbp_1 | 20 (14) | 14 | 816 | 0, 0 | 78 of 78, 78 of 78 |
-| sg13g2_slgcp_1 | 1 (0) | 2 | 113 | 0, 0 | 11 of 11, 11 of 11 |
+| sg13g2_dfrbp_2 | 10 (4) | 6 | 345 | 1, 5 | 47 of 47, 47 of 47 |
+| sg13g2_dfrbpq_1 | 6 (2) | 3 | 154 | 0, 1 | 27 of 27, 27 of 27 |
+| sg13g2_dlhrq_1 | 6 (3) | 6 | 466 | 6, 7 | 35 of 35, 35 of 35 |
+| sg13g2_sdfbbp_1 | 20 (14) | 14 | 942 | 2, 14 | 78 of 78, 78 of 78 |
+| sg13g2_slgcp_1 | 1 (0) | 2 | 162 | 2, 4 | 11 of 11, 11 of 11 |
 
-Kit median delay and slew error (signoff reference, pass-fail and pushout files): 2.23%, 2.23%.
+Kit median delay and slew error (signoff reference, pass-fail and pushout files): 2.52%, 2.52%.
 
 Timed paths on sg13g2_dfrbp_2.lib, sg13g2_dfrbpq_1.lib, sg13g2_dlhrq_1.lib, sg13g2_sdfbbp_1.lib, sg13g2_slgcp_1.lib:
 
 | timed path | edge | OpenSTA arrival (ps) | ngspice arrival (ps) | error |
 | --- | --- | --- | --- | --- |
-| launch_to_capture | rise | 162.1 | 162.5 | 0.23% |
-| launch_to_capture | fall | 156.8 | 158.3 | 0.91% |
-| latch_transparent | rise | 190.0 | 193.0 | 1.51% |
-| latch_transparent | fall | 169.2 | 170.9 | 0.98% |
-| clear_to_q | fall | 249.3 | 251.7 | 0.93% |
-| gated_clock | rise | 111.1 | 108.9 | 2.05% |
-| gated_clock | fall | 102.1 | 102.6 | 0.44% |
-| gated_clock_to_q | rise | 344.8 | 350.8 | 1.69% |
-| gated_clock_to_q | fall | 312.3 | 318.4 | 1.94% |
+| launch_to_capture | rise | 162.7 | 162.5 | 0.12% |
+| launch_to_capture | fall | 156.5 | 158.3 | 1.11% |
+| latch_transparent | rise | 192.3 | 193.0 | 0.34% |
+| latch_transparent | fall | 171.2 | 170.9 | 0.16% |
+| clear_to_q | fall | 250.2 | 251.7 | 0.59% |
+| gated_clock | rise | 111.2 | 108.9 | 2.09% |
+| gated_clock | fall | 104.1 | 102.6 | 1.53% |
+| gated_clock_to_q | rise | 345.7 | 350.8 | 1.44% |
+| gated_clock_to_q | fall | 312.1 | 318.4 | 1.98% |
 
-Worst timed-path error at ff: 2.05% (bound 10%).
+Worst timed-path error at ff: 2.09% (bound 10%).
 
-The cost of CI below was written again from the CI run of commit c496d53 on a clean clone with a copy of shared beside it and an empty HOME (.ci/run, 2026-12-22, 8 cores, AMD EPYC), which ended SIGNOFF PASS for both criteria with 7 of 7 faults caught and counted 27.2 core-minutes, after the rest of this report, which its first lines name.
+The cost of CI below is carried from the report of the CI run of commit c496d53 and was not written again: the CI run named above counted 64.4 core-minutes, and its sample's searches of D hold_rising fall of sg13g2_dfrbpq_1 at tt took 0.61 CPU seconds a trial, slower than the 0.42 of the slowest machine that the section prices at, so pricing at release needs that machine measured again.
 
 ## Cost of CI
 
