@@ -24,8 +24,9 @@ def latch():
 
 def test_a_clear_starts_from_a_stored_one_in_a_closed_latch(latch):
     found, facts, description, clear = latch
-    vectors = stimulus.sequence(found, facts, description, clear, {"GATE": 0, "D": 0}, ["fall", "fall"])
-    assert vectors is not None
+    ways = stimulus.sequences(found, facts, description, clear, {"GATE": 0, "D": 0}, ["fall", "fall"])
+    assert ways
+    vectors = ways[0][1]
     seen = _outputs(found, vectors + [{"RESET_B": 0}])
     print(vectors, seen)
     assert seen[-2]["Q"] == "1" and seen[-1]["Q"] == "0"
@@ -37,13 +38,13 @@ def test_a_clear_starts_from_a_stored_one_in_a_closed_latch(latch):
 
 def test_a_clear_of_a_transparent_latch_showing_zero_has_no_edge(latch):
     found, facts, description, clear = latch
-    assert stimulus.sequence(found, facts, description, clear, {"GATE": 1, "D": 0}, ["fall", "fall"]) is None
+    assert stimulus.sequences(found, facts, description, clear, {"GATE": 1, "D": 0}, ["fall", "fall"]) == []
 
 
 def test_a_side_state_naming_an_unknown_pin_fails(latch):
     found, facts, description, clear = latch
     with pytest.raises(stimulus.StimulusError, match="SET_B"):
-        stimulus.sequence(found, facts, description, clear, {"GATE": 0, "SET_B": 1}, ["fall", "fall"])
+        stimulus.sequences(found, facts, description, clear, {"GATE": 0, "SET_B": 1}, ["fall", "fall"])
 
 
 def test_a_deck_holds_the_final_levels_and_starts_the_measured_ramp_after_the_lead():
@@ -123,7 +124,6 @@ def test_a_stored_one_is_loaded_by_the_clock_alone_where_no_pin_presets(flip_flo
     arc = next(arc for arc in arcs if arc["pin"] == "Q" and arc["related_pin"] == "CLK")
     ways = stimulus.sequences(found, facts, description, arc, {"D": 0, "RESET_B": 1}, ["rise", "fall"])
     assert [name for name, _ in ways] == ["CLK stores 1"]
-    assert stimulus.sequence(found, facts, description, arc, {"D": 0, "RESET_B": 1}, ["rise", "fall"]) == ways[0][1]
 
 
 class Corner:

@@ -196,13 +196,15 @@ def plan(cell, corner, header, refine=True, committed=None, arcs_dir=None, new_a
     return entry, found, jobs
 
 
-def preload_states(cell_jobs, corner, jobs, build, netlists):
+def preload_states(cell_jobs, corner, jobs, build, netlists, load_scale):
     """Run the preload deck of every edge of every table, with the largest load of the table's grid on
-    the output, and give each table the saved states of its edges (table.saved)."""
+    the output (index_2 in units of load_scale farads), and give each table the saved states of its
+    edges (table.saved)."""
     decks, where = [], {}
     for cell, (found, items) in cell_jobs.items():
         for table in items:
-            load = max(table.index_2) * table.load_scale
+            table.saved = {}
+            load = max(table.index_2) * load_scale
             for number, edge in enumerate(table.edges):
                 text = delay.render_preload(cell, found.circuit, netlists[cell], corner, edge, load)
                 label = f"{table.name} #{number} preload"
@@ -218,10 +220,7 @@ def run_tables(cell_jobs, corner, header, jobs, build):
     """Run the preload decks, then every table of every cell in rounds on one pool, until each is complete."""
     time_scale, load_scale = header.scale("time"), header.scale("capacitance")
     netlists = {cell: spice.subckt_text(kit.cell_netlist(), cell) for cell in cell_jobs}
-    for _, items in cell_jobs.values():
-        for table in items:
-            table.load_scale, table.saved = load_scale, {}
-    preload_states(cell_jobs, corner, jobs, build, netlists)
+    preload_states(cell_jobs, corner, jobs, build, netlists, load_scale)
     rounds = 0
     while True:
         open_tables = [(cell, table) for cell, (found, items) in cell_jobs.items() for table in items if not table.done]
@@ -255,14 +254,15 @@ def run_tables(cell_jobs, corner, header, jobs, build):
 def record(cell, corner, header_path, entry, items, pins):
     arcs = []
     for table in items:
+        groups = list(table.groups().values())
         arcs.append({
             "arc": {key: table.arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense", "when")},
             "arc_number": table.arc_number, "direction": table.direction,
             "index_1": table.index_1, "index_2": table.index_2,
             "states": list(table.groups()), "states_without_edge": table.still,
-            "per_state": [table.written(numbers) for numbers in table.groups().values()],
-            "histories": [[table.edges[number].history for number in numbers] for numbers in table.groups().values()],
-            "per_history": [[table.written([number]) for number in numbers] for numbers in table.groups().values()],
+            "per_state": [table.written(numbers) for numbers in groups],
+            "histories": [[table.edges[number].history for number in numbers] for numbers in groups],
+            "per_history": [[table.written([number]) for number in numbers] for numbers in groups],
             "slowest": table.written(),
             "added": table.added, "checked": table.checked, "refined": table.refine,
         })

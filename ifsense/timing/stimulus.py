@@ -83,8 +83,3 @@ def sequences(found, facts, description, arc, levels, move):
                 break
     return found_ways
 
-
-def sequence(found, facts, description, arc, levels, move):
-    """The vectors of the first history of sequences, or None where there is none."""
-    ways = sequences(found, facts, description, arc, levels, move)
-    return ways[0][1] if ways else None

@@ -169,8 +169,7 @@ def additions(index_1, index_2, found, by_lines=False):
     for miss in found:
         if miss["kind"] != "centre":
             continue
-        explained = [(miss["x"] in along_1), (miss["y"] in along_2)]
-        if not any(explained):
+        if miss["x"] not in along_1 and miss["y"] not in along_2:
             add_1.add(miss["x"])
             add_2.add(miss["y"])
     return sorted(add_1), sorted(add_2)
