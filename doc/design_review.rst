@@ -719,11 +719,13 @@ list until it is built.
        run wrote them.
    * - history
      - Tables came from states that a clock edge loads; at ff sg13g2_sdfbbp_1
-       Q_N fell 7.3% slower from SET_B after RESET_B released with CLK high.
+       Q_N fell 7.3% slower from SET_B after RESET_B released with CLK high
+       (its test, before the repair).
      - Fixed. Every history is measured from its saved state and the largest
        written (tests/test_delay_history.py).
    * - interval
      - Midpoints judged at the full bound hid transition misses of up to
-       6.7% at 4 to 10 fF, and chgtol 1e-14 biased fast edges.
+       8.2% at 4 to 10 fF (its test, before the repair), and chgtol 1e-14
+       biased fast edges.
      - Fixed. Checks at half the bound, chgtol 1e-17, 20 ps above 10 fF
        (tests/test_delay_interval.py, tests/test_delay_step.py).

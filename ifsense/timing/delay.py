@@ -15,7 +15,8 @@ MAX_STEP = "20p"
 # them. The decks also set ngspice's charge tolerance (chgtol) to 1e-17 C, far below the 1 to 300 fC
 # that the output moves: at ngspice's default of 1e-14 C the step control left the 20-80% time of
 # sg13g2_dfrbpq_1 Q from CLK at ff (2.5074 ns input transition, 1 fF) 0.57 ps high and its delay
-# 0.49 ps low at a 50 ps step. tests/test_delay_step.py finds every figure of its decks within a
+# 0.49 ps low at a 50 ps step, against a 0.5 ps step (probe decks from time zero in this checkout on
+# commit d793b9e, 2026-12-22). tests/test_delay_step.py finds every figure of its decks within a
 # tenth of the 5% / 2 ps bound of the figure at a 0.5 ps step.
 LOAD_STEPS = ((10e-15, "5p"),)
 # The measured ramp of a deck that starts from a saved state begins this long after time zero.

@@ -215,7 +215,7 @@ The comparison at tt (`ifsense discover --compare`, run in this checkout on the 
 | delay | input at 50% to output at 50% of the swing |
 | transition | output between 20% and 80% of the swing, divided by slew_derate_from_library |
 | settled output | within 5% of its start rail at the edge and of its final rail at the end of the run, or the run stops |
-| simulator | reltol 1e-4, trtol 1, chgtol 1e-17 C and a 1 Tohm shunt on every node, and a largest step that each load's transient takes by its load: 5 ps up to 10 fF and 20 ps above; each load's transient ends once its output has settled after the edge. At ngspice's default chgtol of 1e-14 C, more than the 1 to 300 fC that the output moves, the step control left the transition of sg13g2_dfrbpq_1 Q from CLK at ff (2.5074 ns, 1 fF) 0.57 ps high at a 50 ps step. tests/test_delay_step.py finds every delay and transition of three decks (a fast output at ff, the scan output and a preset at ss, 1 to 300 fF) within 0.039 of the 5% / 2 ps bound of the same deck at a 0.5 ps step |
+| simulator | reltol 1e-4, trtol 1, chgtol 1e-17 C and a 1 Tohm shunt on every node, and a largest step that each load's transient takes by its load: 5 ps up to 10 fF and 20 ps above; each load's transient ends once its output has settled after the edge. At ngspice's default chgtol of 1e-14 C, more than the 1 to 300 fC that the output moves, the step control left the transition of sg13g2_dfrbpq_1 Q from CLK at ff (2.5074 ns, 1 fF) 0.57 ps high at a 50 ps step against a 0.5 ps step (probe decks from time zero in this checkout on commit d793b9e, 2026-12-22). tests/test_delay_step.py finds every delay and transition of three decks (a fast output at ff, the scan output and a preset at ss, 1 to 300 fF) within 0.039 of the 5% / 2 ps bound of the same deck at a 0.5 ps step |
 
 The thresholds, the derate and the first grid are read from the header of the kit's Liberty of the corner. A side state in which the output cannot start at the other level has no edge and is recorded as such (a clear of sg13g2_dlhrq_1 while it is transparent with D low).
 
